@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vetsar import measure  # noqa: E402
+from vetsar.converter import Conversion, simulate  # noqa: E402
+
+# 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
+CODES = [8 + 16 * step for step in range(16)]
+
+# conversion time also at the common-mode extremes, where the input pair is slowest
+COMMON_MODE_CODES = [8, 127, 248]
+COMMON_MODE_SHIFTS = [-0.1, 0.1]
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
+    jobs = int(os.environ.get("VETSAR_JOBS", "4"))
+    conversions = [Conversion(f"code{code:03d}", measure.code_centre(code, vdd), shift) for code in CODES]
+    conversions += [Conversion(f"code{code:03d}_cm{'low' if offset < 0 else 'high'}", measure.code_centre(code, vdd), shift + offset)
+                    for offset in COMMON_MODE_SHIFTS for code in COMMON_MODE_CODES]
+    done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs)
+
+    print(f"{'run':<16} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
+    for conversion in done:
+        ideal = measure.ideal_code(conversion.vdiff, vdd)
+        print(f"{conversion.name:<16} {conversion.vdiff * 1e3:9.3f} {ideal:6d} {conversion.code:5d} {conversion.conversion_ns:8.2f}")
+
+    errors = [abs(c.code - measure.ideal_code(c.vdiff, vdd)) for c in done]
+    times = [c.conversion_ns for c in done]
+    print(f"code_error_lsb = {max(errors)}")
+    print(f"conversion_ns = {max(times) if not any(map(math.isnan, times)) else 'nan'}")
+    print(f"capture_margin_ns = {min(m for c in done for m in c.capture):.4f}")
+    setups = [m for c in done for m in c.setup]
+    print(f"setup_margin_ns = {min(setups):.4f}" if setups else "setup_margin_ns = nan")
+    print(f"settle_margin_pct = {measure.settle_margin_pct([p for c in done for p in c.settle]):.2f}")
+    print(f"dac_error_lsb = {max(c.dac_error_lsb for c in done):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # any failed run or unreadable waveform fails the bench
+        print(f"converter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vetsar import measure, ngspice, trim  # noqa: E402
+from vetsar.converter import Conversion, deck, probes, sequence_codes, sequence_deck  # noqa: E402
+
+# code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
+CODES = [8, 248, 128, 24, 232, 120, 72, 184]
+TYPICAL_VDD = 1.8
+
+# a higher TRIM code lowers the output code with the inputs shorted
+TRIM_RAISES_CODE = False
+
+
+def typical_header(folder):
+    """tt, 1.8 V, 27 C with the same mismatch seed as this run, for the production trim."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = [f'.lib "{library}" {"tt_mm" if seed else "tt"}', f".option seed={seed or 1}",
+             ".temp 27", f".param vdd={TYPICAL_VDD}"]
+    path = Path(folder) / "typical_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return [f'.include "{path}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
+    corner_includes = ngspice.header_lines()
+    typical_includes = typical_header(folder)
+    steps = []
+
+    def convert_typical(code):
+        conversion = Conversion(f"trim{len(steps)}", 0.0, 0.0, code)
+        place = folder / conversion.name
+        place.mkdir(exist_ok=True)
+        (place / "deck.sp").write_text(deck(conversion, TYPICAL_VDD, typical_includes))
+        ngspice.run(place / "deck.sp")
+        table = measure.read_table(place / "wave.txt", probes())
+        result = measure.bus_code([table[f"v(xdut.data{bit})"][-1] for bit in range(8)], TYPICAL_VDD)
+        steps.append((code, result))
+        return result
+
+    held = trim.search(convert_typical, votes=1, raises_code=TRIM_RAISES_CODE)
+    for code, result in steps:
+        print(f"trim step: TRIM={code:2d} gives code {result}")
+
+    vdiffs = [measure.code_centre(code, vdd) for code in CODES]
+    place = folder / "levels"
+    place.mkdir(exist_ok=True)
+    (place / "deck.sp").write_text(sequence_deck(vdiffs, vdd, shift, held, corner_includes))
+    ngspice.run(place / "deck.sp")
+    results = sequence_codes(measure.read_table(place / "wave.txt", probes()), vdd, len(vdiffs))
+
+    errors, times = [], []
+    for vdiff, (code, time) in zip(vdiffs, results):
+        ideal = measure.ideal_code(vdiff, vdd)
+        if code is None:
+            print(f"level {vdiff * 1e3:8.3f} mV: no conversion finished")
+            errors.append(float("nan"))
+            continue
+        print(f"level {vdiff * 1e3:8.3f} mV: ideal {ideal:3d}, code {code:3d}, {time:.2f} ns")
+        errors.append(abs(code - ideal))
+        times.append(time)
+    print(f"trim_code = {held}")
+    print(f"code_error_lsb = {max(errors) if all(e == e for e in errors) else 'nan'}")
+    print(f"conversion_ns = {max(times) if len(times) == len(errors) else 'nan'}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # any failed run or unreadable waveform fails the bench
+        print(f"trimmed bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

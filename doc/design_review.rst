@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work against the requirements alone. Each finding is listed
+with its failing case, its severity, the fix now in the design, and the bench or run that covers it.
+A second reading of the plan added cases 12 to 14. "Pending" in the last column means that the
+covering run exists but its row is still on the open list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The comparator reset erased the decision before the register captured it, so every bit
+       stored 0.
+     - serious
+     - CLKC falls only after the capture, from the toggled ``phase`` register, never from READY_N
+       directly. The ready NOR is skewed.
+     - Converter bench, ``capture_margin_ns`` (at least 0.1 ns at every corner).
+   * - 2
+     - The loop re-armed before the DAC had settled, so a +44 LSB input converted to code 192.
+     - serious
+     - CLKC rises only when READY_N is back high and a DAC-ready delay (``phase`` through kit delay
+       cells) has run out.
+     - Converter bench, ``settle_margin_pct`` (at least 30 %) and ``dac_error_lsb``.
+   * - 3
+     - Top-plate parasitics and switch charge moved the gain by up to 1.9 LSB at code 240.
+     - serious
+     - 1.5 um by 1.5 um units, parasitic held under 2 % of Cs, switch no wider than its R_on needs,
+       the model takes Cs from the measured top-plate capacitance.
+     - Dac bench, ``top_cap_ff`` and ``gain_error_pct``; trimmed bench levels 8 and 248.
+   * - 4
+     - The trim did not track corners and common mode in strong inversion.
+     - serious
+     - Input pair near weak inversion, offset sigma under 0.5 LSB, step near 0.3 LSB, common mode a
+       bench parameter.
+     - Offset bench, ``trim_gain``, ``trimmed_lsb`` and ``trim_step_lsb``.
+   * - 5
+     - Comparator noise was budgeted at the quiet corner.
+     - serious
+     - 0.2 LSB at ff_1v98_85C with the common mode at VDD/2 + 0.1 V.
+     - Noise bench at ff_1v98_85C with ``vcm_shift=0.1``.
+   * - 6
+     - CI had no time budget.
+     - serious
+     - 16-level set converted once a corner, with the model agreement printed by the same bench.
+       One conversion is timed at ss_1v62_m20C first and held to 20 s of one core.
+     - README, conversion timing and CI wall time.
+   * - 7
+     - OUTP and OUTN carried unequal loads, a systematic offset.
+     - minor
+     - One identical buffer on each latch output, and a dummy load on OUTN at the top level.
+     - Offset bench loads the core as the converter does.
+   * - 8
+     - DATA changed on the DONE edge, and a late CLK rise could leave mixed bits and a runt DONE.
+     - minor
+     - DATA is loaded from the eighth capture into registers that only RST_N clears. DONE follows
+       two delay cells later and is cleared by CLK rising.
+     - Logic bench (pending); the CLK-rise sweep is a make target not built yet (pending).
+   * - 9
+     - The trim capacitors cost more comparator power than budgeted.
+     - minor
+     - 15 uW budget for the core.
+     - Power bench.
+   * - 10
+     - The kit has no high-Vt NMOS.
+     - minor
+     - nfet_01v8 towards VSS, pfet_01v8_hvt towards VDD.
+     - Standby bench.
+   * - 11
+     - A short CLK high phase did not let a full-scale step settle.
+     - minor
+     - CLK high for at least 120 ns.
+     - Trimmed bench converts its levels back to back with a 120 ns high phase.
+   * - 12
+     - No bench checked that the sample switch settles after an input step, since every
+       conversion started from a settled operating point.
+     - serious
+     - The trimmed bench converts its eight levels back to back in one transient, with CLK high
+       for 120 ns and full-scale and end-to-middle steps in the order.
+     - Trimmed bench (``function_corners``).
+   * - 13
+     - Conversion time was measured only at a mid-supply common mode.
+     - serious
+     - The converter bench also converts three levels at VDD/2 - 0.1 V and VDD/2 + 0.1 V, and
+       ``conversion_ns`` is the longest of all its conversions.
+     - Converter bench (``conversion_time``).
+   * - 14
+     - Nothing required OUTP to reach the register's data pins before the capture edge.
+     - serious
+     - The capture clock is READY_N through a delay cell, and a setup margin is measured at the
+       data pins of the successive-approximation register.
+     - Converter bench, ``setup_margin_ns`` (at least 0.1 ns).

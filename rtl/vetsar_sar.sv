@@ -1,0 +1,106 @@
+module vetsar_sar (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       ready_n,
+  input  logic       outp,
+  output logic [7:0] dacp,
+  output logic [7:0] dacn,
+  output logic       clkc,
+  output logic       sample,
+  output logic       sample_b,
+  output logic [7:0] data,
+  output logic       done
+);
+
+  // dlygate4sd3_1 stages between phase and phase_d, about 0.5 ns each at tt
+  localparam int SETTLE_STAGES = 8;
+
+  logic       conv_rst_n;
+  logic       ready_delayed;
+  logic       cap_clk;
+  logic [7:0] sel;
+  logic [7:0] code;
+  logic       phase;
+  logic       rphase;
+  logic       fin;
+  logic       phase_d;
+  logic       phase_settled;
+  logic       comparator_reset;
+  logic       clkc_gated;
+  logic       done_early;
+  logic       clk_b;
+
+  // conversion clear, held while tracking and in reset
+  assign conv_rst_n = rst_n & ~clk;
+
+  // capture clock
+  // READY_N falls as soon as a latch output passes a gate threshold, so the capture
+  // edge is held back by one delay cell until OUTP has passed its buffer and the muxes.
+  sky130_fd_sc_hd__dlygate4sd3_1 capture_delay (.A(ready_n), .X(ready_delayed));
+  sky130_fd_sc_hd__clkinv_4 capture_driver (.A(ready_delayed), .Y(cap_clk));
+
+  // successive approximation register
+  always_ff @(posedge cap_clk or negedge conv_rst_n) begin
+    if (!conv_rst_n) begin
+      sel   <= 8'b1000_0000;
+      code  <= 8'b1000_0000;
+      phase <= 1'b0;
+      fin   <= 1'b0;
+    end else begin
+      code[7] <= sel[7] ? outp : code[7];
+      for (int k = 0; k < 7; k++)
+        code[k] <= sel[k] ? outp : (code[k] | sel[k + 1]);
+      sel   <= sel >> 1;
+      phase <= ~phase;
+      fin   <= fin | sel[0];
+    end
+  end
+
+  // result, cleared by reset only so that an abandoned conversion keeps it
+  always_ff @(posedge cap_clk or negedge rst_n) begin
+    if (!rst_n)
+      data <= 8'h00;
+    else if (sel[0])
+      data <= {code[7:1], outp};
+  end
+
+  // comparator reset seen
+  always_ff @(posedge ready_n or negedge conv_rst_n) begin
+    if (!conv_rst_n)
+      rphase <= 1'b0;
+    else
+      rphase <= ~rphase;
+  end
+
+  // dac-ready delay
+  logic [SETTLE_STAGES:0] settle_chain;
+  assign settle_chain[0] = phase;
+  for (genvar i = 0; i < SETTLE_STAGES; i++) begin : settle
+    sky130_fd_sc_hd__dlygate4sd3_1 stage (.A(settle_chain[i]), .X(settle_chain[i + 1]));
+  end
+  assign phase_d = settle_chain[SETTLE_STAGES];
+
+  // comparator clock
+  // These gates are placed by hand because each input change then moves one gate output
+  // monotonically, and a gate structure chosen by synthesis could glitch CLKC when phase toggles.
+  sky130_fd_sc_hd__xnor2_1 settle_compare (.A(phase), .B(phase_d), .Y(phase_settled));
+  sky130_fd_sc_hd__xnor2_1 reset_compare (.A(rphase), .B(phase), .Y(comparator_reset));
+  sky130_fd_sc_hd__and4b_1 clkc_gate (
+    .A_N(fin), .B(conv_rst_n), .C(phase_settled), .D(comparator_reset), .X(clkc_gated)
+  );
+  sky130_fd_sc_hd__buf_4 clkc_driver (.A(clkc_gated), .X(clkc));
+
+  // dac control, back to the tracking code after the last decision
+  assign dacp = fin ? 8'b1000_0000 : code;
+  assign dacn = ~dacp;
+
+  // done, at least 0.5 ns after data
+  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_first (.A(fin), .X(done_early));
+  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_second (.A(done_early), .X(done));
+
+  // switch control
+  assign clk_b = ~clk;
+  sky130_fd_sc_hd__buf_2 sample_driver (.A(clk), .X(sample));
+  sky130_fd_sc_hd__buf_2 sample_b_driver (.A(clk_b), .X(sample_b));
+
+endmodule

@@ -1,0 +1,140 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "gates_to_spice.py"
+CASES = ROOT / "tests" / "cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def run(json_path, top="tiny"):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), str(json_path), top],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+
+
+def small_case():
+    return json.loads((CASES / "gates_small.json").read_text())
+
+
+def write_case(tmp_path, design):
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+def instance_line(text, name):
+    return next(line.split() for line in text.splitlines() if line.startswith(name + " "))
+
+
+def test_kit_library_present():
+    assert LIBRARY.is_file(), f"kit cell library missing: {LIBRARY}"
+
+
+def test_small_case_matches_expected():
+    result = run(CASES / "gates_small.json")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == (CASES / "gates_small.spice").read_text()
+
+
+def test_pins_follow_library_order():
+    result = run(CASES / "gates_small.json")
+    assert result.returncode == 0, result.stderr
+
+    # dfrtp_1 is CLK D RESET_B VGND VNB VPB VPWR Q in the kit
+    assert instance_line(result.stdout, "xflop")[1:9] == ["CLK", "d_next", "RST_N", "VSS", "VSS", "VDD", "VDD", "Q"]
+
+    # a21oi_1 is A1 A2 B1 VGND VNB VPB VPWR Y in the kit
+    assert instance_line(result.stdout, "x1")[1:9] == ["A0", "VDD", "A1", "VSS", "VSS", "VDD", "VDD", "d_next"]
+
+
+def test_swapped_pins_change_the_netlist(tmp_path):
+    design = small_case()
+    connections = design["modules"]["tiny"]["cells"]["$abc$1"]["connections"]
+    connections["A1"], connections["B1"] = connections["B1"], connections["A1"]
+    result = run(write_case(tmp_path, design))
+    assert result.returncode == 0, result.stderr
+    assert instance_line(result.stdout, "x1")[1:4] == ["A1", "VDD", "A0"]
+
+
+def test_unknown_cell_fails(tmp_path):
+    design = small_case()
+    design["modules"]["tiny"]["cells"]["$abc$2"]["type"] = "sky130_fd_sc_hd__nor2b_9"
+    result = run(write_case(tmp_path, design))
+    assert result.returncode != 0
+    assert "sky130_fd_sc_hd__nor2b_9" in result.stderr
+    assert "not in the cell library" in result.stderr
+    assert result.stdout == ""
+
+
+def test_unmapped_yosys_cell_fails(tmp_path):
+    design = small_case()
+    design["modules"]["tiny"]["cells"]["$abc$2"]["type"] = "$_AND_"
+    result = run(write_case(tmp_path, design))
+    assert result.returncode != 0
+    assert "unmapped" in result.stderr
+
+
+def test_missing_input_pin_fails(tmp_path):
+    design = small_case()
+    del design["modules"]["tiny"]["cells"]["flop"]["connections"]["RESET_B"]
+    result = run(write_case(tmp_path, design))
+    assert result.returncode != 0
+    assert "no connection for pin RESET_B" in result.stderr
+    assert result.stdout == ""
+
+
+def test_foreign_pin_fails(tmp_path):
+    design = small_case()
+    cell = design["modules"]["tiny"]["cells"]["$abc$2"]
+    cell["connections"]["B"] = cell["connections"].pop("B_N")
+    result = run(write_case(tmp_path, design))
+    assert result.returncode != 0
+    assert "pin B" in result.stderr
+
+
+def test_garbled_json_fails(tmp_path):
+    text = (CASES / "gates_small.json").read_text()
+    path = tmp_path / "garbled.json"
+    path.write_text(text[: len(text) // 2])
+    result = run(path)
+    assert result.returncode != 0
+    assert "not valid JSON" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("design", [[], {"creator": "yosys"}, {"modules": {"other": {}}}])
+def test_wrong_structure_fails(tmp_path, design):
+    result = run(write_case(tmp_path, design))
+    assert result.returncode != 0
+    assert "gates_to_spice: error" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path / "absent.json")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_shared_port_net_fails(tmp_path):
+    design = small_case()
+    design["modules"]["tiny"]["ports"]["y"]["bits"] = [6]
+    result = run(write_case(tmp_path, design))
+    assert result.returncode != 0
+    assert "one net" in result.stderr
+
+
+def test_case_insensitive_names_stay_distinct(tmp_path):
+    design = small_case()
+    netnames = design["modules"]["tiny"]["netnames"]
+    netnames["Y"] = netnames.pop("d_next")
+    result = run(write_case(tmp_path, design))
+    assert result.returncode == 0, result.stderr
+    # an internal net named Y must not merge with port y, because SPICE ignores case
+    assert instance_line(result.stdout, "xflop")[2] == "Y_1"

@@ -1,0 +1,183 @@
+"""Transient decks of the whole converter, and the figures read from their waveforms."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vetsar import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ["spice/vetsar_dac_array.spice", "spice/vetsar_core.spice", "build/logic/vetsar_sar.spice", "spice/vetsar.spice"]
+
+# dfrtp_1 bounds from the ss_n40C_1v60 Liberty at its fastest slews: setup 0.13 ns (rise) and
+# 0.35 ns (fall), hold below zero. The larger setup and a positive hold are taken at every corner.
+SETUP_NS = 0.35
+HOLD_NS = 0.05
+
+# probed nets inside the macro
+CAPTURE_CLOCK = "xdut.xlogic.cap_clk"
+FIRST_STAGE = ("xdut.xcore.dip", "xdut.xcore.din")
+REGISTER_DATA = [f"xdut.xlogic.code_next{bit}" for bit in range(8)]
+
+
+@dataclass
+class Conversion:
+    """One conversion: the input, the stimulus timing, and after the run what was read back."""
+
+    name: str
+    vdiff: float
+    vcm_shift: float = 0.0
+    trim: int = 16
+    track_ns: float = 40.0
+    stop_ns: float = 320.0
+    code: int = None
+    conversion_ns: float = None
+    capture: list = field(default_factory=list)
+    setup: list = field(default_factory=list)
+    settle: list = field(default_factory=list)
+    dac_error_lsb: float = None
+
+
+def probes():
+    bits = [f"xdut.data{bit}" for bit in range(8)] + [f"xdut.dacp{bit}" for bit in range(8)]
+    return ["clk", "done", "xdut.clkc", "xdut.ready_n", "xdut.topp", "xdut.topn", CAPTURE_CLOCK,
+            *FIRST_STAGE, *REGISTER_DATA, *bits]
+
+
+def stimulus(vdd, inputs, clock, trim, includes, title):
+    """Deck text around the macro. inputs: [(time_ns, vp, vn)]; clock: [(time_ns, volts)]."""
+    def pwl(points):
+        return " ".join(f"{time}n {volts:.9f}" for time, volts in points)
+
+    trims = [(trim >> bit) & 1 for bit in range(5)]
+    saved = " ".join(f"v({name})" for name in probes())
+    lines = [f"* {title}", *includes]
+    lines += [f'.include "{ROOT / path}"' for path in LEVELS]
+    lines += [f'.include "{KIT_CELLS}"', "",
+              "* supply and inputs through the 1 kohm source", f"vsupply vdd 0 {vdd}",
+              f"vinp inp_source 0 pwl({pwl([(time, vp) for time, vp, _ in inputs])})", "rinp inp_source inp 1k",
+              f"vinn inn_source 0 pwl({pwl([(time, vn) for time, _, vn in inputs])})", "rinn inn_source inn 1k", "",
+              "* sample clock with 1 ns edges through a kit buffer",
+              f"vclock clk_source 0 pwl({pwl(clock)})",
+              "xclockbuffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+              f"vreset rst_n 0 {vdd}"]
+    lines += [f"vtrim{bit} trim{bit} 0 {vdd * level}" for bit, level in enumerate(trims)]
+    lines += ["", "xdut inp inn clk rst_n trim0 trim1 trim2 trim3 trim4",
+              "+ data0 data1 data2 data3 data4 data5 data6 data7 done vdd 0 vetsar", ""]
+    lines += [f"cload{bit} data{bit} 0 5f" for bit in range(8)] + ["cloaddone done 0 5f", ""]
+    stop = max(time for time, _ in clock)
+    lines += [f".save {saved}", f".tran 0.05n {stop}n", "",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata wave.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(conversion, vdd, includes):
+    """One conversion of a DC level, tracked from the operating point."""
+    vp = vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
+    vn = vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
+    edge = conversion.track_ns
+    clock = [(0, vdd), (edge, vdd), (edge + 1, 0.0), (conversion.stop_ns, 0.0)]
+    inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
+    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}")
+
+
+def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=500, high_ns=120):
+    """Back-to-back conversions: each level steps in as its tracking phase starts."""
+    vcm = vdd / 2 + vcm_shift
+    inputs, clock = [], [(0, vdd)]
+    for index, vdiff in enumerate(vdiffs):
+        start = index * period_ns
+        if index:
+            previous = vdiffs[index - 1]
+            inputs.append((start, vcm + previous / 2, vcm - previous / 2))
+            clock += [(start, 0.0), (start + 1, vdd)]
+        inputs.append((start + 1 if index else 0, vcm + vdiff / 2, vcm - vdiff / 2))
+        clock += [(start + high_ns, vdd), (start + high_ns + 1, 0.0)]
+    stop = len(vdiffs) * period_ns
+    inputs.append((stop, vcm + vdiffs[-1] / 2, vcm - vdiffs[-1] / 2))
+    clock.append((stop, 0.0))
+    return stimulus(vdd, inputs, clock, trim, includes, f"converter, {len(vdiffs)} conversions back to back")
+
+
+def sequence_codes(table, vdd, count, period_ns=500, high_ns=120):
+    """(code, conversion_ns) of each period, read just before the next tracking phase."""
+    time = table["time"]
+    done_rises = measure.crossings(time, table["v(done)"], vdd / 2, "rise")
+    results = []
+    for index in range(count):
+        edge = (index * period_ns + high_ns + 0.5) * 1e-9
+        end = (index + 1) * period_ns * 1e-9 - 2e-9
+        done = [t for t in done_rises if edge < t < end]
+        if not done:
+            results.append((None, float("nan")))
+            continue
+        levels = [float(measure.np.interp(end, time, table[f"v(xdut.data{bit})"])) for bit in range(8)]
+        results.append((measure.bus_code(levels, vdd), (done[0] - edge) * 1e9))
+    return results
+
+
+def evaluate(conversion, table, vdd):
+    """Fill in the code, timing and margins of a finished run."""
+    time = table["time"]
+    half = vdd / 2
+    sample_edge = measure.crossings(time, table["v(clk)"], half, "fall")
+    if len(sample_edge) != 1:
+        raise measure.MeasureError(f"{conversion.name}: expected one sample edge, saw {len(sample_edge)}")
+    done = measure.crossings(time, table["v(done)"], half, "rise")
+    conversion.code = measure.bus_code([table[f"v(xdut.data{bit})"][-1] for bit in range(8)], vdd)
+    conversion.conversion_ns = (done[0] - sample_edge[0]) * 1e9 if len(done) else float("nan")
+    ready_falls = measure.crossings(time, table["v(xdut.ready_n)"], half, "fall")
+    captures = measure.crossings(time, table[f"v({CAPTURE_CLOCK})"], half, "rise")
+    clkc_falls = measure.crossings(time, table["v(xdut.clkc)"], half, "fall")
+    clkc_rises = measure.crossings(time, table["v(xdut.clkc)"], half, "rise")
+    if len(ready_falls) != 8:
+        raise measure.MeasureError(f"{conversion.name}: {len(ready_falls)} decisions, not 8")
+    conversion.capture = [margin * 1e9 for margin in measure.capture_margins(ready_falls, captures, clkc_falls, HOLD_NS * 1e-9)]
+    rises = sorted(t for name in REGISTER_DATA for t in measure.crossings(time, table[f"v({name})"], half, "rise")
+                   if t > sample_edge[0])
+    conversion.setup = [margin * 1e9 for margin in measure.setup_margins(rises, captures, SETUP_NS * 1e-9)]
+    topdiff = table["v(xdut.topp)"] - table["v(xdut.topn)"]
+    pairs = measure.settling(time, topdiff, table[f"v({FIRST_STAGE[0]})"], table[f"v({FIRST_STAGE[1]})"],
+                             ready_falls, clkc_rises, vdd)
+    conversion.settle = pairs
+    conversion.dac_error_lsb = dac_error(time, topdiff, sample_edge[0], ready_falls, clkc_rises, table, vdd)
+    return conversion
+
+
+def dac_error(time, topdiff, sample_edge, ready_falls, clkc_rises, table, vdd):
+    """Largest distance, in LSB, of the top-plate difference at each re-arm from the ideal DAC step.
+
+    The ideal is the sampled difference less (trial code - 128) LSB, with the trial code read
+    from the DACP lines at the re-arm. Gain error of the array is included.
+    """
+    sampled = float(measure.np.interp(sample_edge + 1e-9, time, topdiff))
+    worst = 0.0
+    for ready in ready_falls:
+        rearm = measure.first_after(clkc_rises, ready)
+        if rearm is None:
+            continue
+        trial = 0
+        for bit in range(8):
+            level = float(measure.np.interp(rearm, time, table[f"v(xdut.dacp{bit})"]))
+            trial |= (level > vdd / 2) << bit
+        expected = sampled - (trial - 128) * measure.lsb(vdd)
+        worst = max(worst, abs(float(measure.np.interp(rearm, time, topdiff)) - expected) / measure.lsb(vdd))
+    return worst
+
+
+def simulate(conversions, vdd, folder, jobs):
+    """Run each conversion in a folder of its own, jobs at a time; each ngspice uses one thread."""
+    includes = ngspice.header_lines()
+
+    def one(conversion):
+        place = Path(folder) / conversion.name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "deck.sp").write_text(deck(conversion, vdd, includes))
+        ngspice.run(place / "deck.sp")
+        return evaluate(conversion, measure.read_table(place / "wave.txt", probes()), vdd)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, conversions))

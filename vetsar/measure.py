@@ -1,0 +1,139 @@
+"""Waveform measurements shared by the converter benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def lsb(vdd):
+    return vdd / 384.0
+
+
+def ideal_code(vdiff, vdd):
+    code = math.floor(vdiff / lsb(vdd)) + 128
+    return min(max(code, 0), 255)
+
+
+def code_centre(code, vdd):
+    return (code - 128 + 0.5) * lsb(vdd)
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"no waveform file {path}: {error}") from None
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no waveform")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(header)} names but rows of another width")
+    lowered = [name.lower() for name in header]
+    table = {}
+    for name in ["time", *names]:
+        if name.lower() not in lowered:
+            raise MeasureError(f"{path} has no column {name}")
+        table[name] = data[:, lowered.index(name.lower())]
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def crossings(time, value, level, edge):
+    """Interpolated times where value crosses level, rising or falling."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(times, start):
+    later = [t for t in times if t > start]
+    return later[0] if later else None
+
+
+def bus_code(levels, vdd):
+    """Offset-binary word from bit voltages (bit 0 first). An undecided bit is an error."""
+    code = 0
+    for bit, volts in enumerate(levels):
+        if 0.2 * vdd < volts < 0.8 * vdd:
+            raise MeasureError(f"bit {bit} sits at {volts:.3f} V, between the logic levels")
+        code |= (volts > vdd / 2) << bit
+    return code
+
+
+def capture_margins(ready_falls, capture_edges, reset_falls, hold):
+    """For each decision: time from its capture edge plus hold to the comparator reset."""
+    margins = []
+    for ready in ready_falls:
+        capture = first_after(capture_edges, ready)
+        reset = first_after(reset_falls, ready)
+        if capture is None or reset is None:
+            raise MeasureError(f"decision at {ready * 1e9:.2f} ns has no capture edge or no reset")
+        margins.append(reset - capture - hold)
+    return margins
+
+
+def setup_margins(data_rises, capture_edges, setup):
+    """For each rise of a register's data pin: time left before the next capture edge, less setup."""
+    margins = []
+    for rise in data_rises:
+        capture = first_after(capture_edges, rise)
+        if capture is None:
+            raise MeasureError(f"data rise at {rise * 1e9:.2f} ns is never captured")
+        margins.append(capture - rise - setup)
+    return margins
+
+
+def last_outside(time, value, start, stop, centre, band):
+    """Last time in [start, stop] at which value lies outside centre +- band, or start."""
+    inside = (time >= start) & (time <= stop)
+    outside = inside & (np.abs(value - centre) > band)
+    return time[outside][-1] if np.any(outside) else start
+
+
+def settling(time, topdiff, dip, din, ready_falls, rearm_rises, vdd):
+    """Per re-arm: (required, available) time from READY_N falling.
+
+    Required is the later of the top-plate difference settling to 0.25 LSB of its value at the
+    re-arm, and both Di nodes being back within 50 mV of VDD.
+    """
+    results = []
+    for ready in ready_falls:
+        rearm = first_after(rearm_rises, ready)
+        if rearm is None:
+            continue
+        final = np.interp(rearm, time, topdiff)
+        dac_done = last_outside(time, topdiff, ready, rearm, final, 0.25 * lsb(vdd))
+        low_di = np.minimum(dip, din)
+        window = (time >= ready) & (time <= rearm) & (low_di < vdd - 0.05)
+        di_done = time[window][-1] if np.any(window) else ready
+        results.append((max(dac_done, di_done) - ready, rearm - ready))
+    if not results:
+        raise MeasureError("no comparator re-arm follows a decision")
+    return results
+
+
+def settle_margin_pct(pairs):
+    """Worst spare time as a share of the required time, in percent."""
+    worst = math.inf
+    for required, available in pairs:
+        if required <= 0:
+            raise MeasureError("a settling time of zero means the window was not seen")
+        worst = min(worst, 100.0 * (available - required) / required)
+    return worst

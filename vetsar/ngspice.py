@@ -1,0 +1,53 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such vector|unable to open|too (few|many) parameters|could not find a valid modelname|"
+                   r"undefined (parameter|subcircuit)|unknown subckt", re.I | re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment():
+    """signoff's own .spiceinit (one thread, the kit's compatibility mode) where it is set."""
+    return dict(os.environ, OPENBLAS_NUM_THREADS="1")
+
+
+def run(deck, timeout_minutes=20):
+    """Run a deck in its own folder; return the log text. Any error line or a bad exit raises."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                  stderr=subprocess.STDOUT, env=environment(), timeout=timeout_minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck} ran past {timeout_minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{deck}: {reason}")
+    return text
+
+
+def header_lines():
+    """Model header and cell netlist of the signoff run, or an error naming what is missing."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"run under signoff: {', '.join(missing)} not set")
+    return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
+def measures(text):
+    """{name: value} of 'name = number' lines; a measure that failed is absent."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*(?:$|\s)", text, re.I):
+        found[match[1].lower()] = float(match[2])
+    return found
