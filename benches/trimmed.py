@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import measure, ngspice, trim  # noqa: E402
-from vetsar.converter import Conversion, deck, probes, sequence_codes, sequence_deck  # noqa: E402
+from vetsar.converter import Conversion, columns, deck, sequence_codes, sequence_deck  # noqa: E402
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
@@ -41,8 +41,8 @@ def main():
         place.mkdir(exist_ok=True)
         (place / "deck.sp").write_text(deck(conversion, TYPICAL_VDD, typical_includes))
         ngspice.run(place / "deck.sp")
-        table = measure.read_table(place / "wave.txt", probes())
-        result = measure.bus_code([table[f"v(xdut.data{bit})"][-1] for bit in range(8)], TYPICAL_VDD)
+        table = measure.read_table(place / "wave.txt", columns())
+        result = measure.bus_code([table[f"v(data{bit})"][-1] for bit in range(8)], TYPICAL_VDD)
         steps.append((code, result))
         return result
 
@@ -55,7 +55,7 @@ def main():
     place.mkdir(exist_ok=True)
     (place / "deck.sp").write_text(sequence_deck(vdiffs, vdd, shift, held, corner_includes))
     ngspice.run(place / "deck.sp")
-    results = sequence_codes(measure.read_table(place / "wave.txt", probes()), vdd, len(vdiffs))
+    results = sequence_codes(measure.read_table(place / "wave.txt", columns()), vdd, len(vdiffs))
 
     errors, times = [], []
     for vdiff, (code, time) in zip(vdiffs, results):

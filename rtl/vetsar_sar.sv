@@ -13,7 +13,8 @@ module vetsar_sar (
 );
 
   // dlygate4sd3_1 stages between phase and phase_d, about 0.5 ns each at tt
-  localparam int SETTLE_STAGES = 8;
+  // 8 stages left the DAC and Di recovery only 16 % spare at tt, below the 30 % the contract asks
+  localparam int SETTLE_STAGES = 11;
 
   logic       conv_rst_n;
   logic       ready_delayed;

@@ -71,6 +71,20 @@ def test_settling_of_an_exponential_step():
     assert slow[0][0] == pytest.approx(11e-9, rel=0.01)
 
 
+def test_settling_still_moving_at_the_rearm_is_a_miss():
+    vdd, tau = 1.8, 1e-9
+    time = np.linspace(0, 40e-9, 40001)
+    step = 64 * measure.lsb(vdd)
+    topdiff = np.where(time < 2e-9, 0.0, step * (1 - np.exp(-(time - 2e-9) / tau)))
+    flat = np.full_like(time, vdd)
+    # re-armed 3 tau after the step, so about 3 LSB are still to come
+    pairs = measure.settling(time, topdiff, flat, flat, [1e-9, 30e-9], [5e-9], vdd)
+    assert math.isinf(pairs[0][0])
+    assert pairs[0][1] == pytest.approx(4e-9)
+    assert measure.settle_margin_pct(pairs + [(1e-9, 2e-9)]) == -100.0
+    assert measure.settle_margin_pct([(1e-9, 2e-9)] + pairs) == -100.0
+
+
 def test_settle_margin_picks_the_worst_in_either_order():
     pairs = [(5e-9, 10e-9), (5e-9, 6e-9)]
     assert measure.settle_margin_pct(pairs) == pytest.approx(20.0)

@@ -19,7 +19,28 @@ HOLD_NS = 0.05
 # probed nets inside the macro
 CAPTURE_CLOCK = "xdut.xlogic.cap_clk"
 FIRST_STAGE = ("xdut.xcore.dip", "xdut.xcore.din")
-REGISTER_DATA = [f"xdut.xlogic.code_next{bit}" for bit in range(8)]
+LOGIC_NETLIST = ROOT / "build/logic/vetsar_sar.spice"
+
+
+def register_data_nets(netlist=LOGIC_NETLIST):
+    """Probe names of the D pins of the code and DATA flops, read from the synthesised netlist.
+
+    Synthesis names these nets itself, so they are looked up by the flop's output (code_K or DATAK).
+    """
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"no logic netlist: {error}") from None
+    nets = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 10 and fields[-1] in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"):
+            output, data = fields[8], fields[2]
+            if output.startswith("code_") or output.startswith("DATA"):
+                nets[output] = f"xdut.xlogic.{data.lower()}"
+    if len(nets) != 16:
+        raise measure.MeasureError(f"{netlist}: found {len(nets)} code and DATA flops, not 16")
+    return [nets[name] for name in sorted(nets)]
 
 
 @dataclass
@@ -30,8 +51,8 @@ class Conversion:
     vdiff: float
     vcm_shift: float = 0.0
     trim: int = 16
-    track_ns: float = 40.0
-    stop_ns: float = 320.0
+    track_ns: float = 10.0
+    stop_ns: float = 400.0
     code: int = None
     conversion_ns: float = None
     capture: list = field(default_factory=list)
@@ -41,12 +62,17 @@ class Conversion:
 
 
 def probes():
-    bits = [f"xdut.data{bit}" for bit in range(8)] + [f"xdut.dacp{bit}" for bit in range(8)]
+    register_data = register_data_nets()
+    bits = [f"data{bit}" for bit in range(8)] + [f"xdut.dacp{bit}" for bit in range(8)]
     return ["clk", "done", "xdut.clkc", "xdut.ready_n", "xdut.topp", "xdut.topn", CAPTURE_CLOCK,
-            *FIRST_STAGE, *REGISTER_DATA, *bits]
+            *FIRST_STAGE, *register_data, *bits]
 
 
-def stimulus(vdd, inputs, clock, trim, includes, title):
+def columns():
+    return [f"v({name})" for name in probes()]
+
+
+def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False):
     """Deck text around the macro. inputs: [(time_ns, vp, vn)]; clock: [(time_ns, volts)]."""
     def pwl(points):
         return " ".join(f"{time}n {volts:.9f}" for time, volts in points)
@@ -68,8 +94,11 @@ def stimulus(vdd, inputs, clock, trim, includes, title):
               "+ data0 data1 data2 data3 data4 data5 data6 data7 done vdd 0 vetsar", ""]
     lines += [f"cload{bit} data{bit} 0 5f" for bit in range(8)] + ["cloaddone done 0 5f", ""]
     stop = max(time for time, _ in clock)
-    lines += [f".save {saved}", f".tran 0.05n {stop}n", "",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+    # device bypass halves the run time and moves the margins by under 10 ps
+    lines += [".option klu bypass=1", f".save {saved}", f".tran 0.1n {stop}n", "", ".control"]
+    if stop_at_done:
+        lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata wave.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -81,7 +110,7 @@ def deck(conversion, vdd, includes):
     edge = conversion.track_ns
     clock = [(0, vdd), (edge, vdd), (edge + 1, 0.0), (conversion.stop_ns, 0.0)]
     inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
-    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}")
+    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}", stop_at_done=True)
 
 
 def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=500, high_ns=120):
@@ -114,7 +143,7 @@ def sequence_codes(table, vdd, count, period_ns=500, high_ns=120):
         if not done:
             results.append((None, float("nan")))
             continue
-        levels = [float(measure.np.interp(end, time, table[f"v(xdut.data{bit})"])) for bit in range(8)]
+        levels = [float(measure.np.interp(end, time, table[f"v(data{bit})"])) for bit in range(8)]
         results.append((measure.bus_code(levels, vdd), (done[0] - edge) * 1e9))
     return results
 
@@ -127,7 +156,7 @@ def evaluate(conversion, table, vdd):
     if len(sample_edge) != 1:
         raise measure.MeasureError(f"{conversion.name}: expected one sample edge, saw {len(sample_edge)}")
     done = measure.crossings(time, table["v(done)"], half, "rise")
-    conversion.code = measure.bus_code([table[f"v(xdut.data{bit})"][-1] for bit in range(8)], vdd)
+    conversion.code = measure.bus_code([table[f"v(data{bit})"][-1] for bit in range(8)], vdd)
     conversion.conversion_ns = (done[0] - sample_edge[0]) * 1e9 if len(done) else float("nan")
     ready_falls = measure.crossings(time, table["v(xdut.ready_n)"], half, "fall")
     captures = measure.crossings(time, table[f"v({CAPTURE_CLOCK})"], half, "rise")
@@ -136,7 +165,7 @@ def evaluate(conversion, table, vdd):
     if len(ready_falls) != 8:
         raise measure.MeasureError(f"{conversion.name}: {len(ready_falls)} decisions, not 8")
     conversion.capture = [margin * 1e9 for margin in measure.capture_margins(ready_falls, captures, clkc_falls, HOLD_NS * 1e-9)]
-    rises = sorted(t for name in REGISTER_DATA for t in measure.crossings(time, table[f"v({name})"], half, "rise")
+    rises = sorted(t for name in register_data_nets() for t in measure.crossings(time, table[f"v({name})"], half, "rise")
                    if t > sample_edge[0])
     conversion.setup = [margin * 1e9 for margin in measure.setup_margins(rises, captures, SETUP_NS * 1e-9)]
     topdiff = table["v(xdut.topp)"] - table["v(xdut.topn)"]
@@ -177,7 +206,7 @@ def simulate(conversions, vdd, folder, jobs):
         place.mkdir(parents=True, exist_ok=True)
         (place / "deck.sp").write_text(deck(conversion, vdd, includes))
         ngspice.run(place / "deck.sp")
-        return evaluate(conversion, measure.read_table(place / "wave.txt", probes()), vdd)
+        return evaluate(conversion, measure.read_table(place / "wave.txt", columns()), vdd)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, conversions))

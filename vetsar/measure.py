@@ -111,15 +111,22 @@ def settling(time, topdiff, dip, din, ready_falls, rearm_rises, vdd):
     """Per re-arm: (required, available) time from READY_N falling.
 
     Required is the later of the top-plate difference settling to 0.25 LSB of its value at the
-    re-arm, and both Di nodes being back within 50 mV of VDD.
+    re-arm, and both Di nodes being back within 50 mV of VDD. The value at the re-arm is taken as
+    final because the comparator's own kickback moves the top plates as soon as it integrates. A
+    DAC that still moves by more than 0.025 LSB in the last 0.2 ns before the re-arm has not
+    settled, and its required time is infinite.
     """
+    band = 0.25 * lsb(vdd)
     results = []
     for ready in ready_falls:
         rearm = first_after(rearm_rises, ready)
         if rearm is None:
             continue
         final = np.interp(rearm, time, topdiff)
-        dac_done = last_outside(time, topdiff, ready, rearm, final, 0.25 * lsb(vdd))
+        if abs(final - np.interp(rearm - 0.2e-9, time, topdiff)) > 0.1 * band:
+            results.append((math.inf, rearm - ready))
+            continue
+        dac_done = last_outside(time, topdiff, ready, rearm, final, band)
         low_di = np.minimum(dip, din)
         window = (time >= ready) & (time <= rearm) & (low_di < vdd - 0.05)
         di_done = time[window][-1] if np.any(window) else ready
@@ -135,5 +142,8 @@ def settle_margin_pct(pairs):
     for required, available in pairs:
         if required <= 0:
             raise MeasureError("a settling time of zero means the window was not seen")
+        if math.isinf(required):
+            worst = min(worst, -100.0)
+            continue
         worst = min(worst, 100.0 * (available - required) / required)
     return worst

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vetsar import measure, ngspice, offset, trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LIBRARY = KIT / "libs.tech/combined/sky130.lib.spice"
+TYPICAL_VDD = 1.8
+
+# search settings, in LSB
+RESOLUTION = 0.02
+FIRST_STEP = 0.05
+WIDE_STEP = 1.0
+SPAN = 64.0
+OVERDRIVE = 0.5
+
+# a 0.1 ns step moves the flip point by under 0.002 LSB against 0.01 ns, at a quarter of the time
+TRAN = "tran 0.1n 50n"
+
+
+def deck(title, includes, vdd, vcm):
+    """Comparator core on its top plates, with the loads it sees in the converter."""
+    kit_text = KIT_CELLS.read_text()
+    logic = (ROOT / "build/logic/vetsar_sar.spice").read_text()
+    top = (ROOT / "spice/vetsar.spice").read_text()
+    lines = [f"* {title}", *includes, f'.include "{ROOT / "spice/vetsar_core.spice"}"', f'.include "{KIT_CELLS}"', "",
+             "* supply, and inputs through the 1 kohm source onto the top plates", f"vsupply vdd 0 {vdd}",
+             f"vinp inp_source 0 dc {vcm}", f"vinn inn_source 0 dc {vcm}",
+             "rinp inp_source inp 1k", "rinn inn_source inn 1k",
+             "* about 4.2 pF each, the top plate's Cs",
+             "xtopp inp 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9",
+             "xtopn inn 0 sky130_fd_pr__cap_mim_m3_1 W=45.9 L=45.9", "",
+             "* comparator clock with real edges through the logic's driver",
+             f"vclock clock_source 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 100n 200n)",
+             "xclockdriver clock_source 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_4", ""]
+    lines += [f"vtrim{bit} trim{bit} 0 0" for bit in range(5)]
+    lines += ["", "xcore inp inn clkc trim0 trim1 trim2 trim3 trim4 outp outn ready_n vdd 0 vetsar_core", "",
+              "* the logic's gates on OUTP and READY_N, other inputs low and outputs open"]
+    lines += offset.net_loads(logic, ["OUTP", "READY_N"], kit_text, "logic")
+    lines += ["", "* the top level's own loads"]
+    lines += offset.net_loads(top, ["OUTP", "OUTN", "READY_N", "CLKC"], kit_text, "top")
+    lines += ["", ".save v(clkc) v(outp) v(outn) v(ready_n)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Comparator:
+    """The core in one circuit of the session: trim pins, inputs, one decision a transient."""
+
+    def __init__(self, session, path, vdd, vcm):
+        self.session, self.vdd, self.vcm = session, vdd, vcm
+        self.lsb = measure.lsb(vdd)
+        self.decisions = 0
+        session.command(f"source {path.name}")
+        session.command(f"delete all\nstop when v(ready_n) < {0.1 * vdd}")
+
+    def set_trim(self, code):
+        for bit in range(5):
+            self.session.command(f"alter vtrim{bit} dc = {self.vdd * ((code >> bit) & 1)}")
+
+    def run(self, vdiff_lsb):
+        volts = vdiff_lsb * self.lsb
+        self.decisions += 1
+        return self.session.command(
+            f"alter vinp dc = {self.vcm + volts / 2:.9f}\nalter vinn dc = {self.vcm - volts / 2:.9f}\n"
+            f"destroy all\n{TRAN}\n"
+            "let outp_end = v(outp)[length(time) - 1]\nlet outn_end = v(outn)[length(time) - 1]\n"
+            "let ready_end = v(ready_n)[length(time) - 1]\nprint outp_end outn_end ready_end")
+
+    def decide(self, vdiff_lsb):
+        return offset.decision(ngspice.measures(self.run(vdiff_lsb)), self.vdd)
+
+    def offset_at(self, code, guess, step):
+        self.set_trim(code)
+        return offset.find_flip(self.decide, guess, step, RESOLUTION, SPAN)
+
+    def decision_ns(self, vdiff_lsb):
+        self.run(vdiff_lsb)
+        half = self.vdd / 2
+        found = ngspice.measures(self.session.command(
+            f"meas tran clkc_rise when v(clkc)={half} rise=1\nmeas tran ready_fall when v(ready_n)={half} fall=1"))
+        if "clkc_rise" not in found or "ready_fall" not in found:
+            raise measure.MeasureError(f"no CLKC rise or READY_N fall at {vdiff_lsb:.3f} LSB")
+        return (found["ready_fall"] - found["clkc_rise"]) * 1e9
+
+
+def sweep(comparator):
+    """Offset at every trim code, each search started from the last offset and step."""
+    offsets = []
+    for code in range(offset.TRIM_CODES):
+        if not offsets:
+            offsets.append(comparator.offset_at(code, 0.0, WIDE_STEP))
+            continue
+        trend = offsets[-1] - offsets[-2] if len(offsets) > 1 else 0.0
+        offsets.append(comparator.offset_at(code, offsets[-1] + trend, FIRST_STEP))
+    return offsets
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    includes = ngspice.header_lines()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shift = float(os.environ.get("SIGNOFF_VCM_SHIFT") or 0)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+
+    header = offset.typical_header(LIBRARY, seed, folder / "typical_header.spice")
+    typical_includes = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    (folder / "typical.sp").write_text(
+        deck("offset, production trim at tt_1v80_27C", typical_includes, TYPICAL_VDD, TYPICAL_VDD / 2))
+    (folder / "corner.sp").write_text(deck(f"offset, {corner}", includes, vdd, vdd / 2 + shift))
+
+    figures = {name: None for name in ("untrimmed_typical_lsb", "trimmed_typical_lsb", "untrimmed_lsb", "trim_code",
+                                       "trimmed_lsb", "trim_step_lsb", "trim_gain", "trim_range_lsb", "decision_ns")}
+    session = offset.Session(folder)
+    try:
+        # production trim at typical with the inputs shorted, then that die's centre offset
+        typical = Comparator(session, folder / "typical.sp", TYPICAL_VDD, TYPICAL_VDD / 2)
+
+        def convert(code):
+            typical.set_trim(code)
+            return trim.MID_CODE if typical.decide(0.0) else trim.MID_CODE - 1
+
+        held = trim.search(convert, votes=1, raises_code=offset.TRIM_RAISES_CODE)
+        figures["trim_code"] = held
+        centre = [typical.offset_at(code, 0.0, WIDE_STEP) for code in offset.CENTRE_CODES]
+        figures["untrimmed_typical_lsb"] = sum(centre) / 2
+        figures["trimmed_typical_lsb"] = typical.offset_at(held, 0.0, WIDE_STEP)
+        session.command("remcirc")
+
+        # every trim code at this corner and common mode
+        comparator = Comparator(session, folder / "corner.sp", vdd, vdd / 2 + shift)
+        offsets = sweep(comparator)
+        figures.update(offset.trim_figures(offsets))
+        figures["untrimmed_lsb"] = offset.untrimmed(offsets)
+        figures["trimmed_lsb"] = offsets[held]
+
+        comparator.set_trim(held)
+        figures["decision_ns"] = max(comparator.decision_ns(offsets[held] + sign * OVERDRIVE) for sign in (1, -1))
+        print(f"decisions: {typical.decisions} at tt_1v80_27C, {comparator.decisions} at {corner}")
+        print("trim code   offset (LSB)")
+        for code, value in enumerate(offsets):
+            print(f"{code:9d}   {value:+8.3f}{'   held' if code == held else ''}")
+    finally:
+        session.close()
+        for name, value in figures.items():
+            print(f"{name} = {value if name == 'trim_code' and value is not None else offset.lsb_text(value)}")
+    if figures["trim_gain"] * (1 if offset.TRIM_RAISES_CODE else -1) > 0:
+        raise measure.MeasureError("the trim moves the offset the wrong way for the production search")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # any failed run, search or parse fails the bench
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,206 @@
+"""Comparator offset and trim figures, and a long-lived ngspice session to take them.
+
+Offset is the differential input INP - INN, in LSB, at which the decision flips: OUTP rises for
+any input above it. A positive offset means INP must exceed INN by that much before OUTP rises.
+"""
+
+import math
+import re
+import subprocess
+
+import numpy as np
+
+from vetsar import measure, ngspice
+
+TRIM_CODES = 32
+CENTRE_CODES = (15, 16)
+
+# with the inputs shorted, a higher TRIM code lowers the offset, so OUTP rises and the code goes up
+TRIM_RAISES_CODE = True
+
+MARKER = "@@ready"
+
+
+def find_flip(decide, guess, step, resolution, span):
+    """Input at which decide() turns from False to True, to within resolution.
+
+    The search starts at guess and steps outward, doubling the step, until the answer changes; it
+    then bisects. decide() must be False below the flip and True above it. No flip within span of
+    the guess is an error.
+    """
+    if step <= 0 or resolution <= 0:
+        raise ValueError("step and resolution must be positive")
+    above = decide(guess)
+    low, high = (None, guess) if above else (guess, None)
+    distance = step
+    while low is None or high is None:
+        if distance > span:
+            raise measure.MeasureError(f"no flip within {span} of {guess:.3f}")
+        probe = guess - distance if above else guess + distance
+        if decide(probe):
+            high = probe
+        else:
+            low = probe
+        distance *= 2
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def decision(values, vdd):
+    """True for OUTP high, False for OUTN high, from the end of one comparator transient.
+
+    Both outputs must sit at opposite rails and READY_N must be low, or the decision was not made.
+    """
+    try:
+        outp, outn, ready = values["outp_end"], values["outn_end"], values["ready_end"]
+    except KeyError as missing:
+        raise measure.MeasureError(f"no {missing.args[0]} in the ngspice output") from None
+    if ready > 0.2 * vdd:
+        raise measure.MeasureError(f"READY_N still at {ready:.3f} V, no decision")
+    if outp > 0.8 * vdd and outn < 0.2 * vdd:
+        return True
+    if outn > 0.8 * vdd and outp < 0.2 * vdd:
+        return False
+    raise measure.MeasureError(f"OUTP {outp:.3f} V and OUTN {outn:.3f} V, no clean decision")
+
+
+def trim_figures(offsets):
+    """Largest step, mean step and full range of the offsets at the 32 trim codes, in LSB."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (TRIM_CODES,) or not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError(f"need {TRIM_CODES} finite offsets, got {offsets.size}")
+    steps = np.diff(offsets)
+    return {
+        "trim_step_lsb": float(np.max(np.abs(steps))),
+        "trim_gain": float(np.mean(steps)),
+        "trim_range_lsb": float(abs(offsets[-1] - offsets[0])),
+    }
+
+
+def untrimmed(offsets):
+    """Offset at the centre of the trim range, where the arrays on Di+ and Di- balance."""
+    first, second = (offsets[code] for code in CENTRE_CODES)
+    return (first + second) / 2
+
+
+def typical_header(library, seed, path):
+    """tt at 1.8 V and 27 C from the kit's combined library, with this run's mismatch seed.
+
+    The section's includes are written out in full, as the signoff header does, because a .lib
+    call costs several seconds of parsing.
+    """
+    section = "tt_mm" if seed else "tt"
+    text = library.read_text()
+    found = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", text)
+    if not found:
+        raise measure.MeasureError(f"{library} has no section {section}")
+    lines = [f"* tt_1v80_27C{f' sample seed {seed}' if seed else ''}"]
+    for line in found[1].splitlines():
+        if line.lower().startswith(".include"):
+            line = f".include {library.parent / line.split()[1]}"
+        lines.append(line)
+    lines += [f".option seed={seed or 1}", ".temp 27", ".param vdd=1.8"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cell_ports(kit_text, cells):
+    """Port names of the kit's standard cells, by cell name."""
+    ports = {}
+    for match in re.finditer(r"(?mi)^\.subckt\s+(\S+)\s+([^\n]*)", kit_text):
+        if match[1].lower() in cells:
+            ports[match[1].lower()] = match[2].split()
+    missing = set(cells) - set(ports)
+    if missing:
+        raise measure.MeasureError(f"the kit's cell netlist lacks {', '.join(sorted(missing))}")
+    return ports
+
+
+def net_loads(netlist_text, nets, kit_text, prefix):
+    """Bench copies of the kit cells and wire capacitors that hang on nets in a netlist.
+
+    Each cell keeps its pin on the net; every other input is tied low and each output floats, and
+    the supply pins go to vdd and 0. Nets are matched without regard to case.
+    """
+    wanted = {net.lower() for net in nets}
+    outputs = {"x", "y", "q", "q_n", "cout", "sum", "hi", "lo", "gclk", "z"}
+    supplies = {"vgnd": "0", "vnb": "0", "vpb": "vdd", "vpwr": "vdd"}
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    instances = []
+    for line in joined.splitlines():
+        fields = line.split()
+        if len(fields) < 3 or not ({field.lower() for field in fields[1:]} & wanted):
+            continue
+        if fields[0][0].lower() == "c" and len(fields) == 4:
+            nodes = ["0" if node.lower() == "vss" else node.lower() for node in fields[1:3]]
+            instances.append((fields[0], None, nodes, fields[3]))
+        elif fields[0][0].lower() == "x" and fields[-1].lower().startswith("sky130_fd_sc_hd__"):
+            instances.append((fields[0], fields[-1].lower(), fields[1:-1], None))
+    ports = cell_ports(kit_text, {cell for _, cell, _, _ in instances if cell})
+    lines = []
+    for original, cell, pins, value in instances:
+        name = f"{original[0]}{prefix}_{original[1:]}"
+        if cell is None:
+            lines.append(f"{name} {' '.join(pins)} {value}")
+            continue
+        if len(pins) != len(ports[cell]):
+            raise measure.MeasureError(f"{name}: {len(pins)} pins for {cell}, which has {len(ports[cell])}")
+        nodes = []
+        for port, pin in zip(ports[cell], pins):
+            if pin.lower() in wanted:
+                nodes.append(pin.lower())
+            elif port.lower() in supplies:
+                nodes.append(supplies[port.lower()])
+            elif port.lower() in outputs:
+                nodes.append(f"{name[1:]}_{port.lower()}")
+            else:
+                nodes.append("0")
+        lines.append(f"{name} {' '.join(nodes)} {cell}")
+    return lines
+
+
+class Session:
+    """One ngspice process in pipe mode, fed a command at a time."""
+
+    def __init__(self, folder):
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=ngspice.environment())
+        self.log = open(folder / "session.log", "w")
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        """Run commands; return what they printed. An error line or an exit of ngspice raises."""
+        self.log.write(text + "\n")
+        self.process.stdin.write(f"{text}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise ngspice.SimulationError(f"ngspice ended during: {text.splitlines()[0]}")
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        found = [line.strip() for line in lines if ngspice.ERROR.search(line)]
+        if found:
+            raise ngspice.SimulationError(f"{text.splitlines()[0]}: {found[0]}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+def lsb_text(value):
+    return "nan" if value is None or not math.isfinite(value) else f"{value:.4f}"
