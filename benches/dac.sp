@@ -73,9 +73,10 @@ vclkc clkc_source 0 0
 xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4
 xcore topp topn clkc 0 0 0 0 vbench outp outn ready_n vdd 0 vetsar_core
 
-* known charge, +q into topp and -q into topn at 230 ns, after the return to 128
+* known charge at 230 ns, after the return to 128: +q into topp, -q out of topn
 .param charge=50f
-iinject topn topp pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 0)
+iinjectp 0 topp pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 0)
+iinjectn topn 0 pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 0)
 
 .tran 0.1n 260n
 .save v(topp) v(topn) v(dacp7)
@@ -89,7 +90,8 @@ set num_threads=1
 run
 let difference = v(topp)-v(topn)
 
-* the top plates fall as the code rises, so each step v(k-1)-v(k) is positive and so is lsb_measured
+* the differential top plate falls as the code rises, so each step v(k-1)-v(k) is positive, and
+* dnl_mid_lsb is positive when the 127 to 128 step is wider than the mean step
 meas tran v0 find difference at=75n
 meas tran v127 find difference at=115n
 meas tran v128 find difference at=155n
@@ -97,16 +99,18 @@ meas tran v255 find difference at=195n
 let lsb_measured = (v0-v255)/255
 let dnl_mid_lsb = (v127-v128)/lsb_measured-1
 let gain_error_pct = 100*(lsb_measured/lsb-1)
-print lsb_measured dnl_mid_lsb gain_error_pct
+print lsb_measured
+print dnl_mid_lsb
+print gain_error_pct
 
-* differential-mode capacitance of one side, as the dac steps see it
-meas tran before find difference at=229n
-meas tran after find difference at=255n
-let top_cap_ff = 2*charge/(after-before)*1e15
+* capacitance of one top plate in differential mode, as the dac steps see it
+meas tran v_uncharged find difference at=229n
+meas tran v_charged find difference at=255n
+let top_cap_ff = 2*charge/(v_charged-v_uncharged)*1e15
 print top_cap_ff
 
-* msb settling: from the msb driver input crossing vdd/2 until the differential top plate stays within
-* 0.25 lsb (vdd/1536) of its value at 75 ns
+* msb settling, 128 to 0: from the msb driver input crossing vdd/2 until the differential top plate
+* stays within 0.25 lsb of its value at 75 ns, one differential lsb being vdd/384
 meas tran msb_edge when v(dacp7)=half fall=1
 let error = abs(difference-v0)/lsb
 meas tran settled when error=0.25 cross=last from=40n to=75n

@@ -12,9 +12,9 @@ module vetsar_sar (
   output logic       done
 );
 
-  // dlygate4sd3_1 stages between phase and phase_d, about 0.5 ns each at tt
-  // 8 stages left the DAC and Di recovery only 16 % spare at tt, below the 30 % the contract asks
-  localparam int SETTLE_STAGES = 11;
+  // dlygate4sd3_1 stages between phase and phase_d, about 0.5 ns each at tt. Eleven left the
+  // MSB step still moving at the re-arm at ss_1v62_m20C, so five more were added.
+  localparam int SETTLE_STAGES = 16;
 
   logic       conv_rst_n;
   logic       ready_delayed;

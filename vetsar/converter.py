@@ -1,6 +1,7 @@
 """Transient decks of the whole converter, and the figures read from their waveforms."""
 
 import os
+from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,6 +60,7 @@ class Conversion:
     setup: list = field(default_factory=list)
     settle: list = field(default_factory=list)
     dac_error_lsb: float = None
+    run_seconds: float = None
 
 
 def probes():
@@ -205,7 +207,9 @@ def simulate(conversions, vdd, folder, jobs):
         place = Path(folder) / conversion.name
         place.mkdir(parents=True, exist_ok=True)
         (place / "deck.sp").write_text(deck(conversion, vdd, includes))
+        start = monotonic()
         ngspice.run(place / "deck.sp")
+        conversion.run_seconds = monotonic() - start
         return evaluate(conversion, measure.read_table(place / "wave.txt", columns()), vdd)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

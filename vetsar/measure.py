@@ -113,8 +113,9 @@ def settling(time, topdiff, dip, din, ready_falls, rearm_rises, vdd):
     Required is the later of the top-plate difference settling to 0.25 LSB of its value at the
     re-arm, and both Di nodes being back within 50 mV of VDD. The value at the re-arm is taken as
     final because the comparator's own kickback moves the top plates as soon as it integrates. A
-    DAC that still moves by more than 0.025 LSB in the last 0.2 ns before the re-arm has not
-    settled, and its required time is infinite.
+    DAC that still moves by more than 0.1 LSB in the last 0.5 ns before the re-arm has not
+    settled, and its required time is infinite. The clock edge itself kicks the top plates by a
+    few hundredths of an LSB just before the re-arm, which this bound leaves alone.
     """
     band = 0.25 * lsb(vdd)
     results = []
@@ -123,7 +124,7 @@ def settling(time, topdiff, dip, din, ready_falls, rearm_rises, vdd):
         if rearm is None:
             continue
         final = np.interp(rearm, time, topdiff)
-        if abs(final - np.interp(rearm - 0.2e-9, time, topdiff)) > 0.1 * band:
+        if abs(final - np.interp(rearm - 0.5e-9, time, topdiff)) > 0.4 * band:
             results.append((math.inf, rearm - ready))
             continue
         dac_done = last_outside(time, topdiff, ready, rearm, final, band)

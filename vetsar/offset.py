@@ -20,6 +20,9 @@ TRIM_RAISES_CODE = True
 
 MARKER = "@@ready"
 
+# faults that an interactive session reports without an error line
+SESSION_FAULT = re.compile(r"no such command|is not available|interrupted due to error", re.I)
+
 
 def find_flip(decide, guess, step, resolution, span):
     """Input at which decide() turns from False to True, to within resolution.
@@ -172,7 +175,7 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         env=ngspice.environment())
         self.log = open(folder / "session.log", "w")
-        self.command("set num_threads=1")
+        self.command("set num_threads=1\nset noinit")
 
     def command(self, text):
         """Run commands; return what they printed. An error line or an exit of ngspice raises."""
@@ -189,7 +192,7 @@ class Session:
             lines.append(line)
         output = "".join(lines)
         self.log.write(output)
-        found = [line.strip() for line in lines if ngspice.ERROR.search(line)]
+        found = [line.strip() for line in lines if ngspice.ERROR.search(line) or SESSION_FAULT.search(line)]
         if found:
             raise ngspice.SimulationError(f"{text.splitlines()[0]}: {found[0]}")
         return output

@@ -33,18 +33,18 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l12 sig_type=std_logic lab=CLKC}
 T {tail, sets the integration current} 790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l14 sig_type=std_logic lab=DIP}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=CLKC}
-T {di precharge in reset} 1150 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {di precharge, W=2 for recovery within 50 mV in 2 ns at ss} 1150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=CLKC}
-T {di precharge in reset} 70 180 0 0 0.2 0.2 {}
+T {di precharge, W=2 for recovery within 50 mV in 2 ns at ss} 70 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 360 200 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l22 sig_type=std_logic lab=LTOP}

@@ -1,0 +1,184 @@
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import pytest
+
+from vetsar import measure, ngspice, offset
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def comparator(flip):
+    """Ideal comparator: OUTP high for inputs above its offset; counts its decisions."""
+    calls = []
+
+    def decide(vdiff):
+        calls.append(vdiff)
+        return vdiff > flip
+    return decide, calls
+
+
+# search
+
+@pytest.mark.parametrize("flip", [-7.31, -0.26, 0.0, 0.013, 3.9])
+@pytest.mark.parametrize("guess", [-2.0, 0.0, 1.5])
+def test_search_finds_the_flip_to_its_resolution(flip, guess):
+    decide, _ = comparator(flip)
+    found = offset.find_flip(decide, guess, 0.05, 0.02, 64)
+    assert abs(found - flip) <= 0.01
+
+
+def test_warm_start_costs_few_decisions():
+    decide, calls = comparator(0.37)
+    offset.find_flip(decide, 0.33, 0.05, 0.02, 64)
+    assert len(calls) <= 5
+
+
+def test_offset_sign_follows_the_input_that_must_win():
+    # OUTP rises only with INP above INN by 0.8 LSB: the offset is +0.8
+    decide, _ = comparator(0.8)
+    assert offset.find_flip(decide, 0.0, 1.0, 0.02, 64) == pytest.approx(0.8, abs=0.01)
+
+
+def test_swapped_decision_fails():
+    with pytest.raises(measure.MeasureError):
+        offset.find_flip(lambda vdiff: vdiff < 0.5, 0.0, 0.05, 0.02, 64)
+
+
+def test_flip_out_of_span_fails():
+    decide, _ = comparator(100.0)
+    with pytest.raises(measure.MeasureError):
+        offset.find_flip(decide, 0.0, 0.05, 0.02, 64)
+
+
+def test_bad_settings_fail():
+    decide, _ = comparator(0.0)
+    with pytest.raises(ValueError):
+        offset.find_flip(decide, 0.0, 0.0, 0.02, 64)
+
+
+# decisions read from ngspice
+
+def test_decision_from_session_output():
+    values = ngspice.measures((CASES / "offset_decision.txt").read_text())
+    assert values["outp_end"] == pytest.approx(1.7972535711)
+    assert offset.decision(values, 1.8) is True
+
+
+def test_decision_for_outn():
+    assert offset.decision({"outp_end": 0.01, "outn_end": 1.79, "ready_end": 0.0}, 1.8) is False
+
+
+@pytest.mark.parametrize("values", [
+    {"outp_end": 0.9, "outn_end": 0.9, "ready_end": 0.0},
+    {"outp_end": 1.8, "outn_end": 1.8, "ready_end": 0.0},
+    {"outp_end": 1.8, "outn_end": 0.0, "ready_end": 1.8},
+    {"outp_end": 1.8, "ready_end": 0.0},
+])
+def test_undecided_or_missing_fails(values):
+    with pytest.raises(measure.MeasureError):
+        offset.decision(values, 1.8)
+
+
+def test_garbled_output_fails():
+    values = ngspice.measures("outp_end = 1.79ee\noutn_end = -2e-4\nready_end = 0.01\n")
+    with pytest.raises(measure.MeasureError):
+        offset.decision(values, 1.8)
+
+
+# trim figures
+
+def linear(start, step):
+    return [start + step * code for code in range(32)]
+
+
+def test_figures_of_an_even_trim():
+    figures = offset.trim_figures(linear(5.5, -0.35))
+    assert figures["trim_step_lsb"] == pytest.approx(0.35)
+    assert figures["trim_gain"] == pytest.approx(-0.35)
+    assert figures["trim_range_lsb"] == pytest.approx(31 * 0.35)
+
+
+@pytest.mark.parametrize("where", [0, 30])
+def test_largest_step_is_found_at_either_end(where):
+    offsets = linear(5.5, -0.3)
+    for code in range(where + 1, 32):
+        offsets[code] -= 0.2
+    assert offset.trim_figures(offsets)["trim_step_lsb"] == pytest.approx(0.5)
+
+
+def test_a_backward_step_counts_by_its_size():
+    offsets = linear(5.5, -0.3)
+    for code in range(16, 32):
+        offsets[code] += 0.9
+    assert offset.trim_figures(offsets)["trim_step_lsb"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("offsets", [linear(0, 0.3)[:31], linear(0, 0.3)[:15] + [float("nan")] + linear(0, 0.3)[16:]])
+def test_short_or_broken_sweep_fails(offsets):
+    with pytest.raises(measure.MeasureError):
+        offset.trim_figures(offsets)
+
+
+def test_untrimmed_is_the_centre_of_the_range():
+    offsets = linear(4.65, -0.3)
+    assert offset.untrimmed(offsets) == pytest.approx(0.0)
+    offsets[15], offsets[16] = 0.5, 0.1
+    assert offset.untrimmed(offsets) == pytest.approx(0.3)
+
+
+# deck parts
+
+def test_loads_copy_the_gates_on_the_nets():
+    lines = offset.net_loads((CASES / "offset_logic.spice").read_text(), ["OUTP", "READY_N"],
+                             (CASES / "offset_cells.spice").read_text(), "logic")
+    assert lines == [
+        "xlogic_1 outp 0 0 0 vdd vdd logic_1_y sky130_fd_sc_hd__nand2_1",
+        "xlogic_2 0 outp 0 0 0 vdd vdd logic_2_x sky130_fd_sc_hd__mux2_1",
+        "xlogic_3 ready_n 0 0 0 0 vdd vdd logic_3_q sky130_fd_sc_hd__dfrtp_1",
+        "clogic_wire_outp outp 0 6f",
+    ]
+
+
+def test_loads_with_an_unknown_cell_fail():
+    with pytest.raises(measure.MeasureError):
+        offset.net_loads((CASES / "offset_logic.spice").read_text(), ["OUTP"], "", "logic")
+
+
+@pytest.mark.parametrize("seed, section", [("7", "MC_MM_SWITCH=1"), ("", "MC_MM_SWITCH=0")])
+def test_typical_header(tmp_path, seed, section):
+    text = offset.typical_header(CASES / "offset_library.spice", seed, tmp_path / "header.spice").read_text()
+    assert section in text
+    assert f".include {CASES / 'continuous/parameters_fet_tt.spice'}" in text
+    assert f".option seed={seed or 1}" in text and ".temp 27" in text and ".param vdd=1.8" in text
+
+
+def test_typical_header_without_the_section_fails(tmp_path):
+    library = tmp_path / "library.spice"
+    library.write_text(".lib ss\n.endl ss\n")
+    with pytest.raises(measure.MeasureError):
+        offset.typical_header(library, "3", tmp_path / "header.spice")
+
+
+# session
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_session_runs_and_reports_faults(tmp_path):
+    (tmp_path / "rc.sp").write_text("* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.end\n")
+    session = offset.Session(tmp_path)
+    try:
+        session.command("source rc.sp")
+        text = session.command("tran 0.1n 10n\nlet b_end = v(b)[length(time) - 1]\nprint b_end")
+        assert ngspice.measures(text)["b_end"] == pytest.approx(1.0, abs=1e-3)
+        for wrong in ("no_such_thing 3", "print v(nowhere)"):
+            with pytest.raises(ngspice.SimulationError):
+                session.command(wrong)
+        with pytest.raises(ngspice.SimulationError):
+            session.command("quit")
+    finally:
+        session.close()
