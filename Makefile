@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac logic convert test clean
+.PHONY: all netlists dac logic setup convert test clean
 
 all: netlists dac logic
 
@@ -31,10 +31,16 @@ build/logic/vetsar_sar.spice: rtl/vetsar_sar.sv scripts/synth_logic.ys scripts/g
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_logic.ys
 	$(PYTHON) scripts/gates_to_spice.py build/logic/vetsar_sar.json vetsar_sar > $@
 
-convert: all
-	$(PYTHON) benches/converter.py --corner tt_1v80_27C
+RESULT := build/signoff/vetsar.sim.converter/spec/converter/tt_1v80_27C/command.log
 
-test: all
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+convert: setup all
+	signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C
+	@cat $(RESULT)
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,12 +1,13 @@
 * vetsar input-referred noise: sampling kT/C and comparator first stage, a .noise estimate
 
-* ngspice has no periodic noise analysis and its devices are silent in transient, so both parts are
-* estimated from .noise at fixed bias points: the sampling network tracking, and the first stage at
-* its integration bias with the result band-limited to the integrator's noise bandwidth 1/(2 t_int)
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate
+* from .noise at two fixed bias points. the sampling network is analysed while tracking, and the first
+* stage of the comparator at its integration bias, band-limited to the integrator's noise bandwidth 1/(2 t_int)
 
 .include spice/vetsar_dac_array.spice
 .include spice/vetsar_core.spice
 
+* klu gives wrong .noise results, so the sparse solver is forced
 .option sparse
 
 .param vcm_shift=0
@@ -55,10 +56,10 @@ vclkc clkc_source 0 pwl(0 0 30n 0 30.1n {vdd})
 xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4
 xcore topp topn clkc 0 0 0 0 vbench outp outn ready_n vdd 0 vetsar_core
 
-* second core for the first-stage noise: clock high, inputs at the common mode, and di+/di- held at dc
-* through inductors; vhold is set from the transient
-* the inductors are raised to 1 GH only for .noise, so that di+/di- float at every analysed frequency,
-* because at that value the transient fails on its first step
+* second core for the first-stage noise, clocked, with its inputs at the common mode and di+/di- held
+* at vhold through inductors
+* the inductors stay at 1 uH in the transient and are raised to 1 GH for .noise, so that di+/di- float at
+* every analysed frequency, because a 1 GH inductor stops the transient at its first step
 vcinp cinp 0 dc {vcm} ac 1
 vcinn cinn 0 {vcm}
 xcclkbuffer vbench 0 0 vbench vbench cclkc sky130_fd_sc_hd__clkbuf_4

@@ -143,13 +143,14 @@ def main():
         comparator.set_trim(held)
         figures["decision_ns"] = max(comparator.decision_ns(offsets[held] + sign * OVERDRIVE) for sign in (1, -1))
         print(f"decisions: {typical.decisions} at tt_1v80_27C, {comparator.decisions} at {corner}")
+        print("untrimmed offset: mean of trim codes 15 and 16, the centre of the range")
         print("trim code   offset (LSB)")
         for code, value in enumerate(offsets):
             print(f"{code:9d}   {value:+8.3f}{'   held' if code == held else ''}")
     finally:
         session.close()
         for name, value in figures.items():
-            print(f"{name} = {value if name == 'trim_code' and value is not None else offset.lsb_text(value)}")
+            print(f"{name} = {value if name == 'trim_code' and value is not None else offset.figure_text(value)}")
     if figures["trim_gain"] * (1 if offset.TRIM_RAISES_CODE else -1) > 0:
         raise measure.MeasureError("the trim moves the offset the wrong way for the production search")
 

@@ -1,9 +1,9 @@
 * vetsar supply power at 2 MS/s, eight conversions of a varying input
 
-.include ../spice/vetsar_dac_array.spice
-.include ../spice/vetsar_core.spice
-.include ../build/logic/vetsar_sar.spice
-.include ../spice/vetsar.spice
+.include spice/vetsar_dac_array.spice
+.include spice/vetsar_core.spice
+.include build/logic/vetsar_sar.spice
+.include spice/vetsar.spice
 
 .param vcm_shift=0
 .param lsb={vdd/384}
@@ -47,8 +47,10 @@ cload6 data6 0 5f
 cload7 data7 0 5f
 cloaddone done 0 5f
 
+* the default trtol lets the self-timed loop run past eight decisions
+.option klu bypass=1 trtol=1
 .save i(vsupply) v(done) v(clk)
-.tran 0.1n 4250n
+.tran 0.1n 4250n 0 0.5n
 
 * eight whole periods after the first edge
 .meas tran supply_current avg i(vsupply) from=250n to=4250n

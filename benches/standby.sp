@@ -1,9 +1,9 @@
 * vetsar standby current, sample clock stopped low after a conversion, then stopped high
 
-.include ../spice/vetsar_dac_array.spice
-.include ../spice/vetsar_core.spice
-.include ../build/logic/vetsar_sar.spice
-.include ../spice/vetsar.spice
+.include spice/vetsar_dac_array.spice
+.include spice/vetsar_core.spice
+.include build/logic/vetsar_sar.spice
+.include spice/vetsar.spice
 
 .param vcm_shift=0
 .param vcm={vdd/2+vcm_shift}
@@ -16,8 +16,8 @@ vinn inn_source 0 {vcm-0.1}
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* one conversion, clock low until 3 us, then high
-vclock clk_source 0 pwl(0 {vdd} 200n {vdd} 201n 0 3000n 0 3001n {vdd})
+* one conversion, clock low until 1.5 us, then high
+vclock clk_source 0 pwl(0 {vdd} 200n {vdd} 201n 0 1500n 0 1501n {vdd})
 xclockbuffer clk_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
 
 vreset rst_n 0 {vdd}
@@ -40,13 +40,15 @@ cload6 data6 0 5f
 cload7 data7 0 5f
 cloaddone done 0 5f
 
+* the default trtol lets the self-timed loop run past eight decisions
+.option klu trtol=1
 .save i(vsupply) v(done)
-.tran 1n 6000n
+.tran 1n 3000n 0 0.5n
 
-* windows start 2 us after each clock edge, so switching has died away
+* windows start 1 us after each clock edge, so switching has died away
 .meas tran conversion_done when v(done)='vdd/2' rise=1
-.meas tran current_clock_low avg i(vsupply) from=2500n to=3000n
-.meas tran current_clock_high avg i(vsupply) from=5500n to=6000n
+.meas tran current_clock_low avg i(vsupply) from=1000n to=1500n
+.meas tran current_clock_high avg i(vsupply) from=2500n to=3000n
 .meas tran clock_low_na param='-current_clock_low*1e9'
 .meas tran clock_high_na param='-current_clock_high*1e9'
 .meas tran supply_na param='max(clock_low_na, clock_high_na)'

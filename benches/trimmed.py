@@ -12,8 +12,8 @@ from vetsar.converter import Conversion, columns, deck, sequence_codes, sequence
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
 TYPICAL_VDD = 1.8
 
-# a higher TRIM code lowers the output code with the inputs shorted
-TRIM_RAISES_CODE = False
+# a higher TRIM code raises the output code with the inputs shorted
+TRIM_RAISES_CODE = True
 
 
 def typical_header(folder):

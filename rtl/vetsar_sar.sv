@@ -13,8 +13,8 @@ module vetsar_sar (
 );
 
   // dlygate4sd3_1 stages between phase and phase_d, about 0.5 ns each at tt. Eleven left the
-  // MSB step still moving at the re-arm at ss_1v62_m20C, so five more were added.
-  localparam int SETTLE_STAGES = 16;
+  // MSB step still moving at the re-arm at ss_1v62_m20C, and sixteen left 26 % spare there.
+  localparam int SETTLE_STAGES = 18;
 
   logic       conv_rst_n;
   logic       ready_delayed;

@@ -96,8 +96,9 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False):
               "+ data0 data1 data2 data3 data4 data5 data6 data7 done vdd 0 vetsar", ""]
     lines += [f"cload{bit} data{bit} 0 5f" for bit in range(8)] + ["cloaddone done 0 5f", ""]
     stop = max(time for time, _ in clock)
-    # device bypass halves the run time and moves the margins by under 10 ps
-    lines += [".option klu bypass=1", f".save {saved}", f".tran 0.1n {stop}n", "", ".control"]
+    # trtol=1 and a 0.1 ns ceiling agree with a fixed 0.025 ns step to 0.5 ns in conversion time and
+    # 1 % in settling margin. Looser settings moved the margins, and a 0.5 ns ceiling moved a code.
+    lines += [".option klu bypass=1 trtol=1", f".save {saved}", f".tran 0.1n {stop}n 0 0.1n", "", ".control"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
     lines += ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -115,7 +116,7 @@ def deck(conversion, vdd, includes):
     return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}", stop_at_done=True)
 
 
-def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=500, high_ns=120):
+def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120):
     """Back-to-back conversions: each level steps in as its tracking phase starts."""
     vcm = vdd / 2 + vcm_shift
     inputs, clock = [], [(0, vdd)]
@@ -133,7 +134,7 @@ def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=500, high_ns
     return stimulus(vdd, inputs, clock, trim, includes, f"converter, {len(vdiffs)} conversions back to back")
 
 
-def sequence_codes(table, vdd, count, period_ns=500, high_ns=120):
+def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):
     """(code, conversion_ns) of each period, read just before the next tracking phase."""
     time = table["time"]
     done_rises = measure.crossings(time, table["v(done)"], vdd / 2, "rise")

@@ -186,7 +186,8 @@ class Session:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                raise ngspice.SimulationError(f"ngspice ended during: {text.splitlines()[0]}")
+                last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
+                raise ngspice.SimulationError(f"ngspice ended during: {text.splitlines()[0]} ({last})")
             if line.strip() == MARKER:
                 break
             lines.append(line)
@@ -205,5 +206,5 @@ class Session:
         self.log.close()
 
 
-def lsb_text(value):
+def figure_text(value):
     return "nan" if value is None or not math.isfinite(value) else f"{value:.4f}"
