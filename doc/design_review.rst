@@ -50,7 +50,9 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - serious
      - 16-level set converted once a corner, with the model agreement printed by the same bench.
        One conversion is timed at ss_1v62_m20C first and held to 20 s of one core.
-     - README, conversion timing and CI wall time.
+     - README, conversion timing and CI wall time. The 20 s is not met: a conversion at
+       ss_1v62_m20C costs 44 s of one core with the step that the accuracy study needs
+       (``conversion_cost`` in ``signoff/pending``).
    * - 7
      - OUTP and OUTN carried unequal loads, a systematic offset.
      - minor
@@ -93,6 +95,8 @@ covering run exists but its row is still on the open list in ``signoff/pending``
    * - 14
      - Nothing required OUTP to reach the register's data pins before the capture edge.
      - serious
-     - The capture clock is READY_N through a delay cell, and a setup margin is measured at the
-       data pins of the successive-approximation register.
-     - Converter bench, ``setup_margin_ns`` (at least 0.1 ns).
+     - The capture clock is READY_N through a delay cell. The setup margin is measured at the
+       data pin of every code and result flop against that flop's own clock, and for each
+       decision at the pin that stores it, so a late OUTP cannot pass by being paired with a
+       later edge.
+     - Converter bench, ``setup_margin_ns`` (at least 0.1 ns at every corner).

@@ -19,6 +19,7 @@ module vetsar_sar (
   logic       conv_rst_n;
   logic       ready_delayed;
   logic       cap_clk;
+  logic       data_clk;
   logic [7:0] sel;
   logic [7:0] code;
   logic       phase;
@@ -29,6 +30,7 @@ module vetsar_sar (
   logic       comparator_reset;
   logic       clkc_gated;
   logic       done_early;
+  logic       done_late;
   logic       clk_b;
 
   // conversion clear, held while tracking and in reset
@@ -57,11 +59,16 @@ module vetsar_sar (
     end
   end
 
+  // result clock: the capture clock passed for the eighth capture only, so the eight result
+  // flops clock once a conversion instead of at every decision. The kit's clock gate latches GATE
+  // while CLK is low, and sel[0] changes only just after a rising edge, so data_clk cannot glitch.
+  sky130_fd_sc_hd__dlclkp_1 data_clock_gate (.CLK(cap_clk), .GATE(sel[0]), .GCLK(data_clk));
+
   // result, cleared by reset only so that an abandoned conversion keeps it
-  always_ff @(posedge cap_clk or negedge rst_n) begin
+  always_ff @(posedge data_clk or negedge rst_n) begin
     if (!rst_n)
       data <= 8'h00;
-    else if (sel[0])
+    else
       data <= {code[7:1], outp};
   end
 
@@ -95,9 +102,12 @@ module vetsar_sar (
   assign dacp = fin ? 8'b1000_0000 : code;
   assign dacn = ~dacp;
 
-  // done, at least 0.5 ns after data
+  // done, at least 0.5 ns after data. fin and the result flops switch on the same capture, the
+  // result flops a clock gate later, so two cells left only 0.53 ns at ff_1v98_85C; three are
+  // taken for margin over mismatch and the crossings.
   sky130_fd_sc_hd__dlygate4sd3_1 done_delay_first (.A(fin), .X(done_early));
-  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_second (.A(done_early), .X(done));
+  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_second (.A(done_early), .X(done_late));
+  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_third (.A(done_late), .X(done));
 
   // switch control
   assign clk_b = ~clk;

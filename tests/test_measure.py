@@ -54,6 +54,28 @@ def test_setup_margin():
         measure.setup_margins([3.0], [1.5], 0.35)
 
 
+def test_decision_setup_margin():
+    time = np.linspace(0, 10, 1001)
+    vdd = 1.8
+    early = np.where(time < 2.0, 0.0, vdd)          # reaches 1 at 2.0
+    late = np.where(time < 6.0, 0.0, vdd)           # reaches 1 only after its edge at 5.0
+    falls = np.where(time < 3.0, vdd, 0.0)          # reaches 0 at 3.0
+    still = np.zeros_like(time)                     # a 0 that never moved
+    margins = measure.decision_setup_margins(
+        time, [early, late, falls, still], [4.0, 5.0, 4.0, 4.0], [True, True, False, False],
+        [1.0, 1.0, 1.0, 1.0], 0.35, vdd)
+    assert margins == pytest.approx([1.65, -1.35, 0.65, 2.65], abs=0.02)
+    # swapped answer: a pin at 1 for a decision of 0 never falls
+    assert measure.decision_setup_margins(time, [early], [4.0], [False], [1.0], 0.35, vdd) == [-math.inf]
+    # the worst of unequal margins in both orders
+    for order in ([early, falls], [falls, early]):
+        decisions = [pin is early for pin in order]
+        assert min(measure.decision_setup_margins(time, order, [4.0, 4.0], decisions, [1.0, 1.0], 0.35, vdd)) \
+            == pytest.approx(0.65, abs=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_setup_margins(time, [early], [4.0, 5.0], [True], [1.0], 0.35, vdd)
+
+
 def test_settling_of_an_exponential_step():
     vdd, tau = 1.8, 1e-9
     time = np.linspace(0, 20e-9, 20001)

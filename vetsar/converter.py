@@ -24,24 +24,49 @@ LOGIC_NETLIST = ROOT / "build/logic/vetsar_sar.spice"
 
 
 def register_data_nets(netlist=LOGIC_NETLIST):
-    """Probe names of the D pins of the code and DATA flops, read from the synthesised netlist.
+    """Probe names of the D pins of the code and DATA flops, read from the synthesised netlist."""
+    flops = register_data_map(netlist)
+    return [flops[name][0] for name in sorted(flops)]
+
+
+def register_data_map(netlist=LOGIC_NETLIST):
+    """{flop output: (probe of its D pin, probe of its clock)} for the code and DATA flops.
 
     Synthesis names these nets itself, so they are looked up by the flop's output (code_K or DATAK).
+    A net that is a port of the logic is probed at the macro's level, where it has that name.
     """
     try:
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise measure.MeasureError(f"no logic netlist: {error}") from None
-    nets = {}
+    ports, in_header = set(), False
+    for line in lines:
+        fields = line.split()
+        if fields[:1] == [".subckt"]:
+            ports.update(fields[2:])
+            in_header = True
+        elif in_header and fields[:1] == ["+"]:
+            ports.update(fields[1:])
+        else:
+            in_header = False
+
+    def probe(net):
+        return f"xdut.{net.lower()}" if net in ports else f"xdut.xlogic.{net.lower()}"
+
+    flops = {}
     for line in lines:
         fields = line.split()
         if len(fields) == 10 and fields[-1] in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"):
-            output, data = fields[8], fields[2]
+            clock, data, output = fields[1], fields[2], fields[8]
             if output.startswith("code_") or output.startswith("DATA"):
-                nets[output] = f"xdut.xlogic.{data.lower()}"
-    if len(nets) != 16:
-        raise measure.MeasureError(f"{netlist}: found {len(nets)} code and DATA flops, not 16")
-    return [nets[name] for name in sorted(nets)]
+                flops[output] = (probe(data), probe(clock))
+    if len(flops) != 16:
+        raise measure.MeasureError(f"{netlist}: found {len(flops)} code and DATA flops, not 16")
+    return flops
+
+
+def register_clocks(netlist=LOGIC_NETLIST):
+    return sorted({clock for _, clock in register_data_map(netlist).values()})
 
 
 @dataclass
@@ -60,14 +85,16 @@ class Conversion:
     setup: list = field(default_factory=list)
     settle: list = field(default_factory=list)
     dac_error_lsb: float = None
+    done_after_data_ns: float = None
     run_seconds: float = None
 
 
 def probes():
     register_data = register_data_nets()
     bits = [f"data{bit}" for bit in range(8)] + [f"xdut.dacp{bit}" for bit in range(8)]
-    return ["clk", "done", "xdut.clkc", "xdut.ready_n", "xdut.topp", "xdut.topn", CAPTURE_CLOCK,
-            *FIRST_STAGE, *register_data, *bits]
+    clocks = [clock for clock in register_clocks() if clock != CAPTURE_CLOCK]
+    return ["clk", "done", "xdut.clkc", "xdut.ready_n", "xdut.outp", "xdut.topp", "xdut.topn", CAPTURE_CLOCK,
+            *clocks, *FIRST_STAGE, *[net for net in register_data if net != "xdut.outp"], *bits]
 
 
 def columns():
@@ -96,9 +123,17 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False):
               "+ data0 data1 data2 data3 data4 data5 data6 data7 done vdd 0 vetsar", ""]
     lines += [f"cload{bit} data{bit} 0 5f" for bit in range(8)] + ["cloaddone done 0 5f", ""]
     stop = max(time for time, _ in clock)
-    # trtol=1 and a 0.1 ns ceiling agree with a fixed 0.025 ns step to 0.5 ns in conversion time and
-    # 1 % in settling margin. Looser settings moved the margins, and a 0.5 ns ceiling moved a code.
-    lines += [".option klu bypass=1 trtol=1", f".save {saved}", f".tran 0.1n {stop}n 0 0.1n", "", ".control"]
+    # Step control, against a 0.025 ns ceiling with trtol=1 at ss_1v62_m20C (conversion 75.6 ns,
+    # settling margin 37.0 %): a 0.05 ns ceiling at the default trtol gives 76.6 ns and 38.1 % for
+    # 44 s of one core, trtol=1 with a 0.1 ns ceiling 76.4 ns and 37.8 % for 71 s. The default
+    # trtol with a 0.1 ns ceiling overstated the margin by 8 points, and a 0.5 ns ceiling moved a
+    # code. A back-to-back sequence spends most of its time tracking, where a 0.1 ns ceiling halves
+    # the steps, so it takes trtol=1; a single conversion tracks for 10 ns and takes 0.05 ns.
+    if stop_at_done:
+        options, ceiling = ".option klu bypass=1", "0.05n"
+    else:
+        options, ceiling = ".option klu bypass=1 trtol=1", "0.1n"
+    lines += [options, f".save {saved}", f".tran {ceiling} {stop}n 0 {ceiling}", "", ".control"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
     lines += ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -162,21 +197,61 @@ def evaluate(conversion, table, vdd):
     conversion.code = measure.bus_code([table[f"v(data{bit})"][-1] for bit in range(8)], vdd)
     conversion.conversion_ns = (done[0] - sample_edge[0]) * 1e9 if len(done) else float("nan")
     ready_falls = measure.crossings(time, table["v(xdut.ready_n)"], half, "fall")
-    captures = measure.crossings(time, table[f"v({CAPTURE_CLOCK})"], half, "rise")
     clkc_falls = measure.crossings(time, table["v(xdut.clkc)"], half, "fall")
     clkc_rises = measure.crossings(time, table["v(xdut.clkc)"], half, "rise")
     if len(ready_falls) != 8:
         raise measure.MeasureError(f"{conversion.name}: {len(ready_falls)} decisions, not 8")
-    conversion.capture = [margin * 1e9 for margin in measure.capture_margins(ready_falls, captures, clkc_falls, HOLD_NS * 1e-9)]
-    rises = sorted(t for name in register_data_nets() for t in measure.crossings(time, table[f"v({name})"], half, "rise")
-                   if t > sample_edge[0])
-    conversion.setup = [margin * 1e9 for margin in measure.setup_margins(rises, captures, SETUP_NS * 1e-9)]
+    flops = register_data_map()
+    edges = {clock: measure.crossings(time, table[f"v({clock})"], half, "rise") for clock in register_clocks()}
+    captures = edges[CAPTURE_CLOCK]
+    hold, setup = HOLD_NS * 1e-9, SETUP_NS * 1e-9
+    # every decision is held for the capture clock; the last also for the result register's clock
+    margins = measure.capture_margins(ready_falls, captures, clkc_falls, hold)
+    result_clock = flops["DATA0"][1]
+    if result_clock != CAPTURE_CLOCK:
+        margins += measure.capture_margins(ready_falls[-1:], edges[result_clock], clkc_falls, hold)
+    conversion.capture = [margin * 1e9 for margin in margins]
+    setups = []
+    for clock, clock_edges in edges.items():
+        rises = sorted(t for data, flop_clock in flops.values() if flop_clock == clock
+                       for t in measure.crossings(time, table[f"v({data})"], half, "rise") if t > sample_edge[0])
+        setups += measure.setup_margins(rises, clock_edges, setup)
+    setups += decision_setups(table, ready_falls, edges, clkc_falls, sample_edge[0], vdd)
+    conversion.setup = [margin * 1e9 for margin in setups]
+    loaded = [t for bit in range(8) for edge in ("rise", "fall")
+              for t in measure.crossings(time, table[f"v(data{bit})"], half, edge)]
+    loaded += list(edges[result_clock][-1:])
+    conversion.done_after_data_ns = (done[0] - max(loaded)) * 1e9 if len(done) and loaded else float("nan")
     topdiff = table["v(xdut.topp)"] - table["v(xdut.topn)"]
     pairs = measure.settling(time, topdiff, table[f"v({FIRST_STAGE[0]})"], table[f"v({FIRST_STAGE[1]})"],
                              ready_falls, clkc_rises, vdd)
     conversion.settle = pairs
     conversion.dac_error_lsb = dac_error(time, topdiff, sample_edge[0], ready_falls, clkc_rises, table, vdd)
     return conversion
+
+
+def decision_setups(table, ready_falls, edges, clkc_falls, sample_edge, vdd):
+    """Setup margin of each decision at the D pin that stores it, against that flop's own clock:
+    code_(7-k) for decision k, and DATA0 as well for the last. The decision is OUTP just before
+    the comparator's reset. edges: {clock probe: its rising edges}."""
+    time = table["time"]
+    flops = register_data_map()
+    resets = [measure.first_after(clkc_falls, ready) for ready in ready_falls]
+    if None in resets:
+        raise measure.MeasureError("a decision has no comparator reset")
+    answers = [float(measure.np.interp(reset, time, table["v(xdut.outp)"])) > vdd / 2 for reset in resets]
+    stores = [(k, flops[f"code_{7 - k}"]) for k in range(8)] + [(7, flops["DATA0"])]
+    pins, captures, decisions, starts = [], [], [], []
+    for k, (data, clock) in stores:
+        capture = measure.first_after(edges[clock], ready_falls[k])
+        if capture is None:
+            raise measure.MeasureError(f"decision {k} is never captured by {clock}")
+        previous = [t for t in edges[clock] if t < capture]
+        pins.append(table[f"v({data})"])
+        captures.append(capture)
+        decisions.append(answers[k])
+        starts.append(max(previous[-1:] + [sample_edge]))
+    return measure.decision_setup_margins(time, pins, captures, decisions, starts, SETUP_NS * 1e-9, vdd)
 
 
 def dac_error(time, topdiff, sample_edge, ready_falls, clkc_rises, table, vdd):

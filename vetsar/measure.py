@@ -100,6 +100,38 @@ def setup_margins(data_rises, capture_edges, setup):
     return margins
 
 
+def decision_setup_margins(time, pins, captures, decisions, window_starts, setup, vdd):
+    """For each decision: time from its register data pin reaching the decided level to the capture
+    edge, less setup.
+
+    pins[k] is the waveform of the D pin that stores decision k, decisions[k] the comparator's
+    answer (True for OUTP high) and window_starts[k] the earliest time the pin may settle from
+    (the previous capture). A pin already at the decided level on the capture edge arrived at its
+    last crossing towards that level inside the window, or at the window's start if it did not
+    move. A pin on the other side arrives only after the edge, which gives a negative margin, and
+    one that never gets there gives minus infinity. Unlike setup_margins, a late decision cannot
+    be paired with a later edge here.
+    """
+    if not (len(pins) == len(captures) == len(decisions) == len(window_starts)):
+        raise MeasureError("decision setup: pins, captures, decisions and windows differ in number")
+    half = vdd / 2
+    margins = []
+    for pin, capture, decision, start in zip(pins, captures, decisions, window_starts):
+        edge = "rise" if decision else "fall"
+        moves = crossings(time, pin, half, edge)
+        at_edge = float(np.interp(capture, time, pin))
+        if (at_edge > half) == bool(decision):
+            before = [t for t in moves if start < t <= capture]
+            arrival = before[-1] if before else start
+        else:
+            arrival = first_after(moves, capture)
+            if arrival is None:
+                margins.append(-math.inf)
+                continue
+        margins.append(capture - arrival - setup)
+    return margins
+
+
 def last_outside(time, value, start, stop, centre, band):
     """Last time in [start, stop] at which value lies outside centre +- band, or start."""
     inside = (time >= start) & (time <= stop)

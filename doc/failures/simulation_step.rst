@@ -3,10 +3,29 @@ Self-timed loop and the simulator's step
 
 Back-to-back conversions in the trimmed bench and the power bench ran with a largest time step of
 0.5 ns to save time during tracking. The comparator then decided 15 times in one conversion, DONE
-never rose for some levels, and other levels converted tens of codes wrong.
+never rose for some levels, and other levels converted tens of codes wrong. Later, with a 0.1 ns
+ceiling and the default trtol of 7, the settling margin at ss_1v62_m20C read 8 points above a
+reference run, and the conversion time 4 ns longer.
 
 Cause. The loop's pulses (the capture clock, CLKC low while the comparator resets) last one to two
-nanoseconds, and with a 0.5 ns ceiling and device bypass the simulator stepped over events inside
-them. The same deck with a 0.1 ns ceiling converts correctly.
+nanoseconds, and the comparator's regeneration sets the decision time. With a coarse ceiling or a
+loose truncation-error bound, the simulator steps over parts of these events.
 
-Fix. Every whole-converter deck holds the step to 0.1 ns, tracking included.
+Fix. The step settings were compared on one conversion at ss_1v62_m20C (code 127, common mode
+VDD/2 - 0.1 V) against a 0.025 ns ceiling with trtol=1, which gave 75.6 ns and a 37.0 % settling
+margin:
+
+==============================  ==============  ===============  ===============
+setting                         conversion, ns  settling margin  one core, s
+==============================  ==============  ===============  ===============
+0.025 ns, trtol=1 (reference)   75.6            37.0 %           89 (4 runs at once)
+0.05 ns, default trtol          76.6            38.1 %           44 (alone)
+0.1 ns, trtol=1                 76.4            37.8 %           71 (alone)
+0.07 ns, default trtol          77.4            41.7 %           39 (5 runs at once)
+0.1 ns, default trtol           79.6            45.2 %           32 (5 runs at once)
+==============================  ==============  ===============  ===============
+
+A single conversion now runs with a 0.05 ns ceiling and the default trtol. A back-to-back sequence
+tracks for 120 ns a conversion, where the ceiling alone sets the step, so it runs with a 0.1 ns
+ceiling and trtol=1. At ff_1v98_85C (code 248, common mode VDD/2 + 0.1 V) the 0.05 ns setting moved
+the conversion time by 0.7 ns and the capture margin by 17 ps against the reference.
