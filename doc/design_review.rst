@@ -51,8 +51,8 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - 16-level set converted once a corner, with the model agreement printed by the same bench.
        One conversion is timed at ss_1v62_m20C first and held to 20 s of one core.
      - README, conversion timing and CI wall time. The 20 s is not met: a conversion at
-       ss_1v62_m20C costs 44 s of one core with the step that the accuracy study needs
-       (``conversion_cost`` in ``signoff/pending``).
+       ss_1v62_m20C costs 23 to 28 s of one core on a quiet host with the step that the accuracy
+       study needs (``conversion_cost`` in ``signoff/pending``).
    * - 7
      - OUTP and OUTN carried unequal loads, a systematic offset.
      - minor

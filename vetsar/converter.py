@@ -124,8 +124,8 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False):
     lines += [f"cload{bit} data{bit} 0 5f" for bit in range(8)] + ["cloaddone done 0 5f", ""]
     stop = max(time for time, _ in clock)
     # Step control, against a 0.025 ns ceiling with trtol=1 at ss_1v62_m20C (conversion 75.6 ns,
-    # settling margin 37.0 %): a 0.05 ns ceiling at the default trtol gives 76.6 ns and 38.1 % for
-    # 44 s of one core, trtol=1 with a 0.1 ns ceiling 76.4 ns and 37.8 % for 71 s. The default
+    # settling margin 37.0 %): a 0.05 ns ceiling at the default trtol gives 76.6 ns and 38.1 % in
+    # 8,700 Newton iterations, trtol=1 with a 0.1 ns ceiling 76.4 ns and 37.8 % in 11,900. The default
     # trtol with a 0.1 ns ceiling overstated the margin by 8 points, and a 0.5 ns ceiling moved a
     # code. A back-to-back sequence spends most of its time tracking, where a 0.1 ns ceiling halves
     # the steps, so it takes trtol=1; a single conversion tracks for 10 ns and takes 0.05 ns.

@@ -15,15 +15,15 @@ Fix. The step settings were compared on one conversion at ss_1v62_m20C (code 127
 VDD/2 - 0.1 V) against a 0.025 ns ceiling with trtol=1, which gave 75.6 ns and a 37.0 % settling
 margin:
 
-==============================  ==============  ===============  ===============
-setting                         conversion, ns  settling margin  one core, s
-==============================  ==============  ===============  ===============
-0.025 ns, trtol=1 (reference)   75.6            37.0 %           89 (4 runs at once)
-0.05 ns, default trtol          76.6            38.1 %           44 (alone)
-0.1 ns, trtol=1                 76.4            37.8 %           71 (alone)
-0.07 ns, default trtol          77.4            41.7 %           39 (5 runs at once)
-0.1 ns, default trtol           79.6            45.2 %           32 (5 runs at once)
-==============================  ==============  ===============  ===============
+==============================  ==============  ===============  ==========
+setting                         conversion, ns  settling margin  iterations
+==============================  ==============  ===============  ==========
+0.025 ns, trtol=1 (reference)   75.6            37.0 %           14,681
+0.05 ns, default trtol          76.6            38.1 %           8,665
+0.1 ns, trtol=1                 76.4            37.8 %           11,926
+0.07 ns, default trtol          77.4            41.7 %           6,978
+0.1 ns, default trtol           79.6            45.2 %           5,952
+==============================  ==============  ===============  ==========
 
 A single conversion now runs with a 0.05 ns ceiling and the default trtol. A back-to-back sequence
 tracks for 120 ns a conversion, where the ceiling alone sets the step, so it runs with a 0.1 ns
