@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 \
-          vetsar_cmp vetsar_trim vetsar_ready
+          vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists dac logic setup convert test clean

@@ -25,8 +25,9 @@ covering run exists but its row is still on the open list in ``signoff/pending``
    * - 2
      - The loop re-armed before the DAC had settled, so a +44 LSB input converted to code 192.
      - serious
-     - CLKC rises only when READY_N is back high and a DAC-ready delay (``phase`` through kit delay
-       cells) has run out.
+     - CLKC rises only when READY_N is back high and a DAC-ready delay has run out. The delay is
+       the plan's replica option: the DAC driver's and the Di precharge's device types charging a
+       MIM, so that it grows from tt to ss as the settling does (kit delay cells did not).
      - Converter bench, ``settle_margin_pct`` (at least 30 %) and ``dac_error_lsb``.
    * - 3
      - Top-plate parasitics and switch charge moved the gain by up to 1.9 LSB at code 240.
@@ -62,8 +63,9 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - DATA changed on the DONE edge, and a late CLK rise could leave mixed bits and a runt DONE.
      - minor
      - DATA is loaded from the eighth capture into registers that only RST_N clears. DONE follows
-       two delay cells later and is cleared by CLK rising.
-     - Logic bench (pending); the CLK-rise sweep is a make target not built yet (pending).
+       three delay cells later (at least 0.5 ns after DATA) and is cleared by CLK rising.
+     - Converter bench, ``done_after_data_ns`` (at least 0.5 ns at every corner); logic bench
+       (pending); the CLK-rise sweep is a make target not built yet (pending).
    * - 9
      - The trim capacitors cost more comparator power than budgeted.
      - minor

@@ -3,6 +3,8 @@ module vetsar_sar (
   input  logic       rst_n,
   input  logic       ready_n,
   input  logic       outp,
+  output logic       settle_start,
+  input  logic       settle_end,
   output logic [7:0] dacp,
   output logic [7:0] dacn,
   output logic       clkc,
@@ -11,10 +13,6 @@ module vetsar_sar (
   output logic [7:0] data,
   output logic       done
 );
-
-  // dlygate4sd3_1 stages between phase and phase_d, about 0.5 ns each at tt. Eleven left the
-  // MSB step still moving at the re-arm at ss_1v62_m20C, and sixteen left 26 % spare there.
-  localparam int SETTLE_STAGES = 18;
 
   logic       conv_rst_n;
   logic       ready_delayed;
@@ -80,13 +78,10 @@ module vetsar_sar (
       rphase <= ~rphase;
   end
 
-  // dac-ready delay
-  logic [SETTLE_STAGES:0] settle_chain;
-  assign settle_chain[0] = phase;
-  for (genvar i = 0; i < SETTLE_STAGES; i++) begin : settle
-    sky130_fd_sc_hd__dlygate4sd3_1 stage (.A(settle_chain[i]), .X(settle_chain[i + 1]));
-  end
-  assign phase_d = settle_chain[SETTLE_STAGES];
+  // dac-ready delay: phase leaves the logic, runs through the analog DAC-ready delay (a replica
+  // of the driver and precharge devices, vetsar_dacready) and returns as phase_d
+  assign settle_start = phase;
+  assign phase_d = settle_end;
 
   // comparator clock
   // These gates are placed by hand because each input change then moves one gate output

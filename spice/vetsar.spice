@@ -4,11 +4,14 @@
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DONE VDD VSS
 
 * sar logic and standby control
-xlogic CLK RST_N READY_N OUTP
+xlogic CLK RST_N READY_N OUTP SETTLE_START SETTLE_END
 + DACP0 DACP1 DACP2 DACP3 DACP4 DACP5 DACP6 DACP7
 + DACN0 DACN1 DACN2 DACN3 DACN4 DACN5 DACN6 DACN7
 + CLKC SAMPLE SAMPLE_B
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DONE VDD VSS vetsar_sar
+
+* dac-ready delay, between the phase register and the re-arm gate
+xdacready SETTLE_START SETTLE_END VDD VSS vetsar_dacready
 
 * sampling switches
 xswitchp INP TOPP SAMPLE SAMPLE_B VDD VSS vetsar_switch
@@ -50,6 +53,8 @@ cwire_clkc CLKC VSS 8f
 cwire_ready READY_N VSS 4f
 cwire_outp OUTP VSS 6f
 cwire_outn OUTN VSS 6f
+cwire_settle_start SETTLE_START VSS 4f
+cwire_settle_end SETTLE_END VSS 4f
 cwire_sample SAMPLE VSS 10f
 cwire_sampleb SAMPLE_B VSS 10f
 

@@ -16,24 +16,26 @@ units, and kit standard cells in place of dynamic logic.
 ## Block diagram
 
 ```
-            CLK ─┬──────────────────────────────────────────────┐
-                 │                                              │
-        ┌────────▼───────┐  TOPP   ┌──────────────┐  OUTP ┌─────▼──────────────┐
- INP ──►│ sample switch  ├────┬───►│  comparator  ├──────►│ SAR logic          │──► DATA[7:0]
-        └────────────────┘    │    │  (double     │  OUTN │ (sequencer, SAR    │──► DONE
-        ┌────────────────┐    │ ┌─►│   tail)      ├──┐    │  and result        │
- INN ──►│ sample switch  ├──┐ │ │  └──▲────▲──────┘  │    │  registers, DAC-   │◄── RST_N
-        └────────────────┘  │ │ │     │    │Di+/Di-  │    │  ready delay,      │
-                      TOPN  │ │ │ CLKC│ ┌──┴─────┐ ┌─▼──┐ │  standby control)  │
-                            │ │ │     │ │ trim   │ │NOR │ │  sky130_fd_sc_hd   │
-                            │ │ │     │ │ array  │ │    ├►│ READY_N            │
-                            │ │ │     │ └──▲─────┘ └────┘ └──┬──────┬──────────┘
-                            │ │ │     │  TRIM[4:0]           │CLKC  │DACP/DACN[7:0]
-                            │ │ │     └──────────────────────┘      │
-        ┌───────────────────▼─▼─┴──┐   ┌──────────────────┐       │
-        │ DAC arrays P and N:      │◄──┤ DAC drivers      │◄──────┘
-        │ 255 Cu binary + Ch each  │   │ (inverters x1-x8)│
-        └──────────────────────────┘   └──────────────────┘
+                 CLK                                         RST_N
+                  │                                            │
+        ┌─────────▼──────┐ TOPP  ┌──────────────┐ OUTP  ┌──────▼─────────────┐
+ INP ──►│ sample switch  ├──┬───►│ comparator   ├──────►│ SAR logic          ├──► DATA[7:0]
+        └────────────────┘  │    │ (double tail)├──────►│ (sequencer, SAR    ├──► DONE
+        ┌────────────────┐  │ ┌─►│              │ OUTN  │  and result        │
+ INN ──►│ sample switch  ├┐ │ │  └─▲──▲──────┬─┘   │   │  registers,        │
+        └────────────────┘│ │ │    │  │Di+/- │     │   │  standby control,  │
+                     TOPN │ │ │    │ ┌┴─────┐│  ┌──▼─┐ │  sky130_fd_sc_hd)  │
+                          │ │ │    │ │ trim ││  │NOR ├►│ READY_N            │
+                          │ │ │    │ └──▲───┘│  └────┘ │                    │
+                          │ │ │    │ TRIM[4:0]         │   phase   phase_d  │
+                          │ │ │    │                   └─┬──┬─────┬────▲────┘
+                          │ │ │    └──────── CLKC ───────┘  │     │    │
+                          │ │ │                  DACP/DACN  │   ┌─▼────┴──────┐
+                          │ │ │                     [7:0]   │   │ DAC-ready   │
+        ┌─────────────────▼─▼─┴──┐   ┌─────────────────┐    │   │ delay       │
+        │ DAC arrays P and N:    │◄──┤ DAC drivers     │◄───┘   │ (replica)   │
+        │ 255 Cu binary + Ch     │   │ inverters x1-x8 │        └─────────────┘
+        └────────────────────────┘   └─────────────────┘
 ```
 
 | Block | Form | Source |
@@ -43,6 +45,7 @@ units, and kit standard cells in place of dynamic logic.
 | comparator | xschem leaf | `xschem/vetsar_cmp.sch` |
 | offset trim array | xschem leaf | `xschem/vetsar_trim.sch` |
 | ready detector | xschem leaf | `xschem/vetsar_ready.sch` |
+| DAC-ready delay (replica of the driver and precharge devices) | xschem leaf | `xschem/vetsar_dacready.sch` |
 | DAC array with Ch | SPICE, generated | `spice/vetsar_dac_array.spice` from `scripts/gen_dac_array.py` |
 | comparator core, macro top | hand-written SPICE | `spice/vetsar_core.spice`, `spice/vetsar.spice` |
 | SAR register, sequencer, standby control | SystemVerilog, synthesised by Yosys into sky130_fd_sc_hd and written as a SPICE netlist of kit cells | `rtl/vetsar_sar.sv` |
