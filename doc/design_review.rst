@@ -52,8 +52,8 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - 16-level set converted once a corner, with the model agreement printed by the same bench.
        One conversion is timed at ss_1v62_m20C first and held to 20 s of one core.
      - README, conversion timing and CI wall time. The 20 s is not met: a conversion at
-       ss_1v62_m20C costs 23 to 28 s of one core on a quiet host with the step that the accuracy
-       study needs (``conversion_cost`` in ``signoff/pending``).
+       ss_1v62_m20C takes 7,735 Newton iterations, 15 to 32 s of one core on this host, with the
+       step that the accuracy study needs (``conversion_cost`` in ``signoff/pending``).
    * - 7
      - OUTP and OUTN carried unequal loads, a systematic offset.
      - minor
@@ -87,7 +87,8 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - serious
      - The trimmed bench converts its eight levels back to back in one transient, with CLK high
        for 120 ns and full-scale and end-to-middle steps in the order.
-     - Trimmed bench (``function_corners``).
+     - Trimmed bench: ``function_sequence`` (nominal devices, every corner) and
+       ``function_corners`` (mismatch samples, which signoff runs at tt_1v80_27C).
    * - 13
      - Conversion time was measured only at a mid-supply common mode.
      - serious

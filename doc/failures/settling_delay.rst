@@ -1,18 +1,22 @@
 DAC-ready delay too short
 =========================
 
-With eight delay cells in the DAC-ready delay, the converter at tt_1v80_27C left only 16 % of the
-settling time spare, against the 30 % the self-timing contract asks. With eleven, the MSB step was
-still moving when the comparator re-armed at ss_1v62_m20C.
+With eight kit delay cells in the DAC-ready delay, the converter at tt_1v80_27C left only 16 % of
+the settling time spare, against the 30 % the self-timing contract asks. With eleven, the MSB step
+was still moving when the comparator re-armed at ss_1v62_m20C.
 
 Cause. Two things take time after READY_N falls: the Di nodes recover through their precharge
-devices, and the DAC settles after the register and driver delays. At ss_1v62_m20C the Di nodes
-needed 5.6 ns with 1 um precharge devices, and the MSB step needs 4.9 ns. The delay cells slow down
-less than either from tt to ss, so the margin shrinks from 170 % at tt to the mid-thirties at ss.
+devices, and the DAC settles after the register and driver delays. Together they take 2.9 ns at
+tt_1v80_27C, 5.0 ns at ss_1v62_m20C and 2.1 ns at ff_1v98_85C (worst decision of the converter
+bench). The kit delay cells do not follow: eighteen of them gave 8.0 ns of re-arm time at tt but
+only 6.8 ns at ss, so the margin fell from 177 % at tt to 36 % at ss, and at tt the conversion
+spent most of each bit cycle waiting.
 
-Fix. The Di precharge devices are 2 um wide, which brings Di recovery to 3.5 ns at ss, and the delay
-has eighteen cells. With the step control of the converter bench, the worst settling margin is
-36.3 % at ss_1v62_m20C, 172 % at tt_1v80_27C and 179 % at ff_1v98_85C (schematic, ``signoff sim
-signoff/vetsar.toml converter --corner C``). A replica of the MSB driver and its load, which the
-plan allows in place of the cells, would track the DAC across corners and is the next step if the
-conversion time or the run time needs it.
+Fix, in two steps. First, the Di precharge devices were widened to 2 um, which brought Di
+recovery at ss from 5.6 ns to 3.5 ns, and the chain grew to eighteen cells. Then the chain was
+replaced by the plan's other option, a replica delay (``vetsar_dacready``): an inverter of the
+drivers' and precharge's device types with long channels, charging a 3 um MIM, and a squaring
+inverter. Its delay grows from tt to ss about as the settling does. The converter bench then
+gives settling margins of 58 % at tt_1v80_27C, 59 % at ss_1v62_m20C and 42 % at ff_1v98_85C, and
+the longest conversion at tt falls from 74.7 ns to 52.3 ns (schematic, ``signoff sim
+signoff/vetsar.toml converter --corner C``). The logic lost 18 cells.

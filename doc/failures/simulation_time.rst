@@ -3,14 +3,14 @@ Whole-converter run time
 
 The plan holds one conversion of the whole converter to 20 s of one core, so that CI stays within
 30 minutes. The first conversion at tt_1v80_27C took 115 s. One at ss_1v62_m20C (code 127, common
-mode VDD/2 - 0.1 V) now takes 23 to 28 s of one core in three runs with nothing else running, and
-took 44 to 50 s in runs an hour earlier on the same machine: the host's speed varies that much. The
-20 s is not met and stands as ``conversion_cost`` in ``signoff/pending``. The count of Newton
-iterations, 8,700 for that conversion, does not depend on the host and is the better measure.
+mode VDD/2 - 0.1 V) now takes 15 to 32 s of one core in four runs with nothing else running; the
+host's speed varies that much from hour to hour. The 20 s is not met and stands as
+``conversion_cost`` in ``signoff/pending``. The count of Newton iterations, 7,735 for that
+conversion, does not depend on the host and is the better measure.
 
-Cause. About 1,300 of the 1,400 transistors are the logic's kit cells, and every Newton iteration
-evaluates all of them. An accurate run needs about 1,800 time points for 10 ns of tracking and
-77 ns of conversion, at close to five iterations each (see the note on the simulator's step).
+Cause. About 1,100 of the 1,200 transistors are the logic's kit cells, and every Newton iteration
+evaluates all of them. An accurate run needs a time point every 0.05 ns through 10 ns of tracking
+and 82 ns of conversion, at four to five iterations each (see the note on the simulator's step).
 
 Attempts, each timed on that conversion with ``ngspice -b``:
 
@@ -24,7 +24,10 @@ Attempts, each timed on that conversion with ``ngspice -b``:
    8,639 iterations before and 8,698 after. The times of repeated runs, 20 to 61 s before and 23
    to 50 s after, spread too widely to show a gain. The change stands for its own sake: the result
    flops switch once a conversion.
+4. The 18-cell DAC-ready delay replaced by a replica delay of five devices (see the note on the
+   DAC-ready delay; 101 cells to 83): 7,735 iterations at ss_1v62_m20C, although the conversion
+   there grew from 77 to 82 ns. Alternating runs of that deck and of the deck before the change
+   took 30 and 32 s against 35 and 36 s. At tt_1v80_27C the conversion is 30 % shorter.
 
-Replacing the 18-cell DAC-ready delay by an ideal RC, as an estimate only, cut the iterations per
-nanosecond simulated at tt_1v80_27C by about 30 % with trtol=1. The next steps are a replica DAC-ready delay, which the plan
-allows, and a shorter sequencer.
+The 20 s is still not met at ss_1v62_m20C. A shorter sequencer (a counter in place of the one-hot
+select register) is the next step.

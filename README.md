@@ -66,41 +66,42 @@ units, and kit standard cells in place of dynamic logic.
 
 All figures below are from the **schematic** (transistors with junction areas and estimated wire
 loads, logic as kit cells), none from an extracted layout or a model: no block is drawn yet and
-the model is not built. Unless a line says otherwise, the figures come from the
-CI run of commit 4c0ae96: `signoff run signoff/vetsar.toml` inside `.ci/run`, in a clean clone with
-an empty HOME (its `spec/table.md` and `spec/values.csv`). The mismatch rows (function_corners,
-dnl_mid_sigma, offset_trimmed, trim_step) are run by `signoff run` at tt_1v80_27C only.
+the model is not built. Unless a line says otherwise, the figures come from the CI run of commit
+85f62f0: `signoff run signoff/vetsar.toml` inside `.ci/run`, in a clean clone with an empty HOME
+(its `spec/table.md`, `spec/values.csv` and the benches' logs). `signoff run` runs the mismatch
+rows (function_corners, dnl_mid_sigma, offset_trimmed, trim_step) at tt_1v80_27C only.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
 | function_typical: worst code error, 16 DC levels plus 6 at VDD/2 ± 0.1 V | ≤ 1 LSB | 0 | 1 (printed, see below) | 1 (printed) | met; the row holds at tt alone |
 | function_corners: worst code error, trimmed, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 1 | 1 (own run, see below) | not run | met where run |
-| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 74.7 | 76.8 | 56.6 | met |
+| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 52.3 | 82.0 | 40.8 | met |
 | dnl_mid_sigma: 30 mismatch samples | ≤ 0.17 LSB | 0.040 | | | met |
 | offset_trimmed: 20 samples, trimmed at tt, held | ±1.5 LSB | 0.02 to 0.34 | | | met |
 | trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.394 | | | met |
 | input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.030 | 0.027 | 0.030 | met |
 | input_noise_high_common_mode: VDD/2 + 0.1 V, .noise estimate | ≤ 0.3 LSB rms | 0.028 | 0.029 | 0.028 | met |
-| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 49.9 | | | met |
-| standby_current: clock stopped low, then high | ≤ 500 nA | 5.1 | | | met |
-| standby_current_stretch | ≤ 100 nA | 5.1 | | | met (stretch) |
+| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 46.2 | | | met |
+| standby_current: clock stopped low, then high | ≤ 500 nA | 4.0 | | | met |
+| standby_current_stretch | ≤ 100 nA | 4.0 | | | met (stretch) |
 | model_agreement | ≤ 1 LSB | | | | not measured: no model yet (pending) |
 | enob_model | ≥ 7.7 bits | | | | not measured: no model yet (stretch) |
 | logic_bench, logic_reset, flow rows | | | | | not measured: not built yet (pending) |
-| capture_margin (project row) | ≥ 0.1 ns | 0.336 | 0.581 | 0.238 | met |
-| setup_margin (project row) | ≥ 0.1 ns | 0.247 | 0.244 | 0.124 | met |
-| settle_margin (project row) | ≥ 30 % | 177 | 36.3 | 179 | met |
-| done_after_data (project row) | ≥ 0.5 ns | 1.11 | 0.84 | 0.82 | met |
+| capture_margin (project row) | ≥ 0.1 ns | 0.379 | 0.665 | 0.265 | met |
+| setup_margin (project row) | ≥ 0.1 ns | 0.248 | 0.244 | 0.124 | met |
+| settle_margin (project row) | ≥ 30 % | 57.7 | 59.1 | 41.9 | met |
+| done_after_data (project row) | ≥ 0.5 ns | 1.11 | 0.84 | 0.81 | met |
 
-Own runs, outside CI, on the same netlists:
+Notes on these figures:
 
-- `signoff sim signoff/vetsar.toml trimmed --corner ss_1v62_m20C` (schematic, commit 4c0ae96's
-  logic): trim codes 16, 16 and 14; worst code error 1 LSB on each of the three samples; slowest
-  conversion 72.4 ns.
-- The converter bench at ss_1v62_m20C and ff_1v98_85C, in the same CI run, reads the end levels
-  one code off in opposite directions (ss: 9 for 8, 247 for 248; ff: 7 for 8, 249 for 248). This is
-  gain: the top-plate parasitic does not follow the MIM corners. function_typical holds at tt alone
-  by its definition, and function_corners allows 2 LSB.
+- At ss_1v62_m20C and ff_1v98_85C the converter bench reads the end levels one code off, in
+  opposite directions (ss: 9 for 8, 247 for 248; ff: 7 for 8, 249 for 248). This is gain: the
+  top-plate parasitic does not follow the MIM corners. function_typical holds at tt alone by its
+  definition, and function_corners allows 2 LSB.
+- function_corners at ss_1v62_m20C comes from `signoff sim signoff/vetsar.toml trimmed --corner
+  ss_1v62_m20C`, run on commit 4c0ae96, before the DAC-ready delay was replaced. It gave trim codes
+  16, 16 and 14, and a worst code error of 1 LSB on each of the three samples. It has not been run
+  on the current design.
 
 Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C unless named):
 
@@ -109,13 +110,14 @@ Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C 
 | top-plate capacitance, one side | 4165 fF | dac |
 | DAC gain error | +0.37 % (30 samples: +0.36 to +0.39 %) | dac |
 | MSB settling to 0.25 LSB | 1.80 ns | dac |
-| untrimmed offset, 20 samples | sigma 0.57 LSB, mean 0.04 LSB | offset |
+| untrimmed offset, 20 samples | sigma 0.58 LSB, mean 0.04 LSB | offset |
 | trim codes chosen, 20 samples | 12 to 18 | offset |
 | trim gain | -0.35 | offset |
 | comparator decision at 0.5 LSB overdrive | 2.15 ns at most | offset |
 | noise parts, ff_1v98_85C | kT/C 0.012 LSB, comparator 0.027 LSB | noise |
-| standby, clock low / clock high | 5.1 nA / 3.1 nA | standby |
+| standby, clock low / clock high | 4.0 nA / 3.6 nA | standby |
 | DAC error at each re-arm | 0.51 LSB (tt), 1.00 LSB (ss), 1.02 LSB (ff), gain included | converter |
+| trimmed bench, trim codes of the 3 samples | 13, 18, 16 | trimmed |
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
@@ -152,21 +154,19 @@ The plan budgets one conversion of the whole converter at 20 s of one core, so t
 fits in 30 minutes on 8 cores. That budget is **not met**:
 
 - One conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V, 10 ns of tracking and the
-  conversion up to DONE) takes 23 to 28 s of one core: `ngspice -b` on the deck that the CI run
-  wrote, three runs with nothing else running. One at tt_1v80_27C took 19 and 30 s. Runs an hour
-  earlier on the same machine took 44 to 50 s at ss_1v62_m20C; the host's speed varies that much.
-  The conversion takes about 8,700 Newton iterations, which does not depend on the host.
-- About 1,300 of the macro's 1,400 transistors are the logic's kit cells, and each Newton iteration
-  evaluates them all. The step that gives accurate margins (see the design failure note on the
-  simulator's step) needs about 8,700 iterations for one conversion.
-- Three attempts and the next steps are in the design failure note on run time; the item stands as
+  conversion up to DONE) takes 7,735 Newton iterations. That was 15, 29, 32 and 30 s of one core
+  in four runs of `ngspice -b` on the converter bench's deck, with nothing else running. The speed
+  of this host varies that much from hour to hour, so the iteration count is the better measure.
+- About 1,100 of the macro's 1,200 transistors are the logic's kit cells (83 cells), and each
+  Newton iteration evaluates them all. The step that gives accurate margins is in the design
+  failure note on the simulator's step.
+- Four attempts and the next step are in the design failure note on run time. The item stands as
   `conversion_cost` in `signoff/pending`.
 
-CI's wall time: 23 min 18 s for the whole of `.ci/run` in a clean clone with an empty HOME on this
-machine's 8 cores (`time bash .ci/run`, commit 4c0ae96), of which the spec check of `signoff run` took
-1392 s; the whole used 133 min of CPU. The converter bench at each corner runs its 22 conversions four at a time; its
-slowest conversion took 138 to 167 s of wall time there, because signoff ran other benches at the
-same time.
+CI's wall time is 13 min 30 s for the whole of `.ci/run`, in a clean clone with an empty HOME on
+this machine's 8 cores (`time bash .ci/run`, commit 85f62f0). The spec check of `signoff run` took
+803 s of that, and the whole run used 79 min of CPU. The converter bench runs its 22 conversions
+four at a time at each corner.
 
 ## Layout of the tree
 
