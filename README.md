@@ -67,14 +67,15 @@ units, and kit standard cells in place of dynamic logic.
 All figures below are from the **schematic** (transistors with junction areas and estimated wire
 loads, logic as kit cells), none from an extracted layout or a model: no block is drawn yet and
 the model is not built. Unless a line says otherwise, the figures come from the CI run of commit
-85f62f0: `signoff run signoff/vetsar.toml` inside `.ci/run`, in a clean clone with an empty HOME
+be4f777: `signoff run signoff/vetsar.toml` inside `.ci/run`, in a clean clone with an empty HOME
 (its `spec/table.md`, `spec/values.csv` and the benches' logs). `signoff run` runs the mismatch
 rows (function_corners, dnl_mid_sigma, offset_trimmed, trim_step) at tt_1v80_27C only.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
 | function_typical: worst code error, 16 DC levels plus 6 at VDD/2 ± 0.1 V | ≤ 1 LSB | 0 | 1 (printed, see below) | 1 (printed) | met; the row holds at tt alone |
-| function_corners: worst code error, trimmed, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 1 | 1 (own run, see below) | not run | met where run |
+| function_corners: worst code error, trimmed, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 1 | 1 (own run, see below) | 2 (own run, see below) | met |
+| function_sequence (project row): the same 8 levels back to back, nominal devices, trimmed at tt | ≤ 2 LSB | 0 | 1 | 1 | met |
 | conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 52.3 | 82.0 | 40.8 | met |
 | dnl_mid_sigma: 30 mismatch samples | ≤ 0.17 LSB | 0.040 | | | met |
 | offset_trimmed: 20 samples, trimmed at tt, held | ±1.5 LSB | 0.02 to 0.34 | | | met |
@@ -98,10 +99,12 @@ Notes on these figures:
   opposite directions (ss: 9 for 8, 247 for 248; ff: 7 for 8, 249 for 248). This is gain: the
   top-plate parasitic does not follow the MIM corners. function_typical holds at tt alone by its
   definition, and function_corners allows 2 LSB.
-- function_corners at ss_1v62_m20C comes from `signoff sim signoff/vetsar.toml trimmed --corner
-  ss_1v62_m20C`, run on commit 4c0ae96, before the DAC-ready delay was replaced. It gave trim codes
-  16, 16 and 14, and a worst code error of 1 LSB on each of the three samples. It has not been run
-  on the current design.
+- function_corners at ss_1v62_m20C and ff_1v98_85C comes from `signoff sim signoff/vetsar.toml
+  trimmed --corner C` on the design of this table (the run of that command before commit be4f777,
+  which changed only the configuration). The trim codes were 13, 18
+  and 16 on the three samples. The worst code errors were 1, 1 and 1 LSB at ss_1v62_m20C, and 2, 1
+  and 1 LSB at ff_1v98_85C. At ff, sample 1 read 6 for level 8: the gain's one code and the
+  trimmed offset's residue add up, and the 2 LSB limit is met with nothing to spare.
 
 Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C unless named):
 
@@ -163,9 +166,9 @@ fits in 30 minutes on 8 cores. That budget is **not met**:
 - Four attempts and the next step are in the design failure note on run time. The item stands as
   `conversion_cost` in `signoff/pending`.
 
-CI's wall time is 13 min 30 s for the whole of `.ci/run`, in a clean clone with an empty HOME on
-this machine's 8 cores (`time bash .ci/run`, commit 85f62f0). The spec check of `signoff run` took
-803 s of that, and the whole run used 79 min of CPU. The converter bench runs its 22 conversions
+CI's wall time is 13 min 37 s for the whole of `.ci/run`, in a clean clone with an empty HOME on
+this machine's 8 cores (`time bash .ci/run`, commit be4f777). The spec check of `signoff run` took
+809 s of that, and the whole run used 86 min of CPU. The converter bench runs its 22 conversions
 four at a time at each corner.
 
 ## Layout of the tree
