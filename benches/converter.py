@@ -40,7 +40,8 @@ def main():
     print(f"setup_margin_ns = {min(setups):.4f}" if setups else "setup_margin_ns = nan")
     print(f"settle_margin_pct = {measure.settle_margin_pct([p for c in done for p in c.settle]):.2f}")
     print(f"dac_error_lsb = {max(c.dac_error_lsb for c in done):.4f}")
-    print(f"done_after_data_ns = {min(c.done_after_data_ns for c in done):.4f}")
+    gaps = [c.done_after_data_ns for c in done]
+    print(f"done_after_data_ns = {min(gaps):.4f}" if not any(map(math.isnan, gaps)) else "done_after_data_ns = nan")
     print(f"slowest_run_s = {max(c.run_seconds for c in done):.1f}")
 
 

@@ -23,12 +23,6 @@ FIRST_STAGE = ("xdut.xcore.dip", "xdut.xcore.din")
 LOGIC_NETLIST = ROOT / "build/logic/vetsar_sar.spice"
 
 
-def register_data_nets(netlist=LOGIC_NETLIST):
-    """Probe names of the D pins of the code and DATA flops, read from the synthesised netlist."""
-    flops = register_data_map(netlist)
-    return [flops[name][0] for name in sorted(flops)]
-
-
 def register_data_map(netlist=LOGIC_NETLIST):
     """{flop output: (probe of its D pin, probe of its clock)} for the code and DATA flops.
 
@@ -65,8 +59,9 @@ def register_data_map(netlist=LOGIC_NETLIST):
     return flops
 
 
-def register_clocks(netlist=LOGIC_NETLIST):
-    return sorted({clock for _, clock in register_data_map(netlist).values()})
+def register_clocks(flops):
+    """Probe names of the clocks of the flops in a register_data_map."""
+    return sorted({clock for _, clock in flops.values()})
 
 
 @dataclass
@@ -90,11 +85,13 @@ class Conversion:
 
 
 def probes():
-    register_data = register_data_nets()
+    flops = register_data_map()
+    register_data = [flops[name][0] for name in sorted(flops)]
     bits = [f"data{bit}" for bit in range(8)] + [f"xdut.dacp{bit}" for bit in range(8)]
-    clocks = [clock for clock in register_clocks() if clock != CAPTURE_CLOCK]
-    return ["clk", "done", "xdut.clkc", "xdut.ready_n", "xdut.outp", "xdut.topp", "xdut.topn", CAPTURE_CLOCK,
-            *clocks, *FIRST_STAGE, *[net for net in register_data if net != "xdut.outp"], *bits]
+    names = ["clk", "done", "xdut.clkc", "xdut.ready_n", "xdut.outp", "xdut.topp", "xdut.topn", CAPTURE_CLOCK,
+             *register_clocks(flops), *FIRST_STAGE, *register_data, *bits]
+    # a D pin may be a net probed already (OUTP feeds DATA0), and each is saved once
+    return list(dict.fromkeys(names))
 
 
 def columns():
@@ -202,7 +199,7 @@ def evaluate(conversion, table, vdd):
     if len(ready_falls) != 8:
         raise measure.MeasureError(f"{conversion.name}: {len(ready_falls)} decisions, not 8")
     flops = register_data_map()
-    edges = {clock: measure.crossings(time, table[f"v({clock})"], half, "rise") for clock in register_clocks()}
+    edges = {clock: measure.crossings(time, table[f"v({clock})"], half, "rise") for clock in register_clocks(flops)}
     captures = edges[CAPTURE_CLOCK]
     hold, setup = HOLD_NS * 1e-9, SETUP_NS * 1e-9
     # every decision is held for the capture clock; the last also for the result register's clock
@@ -216,7 +213,7 @@ def evaluate(conversion, table, vdd):
         rises = sorted(t for data, flop_clock in flops.values() if flop_clock == clock
                        for t in measure.crossings(time, table[f"v({data})"], half, "rise") if t > sample_edge[0])
         setups += measure.setup_margins(rises, clock_edges, setup)
-    setups += decision_setups(table, ready_falls, edges, clkc_falls, sample_edge[0], vdd)
+    setups += decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge[0], vdd)
     conversion.setup = [margin * 1e9 for margin in setups]
     loaded = [t for bit in range(8) for edge in ("rise", "fall")
               for t in measure.crossings(time, table[f"v(data{bit})"], half, edge)]
@@ -230,12 +227,11 @@ def evaluate(conversion, table, vdd):
     return conversion
 
 
-def decision_setups(table, ready_falls, edges, clkc_falls, sample_edge, vdd):
+def decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge, vdd):
     """Setup margin of each decision at the D pin that stores it, against that flop's own clock:
     code_(7-k) for decision k, and DATA0 as well for the last. The decision is OUTP just before
-    the comparator's reset. edges: {clock probe: its rising edges}."""
+    the comparator's reset. flops: register_data_map(); edges: {clock probe: its rising edges}."""
     time = table["time"]
-    flops = register_data_map()
     resets = [measure.first_after(clkc_falls, ready) for ready in ready_falls]
     if None in resets:
         raise measure.MeasureError("a decision has no comparator reset")

@@ -29,3 +29,8 @@ A single conversion now runs with a 0.05 ns ceiling and the default trtol. A bac
 tracks for 120 ns a conversion, where the ceiling alone sets the step, so it runs with a 0.1 ns
 ceiling and trtol=1. At ff_1v98_85C (code 248, common mode VDD/2 + 0.1 V) the 0.05 ns setting moved
 the conversion time by 0.7 ns and the capture margin by 17 ps against the reference.
+
+The power and standby benches run microseconds of activity or rest and read charge, not codes, so
+they keep trtol=1 with a 0.5 ns ceiling; with the default trtol the loop ran past eight decisions.
+The power bench checks that all eight DONE edges come (``last_done``). Its figures are not
+compared against a finer step.
