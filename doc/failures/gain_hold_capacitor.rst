@@ -1,7 +1,7 @@
 Converter gain set by the hold capacitor
 ========================================
 
-The first whole-converter run at tt_1v80_27C, with Ch at 500 units, put the end levels one code
+The first whole-converter run at tt_1v80_27C (schematic, converter bench), with Ch at 500 units, put the end levels one code
 outside their ideal codes (code 8 read 7, code 248 read 249), a gain about 0.65 % high.
 
 Cause. The top-plate parasitic of the switch, the comparator input pair and the wiring is about

@@ -2,7 +2,7 @@ Settling judged against a value moved by kickback
 =================================================
 
 The settling margin first compared the top-plate difference with its value at the next decision.
-The margin then read -18 % at tt_1v80_27C although the DAC had settled to 0.01 LSB half a
+The margin then read -18 % at tt_1v80_27C (schematic, converter bench) although the DAC had settled to 0.01 LSB half a
 nanosecond before the re-arm.
 
 Cause. As soon as CLKC rises, the input pair's drains fall and couple back onto the top plates

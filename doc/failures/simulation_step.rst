@@ -11,7 +11,7 @@ Cause. The loop's pulses (the capture clock, CLKC low while the comparator reset
 nanoseconds, and the comparator's regeneration sets the decision time. With a coarse ceiling or a
 loose truncation-error bound, the simulator steps over parts of these events.
 
-Fix. The step settings were compared on one conversion at ss_1v62_m20C (code 127, common mode
+Fix. The step settings were compared on one conversion of the schematic at ss_1v62_m20C (code 127, common mode
 VDD/2 - 0.1 V) against a 0.025 ns ceiling with trtol=1, which gave 75.6 ns and a 37.0 % settling
 margin:
 

@@ -12,7 +12,8 @@ Cause. About 1,100 of the 1,200 transistors are the logic's kit cells, and every
 evaluates all of them. An accurate run needs a time point every 0.05 ns through 10 ns of tracking
 and 82 ns of conversion, at four to five iterations each (see the note on the simulator's step).
 
-Attempts, each timed on that conversion with ``ngspice -b``:
+Attempts, each timed on that conversion of the schematic with ``ngspice -b`` on the converter
+bench's deck:
 
 1. KLU, device bypass, 10 ns of tracking from the operating point and a stop at DONE: 115 s to about
    20 s at tt_1v80_27C, but with a step that later proved too coarse for the margins.

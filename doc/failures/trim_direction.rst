@@ -1,7 +1,7 @@
 Production trim searched the wrong way
 ======================================
 
-The first trimmed bench run at tt_1v80_27C ended every search at TRIM code 0 or 31, and the
+The first trimmed bench run at tt_1v80_27C (schematic) ended every search at TRIM code 0 or 31, and the
 converter then read 6 to 7 codes low at every level.
 
 Cause. The search was told that a higher TRIM code lowers the output code with the inputs shorted.
