@@ -15,18 +15,18 @@ C {devices/iopin.sym} -300 -60 0 0 {name=p8 lab=DIP}
 C {devices/iopin.sym} -300 -40 0 0 {name=p9 lab=DIN}
 C {devices/iopin.sym} -300 -20 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -300 0 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.2 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.2 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=INP}
-T {input pair, 12 um2 each for 0.5 lsb sigma} 70 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=0.2 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, 7.2 um2 each: 0.68 lsb offset sigma, less gate on the top plate for gain} 70 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=0.2 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=DIP}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l6 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=INN}
-T {input pair, 12 um2 each for 0.5 lsb sigma} 430 -20 0 0 0.2 0.2 {}
+T {input pair, 7.2 um2 each: 0.68 lsb offset sigma, less gate on the top plate for gain} 430 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=VSS}

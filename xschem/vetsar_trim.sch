@@ -37,13 +37,13 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=SP0}
 T {select inverter, static} 1150 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=SP0}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=SP0}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=DIP}
-T {1 trim unit, channel on when TRIM0 is high} 70 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=M6 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 trim unit, L=0.4 for a step under 0.45 lsb at ff with the smaller input pair, channel on when TRIM0 is high} 70 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=M6 L=0.4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l21 sig_type=std_logic lab=SN0}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l22 sig_type=std_logic lab=SN0}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l23 sig_type=std_logic lab=VSS}
@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 380 430 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l40 sig_type=std_logic lab=SP1}
 T {select inverter, static} 430 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11 L=0.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l41 sig_type=std_logic lab=SP1}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l42 sig_type=std_logic lab=SP1}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l44 sig_type=std_logic lab=DIP}
 T {2 trim units, channel on when TRIM1 is high} 790 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M12 L=0.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M12 L=0.4 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 370 0 1 {name=l45 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l46 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 1100 400 0 1 {name=l47 sig_type=std_logic lab=VSS}
@@ -109,13 +109,13 @@ C {devices/lab_pin.sym} 1100 630 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 600 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l64 sig_type=std_logic lab=SP2}
 T {select inverter, static} 1150 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M17 L=0.5 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M17 L=0.4 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l65 sig_type=std_logic lab=SP2}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l66 sig_type=std_logic lab=SP2}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l68 sig_type=std_logic lab=DIP}
 T {4 trim units, channel on when TRIM2 is high} 70 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=M18 L=0.5 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 800 0 0 {name=M18 L=0.4 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 770 0 1 {name=l69 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 380 830 0 1 {name=l70 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 380 800 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -145,13 +145,13 @@ C {devices/lab_pin.sym} 380 1030 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1000 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l88 sig_type=std_logic lab=SP3}
 T {select inverter, static} 430 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=M23 L=0.5 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=M23 L=0.4 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 1 {name=l89 sig_type=std_logic lab=SP3}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l90 sig_type=std_logic lab=SP3}
 C {devices/lab_pin.sym} 740 1000 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l92 sig_type=std_logic lab=DIP}
 T {8 trim units, channel on when TRIM3 is high} 790 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=M24 L=0.5 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1000 0 0 {name=M24 L=0.4 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 970 0 1 {name=l93 sig_type=std_logic lab=SN3}
 C {devices/lab_pin.sym} 1100 1030 0 1 {name=l94 sig_type=std_logic lab=SN3}
 C {devices/lab_pin.sym} 1100 1000 0 1 {name=l95 sig_type=std_logic lab=VSS}
@@ -181,13 +181,13 @@ C {devices/lab_pin.sym} 1100 1230 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 1200 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l112 sig_type=std_logic lab=SP4}
 T {select inverter, static} 1150 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.5 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.4 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l113 sig_type=std_logic lab=SP4}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l114 sig_type=std_logic lab=SP4}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l116 sig_type=std_logic lab=DIP}
 T {16 trim units, channel on when TRIM4 is high} 70 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1400 0 0 {name=M30 L=0.5 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1400 0 0 {name=M30 L=0.4 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1370 0 1 {name=l117 sig_type=std_logic lab=SN4}
 C {devices/lab_pin.sym} 380 1430 0 1 {name=l118 sig_type=std_logic lab=SN4}
 C {devices/lab_pin.sym} 380 1400 0 1 {name=l119 sig_type=std_logic lab=VSS}
