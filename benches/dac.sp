@@ -18,11 +18,16 @@ vinn inn_source 0 pwl(0 {half} 260n {half} 261n {vdd-top} 480n {vdd-top} 481n {v
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* sample edges at 20, 400 and 620 ns, switch gates from kit cells
-vsample sample_source 0 pwl(0 {vdd} 19.9n {vdd} 20n 0 260n 0 {260n+e} {vdd} 399.9n {vdd} 400n 0
-+ 480n 0 {480n+e} {vdd} 619.9n {vdd} 620n 0)
-xsamplebuffer sample_source 0 0 vbench vbench sample sky130_fd_sc_hd__buf_4
-xsampleinverter sample_source 0 0 vbench vbench sample_b sky130_fd_sc_hd__inv_4
+* sample edges at 20, 400 and 620 ns with 1 ns edges, and the switch gates driven as the logic
+* drives them, because the edge rate sets how much channel charge stays on the top plates
+vsample sample_source 0 pwl(0 {vdd} 19n {vdd} 20n 0 260n 0 261n {vdd} 399n {vdd} 400n 0
++ 480n 0 481n {vdd} 619n {vdd} 620n 0)
+xclockbuffer sample_source 0 0 vbench vbench clock sky130_fd_sc_hd__clkbuf_4
+xclockinverter clock 0 0 vbench vbench clock_b sky130_fd_sc_hd__clkinv_1
+xsampledriver clock 0 0 vbench vbench sample sky130_fd_sc_hd__buf_2
+xsamplebdriver clock_b 0 0 vbench vbench sample_b sky130_fd_sc_hd__buf_2
+cwire_sample sample 0 10f
+cwire_sampleb sample_b 0 10f
 
 xswitchp inp topp sample sample_b vdd 0 vetsar_switch
 xswitchn inn topn sample sample_b vdd 0 vetsar_switch
