@@ -6,9 +6,9 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac logic setup convert test clean
+.PHONY: all netlists layout dac logic setup convert test clean
 
-all: netlists dac logic
+all: netlists layout dac logic
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,19 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := vetsar_cmp vetsar_trim vetsar_ready
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+# magic exits 0 after a script error, so every layout is removed first and must be written again
+$(LAYOUTS) &: scripts/layout.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
+	@for f in $(LAYOUTS); do test -s $$f || { tail -5 build/layout/magic.log; exit 1; }; done
 
 dac: spice/vetsar_dac_array.spice
 

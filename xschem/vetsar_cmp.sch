@@ -147,31 +147,3 @@ C {devices/lab_pin.sym} 380 1030 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1000 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l88 sig_type=std_logic lab=BN}
 T {drives 16 ff of logic} 430 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 1000 0 0 {name=C1 m=1 value=4f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 720 970 0 0 {name=l89 sig_type=std_logic lab=DIP}
-C {devices/lab_pin.sym} 720 1030 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {wire estimate} 750 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 1000 0 0 {name=C2 m=1 value=4f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1080 970 0 0 {name=l91 sig_type=std_logic lab=DIN}
-C {devices/lab_pin.sym} 1080 1030 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {wire estimate} 1110 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l93 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {wire estimate} 30 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 1200 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 360 1170 0 0 {name=l95 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 360 1230 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {wire estimate} 390 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 1200 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 720 1170 0 0 {name=l97 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 720 1230 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {wire estimate} 750 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 1200 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1080 1170 0 0 {name=l99 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 1080 1230 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {wire estimate} 1110 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1400 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l101 sig_type=std_logic lab=LTOP}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {wire estimate} 30 1380 0 0 0.2 0.2 {}

@@ -33,11 +33,3 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=N}
 T {weak pull-down, trips above the logic threshold} 1150 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 200 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l17 sig_type=std_logic lab=READY_N}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {wire estimate} 30 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 200 0 0 {name=C2 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 360 170 0 0 {name=l19 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 360 230 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {wire estimate} 390 180 0 0 0.2 0.2 {}

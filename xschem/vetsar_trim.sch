@@ -193,11 +193,3 @@ C {devices/lab_pin.sym} 380 1430 0 1 {name=l118 sig_type=std_logic lab=SN4}
 C {devices/lab_pin.sym} 380 1400 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l120 sig_type=std_logic lab=DIN}
 T {16 trim units, channel on when TRIM4 is low} 430 1380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 1400 0 0 {name=C1 m=1 value=4f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 720 1370 0 0 {name=l121 sig_type=std_logic lab=DIP}
-C {devices/lab_pin.sym} 720 1430 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {wire estimate} 750 1380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 1400 0 0 {name=C2 m=1 value=4f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1080 1370 0 0 {name=l123 sig_type=std_logic lab=DIN}
-C {devices/lab_pin.sym} 1080 1430 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {wire estimate} 1110 1380 0 0 0.2 0.2 {}
