@@ -210,7 +210,8 @@ set labels {}
 start vetsar_cmp
 set y 0.3
 tap tapbottom p $y -13.5 13.5
-set y [channel pair2 [expr {$y + 0.5}] {VSS INP INN TAIL DIP DIN}]
+# the second row's channel is the first one's mirror, so that DIP and DIN cross the same tracks
+set y [channel pair2 [expr {$y + 0.5}] {VSS INN DIP TAIL DIN INP}]
 
 # common-centroid input pair: A is M1, B is M2, dummies at the row ends
 proc pair_unit {kind row i} {
@@ -224,14 +225,14 @@ proc pair_unit {kind row i} {
 set units {}
 foreach kind {D B A A B B A D} i {0 1 2 3 4 5 6 7} {lappend units [pair_unit $kind b $i]}
 set y [row pair2 [expr {$y + 0.35}] $units]
-set y [channel pair1 [expr {$y + 0.4}] {VSS INP INN TAIL DIP DIN}]
+set y [channel pair1 [expr {$y + 0.4}] {VSS INP DIN TAIL DIP INN}]
 set units {}
 foreach kind {D A B B A A B D} i {0 1 2 3 4 5 6 7} {lappend units [pair_unit $kind a $i]}
 set y [row pair1 [expr {$y + 0.35}] $units]
 
 set y [expr {$y + 0.6}]
 tap tapmiddle p $y -13.5 13.5
-set y [channel latchn [expr {$y + 0.5}] {VSS TAIL CLKC CLKB DIN DIP LP LN BP BN OUTP OUTN}]
+set y [channel latchn [expr {$y + 0.5}] {VSS TAIL CLKC CLKB LP LN BP/BN DIN/DIP OUTP/OUTN}]
 
 # latch, clock inverter and output buffers: left half on LP, right half its mirror on LN
 set y [row latchn [expr {$y + 0.35}] [list \
@@ -245,7 +246,7 @@ set y [row latchn [expr {$y + 0.35}] [list \
     [list XM10 nfet_01v8 0.5 0.15 [slot 7 10] VSS LP LN] \
     [list XM20 nfet_01v8 0.42 0.15 [slot 8 10] VSS LN BN] \
     [list XM22 nfet_01v8 1 0.15 [slot 9 10] VSS BN OUTN]]]
-set y [channel latchp [expr {$y + 0.4}] {VDD CLKC CLKB DIN DIP LP LN LTOP BP BN OUTP OUTN}]
+set y [channel latchp [expr {$y + 0.4}] {VDD CLKC CLKB LTOP LP LN BP/BN DIN/DIP OUTP/OUTN}]
 set rowbottom $y
 set y [row latchp [expr {$y + 0.35}] [list \
     [list XM17 pfet_01v8_hvt 2 0.15 [slot 0 10] OUTP BP VDD] \
@@ -292,7 +293,7 @@ start vetsar_trim
 set half 40.6
 set y 0.3
 tap tapbottom p $y -$half $half
-set nets {VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP0 SP1 SP2 SP3 SP4 SN0 SN1 SN2 SN3 SN4 DIN/DIP}
+set nets {DIN/DIP VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP0 SP1 SP2 SP3 SP4 SN0 SN1 SN2 SN3 SN4}
 set y [channel lower [expr {$y + 0.5}] $nets]
 
 # trim units of W 0.5 L 0.4, repeated: bits 3 to 0 on the lower row, bit 4 on the upper
@@ -316,7 +317,7 @@ foreach bit {4 3 2 1 0} i {0 1 2 3 4} {
     lappend devices [list XM[expr {6 * $bit + 2}] nfet_01v8 0.42 0.15 [slot [expr {9 - $i}] 10] VSS TRIM$bit SP$bit]
 }
 set y [row lower [expr {$y + 0.35}] $devices]
-set nets {VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP0 SP1 SP2 SP3 SP4 SN0 SN1 SN2 SN3 SN4 DIN/DIP}
+set nets {DIN/DIP VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP0 SP1 SP2 SP3 SP4 SN0 SN1 SN2 SN3 SN4}
 set y [channel upper [expr {$y + 0.4}] $nets]
 set rowbottom $y
 set devices [trim_units upper {4 16}]
