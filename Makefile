@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout dac logic setup convert test clean
+.PHONY: all netlists layout layout-image dac logic setup convert test clean
 
 all: netlists layout dac logic
 
@@ -31,6 +31,10 @@ $(LAYOUTS) &: scripts/layout.tcl
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
 	@for f in $(LAYOUTS); do test -s $$f || { tail -5 build/layout/magic.log; exit 1; }; done
+
+# KLayout's Python module draws the picture in the documentation
+layout-image: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/render_layout.py doc/core_layout.png $(LAYOUTS)
 
 dac: spice/vetsar_dac_array.spice
 

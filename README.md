@@ -42,9 +42,9 @@ units, and kit standard cells in place of dynamic logic.
 |---|---|---|
 | sample switch | xschem leaf | `xschem/vetsar_switch.sch` |
 | DAC drivers, x1 to x8 | xschem leaves | `xschem/vetsar_drv_x*.sch` |
-| comparator | xschem leaf | `xschem/vetsar_cmp.sch` |
-| offset trim array | xschem leaf | `xschem/vetsar_trim.sch` |
-| ready detector | xschem leaf | `xschem/vetsar_ready.sch` |
+| comparator | xschem leaf, drawn in Magic | `xschem/vetsar_cmp.sch`, layout from `scripts/layout.tcl` |
+| offset trim array | xschem leaf, drawn in Magic | `xschem/vetsar_trim.sch`, layout from `scripts/layout.tcl` |
+| ready detector | xschem leaf, drawn in Magic | `xschem/vetsar_ready.sch`, layout from `scripts/layout.tcl` |
 | DAC-ready delay (replica of the driver and precharge devices) | xschem leaf | `xschem/vetsar_dacready.sch` |
 | DAC array with Ch | SPICE, generated | `spice/vetsar_dac_array.spice` from `scripts/gen_dac_array.py` |
 | comparator core, macro top | hand-written SPICE | `spice/vetsar_core.spice`, `spice/vetsar.spice` |
@@ -65,8 +65,9 @@ units, and kit standard cells in place of dynamic logic.
 ## Results
 
 All figures below are from the **schematic** (transistors with junction areas and estimated wire
-loads, logic as kit cells), none from an extracted layout or a model: no block is drawn yet and
-the model is not built. Unless a line says otherwise, the figures come from the CI run of commit
+loads, logic as kit cells), none from an extracted layout or a model: no block was drawn at that
+commit and the model is not built. The comparator core has been drawn since, and its own figures
+are in the section on its layout below. Unless a line says otherwise, the figures come from the CI run of commit
 be4f777: `signoff run signoff/vetsar.toml` inside `.ci/run`, in a clean clone with an empty HOME
 (its `spec/table.md`, `spec/values.csv` and the benches' logs). `signoff run` runs the mismatch
 rows (function_corners, dnl_mid_sigma, offset_trimmed, trim_step) at tt_1v80_27C only.
@@ -123,6 +124,55 @@ Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C 
 | trimmed bench, trim codes of the 3 samples | 13, 18, 16 | trimmed |
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
+
+## Comparator core layout
+
+The three leaves of the comparator core are drawn by `scripts/layout.tcl` (`make layout`, into
+`build/layout/`), with the kit's devices from Magic's sky130 generators. Every device is a single
+finger with its gate contact below, and its three terminals drop on metal2 into a channel of metal3
+tracks under its row. Metal4 columns join the tracks of one net across channels and reach the tap
+strips. The input pair is split into 6 units of W=6 um a side, placed in common centroid over two
+rows (A B B A A B above B A A B B A), with a dummy at both ends of each row. The trim array has the
+DIN units on the left and the DIP units mirrored on the right, each bit repeated from one unit of
+W=0.5 um, L=0.4 um. The latch and the output buffers are mirrored about the same axis, and DIP and
+DIN share one track line in each channel of the comparator and the trim array.
+
+![comparator core layout](doc/core_layout.png)
+
+The picture is `make layout-image` on the GDS of this commit: vetsar_cmp, vetsar_trim and
+vetsar_ready from left to right, labels hidden.
+
+| Cell | Size, um | Area, um² |
+|---|---|---|
+| vetsar_cmp | 27.40 x 45.89 | 1,257.4 |
+| vetsar_trim | 81.45 x 30.72 | 2,502.1 |
+| vetsar_ready | 6.80 x 14.22 | 96.7 |
+| core, sum | | 3,856.2 |
+
+The sizes are the bounding boxes of the GDS, and the areas equal the figures that the LVS check
+prints in `signoff run signoff/vetsar_core.toml --only drawn`.
+That run passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex on all three cells.
+
+The offset bench on the **extracted** core (C only), `signoff sim signoff/vetsar_core.toml offset
+--corner tt_1v80_27C`, 20 mismatch samples, on the layout of commit 53a3465. The schematic column is
+the same bench in the CI run of commit be4f777 (see Results).
+
+
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| offset_trimmed, LSB | 0.005 to 0.180 | 0.02 to 0.34 |
+| trim_step, LSB | 0.231 to 0.238 | 0.394 at most |
+| untrimmed offset, LSB | sigma 0.75, mean 0.21 | sigma 0.58, mean 0.04 |
+| trim gain | -0.22 | -0.35 |
+| trim range, LSB | 6.78 to 6.84 | |
+| trim codes chosen | 10 to 25 | 12 to 18 |
+| decision at 0.5 LSB overdrive, ns | 2.85 to 3.03 | 2.15 at most |
+
+The wiring adds about 31 fF to each Di node in the comparator and 25 fF in the trim array, against
+the 4 fF that the schematic estimated. Most of it is the coupling to TAIL and VSS along the input
+pair's drain strips and tracks. That load lowers the trim step and slows the decision by about
+0.8 ns. The extraction leaves 0.4 fF more on DIP than on DIN.
 
 ## Sign-off
 
