@@ -1,7 +1,5 @@
-# Comparator core leaves drawn in Magic: kit devices from the sky130 generators, wires placed by hand.
-# Every device has its gate contact below and drops its three terminals on metal2 into the channel
-# under its row, where each net runs on a metal3 track. Metal4 columns join a net's tracks across
-# channels and reach the tap strips.
+# Every device has its gate contact below and drops its terminals on metal2 into the channel under
+# its row, where each net has a metal3 track. Metal4 columns join a net's tracks across channels.
 
 snap internal
 set outdir build/layout
@@ -80,7 +78,7 @@ proc start {name} {
     load $name
 }
 
-# tracks of a channel, from its top down; "DIN/DIP" puts two nets on one line
+# channel tracks, top down, where a pair such as DIN/DIP shares one line
 proc channel {name ybottom nets} {
     set y [expr {$ybottom + [llength $nets] * $::trackpitch - 0.36}]
     foreach entry $nets {
@@ -99,7 +97,7 @@ proc drop {channel net x y} {
     lappend ::hits($channel,$net) $x
 }
 
-# one row above its channel; each entry is: instance model w l x left gate right
+# one row above its channel, each entry: instance model w l x left gate right
 proc row {channel ybottom devices} {
     set top $ybottom
     foreach entry $devices {
@@ -206,7 +204,7 @@ proc slot {i n} {expr {($i - ($n - 1) / 2.0) * $::pitch}}
 
 set labels {}
 
-# ---- comparator
+# comparator
 start vetsar_cmp
 set y 0.3
 tap tapbottom p $y -13.5 13.5
@@ -288,7 +286,7 @@ foreach net {CLKB LTOP BP BN} {pin $net latchp 0}
 pin TAIL latchn 0
 finish
 
-# ---- offset trim: DIN units on the left, DIP units mirrored on the right, inverters between
+# offset trim: DIN units on the left, DIP units mirrored on the right, inverters between
 start vetsar_trim
 set half 40.6
 set y 0.3
@@ -296,7 +294,7 @@ tap tapbottom p $y -$half $half
 set nets {DIN/DIP VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP0 SP1 SP2 SP3 SP4 SN0 SN1 SN2 SN3 SN4}
 set y [channel lower [expr {$y + 0.5}] $nets]
 
-# trim units of W 0.5 L 0.4, repeated: bits 3 to 0 on the lower row, bit 4 on the upper
+# repeated trim units, bits 3 to 0 on the lower row and bit 4 on the upper
 proc trim_units {row bits} {
     set units {}
     set i 0
@@ -347,7 +345,7 @@ pin VSS lower
 foreach bit {0 1 2 3 4} {pin SP$bit upper 0; pin SN$bit upper 0}
 finish
 
-# ---- ready detector
+# ready detector
 start vetsar_ready
 set y 0.3
 tap tapbottom p $y -3.2 3.2
