@@ -154,25 +154,28 @@ prints in `signoff run signoff/vetsar_core.toml --only drawn`.
 That run passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex on all three cells.
 
 The offset bench on the **extracted** core (C only), `signoff sim signoff/vetsar_core.toml offset
---corner tt_1v80_27C`, 20 mismatch samples, on the layout of commit 53a3465. The schematic column is
-the same bench in the CI run of commit be4f777 (see Results).
+--corner C`, 20 mismatch samples, on the layout of commit 53a3465. The schematic columns are the
+same bench in the CI run of commit be4f777 at tt_1v80_27C (see Results), and `--schematic` at
+ss_1v62_m20C on commit ee5a7c0.
 
+| Figure | tt, extracted | ss, extracted | ff, extracted | tt, schematic | ss, schematic |
+|---|---|---|---|---|---|
+| offset_trimmed, LSB | 0.005 to 0.180 | -0.220 to 0.570 (17 samples) | -0.195 to 0.314 | 0.02 to 0.34 | -0.189 to 0.461 |
+| trim_step, LSB | 0.231 to 0.238 | 0.213 to 0.219 (17 samples) | 0.250 to 0.256 | 0.394 at most | 0.444 to 0.456 |
+| untrimmed offset sigma, LSB | 0.75 | | 0.70 | 0.58 | 0.78 |
+| trim codes chosen | 10 to 25 | 10 to 25 | 10 to 25 | 12 to 18 | 12 to 18 |
+| decision at 0.5 LSB overdrive, ns | 2.85 to 3.03 | 4.14 to 4.41 | 2.47 to 2.60 | 2.15 at most | 2.05 to 2.15 |
 
+At ss_1v62_m20C three samples of the extracted core stop the bench with no clean decision, so both
+rows stay on the pending list. The wiring adds about 31 fF to each Di node in the comparator and
+25 fF in the trim array, against the 4 fF that the schematic estimated, which lowers the trim step
+and slows the decision. The design failure note on the drawn wiring gives the parts and the next
+step. The extraction leaves 0.4 fF more on DIP than on DIN.
 
-| Figure | Extracted | Schematic |
-|---|---|---|
-| offset_trimmed, LSB | 0.005 to 0.180 | 0.02 to 0.34 |
-| trim_step, LSB | 0.231 to 0.238 | 0.394 at most |
-| untrimmed offset, LSB | sigma 0.75, mean 0.21 | sigma 0.58, mean 0.04 |
-| trim gain | -0.22 | -0.35 |
-| trim range, LSB | 6.78 to 6.84 | |
-| trim codes chosen | 10 to 25 | 12 to 18 |
-| decision at 0.5 LSB overdrive, ns | 2.85 to 3.03 | 2.15 at most |
-
-The wiring adds about 31 fF to each Di node in the comparator and 25 fF in the trim array, against
-the 4 fF that the schematic estimated. Most of it is the coupling to TAIL and VSS along the input
-pair's drain strips and tracks. That load lowers the trim step and slows the decision by about
-0.8 ns. The extraction leaves 0.4 fF more on DIP than on DIN.
+The converter bench with the extracted core and the other blocks from their schematics,
+`signoff sim signoff/vetsar.toml converter --corner ff_1v98_85C` on commit 7c440e2, gave a code error of
+1 LSB, a conversion time of 46.7 ns, capture margin 0.276 ns, setup margin 0.150 ns, settling
+margin 37.9 % and DONE after DATA 0.81 ns, all within their rows.
 
 ## Sign-off
 
