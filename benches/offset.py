@@ -20,6 +20,10 @@ WIDE_STEP = 1.0
 SPAN = 64.0
 OVERDRIVE = 0.5
 
+# the outputs are read 1 ns after READY_N falls, because READY_N falls as the rising output passes
+# the logic's threshold, which at ss_1v62_m20C with the drawn wiring is still 0.4 V short of the rail
+READ_AFTER = "1n"
+
 # a 0.1 ns step moves the flip point by under 0.002 LSB against 0.01 ns, at a quarter of the time
 TRAN = "tran 0.1n 50n"
 
@@ -57,7 +61,6 @@ class Comparator:
         self.lsb = measure.lsb(vdd)
         self.decisions = 0
         session.command(f"source {path.name}")
-        session.command(f"delete all\nstop when v(ready_n) < {0.1 * vdd}")
 
     def set_trim(self, code):
         for bit in range(5):
@@ -68,7 +71,8 @@ class Comparator:
         self.decisions += 1
         return self.session.command(
             f"alter vinp dc = {self.vcm + volts / 2:.9f}\nalter vinn dc = {self.vcm - volts / 2:.9f}\n"
-            f"destroy all\n{TRAN}\n"
+            f"destroy all\ndelete all\nstop when v(ready_n) < {0.1 * self.vdd}\n{TRAN}\n"
+            f"let read_at = time[length(time) - 1] + {READ_AFTER}\ndelete all\nstop when time > $&read_at\nresume\n"
             "let outp_end = v(outp)[length(time) - 1]\nlet outn_end = v(outn)[length(time) - 1]\n"
             "let ready_end = v(ready_n)[length(time) - 1]\nprint outp_end outn_end ready_end")
 
