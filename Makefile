@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac logic setup convert test clean
+.PHONY: all netlists dac logic setup convert clk_rise_sweep test clean
 
 all: netlists dac logic
 
@@ -39,6 +39,10 @@ setup:
 convert: setup all
 	signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C
 	@cat $(RESULT)
+
+# two points at a time; the table is committed
+clk_rise_sweep: setup all
+	$(PYTHON) benches/clk_rise_sweep.py --jobs 2 --out build/clk_rise_sweep --doc doc/clk_rise_sweep.md
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -14,12 +14,18 @@ module vetsar_sar (
   output logic       done
 );
 
+  logic       armed;
+  logic       clk_late;
   logic       conv_rst_n;
+  logic       load_enable;
   logic       ready_delayed;
   logic       cap_clk;
   logic       data_clk;
   logic [7:0] sel;
   logic [7:0] code;
+  logic [7:0] code_next;
+  logic [6:0] code_hold_n;
+  logic [6:0] code_take_n;
   logic       phase;
   logic       rphase;
   logic       fin;
@@ -27,12 +33,29 @@ module vetsar_sar (
   logic       phase_settled;
   logic       comparator_reset;
   logic       clkc_gated;
+  logic       done_flag;
+  logic       done_clear_n;
   logic       done_early;
   logic       done_late;
+  logic       done_hold;
   logic       clk_b;
 
+  // armed by the first sample edge after reset
+  // A release of RST_N with CLK low must start nothing, so the sequencer stays cleared until CLK
+  // has fallen once. armed and clk_late both rise at that edge, so conv_rst_n rises monotonically.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      armed <= 1'b0;
+    else
+      armed <= 1'b1;
+  end
+
   // conversion clear, held while tracking and in reset
-  assign conv_rst_n = rst_n & ~clk;
+  // CLK reaches the sequencer one delay cell late, so that a CLK rise during the eighth capture
+  // leaves the code register and OUTP standing until the result clock has loaded them. The
+  // decision to load is taken earlier, at the result clock gate, from the undelayed CLK.
+  sky130_fd_sc_hd__dlygate4sd3_1 clear_delay (.A(clk), .X(clk_late));
+  assign conv_rst_n = rst_n & armed & ~clk_late;
 
   // capture clock
   // READY_N falls as soon as a latch output passes a gate threshold, so the capture
@@ -40,7 +63,20 @@ module vetsar_sar (
   sky130_fd_sc_hd__dlygate4sd3_1 capture_delay (.A(ready_n), .X(ready_delayed));
   sky130_fd_sc_hd__clkinv_4 capture_driver (.A(ready_delayed), .Y(cap_clk));
 
+  // next code: the bit under trial takes OUTP, the bit below it is set for the next trial
+  // These gates are placed by hand because OUTP must reach every code flop through one gate, for
+  // the setup margin, and its load must stay what the OUTN dummy and the offset bench copy.
+  // Synthesis otherwise buffers OUTP through one inverter into all eight bits.
+  sky130_fd_sc_hd__mux2_1 code_next_msb (.A0(code[7]), .A1(outp), .S(sel[7]), .X(code_next[7]));
+  for (genvar k = 0; k < 7; k++) begin : code_bit
+    sky130_fd_sc_hd__nor2_1 hold (.A(code[k]), .B(sel[k + 1]), .Y(code_hold_n[k]));
+    sky130_fd_sc_hd__nand2_1 take (.A(outp), .B(sel[k]), .Y(code_take_n[k]));
+    sky130_fd_sc_hd__o21ai_0 next (.A1(sel[k]), .A2(code_hold_n[k]), .B1(code_take_n[k]), .Y(code_next[k]));
+  end
+
   // successive approximation register
+  // fin is set once the select register holds nothing above bit 0, so an empty or many-hot
+  // register left by power-up ends its run within eight captures as well.
   always_ff @(posedge cap_clk or negedge conv_rst_n) begin
     if (!conv_rst_n) begin
       sel   <= 8'b1000_0000;
@@ -48,19 +84,19 @@ module vetsar_sar (
       phase <= 1'b0;
       fin   <= 1'b0;
     end else begin
-      code[7] <= sel[7] ? outp : code[7];
-      for (int k = 0; k < 7; k++)
-        code[k] <= sel[k] ? outp : (code[k] | sel[k + 1]);
+      code  <= code_next;
       sel   <= sel >> 1;
       phase <= ~phase;
-      fin   <= fin | sel[0];
+      fin   <= fin | ~|sel[7:1];
     end
   end
 
   // result clock: the capture clock passed for the eighth capture only, so the eight result
   // flops clock once a conversion instead of at every decision. The kit's clock gate latches GATE
-  // while CLK is low, and sel[0] changes only just after a rising edge, so data_clk cannot glitch.
-  sky130_fd_sc_hd__dlclkp_1 data_clock_gate (.CLK(cap_clk), .GATE(sel[0]), .GCLK(data_clk));
+  // while cap_clk is low and holds it while cap_clk is high, so a CLK rise that closes the gate
+  // during the eighth capture either stops the whole pulse or lets the whole pulse through.
+  assign load_enable = sel[0] & ~clk;
+  sky130_fd_sc_hd__dlclkp_1 data_clock_gate (.CLK(cap_clk), .GATE(load_enable), .GCLK(data_clk));
 
   // result, cleared by reset only so that an abandoned conversion keeps it
   always_ff @(posedge data_clk or negedge rst_n) begin
@@ -97,12 +133,24 @@ module vetsar_sar (
   assign dacp = fin ? 8'b1000_0000 : code;
   assign dacn = ~dacp;
 
-  // done, at least 0.5 ns after data. fin and the result flops switch on the same capture, the
-  // result flops a clock gate later, so two cells left only 0.53 ns at ff_1v98_85C; three are
-  // taken for margin over mismatch and the crossings.
-  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_first (.A(fin), .X(done_early));
+  // done, loaded with the result
+  always_ff @(posedge data_clk or negedge done_clear_n) begin
+    if (!done_clear_n)
+      done_flag <= 1'b0;
+    else
+      done_flag <= 1'b1;
+  end
+
+  // DONE follows the result flops by three delay cells (at least 0.5 ns at every corner)
+  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_first (.A(done_flag), .X(done_early));
   sky130_fd_sc_hd__dlygate4sd3_1 done_delay_second (.A(done_early), .X(done_late));
   sky130_fd_sc_hd__dlygate4sd3_1 done_delay_third (.A(done_late), .X(done));
+
+  // done clear, from CLK high once DONE has been out for a delay cell
+  // A CLK rise just after the result clock would otherwise cut DONE to a runt, so the clear
+  // waits for done_hold. DONE is then high for four delay cells and the clear at least.
+  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_hold (.A(done), .X(done_hold));
+  assign done_clear_n = rst_n & ~(clk & done_hold);
 
   // switch control
   assign clk_b = ~clk;

@@ -197,6 +197,16 @@ def connect(cell_name, cell, pins, directions, bit_to_net, namer):
     return nodes
 
 
+def state_net(cell, pins, nodes, module):
+    """The public net on a flip-flop's Q pin, or None."""
+    bits = cell.get("connections", {}).get("Q")
+    if "Q" not in pins or not isinstance(bits, list) or len(bits) != 1 or not isinstance(bits[0], int):
+        return None
+    public = any(bits[0] in wire.get("bits", []) for wire in module["netnames"].values() if not wire.get("hide_name", 0))
+    public = public or any(bits[0] in port.get("bits", []) for port in module["ports"].values())
+    return nodes[pins.index("Q")] if public else None
+
+
 def format_line(words):
     lines = []
     line = words[0]
@@ -241,7 +251,11 @@ def convert(json_path, top, library_path):
         if pins is None:
             raise NetlistError(f"cell {cell_name} has type {cell_type}, which is not in the cell library")
         nodes = connect(cell_name, cell, pins, pin_directions(cell, modules), bit_to_net, namer)
-        if cell.get("hide_name", 0):
+        state = state_net(cell, pins, nodes, module)
+        if cell.get("hide_name", 0) and state:
+            # benches set a flop's internal nodes by .ic, so its name must survive resynthesis
+            instance = instance_names.take("x" + state)
+        elif cell.get("hide_name", 0):
             counter += 1
             instance = instance_names.take(f"x{counter}")
         else:

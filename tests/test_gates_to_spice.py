@@ -138,3 +138,12 @@ def test_case_insensitive_names_stay_distinct(tmp_path):
     assert result.returncode == 0, result.stderr
     # an internal net named Y must not merge with port y, because SPICE ignores case
     assert instance_line(result.stdout, "xflop")[2] == "Y_1"
+
+
+def test_unnamed_flop_takes_its_output_net(tmp_path):
+    design = small_case()
+    cells = design["modules"]["tiny"]["cells"]
+    cells["$auto$ff$7"] = dict(cells.pop("flop"), hide_name=1)
+    result = run(write_case(tmp_path, design))
+    assert result.returncode == 0, result.stderr
+    assert instance_line(result.stdout, "xQ")[1:4] == ["CLK", "d_next", "RST_N"]
