@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CLK rise swept across the last decisions of one conversion, on the schematic.
+"""CLK rise swept across the end of one conversion, on the schematic.
 
 Each point is one whole-converter transient: DATA starts out holding an old word, CLK falls to
 convert a new level, and CLK rises again at the point's moment. Every point must end with DATA
@@ -129,8 +129,11 @@ def sweep(corner, out, jobs):
     # CLK crosses mid-supply this long after its source edge starts
     lag = sample_edge - SAMPLE_NS * 1e-9
 
-    first = ready_falls[6] - 0.5e-9
-    last = done_ns + 1.5e-9
+    clkc_rises = measure.crossings(time, reference["v(xdut.clkc)"], half, "rise")
+    if len(clkc_rises) != 8:
+        raise measure.MeasureError(f"{name}: the reference conversion clocked the comparator {len(clkc_rises)} times, not 8")
+    first = clkc_rises[7] - 0.3e-9
+    last = done_ns + 1.2e-9
     count = int(round((last - first) / (STEP_NS * 1e-9))) + 1
     starts = [(first - lag) * 1e9 + index * STEP_NS for index in range(count)]
 
@@ -155,8 +158,8 @@ def sweep(corner, out, jobs):
         if width is not None and code != new_code:
             problems.append("DONE with the old word")
         points.append(((rise - done_ns) * 1e9, code, None if width is None else width * 1e9, problems))
-    decisions = [(t - done_ns) * 1e9 for t in ready_falls[6:]]
-    return {"name": name, "new": new_code, "done_ns": (done_ns - sample_edge) * 1e9, "decisions": decisions, "points": points}
+    marks = [(clkc_rises[7] - done_ns) * 1e9, (ready_falls[7] - done_ns) * 1e9]
+    return {"name": name, "new": new_code, "done_ns": (done_ns - sample_edge) * 1e9, "marks": marks, "points": points}
 
 
 def revision():
@@ -173,12 +176,13 @@ def document(results, commit):
              f"at commit {commit}. DATA holds {OLD_CODE} when CLK falls to convert the centre of code {NEW_CODE}, and "
              f"CLK rises again at the time in the first column, taken at mid-supply and counted from the DONE rise of "
              f"the same conversion left to finish. DATA is read at the end of each run, and a DONE pulse is measured "
-             f"at mid-supply. The sweep steps by {STEP_NS} ns from 0.5 ns before the seventh decision to 1.5 ns after DONE.", ""]
+             f"at mid-supply. The sweep steps by {STEP_NS} ns from 0.3 ns before the last comparator clock to 1.2 ns after DONE.", ""]
     for result in results:
-        marks = ", ".join(f"{t:.2f} ns" for t in result["decisions"])
+        clock, ready = result["marks"]
         lines += [f"## {result['name']}", "",
                   f"Left to finish, the conversion reads {result['new']} and DONE rises {result['done_ns']:.2f} ns after the "
-                  f"sample edge. READY_N falls for the seventh and eighth decisions at {marks} from DONE.", ""]
+                  f"sample edge. The eighth CLKC rise comes at {clock:+.2f} ns and the eighth READY_N fall at {ready:+.2f} ns "
+                  f"from DONE.", ""]
         failed = [point for point in result["points"] if point[3]]
         if failed:
             lines += ["Points that fail: " + "; ".join(f"{rise:+.2f} ns ({', '.join(problems)})" for rise, _, _, problems in failed) + ".", ""]

@@ -103,18 +103,19 @@ cloademptydone done_empty 0 5f
 .save v(rst_n) v(done) v(done_empty) v(vdd_empty) v(xdut.clkc) v(xempty.clkc) i(vsupply) i(vempty)
 .tran 1n 2200n 0 0.5n
 
-* windows start 1 us after the release, so switching has died away
-.meas tran released when v(rst_n)='vdd/2' rise=1
-.meas tran current_power_up avg i(vsupply) from=1400n to=1900n
-.meas tran current_empty avg i(vempty) from=1400n to=1900n
-.meas tran power_up_na param='-current_power_up*1e9'
-.meas tran empty_start_na param='-current_empty*1e9'
-* the conversion after the first CLK high phase must finish, or the clock count below proves nothing
-.meas tran first_done when v(done)='vdd/2' rise=1 from=2020n
-
 .control
 run
-let threshold = 0.5 * mean(v(vdd_empty))
+
+* windows start 1 us after the release, so switching has died away
+let threshold = 0.5 * v(vdd_empty)[0]
+meas tran released when v(rst_n)=$&threshold rise=1
+meas tran first_done when v(done)=$&threshold rise=1 from=2020n
+meas tran current_power_up avg i(vsupply) from=1400n to=1900n
+meas tran current_empty avg i(vempty) from=1400n to=1900n
+let power_up_na = -1e9 * current_power_up
+let empty_start_na = -1e9 * current_empty
+
+* rising CLKC crossings in each window
 let count = length(time)
 let later = time[1, count - 1]
 let upper = v(xdut.clkc)[1, count - 1] gt threshold
@@ -123,13 +124,26 @@ let rises = upper and lower
 let upper_empty = v(xempty.clkc)[1, count - 1] gt threshold
 let lower_empty = v(xempty.clkc)[0, count - 2] le threshold
 let rises_empty = upper_empty and lower_empty
-let after_release = (later gt 401e-9) and (later lt 1900e-9)
+let after_release = (later gt released + 1e-9) and (later lt 1900e-9)
 let in_conversion = later gt 2020e-9
 let before_clock = later lt 1900e-9
 let power_up_clocks = length(later) * mean(rises and after_release)
 let conversion_clocks = length(later) * mean(rises and in_conversion)
 let empty_start_clocks = length(later) * mean(rises_empty and before_clock)
-print power_up_clocks conversion_clocks empty_start_clocks
+print conversion_clocks
+print empty_start_clocks
+
+* A count of zero proves something only if the same probe sees the eight clocks of the
+* conversion that follows, and the emptied start only if its loop was launched, so each
+* figure is left out otherwise and its row fails.
+if conversion_clocks = 8
+  print power_up_clocks
+  print power_up_na
+end
+if empty_start_clocks > 0
+  print empty_start_na
+end
+quit
 .endc
 
 .end

@@ -65,7 +65,7 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - DATA is loaded from the eighth capture into registers that only RST_N clears. DONE follows
        three delay cells later (at least 0.5 ns after DATA) and is cleared by CLK rising.
      - Converter bench, ``done_after_data_ns`` (at least 0.5 ns at every corner); logic bench
-       (pending); the CLK-rise sweep is a make target not built yet (pending).
+       (pending); ``make clk_rise_sweep`` (see number 17).
    * - 9
      - The trim capacitors cost more comparator power than budgeted.
      - minor
@@ -103,3 +103,27 @@ covering run exists but its row is still on the open list in ``signoff/pending``
        decision at the pin that stores it, so a late OUTP cannot pass by being paired with a
        later edge.
      - Converter bench, ``setup_margin_ns`` (at least 0.1 ns at every corner).
+   * - 15
+     - RST_N released while CLK was low started a conversion with no sample edge, and at power-up
+       clocked the comparator on plates that were never sampled, which then hung and drew about
+       110 uA.
+     - serious
+     - The sequencer stays cleared after a reset until CLK has fallen once (the ``armed`` flop).
+     - Reset bench: ``reset_clocks`` (no CLKC edge after the release) and ``reset_current``, at
+       every corner.
+   * - 16
+     - An empty one-hot select register never set ``fin``, so CLKC would run freely with CLK low.
+     - serious
+     - ``fin`` is set once nothing is left above bit 0, so every state of the sequencer reaches
+       standby within eight captures.
+     - Reset bench: ``empty_select_current``, from a start with the register emptied by .ic, at
+       every corner.
+   * - 17
+     - A CLK rise just before the end loaded a word that was neither the old nor the new one, or
+       gave a DONE pulse under 1 ns.
+     - serious
+     - The result clock gate alone decides whether the result is loaded. The sequencer sees CLK a
+       delay cell later, so the code register stands until the result is in, and DONE has its own
+       flop whose clear waits until DONE has been out for one delay cell.
+     - ``make clk_rise_sweep`` at tt_1v80_27C and at ff, 1.98 V, -20 C, its table in
+       ``doc/clk_rise_sweep.md``.

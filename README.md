@@ -57,10 +57,10 @@ units, and kit standard cells in place of dynamic logic.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | differential input, common mode VDD/2 ± 0.1 V, range ±0.6 V at 1.8 V (ratiometric, 1 LSB = VDD/384) |
 | CLK | in | high tracks (at least 120 ns); the falling edge samples and starts a conversion |
-| RST_N | in | asynchronous reset to standby; clears DATA and DONE |
+| RST_N | in | asynchronous reset to standby; clears DATA and DONE. After the release, a conversion starts only at a CLK falling edge, so a release with CLK low starts nothing. Hold RST_N low while the supply comes up |
 | TRIM[4:0] | in | comparator offset trim, static |
 | DATA[7:0] | out | offset-binary result, loaded from the eighth decision and held until the next conversion completes |
-| DONE | out | rises at least 0.5 ns after DATA is loaded; cleared by CLK rising |
+| DONE | out | rises at least 0.5 ns after DATA is loaded; cleared by CLK rising. A CLK rise during the last capture leaves DATA wholly the old or the new word, and a DONE that starts is at least 1 ns wide |
 
 ## Results
 
@@ -179,9 +179,10 @@ four at a time at each corner.
 | `spice/` | hand-written levels above the leaves, and the generated DAC array |
 | `rtl/` | the logic in SystemVerilog |
 | `scripts/` | DAC array generator, Yosys script, gate-to-SPICE writer |
-| `benches/` | ngspice decks and the command benches (converter, trimmed, offset) |
+| `benches/` | ngspice decks and the command benches (converter, trimmed, offset), and the CLK-rise sweep of `make clk_rise_sweep` |
 | `vetsar/` | measurement code: code extraction, ideal transfer, margins, settling, offset search, trim procedure |
 | `tests/` | tests of the measurement code; inputs in `tests/cases/` |
 | `doc/design_review.rst` | the review's findings, fixes and covering runs |
+| `doc/clk_rise_sweep.md` | the CLK-rise sweep's table, as `make clk_rise_sweep` writes it |
 | `doc/failures/` | one note per design failure met, with its cause and fix |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
