@@ -205,7 +205,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     commit = revision()
-    results = [sweep(corner, Path(args.out), args.jobs) for corner in CORNERS]
+    results = [sweep(corner, Path(args.out).resolve(), args.jobs) for corner in CORNERS]
     Path(args.doc).write_text(document(results, commit))
     failed = sum(1 for result in results for point in result["points"] if point[3])
     for result in results:
