@@ -1,8 +1,9 @@
 OUTP buffered by synthesis
 ==========================
 
-After the reset and end-of-conversion repairs, the converter bench at tt_1v80_27C (schematic) gave a
-setup margin of 0.09 ns, under the 0.1 ns row, where the logic before the repairs gave 0.25 ns.
+After the reset and end-of-conversion repairs, the converter bench at tt_1v80_27C (schematic,
+``signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C``) gave a setup margin of
+0.09 ns, under the 0.1 ns row.
 
 Cause. The new fin term shares the select bits with the code register's next-state logic, and ABC
 restructured that logic. It drove OUTP through one clkinv_1 into an a21oi on each of the eight code
@@ -11,4 +12,5 @@ decision's path and changed the load on OUTP, which the OUTN dummy and the offse
 
 Fix. The next-state gates of the code register are placed by hand in the RTL (a mux2 for the MSB,
 and a nor2, a nand2 and an o21ai for each lower bit), as synthesis chose them before. The
-converter bench then gives a setup margin of 0.25 ns at tt_1v80_27C.
+converter bench then gives a setup margin of 0.247 ns at tt_1v80_27C (schematic, ``signoff sim
+signoff/vetsar.toml converter --corner tt_1v80_27C``).

@@ -15,4 +15,6 @@ Fix. An ``armed`` flop, cleared by RST_N and set by every CLK falling edge, ente
 a reset nothing starts until CLK has been high and fallen again. ``armed`` and the delayed CLK both
 rise at that edge, so the clear is released without a glitch. The reset bench releases RST_N with
 CLK low after a supply ramp and counts the CLKC edges that follow (``reset_clocks``), then takes
-the supply current 1 us after the release (``reset_current``).
+the supply current 1 us after the release (``reset_current``). On the schematic it counts no
+edge at any of the three corners, and the current is 2.6 nA at tt_1v80_27C, 228 nA at
+ss_1v62_m20C and 15.8 nA at ff_1v98_85C (``signoff sim signoff/vetsar.toml reset --corner C``).

@@ -122,6 +122,23 @@ Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C 
 | DAC error at each re-arm | 0.51 LSB (tt), 1.00 LSB (ss), 1.02 LSB (ff), gain included | converter |
 | trimmed bench, trim codes of the 3 samples | 13, 18, 16 | trimmed |
 
+Reset and end of conversion, from the **schematic**, on the logic of commit c04034a (the logic has
+not changed since 8b19dca): the reset rows from `signoff sim signoff/vetsar.toml reset --corner C`,
+and the converter figures from `signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C`.
+These are own runs, not the CI run of the table above.
+
+| Row or figure | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
+|---|---|---|---|---|
+| reset_clocks: CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 |
+| reset_current: supply current 1 us after that release | ≤ 500 nA | 2.6 | 228 | 15.8 |
+| empty_select_current: supply current after a start with the select register emptied by .ic | ≤ 500 nA | 2.4 | 228 | 14.7 |
+| converter: codes, conversion time, capture, setup, settling, DONE after DATA | | 22 of 22 ideal, 50.4 ns, 0.365 ns, 0.247 ns, 55.4 %, 1.13 ns | | |
+
+The emptied start clocks the comparator once and then stands by. `make clk_rise_sweep` sweeps the
+CLK rise over the end of one conversion at tt_1v80_27C and at ff, 1.98 V, -20 C, and writes
+`doc/clk_rise_sweep.md`. Every point reads the old or the new word, and the narrowest DONE is
+1.16 ns, at the fast crossing.
+
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
 ## Sign-off
