@@ -57,10 +57,10 @@ units, and kit standard cells in place of dynamic logic.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | differential input, common mode VDD/2 ± 0.1 V, range ±0.6 V at 1.8 V (ratiometric, 1 LSB = VDD/384) |
 | CLK | in | high tracks (at least 120 ns); the falling edge samples and starts a conversion |
-| RST_N | in | asynchronous reset to standby; clears DATA and DONE |
+| RST_N | in | asynchronous reset to standby; clears DATA and DONE. After the release, a conversion starts only at a CLK falling edge, so a release with CLK low starts nothing. Hold RST_N low while the supply comes up |
 | TRIM[4:0] | in | comparator offset trim, static |
 | DATA[7:0] | out | offset-binary result, loaded from the eighth decision and held until the next conversion completes |
-| DONE | out | rises at least 0.5 ns after DATA is loaded; cleared by CLK rising |
+| DONE | out | rises at least 0.5 ns after DATA is loaded; cleared by CLK rising. A CLK rise during the last capture leaves DATA wholly the old or the new word, and a DONE that starts is at least 1 ns wide |
 
 ## Results
 
@@ -122,6 +122,23 @@ Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C 
 | standby, clock low / clock high | 4.0 nA / 3.6 nA | standby |
 | DAC error at each re-arm | 0.51 LSB (tt), 1.00 LSB (ss), 1.02 LSB (ff), gain included | converter |
 | trimmed bench, trim codes of the 3 samples | 13, 18, 16 | trimmed |
+
+Reset and end of conversion, from the **schematic**, on the logic of commit c04034a (the logic has
+not changed since 8b19dca): the reset rows from `signoff sim signoff/vetsar.toml reset --corner C`,
+and the converter figures from `signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C`.
+These are own runs, not the CI run of the table above.
+
+| Row or figure | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
+|---|---|---|---|---|
+| reset_clocks: CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 |
+| reset_current: supply current 1 us after that release | ≤ 500 nA | 2.6 | 228 | 15.8 |
+| empty_select_current: supply current after a start with the select register emptied by .ic | ≤ 500 nA | 2.4 | 228 | 14.7 |
+| converter: codes, conversion time, capture, setup, settling, DONE after DATA | | 22 of 22 ideal, 50.4 ns, 0.365 ns, 0.247 ns, 55.4 %, 1.13 ns | | |
+
+The emptied start clocks the comparator once and then stands by. `make clk_rise_sweep` sweeps the
+CLK rise over the end of one conversion at tt_1v80_27C and at ff, 1.98 V, -20 C, and writes
+`doc/clk_rise_sweep.md`. Every point reads the old or the new word, and the narrowest DONE is
+1.16 ns, at the fast crossing.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
@@ -232,9 +249,10 @@ four at a time at each corner.
 | `spice/` | hand-written levels above the leaves, and the generated DAC array |
 | `rtl/` | the logic in SystemVerilog |
 | `scripts/` | DAC array generator, Yosys script, gate-to-SPICE writer |
-| `benches/` | ngspice decks and the command benches (converter, trimmed, offset) |
+| `benches/` | ngspice decks and the command benches (converter, trimmed, offset), and the CLK-rise sweep of `make clk_rise_sweep` |
 | `vetsar/` | measurement code: code extraction, ideal transfer, margins, settling, offset search, trim procedure |
 | `tests/` | tests of the measurement code; inputs in `tests/cases/` |
 | `doc/design_review.rst` | the review's findings, fixes and covering runs |
+| `doc/clk_rise_sweep.md` | the CLK-rise sweep's table, as `make clk_rise_sweep` writes it |
 | `doc/failures/` | one note per design failure met, with its cause and fix |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
