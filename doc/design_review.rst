@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work against the requirements alone. Each finding is listed
 with its failing case, its severity, the fix now in the design, and the bench or run that covers it.
-A second reading of the plan added cases 12 to 14. "Pending" in the last column means that the
+A second reading of the plan added cases S1 to S3. "Pending" in the last column means that the
 covering run exists but its row is still on the open list in ``signoff/pending``.
 
 .. list-table::
@@ -65,7 +65,7 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - DATA is loaded from the eighth capture into registers that only RST_N clears. DONE follows
        three delay cells later (at least 0.5 ns after DATA) and is cleared by CLK rising.
      - Converter bench, ``done_after_data_ns`` (at least 0.5 ns at every corner); logic bench
-       (pending); ``make clk_rise_sweep`` (see number 17).
+       (pending); ``make clk_rise_sweep`` (finding 19 below).
    * - 9
      - The trim capacitors cost more comparator power than budgeted.
      - minor
@@ -81,21 +81,21 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - minor
      - CLK high for at least 120 ns.
      - Trimmed bench converts its levels back to back with a 120 ns high phase.
-   * - 12
+   * - S1
      - No bench checked that the sample switch settles after an input step, since every
        conversion started from a settled operating point.
      - serious
      - The trimmed bench converts its eight levels back to back in one transient, with CLK high
        for 120 ns and full-scale and end-to-middle steps in the order.
      - Trimmed bench: ``function_sequence`` (nominal devices, every corner) and
-       ``function_corners`` (mismatch samples, which signoff runs at tt_1v80_27C).
-   * - 13
+       ``function_corners`` (mismatch samples at every corner).
+   * - S2
      - Conversion time was measured only at a mid-supply common mode.
      - serious
      - The converter bench also converts three levels at VDD/2 - 0.1 V and VDD/2 + 0.1 V, and
        ``conversion_ns`` is the longest of all its conversions.
      - Converter bench (``conversion_time``).
-   * - 14
+   * - S3
      - Nothing required OUTP to reach the register's data pins before the capture edge.
      - serious
      - The capture clock is READY_N through a delay cell. The setup margin is measured at the
@@ -103,22 +103,82 @@ covering run exists but its row is still on the open list in ``signoff/pending``
        decision at the pin that stores it, so a late OUTP cannot pass by being paired with a
        later edge.
      - Converter bench, ``setup_margin_ns`` (at least 0.1 ns at every corner).
+
+Review of the first converter
+-----------------------------
+
+The first converter that converted (every block as first-cut transistors, the logic as kit cells)
+was read again, and single conversions were run at corners outside the three of the sign-off,
+at levels that are not code centres and through mode changes. The numbers follow that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - RST_N released while CLK was low started a conversion with no sample edge, on a sample
+       taken before the reset.
+     - serious
+     - The sequencer stays cleared after a reset until CLK has been seen high and has fallen
+       again (the ``armed`` flop), so only a real sample edge starts a conversion.
+     - Reset bench at every corner: ``reset_clocks`` (no CLKC edge after the release, at most 0).
+   * - 13
+     - At power-up with RST_N held low and released with CLK low, the comparator was clocked on
+       plates never sampled, hung and drew about 110 uA. An empty one-hot select register never
+       set ``fin``, so CLKC could run freely with CLK low.
+     - serious
+     - The ``armed`` flop of finding 12, and ``fin`` set once nothing is left above bit 0, so
+       every state of the sequencer's flops reaches standby within eight captures.
+     - Reset bench at every corner: ``reset_current`` after a power-up release and
+       ``empty_select_current`` from a start with the select register emptied by .ic, both under
+       the 500 nA standby limit. The logic bench from every state of the flops is pending.
+   * - 14
+     - Setup and settling margins failed the project's rows at crossings of the range, because
+       the setup was one slow-library figure at every corner and the DAC-ready replica sped up
+       with supply faster than the Di precharge and drivers.
+     - serious
+     - Setup is read from the Liberty of the nearest corner. The replica was resized so that it
+       follows supply (see the design failure notes on the setup library and on the replica).
+     - ``make crossings``: the converter bench at the eight crossings, table in
+       ``doc/crossings.md``.
    * - 15
-     - RST_N released while CLK was low started a conversion with no sample edge, and at power-up
-       clocked the comparator on plates that were never sampled, which then hung and drew about
-       110 uA.
+     - The end codes read one high or low at ff, 1.98 V, -20 C, and with a trimmed offset's
+       residue one mismatch sample sat on the 2 LSB limit of function_corners.
      - serious
-     - The sequencer stays cleared after a reset until CLK has fallen once (the ``armed`` flop).
-     - Reset bench: ``reset_clocks`` (no CLKC edge after the release) and ``reset_current``, at
-       every corner.
+     - A smaller input pair (7.2 um2 a side, which the trim covers) took 19 fF of gate off each
+       top plate, and Ch was re-centred at 497 units. The switch's channel charge cannot shrink
+       further, so the gain is still 0.05 % over the plan's budget at ss_1v62_m20C
+       (``dac_gain_budget``, pending).
+     - Dac bench, ``sampled_gain_error_pct`` at every corner; ``function_corners`` at every
+       corner; ``make crossings``.
    * - 16
-     - An empty one-hot select register never set ``fin``, so CLKC would run freely with CLK low.
-     - serious
-     - ``fin`` is set once nothing is left above bit 0, so every state of the sequencer reaches
-       standby within eight captures.
-     - Reset bench: ``empty_select_current``, from a start with the register emptied by .ic, at
-       every corner.
+     - The dac bench took Cs with the comparator in reset, so a model fed from it would carry a
+       gain bias.
+     - moderate
+     - The dac bench also samples +127 LSB and -128 LSB through the switch, as the logic drives
+       it, and reads the residues 1 ns into a decision. Read in reset, the same residues agree
+       within 0.03 %, so the gain is set while sampling, not by the deciding state.
+     - Dac bench, ``sampled_gain_error_pct``; model agreement (pending).
    * - 17
+     - A trimmed-bench mismatch run timed out at its 30-minute limit while other work shared the
+       cores, because its back-to-back deck held a 0.1 ns step through 2 us of mostly idle time.
+     - serious
+     - The back-to-back decks pace the step: fine only inside each conversion window, coarse
+       while tracking (design failure note on the long transient). Every bench's limit is at
+       least three times its idle run.
+     - CI wall time in the README, idle and with four cores kept busy.
+   * - 18
+     - The lock ran every row with samples at the typical corner alone.
+     - serious
+     - function_corners and dnl_mid_sigma name all three corners; offset_trimmed and trim_step
+       moved, with the same limits, to the drawn core's own configuration at all three corners.
+     - ``signoff run`` of both configurations in CI.
+   * - 19
      - A CLK rise just before the end loaded a word that was neither the old nor the new one, or
        gave a DONE pulse under 1 ns.
      - serious
@@ -126,4 +186,4 @@ covering run exists but its row is still on the open list in ``signoff/pending``
        delay cell later, so the code register stands until the result is in, and DONE has its own
        flop whose clear waits until DONE has been out for one delay cell.
      - ``make clk_rise_sweep`` at tt_1v80_27C and at ff, 1.98 V, -20 C, its table in
-       ``doc/clk_rise_sweep.md``.
+       ``doc/clk_rise_sweep.md``; the logic bench (pending).
