@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import measure  # noqa: E402
-from vetsar.converter import Conversion, simulate  # noqa: E402
+from vetsar.converter import Conversion, corner_setup, simulate  # noqa: E402
 
 # 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
 CODES = [8 + 16 * step for step in range(16)]
@@ -24,7 +24,9 @@ def main():
     conversions = [Conversion(f"code{code:03d}", measure.code_centre(code, vdd), shift) for code in CODES]
     conversions += [Conversion(f"code{code:03d}_cm{'low' if offset < 0 else 'high'}", measure.code_centre(code, vdd), shift + offset)
                     for offset in COMMON_MODE_SHIFTS for code in COMMON_MODE_CODES]
-    done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs)
+    setup, library = corner_setup()
+    print(f"register setup {setup:.4f} ns, from {library}")
+    done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs, setup)
 
     print(f"{'run':<16} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
     for conversion in done:

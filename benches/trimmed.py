@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import measure, ngspice, trim  # noqa: E402
-from vetsar.converter import Conversion, columns, deck, sequence_codes, sequence_deck  # noqa: E402
+from vetsar.converter import Conversion, columns, corner_setup, deck, sequence_codes, sequence_conversions, sequence_deck  # noqa: E402
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
@@ -55,7 +55,8 @@ def main():
     place.mkdir(exist_ok=True)
     (place / "deck.sp").write_text(sequence_deck(vdiffs, vdd, shift, held, corner_includes))
     ngspice.run(place / "deck.sp")
-    results = sequence_codes(measure.read_table(place / "wave.txt", columns()), vdd, len(vdiffs))
+    table = measure.read_table(place / "wave.txt", columns())
+    results = sequence_codes(table, vdd, len(vdiffs))
 
     errors, times = [], []
     for vdiff, (code, time) in zip(vdiffs, results):
@@ -68,6 +69,15 @@ def main():
         errors.append(abs(code - ideal))
         times.append(time)
     print(f"trim_code = {held}")
+
+    setup, library = corner_setup()
+    print(f"register setup {setup:.4f} ns, from {library}")
+    periods = sequence_conversions(table, vdiffs, vdd, setup)
+    print(f"capture_margin_ns = {min(m for c in periods for m in c.capture):.4f}")
+    print(f"setup_margin_ns = {min(m for c in periods for m in c.setup):.4f}")
+    print(f"settle_margin_pct = {measure.settle_margin_pct([p for c in periods for p in c.settle]):.2f}")
+    print(f"done_after_data_ns = {min(c.done_after_data_ns for c in periods):.4f}")
+    print(f"largest_step_ns = {max(c.largest_step_ns for c in periods):.4f}")
     print(f"code_error_lsb = {max(errors) if all(e == e for e in errors) else 'nan'}")
     print(f"conversion_ns = {max(times) if len(times) == len(errors) else 'nan'}")
 

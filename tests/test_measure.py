@@ -134,3 +134,15 @@ def test_read_table(tmp_path):
         measure.read_table(tmp_path / "missing.txt", ["v(a)"])
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "garbled.txt", [])
+
+
+def test_largest_step_sees_the_intervals_that_overlap_the_window():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 3.0, 3.1, 5.0])
+    assert measure.largest_step(time, 1.0, 1.2) == pytest.approx(0.1)
+    assert measure.largest_step(time, 1.15, 1.25) == pytest.approx(1.8)
+    assert measure.largest_step(time, 3.05, 3.08) == pytest.approx(0.1)
+    assert measure.largest_step(time, 0.5, 3.05) == pytest.approx(1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(time, 4.0, 6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(time, 2.0, 1.0)

@@ -6,16 +6,24 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vetsar import measure, ngspice
+from vetsar import liberty, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["spice/vetsar_dac_array.spice", "spice/vetsar_core.spice", "build/logic/vetsar_sar.spice", "spice/vetsar.spice"]
 
-# dfrtp_1 bounds from the ss_n40C_1v60 Liberty at its fastest slews: setup 0.13 ns (rise) and
-# 0.35 ns (fall), hold below zero. The larger setup and a positive hold are taken at every corner.
-SETUP_NS = 0.35
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+REGISTER_CELLS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1")
+
+# the Liberty hold of both flops is below zero at every corner, so a small positive one is taken
 HOLD_NS = 0.05
+
+# step control of the long decks: a coarse ceiling, and inside each fine window a pacing network
+# that holds the step at or under FINE_STEP_NS (see pacing)
+FINE_STEP_NS = 0.1
+COARSE_STEP_NS = 1.0
+PACE_HZ = 1.8e9
+PACE_RAMP_NS = 2.0
 
 # probed nets inside the macro
 CAPTURE_CLOCK = "xdut.xlogic.cap_clk"
@@ -59,6 +67,22 @@ def register_data_map(netlist=LOGIC_NETLIST):
     return flops
 
 
+def register_setup(process, vdd, temp):
+    """(setup in ns, library file name): the larger setup of the register flops in the library
+    nearest the corner."""
+    library = liberty.nearest_library(LIBERTY, process, vdd, temp)
+    return max(liberty.setup_ns(library, cell) for cell in REGISTER_CELLS), library.name
+
+
+def corner_setup():
+    """register_setup at the corner of the signoff run."""
+    missing = [name for name in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
+    if missing:
+        raise ngspice.SimulationError(f"run under signoff: {', '.join(missing)} not set")
+    return register_setup(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                          float(os.environ["SIGNOFF_TEMP"]))
+
+
 def register_clocks(flops):
     """Probe names of the clocks of the flops in a register_data_map."""
     return sorted({clock for _, clock in flops.values()})
@@ -81,6 +105,7 @@ class Conversion:
     settle: list = field(default_factory=list)
     dac_error_lsb: float = None
     done_after_data_ns: float = None
+    largest_step_ns: float = None
     run_seconds: float = None
 
 
@@ -98,8 +123,26 @@ def columns():
     return [f"v({name})" for name in probes()]
 
 
-def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False):
-    """Deck text around the macro. inputs: [(time_ns, vp, vn)]; clock: [(time_ns, volts)]."""
+def pacing(windows):
+    """Deck lines that hold the simulator's step near FINE_STEP_NS inside windows [(start_ns, stop_ns)].
+
+    ngspice has one step ceiling for a whole transient, and every breakpoint cuts the next step
+    tenfold, so neither can refine the step in windows alone. Two isolated capacitors are driven
+    instead, in quadrature, with a sine on a large offset; their truncation error bounds the step
+    nearly evenly through the cycle. The sine ramps in over PACE_RAMP_NS before each window."""
+    ramp = PACE_RAMP_NS
+    gate = " + ".join(f"min(max((time-{start - ramp:g}n)/{ramp:g}n,0),1)*min(max(({stop + ramp:g}n-time)/{ramp:g}n,0),1)"
+                      for start, stop in windows)
+    lines = ["* step pacing, isolated from the macro", f".func fine(time) = '{gate}'"]
+    for index, wave in enumerate(("sin", "cos")):
+        lines += [f"bpace{index} pace{index} 0 v = '10 + fine(time)*{wave}({2 * 3.141592653589793 * PACE_HZ:.6g}*time)'",
+                  f"cpace{index} pace{index} 0 1p"]
+    return lines
+
+
+def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine_windows=None):
+    """Deck text around the macro. inputs: [(time_ns, vp, vn)]; clock: [(time_ns, volts)];
+    fine_windows: [(start_ns, stop_ns)] of a long deck, which is stepped coarsely outside them."""
     def pwl(points):
         return " ".join(f"{time}n {volts:.9f}" for time, volts in points)
 
@@ -124,13 +167,17 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False):
     # settling margin 37.0 %): a 0.05 ns ceiling at the default trtol gives 76.6 ns and 38.1 % in
     # 8,700 Newton iterations, trtol=1 with a 0.1 ns ceiling 76.4 ns and 37.8 % in 11,900. The default
     # trtol with a 0.1 ns ceiling overstated the margin by 8 points, and a 0.5 ns ceiling moved a
-    # code. A back-to-back sequence spends most of its time tracking, where a 0.1 ns ceiling halves
-    # the steps, so it takes trtol=1; a single conversion tracks for 10 ns and takes 0.05 ns.
-    if stop_at_done:
-        options, ceiling = ".option klu bypass=1", "0.05n"
+    # code. A back-to-back sequence spends most of its time tracking, so it takes trtol=1 with the
+    # 0.1 ns step inside its conversion windows alone; a single conversion tracks for 10 ns and
+    # takes 0.05 ns throughout.
+    if fine_windows:
+        lines += pacing(fine_windows) + [""]
+        options, step, ceiling = ".option klu bypass=1 trtol=1", f"{FINE_STEP_NS}n", f"{COARSE_STEP_NS}n"
+    elif stop_at_done:
+        options, step, ceiling = ".option klu bypass=1", "0.05n", "0.05n"
     else:
-        options, ceiling = ".option klu bypass=1 trtol=1", "0.1n"
-    lines += [options, f".save {saved}", f".tran {ceiling} {stop}n 0 {ceiling}", "", ".control"]
+        options, step, ceiling = ".option klu bypass=1 trtol=1", f"{FINE_STEP_NS}n", f"{FINE_STEP_NS}n"
+    lines += [options, f".save {saved}", f".tran {step} {stop}n 0 {ceiling}", "", ".control"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
     lines += ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -148,22 +195,26 @@ def deck(conversion, vdd, includes):
     return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}", stop_at_done=True)
 
 
-def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120):
-    """Back-to-back conversions: each level steps in as its tracking phase starts."""
+def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=110):
+    """Back-to-back conversions: each level steps in as its tracking phase starts. The step is fine
+    from 2 ns before each sample edge for window_ns after it, and for 12 ns after each CLK rise."""
     vcm = vdd / 2 + vcm_shift
-    inputs, clock = [], [(0, vdd)]
+    inputs, clock, windows = [], [(0, vdd)], []
     for index, vdiff in enumerate(vdiffs):
         start = index * period_ns
         if index:
             previous = vdiffs[index - 1]
             inputs.append((start, vcm + previous / 2, vcm - previous / 2))
             clock += [(start, 0.0), (start + 1, vdd)]
+            windows.append((start - 1, start + 12))
         inputs.append((start + 1 if index else 0, vcm + vdiff / 2, vcm - vdiff / 2))
         clock += [(start + high_ns, vdd), (start + high_ns + 1, 0.0)]
+        windows.append((start + high_ns - 2, start + high_ns + window_ns))
     stop = len(vdiffs) * period_ns
     inputs.append((stop, vcm + vdiffs[-1] / 2, vcm - vdiffs[-1] / 2))
     clock.append((stop, 0.0))
-    return stimulus(vdd, inputs, clock, trim, includes, f"converter, {len(vdiffs)} conversions back to back")
+    return stimulus(vdd, inputs, clock, trim, includes, f"converter, {len(vdiffs)} conversions back to back",
+                    fine_windows=windows)
 
 
 def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):
@@ -183,8 +234,31 @@ def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):
     return results
 
 
-def evaluate(conversion, table, vdd):
-    """Fill in the code, timing and margins of a finished run."""
+def sequence_conversions(table, vdiffs, vdd, setup_ns, period_ns=250, high_ns=120, window_ns=110):
+    """Each period of a back-to-back run evaluated as one conversion, with the largest simulator
+    step from its sample edge to DONE (the whole window if DONE never comes) in .largest_step_ns."""
+    time = table["time"]
+    done = []
+    for index, vdiff in enumerate(vdiffs):
+        start, stop = index * period_ns * 1e-9, (index + 1) * period_ns * 1e-9
+        inside = (time >= start) & (time < stop)
+        part = {name: values[inside] for name, values in table.items()}
+        conversion = evaluate(Conversion(f"level{index}", vdiff), part, vdd, setup_ns)
+        edge = start + high_ns * 1e-9
+        finish = edge + conversion.conversion_ns * 1e-9 if conversion.conversion_ns == conversion.conversion_ns \
+            else edge + window_ns * 1e-9
+        if finish > edge + window_ns * 1e-9:
+            raise measure.MeasureError(f"level {index}: DONE came after the fine-step window")
+        conversion.largest_step_ns = measure.largest_step(time, edge, finish) * 1e9
+        if conversion.largest_step_ns > 1.1 * FINE_STEP_NS:
+            raise measure.MeasureError(f"level {index}: a step of {conversion.largest_step_ns:.3f} ns inside "
+                                       f"the conversion, over the {FINE_STEP_NS} ns the margins were checked at")
+        done.append(conversion)
+    return done
+
+
+def evaluate(conversion, table, vdd, setup_ns):
+    """Fill in the code, timing and margins of a finished run, against a register setup in ns."""
     time = table["time"]
     half = vdd / 2
     sample_edge = measure.crossings(time, table["v(clk)"], half, "fall")
@@ -201,7 +275,7 @@ def evaluate(conversion, table, vdd):
     flops = register_data_map()
     edges = {clock: measure.crossings(time, table[f"v({clock})"], half, "rise") for clock in register_clocks(flops)}
     captures = edges[CAPTURE_CLOCK]
-    hold, setup = HOLD_NS * 1e-9, SETUP_NS * 1e-9
+    hold, setup = HOLD_NS * 1e-9, setup_ns * 1e-9
     # every decision is held for the capture clock; the last also for the result register's clock
     margins = measure.capture_margins(ready_falls, captures, clkc_falls, hold)
     result_clock = flops["DATA0"][1]
@@ -213,7 +287,7 @@ def evaluate(conversion, table, vdd):
         rises = sorted(t for data, flop_clock in flops.values() if flop_clock == clock
                        for t in measure.crossings(time, table[f"v({data})"], half, "rise") if t > sample_edge[0])
         setups += measure.setup_margins(rises, clock_edges, setup)
-    setups += decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge[0], vdd)
+    setups += decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge[0], vdd, setup)
     conversion.setup = [margin * 1e9 for margin in setups]
     loaded = [t for bit in range(8) for edge in ("rise", "fall")
               for t in measure.crossings(time, table[f"v(data{bit})"], half, edge)]
@@ -227,7 +301,7 @@ def evaluate(conversion, table, vdd):
     return conversion
 
 
-def decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge, vdd):
+def decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge, vdd, setup):
     """Setup margin of each decision at the D pin that stores it, against that flop's own clock:
     code_(7-k) for decision k, and DATA0 as well for the last. The decision is OUTP just before
     the comparator's reset. flops: register_data_map(); edges: {clock probe: its rising edges}."""
@@ -247,7 +321,7 @@ def decision_setups(table, flops, ready_falls, edges, clkc_falls, sample_edge, v
         captures.append(capture)
         decisions.append(answers[k])
         starts.append(max(previous[-1:] + [sample_edge]))
-    return measure.decision_setup_margins(time, pins, captures, decisions, starts, SETUP_NS * 1e-9, vdd)
+    return measure.decision_setup_margins(time, pins, captures, decisions, starts, setup, vdd)
 
 
 def dac_error(time, topdiff, sample_edge, ready_falls, clkc_rises, table, vdd):
@@ -271,7 +345,7 @@ def dac_error(time, topdiff, sample_edge, ready_falls, clkc_rises, table, vdd):
     return worst
 
 
-def simulate(conversions, vdd, folder, jobs):
+def simulate(conversions, vdd, folder, jobs, setup_ns):
     """Run each conversion in a folder of its own, jobs at a time; each ngspice uses one thread."""
     includes = ngspice.header_lines()
 
@@ -282,7 +356,7 @@ def simulate(conversions, vdd, folder, jobs):
         start = monotonic()
         ngspice.run(place / "deck.sp")
         conversion.run_seconds = monotonic() - start
-        return evaluate(conversion, measure.read_table(place / "wave.txt", columns()), vdd)
+        return evaluate(conversion, measure.read_table(place / "wave.txt", columns()), vdd, setup_ns)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, conversions))

@@ -180,3 +180,12 @@ def settle_margin_pct(pairs):
             continue
         worst = min(worst, 100.0 * (available - required) / required)
     return worst
+
+
+def largest_step(time, start, stop):
+    """Longest interval between simulated time points that overlaps [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the waveform")
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, stop, side="left"), len(time) - 1)
+    return float(np.max(np.diff(time[first:last + 1])))

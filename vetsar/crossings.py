@@ -1,0 +1,118 @@
+"""The converter bench at the crossings of the supply and temperature ranges, and their table."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from vetsar import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class CrossingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Crossing:
+    """A process at one end of supply and temperature; base is the configuration's corner of that
+    process, which carries the passives at the same side (ss with res and cap high, ff low)."""
+
+    process: str
+    vdd: float
+    temp: int
+
+    @property
+    def base(self):
+        return {"ss": "ss_1v62_m20C", "ff": "ff_1v98_85C"}[self.process]
+
+    @property
+    def name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "v")
+        degrees = f"m{-self.temp}" if self.temp < 0 else f"{self.temp}"
+        return f"{self.process}_{volts}_{degrees}C"
+
+
+CROSSINGS = [Crossing(process, vdd, temp) for process in ("ss", "ff") for vdd in (1.62, 1.98) for temp in (-20, 85)]
+
+# (figure, heading, digits) in table order
+COLUMNS = [
+    ("code_error_lsb", "worst code error, LSB", 0),
+    ("conversion_ns", "conversion, ns", 1),
+    ("capture_margin_ns", "capture, ns", 3),
+    ("setup_margin_ns", "setup, ns", 3),
+    ("settle_margin_pct", "settling, %", 1),
+    ("done_after_data_ns", "DONE after DATA, ns", 2),
+]
+
+
+def limits(config=ROOT / "signoff/vetsar.toml"):
+    """{figure: (min, max)} of the converter rows of the configuration and the files it includes."""
+    found = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for spec in data.get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            if bench == "converter" and ("min" in spec or "max" in spec):
+                low, high = found.get(figure, (-math.inf, math.inf))
+                found[figure] = (max(low, spec.get("min", -math.inf)), min(high, spec.get("max", math.inf)))
+    return found
+
+
+def figures(text):
+    """The table's figures from a converter bench log; a missing or unreadable one is an error."""
+    found = ngspice.measures(text)
+    missing = [name for name, _, _ in COLUMNS if name not in found]
+    if missing:
+        raise CrossingError(f"the converter log lacks {', '.join(missing)}")
+    return {name: found[name] for name, _, _ in COLUMNS}
+
+
+def misses(found, bounds=None):
+    """Names of the figures outside their rows' bounds; the code error is only reported, because
+    its row holds at the typical corner alone."""
+    bounds = limits() if bounds is None else bounds
+    missed = []
+    for name, _, _ in COLUMNS:
+        if name == "code_error_lsb" or name not in bounds:
+            continue
+        low, high = bounds[name]
+        value = found[name]
+        if math.isnan(value) or not low <= value <= high:
+            missed.append(name)
+    return missed
+
+
+def row(crossing, found, bounds=None):
+    cells = [f"{found[name]:.{digits}f}" for name, _, digits in COLUMNS]
+    missed = misses(found, bounds)
+    verdict = "met" if not missed else "missed: " + ", ".join(missed)
+    return f"| {crossing.process} | {crossing.vdd:.2f} | {crossing.temp} | " + " | ".join(cells) + f" | {verdict} |"
+
+
+def document(rows, commit, bounds=None):
+    bounds = limits() if bounds is None else bounds
+    heads = " | ".join(heading for _, heading, _ in COLUMNS)
+    rules = " | ".join("---:" for _ in COLUMNS)
+    wanted = ", ".join(f"{heading.rsplit(',', 1)[0]} at least {bounds[name][0]:g}"
+                       for name, heading, _ in COLUMNS if name in bounds and name not in ("code_error_lsb", "conversion_ns"))
+    lines = [
+        "# Converter at the crossings",
+        "",
+        "The converter bench (16 DC levels at code centres and 6 at the common-mode extremes, nominal",
+        "devices) was run on the schematic at the eight crossings of the supply and temperature ranges, with",
+        "the passives at the side of their process: ss with res and cap high, ff with res and cap low.",
+        f"The figures come from `make crossings` at commit {commit}. The project's margin rows ask for {wanted},",
+        f"and the conversion time is held to at most {bounds['conversion_ns'][1]:g} ns.",
+        "",
+        f"| process | VDD, V | temp, C | {heads} | margins |",
+        f"|---|---:|---:| {rules} |---|",
+    ]
+    lines += [row(crossing, found, bounds) for crossing, found in rows]
+    return "\n".join(lines) + "\n"
