@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists dac logic setup convert test clean
+.PHONY: all netlists dac logic setup convert crossings test clean
 
 all: netlists dac logic
 
@@ -39,6 +39,10 @@ setup:
 convert: setup all
 	signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C
 	@cat $(RESULT)
+
+# the converter bench at the eight crossings of supply and temperature, one at a time; writes doc/crossings.md
+crossings: setup all
+	$(PYTHON) scripts/crossings.py
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -173,15 +173,13 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
     if fine_windows:
         lines += pacing(fine_windows) + [""]
         options, step, ceiling = ".option klu bypass=1 trtol=1", f"{FINE_STEP_NS}n", f"{COARSE_STEP_NS}n"
-    elif stop_at_done:
-        options, step, ceiling = ".option klu bypass=1", "0.05n", "0.05n"
     else:
-        options, step, ceiling = ".option klu bypass=1 trtol=1", f"{FINE_STEP_NS}n", f"{FINE_STEP_NS}n"
+        options, step, ceiling = ".option klu bypass=1", "0.05n", "0.05n"
     lines += [options, f".save {saved}", f".tran {step} {stop}n 0 {ceiling}", "", ".control"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
     lines += ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"wrdata wave.txt {saved}", ".endc", ".end"]
+              f"wrdata wave.txt {saved}", "rusage traniter tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -195,7 +193,7 @@ def deck(conversion, vdd, includes):
     return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}", stop_at_done=True)
 
 
-def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=110):
+def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=100):
     """Back-to-back conversions: each level steps in as its tracking phase starts. The step is fine
     from 2 ns before each sample edge for window_ns after it, and for 12 ns after each CLK rise."""
     vcm = vdd / 2 + vcm_shift
@@ -234,7 +232,7 @@ def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):
     return results
 
 
-def sequence_conversions(table, vdiffs, vdd, setup_ns, period_ns=250, high_ns=120, window_ns=110):
+def sequence_conversions(table, vdiffs, vdd, setup_ns, period_ns=250, high_ns=120, window_ns=100):
     """Each period of a back-to-back run evaluated as one conversion, with the largest simulator
     step from its sample edge to DONE (the whole window if DONE never comes) in .largest_step_ns."""
     time = table["time"]

@@ -26,8 +26,8 @@ setting                         conversion, ns  settling margin  iterations
 ==============================  ==============  ===============  ==========
 
 A single conversion now runs with a 0.05 ns ceiling and the default trtol. A back-to-back sequence
-tracks for 120 ns a conversion, where the ceiling alone sets the step, so it runs with a 0.1 ns
-ceiling and trtol=1. At ff_1v98_85C (code 248, common mode VDD/2 + 0.1 V) the 0.05 ns setting moved
+tracks for 120 ns a conversion, where the ceiling alone sets the step, so it runs with trtol=1 and
+a step held under 0.1 ns in each conversion window alone (see the note on the back-to-back deck). At ff_1v98_85C (code 248, common mode VDD/2 + 0.1 V) the 0.05 ns setting moved
 the conversion time by 0.7 ns and the capture margin by 17 ps against the reference.
 
 The power and standby benches run microseconds of activity or rest and read charge, not codes, so
