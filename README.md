@@ -151,6 +151,10 @@ One bench at one corner, while designing:
 
 The converter bench runs its conversions in parallel, four at a time by default (`VETSAR_JOBS`).
 
+`make crossings` runs the converter bench at the eight crossings of the supply and temperature
+ranges, one after another with `signoff sim ... --at vdd=V --at temp=T` on the corner of the same
+process, and writes `doc/crossings.md`.
+
 ## Simulation time
 
 The plan budgets one conversion of the whole converter at 20 s of one core, so that all of CI
@@ -170,6 +174,25 @@ CI's wall time is 13 min 37 s for the whole of `.ci/run`, in a clean clone with 
 this machine's 8 cores (`time bash .ci/run`, commit be4f777). The spec check of `signoff run` took
 809 s of that, and the whole run used 86 min of CPU. The converter bench runs its 22 conversions
 four at a time at each corner.
+
+That run judged function_corners at tt_1v80_27C alone. With the row at all three corners the
+trimmed bench runs twelve times (three samples and the nominal run of function_sequence at each
+corner), so its back-to-back deck now holds the fine step only inside each conversion window (see
+the design failure note on the back-to-back deck). CI has not been timed again since.
+
+Each bench's time-out in `signoff/vetsar.toml` is at least three times its idle run, measured one
+bench at a time with `signoff sim ... -j 1` at the bench's slowest corner (schematic, design of
+commit 3205667). Other simulations shared the host during these runs (load average 1.5 to 5), so
+the times are upper bounds of an idle run.
+
+| Bench | Corner | Run measured | Time | minutes |
+|---|---|---|---|---|
+| converter | ss_1v62_m20C | 22 conversions, `VETSAR_JOBS=2` | 4 min 11 s | 20 |
+| trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 20 |
+| power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
+| standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
+| dac | ss_1v62_m20C | two mismatch samples | 9.5 s | 2 |
+| noise | all three | both rows | 7.6 to 7.9 s | 2 |
 
 ## Layout of the tree
 
