@@ -22,11 +22,9 @@ corner          before, ns       after, ns
 ==============  ===============  ===============
 tt_1v80_27C     3.42 and 2.73    3.47 and 2.74
 ss_1v62_m20C    5.36 and 6.12    5.63 and 6.45
-ss, 1.98 V,     3.61 and 2.53    3.53 and 3.63
--20 C
+ss_1v98_m20C    3.61 and 2.53    3.53 and 3.63
 ff_1v98_85C     2.97 and 1.90    3.24 and 1.88
-ff, 1.62 V,     2.96 and 3.78    3.35 and 2.77
--20 C
+ff_1v62_m20C    2.96 and 3.78    3.35 and 2.77
 ==============  ===============  ===============
 
 The falling phase now shrinks 1.8 times from 1.62 V to 1.98 V at ss and -20 C. The margins that
