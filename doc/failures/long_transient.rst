@@ -14,13 +14,14 @@ replaces.
 Fix. The deck now runs with a 1 ns ceiling and trtol=1, and a pacing network holds the step under
 0.1 ns from 2 ns before each sample edge to 100 ns after it, and for 12 ns after each CLK rise.
 The network is two 1 pF capacitors on nodes of their own, driven by behavioural sources at 10 V
-plus a 1.8 GHz sine and cosine that ramp in over 2 ns; their truncation error bounds the step
-to between 0.08 and 0.1 ns at every phase. Nothing of the macro connects to them. The trimmed bench
+plus a 1.8 GHz sine and cosine that ramp in over 2 ns. Their truncation error holds the step
+under 0.1 ns at every phase of the sine (the largest step from a sample edge to DONE was 0.093 to
+0.097 ns in the run below). Nothing of the macro connects to them. The trimmed bench
 measures the largest step from each sample edge to DONE and fails above 0.11 ns, and fails a
 conversion that ends outside its window.
 
-The three settings were compared on the same deck of the schematic: ss_1v62_m20C, nominal devices,
-trim code 15, the eight levels of the trimmed bench with CLK high for 120 ns. Margins are the worst
+The three settings were compared on the same deck of the schematic (the design of commit
+bdf5757): ss_1v62_m20C, nominal devices, trim code 15, the eight levels of the trimmed bench with CLK high for 120 ns. Margins are the worst
 of the eight conversions, taken with the register setup of the ss_n40C_1v60 Liberty (0.352 ns).
 
 ======================================  ===========  ======  ==========  =======  =====  ========  ==========
