@@ -32,12 +32,13 @@ def commit():
 
 def main():
     build = ROOT / "build/crossings"
+    made_at = commit()
     rows = []
     for crossing in crossings.CROSSINGS:
         text = run(crossing, build / crossing.name)
         rows.append((crossing, crossings.figures(text)))
         print(crossings.row(crossing, rows[-1][1]), flush=True)
-    (ROOT / "doc/crossings.md").write_text(crossings.document(rows, commit()))
+    (ROOT / "doc/crossings.md").write_text(crossings.document(rows, made_at))
     failed = [crossing.name for crossing, found in rows if crossings.misses(found)]
     if failed:
         print("margins missed at " + ", ".join(failed))
