@@ -34,7 +34,10 @@ class Crossing:
         return f"{self.process}_{volts}_{degrees}C"
 
 
-CROSSINGS = [Crossing(process, vdd, temp) for process in ("ss", "ff") for vdd in (1.62, 1.98) for temp in (-20, 85)]
+# the configuration's own two corners run first
+CROSSINGS = [Crossing("ss", 1.62, -20), Crossing("ff", 1.98, 85)]
+CROSSINGS += [Crossing(process, vdd, temp) for process in ("ss", "ff") for vdd in (1.62, 1.98) for temp in (-20, 85)
+              if Crossing(process, vdd, temp) not in CROSSINGS]
 
 # (figure, heading, digits) in table order
 COLUMNS = [
