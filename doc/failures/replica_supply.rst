@@ -1,5 +1,5 @@
-DAC-ready delay faster than settling at high supply
-===================================================
+DAC-ready delay at high supply
+==============================
 
 At ss, 1.98 V, -20 C the converter bench gave a settling margin of 29.3 %, under the 30 % that
 the self-timing contract asks (schematic, before this fix).

@@ -20,3 +20,6 @@ inverter. Its delay grows from tt to ss about as the settling does. The converte
 gives settling margins of 58 % at tt_1v80_27C, 59 % at ss_1v62_m20C and 42 % at ff_1v98_85C, and
 the longest conversion at tt falls from 74.7 ns to 52.3 ns (schematic, ``signoff sim
 signoff/vetsar.toml converter --corner C``). The logic lost 18 cells.
+
+The replica's pull-up was later cut to minimum length, because the long channel sped up with
+supply faster than the settling did (see the note on the DAC-ready delay at high supply).
