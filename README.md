@@ -153,7 +153,9 @@ The converter bench runs its conversions in parallel, four at a time by default 
 
 `make crossings` runs the converter bench at the eight crossings of the supply and temperature
 ranges, one after another with `signoff sim ... --at vdd=V --at temp=T` on the corner of the same
-process, and writes `doc/crossings.md`.
+process, and writes `doc/crossings.md`. Every project margin row held at every crossing in the run
+of commit 0310588 (schematic); the worst settling margin was 49.8 % at ss, 1.98 V, -20 C and the
+smallest DONE-after-DATA gap 0.57 ns there.
 
 ## Simulation time
 
