@@ -3,8 +3,8 @@ import sys
 
 BITS = 8
 # ch makes Cs up to 768 units with the top-plate parasitics (switch, input pair, wiring), about
-# 12 units with the 7.2 um2 input pair; 497 centres the sampled gain between ss and ff
-HOLD_UNITS = 497
+# 14 units with the drawn 7.2 um2 input pair; 495 centres the sampled gain between ss and ff
+HOLD_UNITS = 495
 UNIT = "sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5"
 
 # wire estimates in fF
