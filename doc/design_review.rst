@@ -151,9 +151,9 @@ at levels that are not code centres and through mode changes. The numbers follow
        residue one mismatch sample sat on the 2 LSB limit of function_corners.
      - serious
      - A smaller input pair (7.2 um2 a side, which the trim covers) took 19 fF of gate off each
-       top plate, and Ch was re-centred at 497 units. The switch's channel charge cannot shrink
-       further, so the gain is still 0.05 % over the plan's budget at ss_1v62_m20C
-       (``dac_gain_budget``, pending).
+       top plate, and Ch was re-centred for the drawn core at 495 units. The switch's channel
+       charge cannot shrink further, so the gain is still 0.12 % over the plan's budget at
+       ff_1v98_85C (``dac_gain_budget``, pending).
      - Dac bench, ``sampled_gain_error_pct`` at every corner; ``function_corners`` at every
        corner; ``make crossings``.
    * - 16

@@ -49,10 +49,26 @@ ff_1v98_85C     -0.55 %                         -0.53 %
 ==============  =============================  =============================
 
 The figures are ``sampled_gain_error_pct`` from the schematic (``signoff sim signoff/vetsar.toml
-dac --corner C --samples 0``, second attempt on the commit that added this table). The array's own
-steps (``gain_error_pct``, switch open) read +0.58 %, +0.88 % and +0.17 % in the second attempt.
-The sampled gain spans 1.13 %, against the 1.1 % that the plan's budget of +-0.55 % allows, so
-ss_1v62_m20C is 0.05 % over. The item stays open as ``dac_gain_budget`` in ``signoff/pending``.
+dac --corner C --samples 0``, second attempt on commit eb31e28). The array's own steps
+(``gain_error_pct``, switch open) read +0.58 %, +0.88 % and +0.17 % in the second attempt.
+
+Third attempt. Once the comparator core was drawn, the dac bench loads the top plates with the
+extracted core, whose input wiring adds about 13 fF to each side. With Ch at 497 units the sampled
+gain moved to +0.34 % at ss_1v62_m20C, -0.25 % at tt_1v80_27C and -0.92 % at ff_1v98_85C, so Ch was
+re-centred at 495 units (extracted core, other blocks from their schematics, commit 7b42594):
+
+==============  ===========  ======================
+corner          array steps  sampled, as it decides
+==============  ===========  ======================
+tt_1v80_27C     +0.52 %      +0.00 %
+ss_1v62_m20C    +0.88 %      +0.60 %
+ff_1v98_85C     +0.03 %      -0.67 %
+==============  ===========  ======================
+
+The sampled gain spans 1.27 %, against the 1.1 % that the plan's budget of +-0.55 % allows, and
+ff_1v98_85C is 0.12 % over. The item stays open as ``dac_gain_budget`` in ``signoff/pending``. The
+next step is less wiring on the drawn input gates, or a DAC layout whose top-plate routing is
+known rather than estimated at 25 fF.
 
 By charge conservation a dummy switch would not help. Its channel is part of the top plate's
 capacitance while the array is switched, so it cancels between the two sides at every decision,
