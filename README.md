@@ -64,81 +64,70 @@ units, and kit standard cells in place of dynamic logic.
 
 ## Results
 
-All figures below are from the **schematic** (transistors with junction areas and estimated wire
-loads, logic as kit cells), none from an extracted layout or a model: no block was drawn at that
-commit and the model is not built. The comparator core has been drawn since, and its own figures
-are in the section on its layout below. Unless a line says otherwise, the figures come from the CI run of commit
-be4f777: `signoff run signoff/vetsar.toml` inside `.ci/run`, in a clean clone with an empty HOME
-(its `spec/table.md`, `spec/values.csv` and the benches' logs). `signoff run` runs the mismatch
-rows (function_corners, dnl_mid_sigma, offset_trimmed, trim_step) at tt_1v80_27C only.
+Every figure in this section comes from the CI run of commit 7b42594 (`signoff run` on both
+configurations inside `.ci/run`, in a clean clone with an empty HOME; its `spec/table.md`,
+`spec/values.csv` and the benches' logs), unless a line names another run. The comparator core
+(comparator, trim array and ready detector) is the **extracted** layout, C only, in every bench
+that holds it, which is every bench below. The switch, drivers, DAC array, DAC-ready delay and
+logic are their **schematics** with estimated wire loads, the logic as kit cells. No figure comes
+from a model, which is not built yet. signoff's own table labels the rows of the whole converter
+"on the schematic", because that configuration still holds schematic blocks.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
-| function_typical: worst code error, 16 DC levels plus 6 at VDD/2 ± 0.1 V | ≤ 1 LSB | 0 | 1 (printed, see below) | 1 (printed) | met; the row holds at tt alone |
-| function_corners: worst code error, trimmed, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 1 | 1 (own run, see below) | 2 (own run, see below) | met |
-| function_sequence (project row): the same 8 levels back to back, nominal devices, trimmed at tt | ≤ 2 LSB | 0 | 1 | 1 | met |
-| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 52.3 | 82.0 | 40.8 | met |
-| dnl_mid_sigma: 30 mismatch samples | ≤ 0.17 LSB | 0.040 | | | met |
-| offset_trimmed: 20 samples, trimmed at tt, held | ±1.5 LSB | 0.02 to 0.34 | | | met |
-| trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.394 | | | met |
-| input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.030 | 0.027 | 0.030 | met |
-| input_noise_high_common_mode: VDD/2 + 0.1 V, .noise estimate | ≤ 0.3 LSB rms | 0.028 | 0.029 | 0.028 | met |
-| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 46.2 | | | met |
-| standby_current: clock stopped low, then high | ≤ 500 nA | 4.0 | | | met |
-| standby_current_stretch | ≤ 100 nA | 4.0 | | | met (stretch) |
+| function_typical: worst code error, 16 DC levels plus 6 at VDD/2 ± 0.1 V | ≤ 1 LSB | 0 | 1 (printed) | 1 (printed) | met; the row holds at tt alone |
+| function_corners: worst code error, trimmed at tt and held, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 0 | 1 | 1 | met |
+| function_sequence (project row): the same, nominal devices | ≤ 2 LSB | 0 | 1 | 1 | met |
+| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 62.7 | 102.5 | 48.6 | met |
+| dnl_mid_sigma: 30 mismatch samples | ≤ 0.17 LSB | 0.038 | 0.036 | 0.040 | met |
+| offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | 0.005 to 0.180 | -0.220 to 0.570 | -0.195 to 0.314 | met |
+| trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.237 | 0.219 | 0.256 | met |
+| input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.026 | 0.025 | 0.026 | met |
+| input_noise_high_common_mode: VDD/2 + 0.1 V, .noise estimate | ≤ 0.3 LSB rms | 0.027 | 0.023 | 0.027 | met |
+| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 56.4 | | | met |
+| standby_current: clock stopped low, then high | ≤ 500 nA | 4.1 | | | met |
+| standby_current_stretch | ≤ 100 nA | 4.1 | | | met (stretch) |
 | model_agreement | ≤ 1 LSB | | | | not measured: no model yet (pending) |
 | enob_model | ≥ 7.7 bits | | | | not measured: no model yet (stretch) |
 | logic_bench, logic_reset, flow rows | | | | | not measured: not built yet (pending) |
-| capture_margin (project row) | ≥ 0.1 ns | 0.379 | 0.665 | 0.265 | met |
-| setup_margin (project row) | ≥ 0.1 ns | 0.248 | 0.244 | 0.124 | met |
-| settle_margin (project row) | ≥ 30 % | 57.7 | 59.1 | 41.9 | met |
-| done_after_data (project row) | ≥ 0.5 ns | 1.11 | 0.84 | 0.81 | met |
+| capture_margin (project row) | ≥ 0.1 ns | 0.377 | 0.664 | 0.265 | met |
+| setup_margin (project row) | ≥ 0.1 ns | 0.528 | 0.289 | 0.439 | met |
+| settle_margin (project row) | ≥ 30 % | 85.3 | 68.1 | 43.7 | met |
+| done_after_data (project row) | ≥ 0.5 ns | 1.13 | 0.85 | 0.82 | met |
+| reset_clocks (project row): CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 | met |
+| reset_current (project row): supply current 1 us after that release | ≤ 500 nA | 1.8 | 227.7 | 14.8 | met |
+| empty_select_current (project row): supply current after a start with the select register emptied by .ic | ≤ 500 nA | 3.0 | 228.6 | 15.3 | met |
 
 Notes on these figures:
 
-- At ss_1v62_m20C and ff_1v98_85C the converter bench reads the end levels one code off, in
-  opposite directions (ss: 9 for 8, 247 for 248; ff: 7 for 8, 249 for 248). This is gain: the
-  top-plate parasitic does not follow the MIM corners. function_typical holds at tt alone by its
-  definition, and function_corners allows 2 LSB.
-- function_corners at ss_1v62_m20C and ff_1v98_85C comes from `signoff sim signoff/vetsar.toml
-  trimmed --corner C` on the design of this table (the run of that command before commit be4f777,
-  which changed only the configuration). The trim codes were 13, 18
-  and 16 on the three samples. The worst code errors were 1, 1 and 1 LSB at ss_1v62_m20C, and 2, 1
-  and 1 LSB at ff_1v98_85C. At ff, sample 1 read 6 for level 8: the gain's one code and the
-  trimmed offset's residue add up, and the 2 LSB limit is met with nothing to spare.
+- At ss_1v62_m20C and ff_1v98_85C the converter bench reads some end levels one code off, in
+  opposite directions. This is gain: the top-plate parasitic does not follow the MIM corners, and
+  the switch leaves a level-dependent charge on the top plates (design failure note on the gain
+  across corners). function_typical holds at tt alone by its definition, and function_corners
+  allows 2 LSB.
+- The reset current at ss_1v62_m20C is the leakage of the kit's dlygate4sd3_1 delay cells, about
+  38 nA each there. The standby row is stated at tt_1v80_27C, where the macro draws 4.1 nA.
+- The conversion at ss_1v62_m20C grew from 82.0 ns on the previous design to 102.5 ns, because
+  the extracted Di wiring slows the first stage and the sequencer now sees CLK a delay cell late.
 
-Other figures printed by the benches in the same CI run (schematic, tt_1v80_27C unless named):
+Other figures printed by the benches in the same CI run (tt_1v80_27C unless named):
 
 | Figure | Value | Bench |
 |---|---|---|
-| top-plate capacitance, one side | 4165 fF | dac |
-| DAC gain error | +0.37 % (30 samples: +0.36 to +0.39 %) | dac |
-| MSB settling to 0.25 LSB | 1.80 ns | dac |
-| untrimmed offset, 20 samples | sigma 0.58 LSB, mean 0.04 LSB | offset |
-| trim codes chosen, 20 samples | 12 to 18 | offset |
-| trim gain | -0.35 | offset |
-| comparator decision at 0.5 LSB overdrive | 2.15 ns at most | offset |
-| noise parts, ff_1v98_85C | kT/C 0.012 LSB, comparator 0.027 LSB | noise |
-| standby, clock low / clock high | 4.0 nA / 3.6 nA | standby |
-| DAC error at each re-arm | 0.51 LSB (tt), 1.00 LSB (ss), 1.02 LSB (ff), gain included | converter |
-| trimmed bench, trim codes of the 3 samples | 13, 18, 16 | trimmed |
+| top-plate capacitance, one side | 4159 fF (own run, nominal) | dac |
+| DAC gain as the comparator decides (`sampled_gain_error_pct`) | +0.00 % tt, +0.60 % ss, -0.67 % ff (own runs, nominal) | dac |
+| untrimmed offset, 20 samples | sigma 0.73 LSB, mean 0.21 LSB | offset |
+| trim codes chosen, 20 samples | 10 to 25 | offset |
+| comparator decision at 0.5 LSB overdrive | 2.84 to 3.03 ns tt, 4.10 to 4.40 ns ss, 2.47 to 2.60 ns ff | offset |
+| DAC error at each re-arm, gain included | 0.70 LSB tt, 1.11 LSB ss, 0.15 LSB ff | converter |
 
-Reset and end of conversion, from the **schematic**, on the logic of commit c04034a (the logic has
-not changed since 8b19dca): the reset rows from `signoff sim signoff/vetsar.toml reset --corner C`,
-and the converter figures from `signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C`.
-These are own runs, not the CI run of the table above.
+The offset bench prints the untrimmed offset at tt_1v80_27C that its production trim sees, and
+it reads the same 20 values in the runs at every corner, which shows that one seed draws the same
+die in the corner header and in the typical header that the bench builds.
 
-| Row or figure | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
-|---|---|---|---|---|
-| reset_clocks: CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 |
-| reset_current: supply current 1 us after that release | ≤ 500 nA | 2.6 | 228 | 15.8 |
-| empty_select_current: supply current after a start with the select register emptied by .ic | ≤ 500 nA | 2.4 | 228 | 14.7 |
-| converter: codes, conversion time, capture, setup, settling, DONE after DATA | | 22 of 22 ideal, 50.4 ns, 0.365 ns, 0.247 ns, 55.4 %, 1.13 ns | | |
-
-The emptied start clocks the comparator once and then stands by. `make clk_rise_sweep` sweeps the
-CLK rise over the end of one conversion at tt_1v80_27C and at ff, 1.98 V, -20 C, and writes
-`doc/clk_rise_sweep.md`. Every point reads the old or the new word, and the narrowest DONE is
-1.16 ns, at the fast crossing.
+`make clk_rise_sweep` sweeps the CLK rise over the end of one conversion at tt_1v80_27C and at
+ff, 1.98 V, -20 C, and writes `doc/clk_rise_sweep.md` (schematic core, logic of commit 4cd6f9b).
+Every point read the old or the new word, and the narrowest DONE was 1.16 ns, at the fast crossing.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
@@ -156,7 +145,7 @@ DIN share one track line in each channel of the comparator and the trim array.
 
 ![comparator core layout](doc/core_layout.png)
 
-The picture is `make layout-image` on the GDS of this commit: vetsar_cmp, vetsar_trim and
+The picture is `make layout-image` on the GDS of this layout: vetsar_cmp, vetsar_trim and
 vetsar_ready from left to right, labels hidden.
 
 | Cell | Size, um | Area, um² |
@@ -166,33 +155,13 @@ vetsar_ready from left to right, labels hidden.
 | vetsar_ready | 6.80 x 14.22 | 96.7 |
 | core, sum | | 3,856.2 |
 
-The sizes are the bounding boxes of the GDS, and the areas equal the figures that the LVS check
-prints in `signoff run signoff/vetsar_core.toml --only drawn`.
-That run passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex on all three cells.
-
-The offset bench on the **extracted** core (C only), `signoff sim signoff/vetsar_core.toml offset
---corner C`, 20 mismatch samples, on the layout of commit 53a3465. The schematic columns are the
-same bench in the CI run of commit be4f777 at tt_1v80_27C (see Results), and `--schematic` at
-ss_1v62_m20C on commit ee5a7c0.
-
-| Figure | tt, extracted | ss, extracted | ff, extracted | tt, schematic | ss, schematic |
-|---|---|---|---|---|---|
-| offset_trimmed, LSB | 0.005 to 0.180 | -0.220 to 0.570 (17 samples) | -0.195 to 0.314 | 0.02 to 0.34 | -0.189 to 0.461 |
-| trim_step, LSB | 0.231 to 0.238 | 0.213 to 0.219 (17 samples) | 0.250 to 0.256 | 0.394 at most | 0.444 to 0.456 |
-| untrimmed offset sigma, LSB | 0.75 | | 0.70 | 0.58 | 0.78 |
-| trim codes chosen | 10 to 25 | 10 to 25 | 10 to 25 | 12 to 18 | 12 to 18 |
-| decision at 0.5 LSB overdrive, ns | 2.85 to 3.03 | 4.14 to 4.41 | 2.47 to 2.60 | 2.15 at most | 2.05 to 2.15 |
-
-At ss_1v62_m20C three samples of the extracted core stop the bench with no clean decision, so both
-rows stay on the pending list. The wiring adds about 31 fF to each Di node in the comparator and
-25 fF in the trim array, against the 4 fF that the schematic estimated, which lowers the trim step
-and slows the decision. The design failure note on the drawn wiring gives the parts and the next
-step. The extraction leaves 0.4 fF more on DIP than on DIN.
-
-The converter bench with the extracted core and the other blocks from their schematics,
-`signoff sim signoff/vetsar.toml converter --corner ff_1v98_85C` on commit 7c440e2, gave a code error of
-1 LSB, a conversion time of 46.7 ns, capture margin 0.276 ns, setup margin 0.150 ns, settling
-margin 37.9 % and DONE after DATA 0.81 ns, all within their rows.
+The sizes are the bounding boxes of the GDS, and the areas equal the figures that signoff prints
+for the drawn configuration. In the CI run, `signoff run signoff/vetsar_core.toml` passed drc (the
+kit's KLayout deck and Magic's full rules), lvs and pex on all three cells, and the spec rows
+above. The wiring adds about 31 fF to each Di node, against the 4 fF the schematic estimated, which
+lowers the trim step from 0.41 LSB (schematic) to 0.24 LSB and slows the decision (design failure
+note on the drawn wiring). A redraw with less Di load was tried and not kept (design failure note
+on latch regeneration).
 
 ## Sign-off
 
