@@ -166,23 +166,26 @@ on latch regeneration).
 ## Sign-off
 
 The project needs the `signoff` command (installed with the machine image at /usr/local/bin). It
-judges what the project builds against the locked rows in `signoff/vetsar.limits.toml`, which
-`signoff/vetsar.toml` includes. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-off. Today `signoff run signoff/vetsar.toml` ends **SIGNOFF OPEN**: every failing item is on the
-pending list, and Vetsar is not signed off.
+judges what the project builds against the locked rows in `signoff/vetsar.limits.toml` and
+`signoff/vetsar_core.limits.toml`, which `signoff/vetsar.toml` (the whole converter, kind models)
+and `signoff/vetsar_core.toml` (the drawn comparator core, kind analog) include. Its last line is
+the verdict, and only **SIGNOFF PASS** is signed off. In the CI run of commit 7b42594,
+`signoff run signoff/vetsar_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, the offset rows at
+every corner and both planted faults caught), and `signoff run signoff/vetsar.toml` ended
+**SIGNOFF OPEN**: every failing item there is on the pending list, so Vetsar is not signed off.
 
 ## Use
 
-On a fresh machine with the EDA tools and the PDK (ngspice, xschem, Yosys with read_slang, the
-sky130A kit under `$PDK_ROOT`, and `signoff`), two commands do all the set-up:
+On a fresh machine with the EDA tools and the PDK (ngspice, xschem, Yosys with read_slang, Magic,
+Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`), two commands do all the set-up:
 
     make convert    # builds everything, converts the 16-level DC set at tt_1v80_27C on transistors, prints the codes
     make test       # builds everything and runs the project's tests
 
-`make all` builds into `build/`: the netlists of the xschem leaves, the DAC array from its script,
-and the logic. `.ci/run` installs what it uses, builds, checks that the committed DAC array equals
-its generator's output, prints the pending list, runs `signoff run` on every configuration in
-`signoff/`, and runs `make test`.
+`make all` builds into `build/`: the netlists of the xschem leaves, the layout of the comparator
+core, the DAC array from its script, and the logic. `.ci/run` installs what it uses, builds,
+checks that the committed DAC array equals its generator's output, prints the pending list, runs
+`signoff run` on every configuration in `signoff/`, and runs `make test`.
 
 One bench at one corner, while designing:
 
@@ -190,50 +193,64 @@ One bench at one corner, while designing:
 
 The converter bench runs its conversions in parallel, four at a time by default (`VETSAR_JOBS`).
 
-`make crossings` runs the converter bench at the eight crossings of the supply and temperature
-ranges, one after another with `signoff sim ... --at vdd=V --at temp=T` on the corner of the same
-process, and writes `doc/crossings.md`. Every project margin row held at every crossing in the run
-of commit 0310588 (schematic); the worst settling margin was 49.8 % at ss, 1.98 V, -20 C and the
-smallest DONE-after-DATA gap 0.57 ns there.
+Runs too long for CI are make targets whose results are committed:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | the converter bench at the eight crossings of supply and temperature, with `signoff sim ... --at vdd=V --at temp=T` on the corner of the same process | `doc/crossings.md` |
+| `make clk_rise_sweep` | one conversion with CLK rising at 0.1 ns steps over its end, at tt_1v80_27C and at ff, 1.98 V, -20 C | `doc/clk_rise_sweep.md` |
+| `make layout-image` | the picture of the comparator core's layout | `doc/core_layout.png` |
+
+In the crossings run of commit 11bb940 (comparator core extracted, other blocks schematic) every
+project margin row held at every crossing. The tightest were DONE after DATA, 0.58 ns at ss,
+1.98 V, -20 C, and settling, 43.7 % at ff, 1.98 V, 85 C. The longest conversion was 102.5 ns at ss,
+1.62 V, -20 C. The worst code error was 1 LSB at every crossing, from the gain at the end levels.
 
 ## Simulation time
 
-The plan budgets one conversion of the whole converter at 20 s of one core, so that all of CI
-fits in 30 minutes on 8 cores. That budget is **not met**:
+CI's wall time for the whole of `.ci/run`, in a clean clone with an empty HOME on this machine's
+8 cores (`time bash .ci/run`, commit 7b42594 idle, commit 11bb940 loaded, which differs from it only in
+documentation), was:
 
-- One conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V, 10 ns of tracking and the
-  conversion up to DONE) takes 7,735 Newton iterations. That was 15, 29, 32 and 30 s of one core
-  in four runs of `ngspice -b` on the converter bench's deck, with nothing else running. The speed
-  of this host varies that much from hour to hour, so the iteration count is the better measure.
-- About 1,100 of the macro's 1,200 transistors are the logic's kit cells (83 cells), and each
-  Newton iteration evaluates them all. The step that gives accurate margins is in the design
-  failure note on the simulator's step.
-- Four attempts and the next step are in the design failure note on run time. The item stands as
-  `conversion_cost` in `signoff/pending`.
+| Run | Wall time | CPU time |
+|---|---|---|
+| idle | 43 min 30 s | 251 min |
+| loaded, see below | 53 min 8 s | 266 min |
 
-CI's wall time is 13 min 37 s for the whole of `.ci/run`, in a clean clone with an empty HOME on
-this machine's 8 cores (`time bash .ci/run`, commit be4f777). The spec check of `signoff run` took
-809 s of that, and the whole run used 86 min of CPU. The converter bench runs its 22 conversions
-four at a time at each corner.
+In the loaded run, `make crossings` with four conversions at a time kept four cores busy for the
+first 36 minutes. Nothing else ran for the next 10 minutes, and four `sha256sum /dev/zero`
+processes kept four cores busy for the last 10 minutes. Both configurations ended as in the idle
+run (SIGNOFF OPEN and SIGNOFF PASS), and no bench reached its time limit.
 
-That run judged function_corners at tt_1v80_27C alone. With the row at all three corners the
-trimmed bench runs twelve times (three samples and the nominal run of function_sequence at each
-corner), so its back-to-back deck now holds the fine step only inside each conversion window (see
-the design failure note on the back-to-back deck). CI has not been timed again since.
+The idle run took 21 min for the spec rows of `signoff/vetsar.toml`, 4 min for the offset rows of
+the drawn core, and 18 min for its two planted faults, of which the trim-unit fault reruns the
+offset bench's 60 runs. The 30 minutes that CI aims at are **not met**, and the item stands as
+`ci_time` in `signoff/pending`. The back-to-back deck of the trimmed bench holds its fine step only
+inside each conversion window, which made a trimmed run 1.56 times cheaper (design failure note on
+the back-to-back deck).
+
+The plan also budgets one conversion of the whole converter at 20 s of one core. On the design of
+commit 8afb38f, one conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V) took 7,735
+Newton iterations, 15 to 32 s of one core. About 1,100 of the macro's 1,200 transistors are the
+logic's kit cells, and each Newton iteration evaluates them all. Four attempts are in the design
+failure note on run time, and the item stands as `conversion_cost` in `signoff/pending`.
 
 Each bench's time-out in `signoff/vetsar.toml` is at least three times its idle run, measured one
-bench at a time with `signoff sim ... -j 1` at the bench's slowest corner (schematic, design of
-commit 3205667). Other simulations shared the host during these runs (load average 1.5 to 5), so
-the times are upper bounds of an idle run.
+bench at a time with `signoff sim ... -j 1` at the bench's slowest corner (design of commit
+3205667, schematic core). Other simulations shared the host during these runs (load average 1.5 to
+5), so the times are upper bounds of an idle run. The reset bench took 3 min 31 s to 4 min 8 s at
+the three corners, and the offset bench about 45 s a sample at ss_1v62_m20C on the extracted core.
 
 | Bench | Corner | Run measured | Time | minutes |
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions, `VETSAR_JOBS=2` | 4 min 11 s | 20 |
 | trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 20 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
+| reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
 | standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
 | dac | ss_1v62_m20C | two mismatch samples | 9.5 s | 2 |
 | noise | all three | both rows | 7.6 to 7.9 s | 2 |
+| offset | ss_1v62_m20C | one sample, extracted core | 45 s | 20 |
 
 ## Layout of the tree
 
@@ -242,11 +259,12 @@ the times are upper bounds of an idle run.
 | `xschem/` | leaf schematics, each device with the reason for its size |
 | `spice/` | hand-written levels above the leaves, and the generated DAC array |
 | `rtl/` | the logic in SystemVerilog |
-| `scripts/` | DAC array generator, Yosys script, gate-to-SPICE writer |
+| `scripts/` | DAC array generator, Yosys script, gate-to-SPICE writer, layout script of the comparator core, crossings runner |
 | `benches/` | ngspice decks and the command benches (converter, trimmed, offset), and the CLK-rise sweep of `make clk_rise_sweep` |
 | `vetsar/` | measurement code: code extraction, ideal transfer, margins, settling, offset search, trim procedure |
-| `tests/` | tests of the measurement code; inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/design_review.rst` | the review's findings, fixes and covering runs |
-| `doc/clk_rise_sweep.md` | the CLK-rise sweep's table, as `make clk_rise_sweep` writes it |
+| `doc/clk_rise_sweep.md`, `doc/crossings.md` | the tables that `make clk_rise_sweep` and `make crossings` write |
+| `doc/core_layout.png` | the comparator core's layout, as `make layout-image` draws it |
 | `doc/failures/` | one note per design failure met, with its cause and fix |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
