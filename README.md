@@ -205,6 +205,8 @@ In the crossings run of commit 11bb940 (comparator core extracted, other blocks 
 project margin row held at every crossing. The tightest were DONE after DATA, 0.58 ns at ss,
 1.98 V, -20 C, and settling, 43.7 % at ff, 1.98 V, 85 C. The longest conversion was 102.5 ns at ss,
 1.62 V, -20 C. The worst code error was 1 LSB at every crossing, from the gain at the end levels.
+The dac, noise and offset benches were also run once at each crossing (`doc/crossings_blocks.md`):
+every row holds there, and the sampled gain reaches -0.68 % at ff, 1.62 V, 85 C.
 
 ## Simulation time
 
@@ -265,6 +267,7 @@ the three corners, and the offset bench about 45 s a sample at ss_1v62_m20C on t
 | `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/design_review.rst` | the review's findings, fixes and covering runs |
 | `doc/clk_rise_sweep.md`, `doc/crossings.md` | the tables that `make clk_rise_sweep` and `make crossings` write |
+| `doc/crossings_blocks.md` | the block benches at the crossings, typed from their runs |
 | `doc/core_layout.png` | the comparator core's layout, as `make layout-image` draws it |
 | `doc/failures/` | one note per design failure met, with its cause and fix |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
