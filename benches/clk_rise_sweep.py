@@ -9,7 +9,6 @@ with the new word.
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -40,16 +39,10 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 def header(folder, process, vdd, temp, res, cap):
     """Model header of one corner from the kit's combined library, with its includes written out."""
-    text = LIBRARY.read_text()
-    found = re.search(rf"(?ms)^\.lib {process}\s*$(.*?)^\.endl", text)
-    if not found:
-        raise measure.MeasureError(f"{LIBRARY} has no section {process}")
-    lines = []
-    for line in found[1].splitlines():
-        if line.lower().startswith(".include"):
-            path = line.split()[1].replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-            line = f".include {LIBRARY.parent / path}"
-        lines.append(line)
+    try:
+        lines = ngspice.library_section(LIBRARY, process, (res, cap))
+    except ngspice.SimulationError as error:
+        raise measure.MeasureError(str(error)) from None
     lines += [".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")

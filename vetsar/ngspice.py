@@ -45,6 +45,27 @@ def header_lines():
     return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
+def library_section(library, section, passives=None):
+    """Lines of one section of the kit's combined library, with its includes as full paths.
+
+    passives: (res, cap) sides that replace the typical passives in the include paths, or None.
+    Writing the includes out saves the several seconds that a .lib call spends parsing.
+    """
+    library = Path(library)
+    found = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", library.read_text())
+    if not found:
+        raise SimulationError(f"{library} has no section {section}")
+    lines = []
+    for line in found[1].splitlines():
+        if line.lower().startswith(".include"):
+            path = line.split()[1]
+            if passives:
+                path = path.replace("res_typical__cap_typical", f"res_{passives[0]}__cap_{passives[1]}")
+            line = f".include {library.parent / path}"
+        lines.append(line)
+    return lines
+
+
 def measures(text):
     """{name: value} of 'name = number' lines; a measure that failed is absent."""
     found = {}

@@ -92,21 +92,13 @@ def untrimmed(offsets):
 
 
 def typical_header(library, seed, path):
-    """tt at 1.8 V and 27 C from the kit's combined library, with this run's mismatch seed.
-
-    The section's includes are written out in full, as the signoff header does, because a .lib
-    call costs several seconds of parsing.
-    """
+    """tt at 1.8 V and 27 C from the kit's combined library, with this run's mismatch seed."""
     section = "tt_mm" if seed else "tt"
-    text = library.read_text()
-    found = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", text)
-    if not found:
-        raise measure.MeasureError(f"{library} has no section {section}")
-    lines = [f"* tt_1v80_27C{f' sample seed {seed}' if seed else ''}"]
-    for line in found[1].splitlines():
-        if line.lower().startswith(".include"):
-            line = f".include {library.parent / line.split()[1]}"
-        lines.append(line)
+    try:
+        body = ngspice.library_section(library, section)
+    except ngspice.SimulationError as error:
+        raise measure.MeasureError(str(error)) from None
+    lines = [f"* tt_1v80_27C{f' sample seed {seed}' if seed else ''}", *body]
     lines += [f".option seed={seed or 1}", ".temp 27", ".param vdd=1.8"]
     path.write_text("\n".join(lines) + "\n")
     return path
