@@ -241,12 +241,14 @@ Each bench's time-out in `signoff/vetsar.toml` is at least three times its idle 
 bench at a time with `signoff sim ... -j 1` at the bench's slowest corner (design of commit
 3205667, schematic core). Other simulations shared the host during these runs (load average 1.5 to
 5), so the times are upper bounds of an idle run. The reset bench took 3 min 31 s to 4 min 8 s at
-the three corners, and the offset bench about 45 s a sample at ss_1v62_m20C on the extracted core.
+the three corners, and the offset bench about 45 s a sample at ss_1v62_m20C on the extracted core. On the drawn core the trimmed bench's runs took up to
+9 min 14 s in the idle CI run, where they shared the cores with the rest of the spec check, so its
+limit is 30 minutes.
 
 | Bench | Corner | Run measured | Time | minutes |
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions, `VETSAR_JOBS=2` | 4 min 11 s | 20 |
-| trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 20 |
+| trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 30 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
 | reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
 | standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
