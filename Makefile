@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout-image dac logic setup convert clk_rise_sweep crossings test clean
+.PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks test clean
 
 all: netlists layout dac logic
 
@@ -36,6 +36,15 @@ $(LAYOUTS) &: scripts/layout.tcl
 layout-image: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/render_layout.py doc/core_layout.png $(LAYOUTS)
 
+# C-only netlists of the drawn core for integrators, into build/extract
+extract: $(LAYOUTS)
+	@mkdir -p build/extract
+	rm -f $(DRAWN:%=build/extract/%.spice)
+	cd build/extract && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/extract.tcl > magic.log 2>&1 </dev/null
+	@for cell in $(DRAWN); do test -s build/extract/$$cell.spice || { tail -5 build/extract/magic.log; exit 1; }; done
+	# magic marks the substrate capacitance of internal nets with a trailing comment that ngspice rejects
+	sed -i 's/ \*\*FLOATING$$//' $(DRAWN:%=build/extract/%.spice)
+
 dac: spice/vetsar_dac_array.spice
 
 spice/vetsar_dac_array.spice: scripts/gen_dac_array.py
@@ -64,6 +73,10 @@ clk_rise_sweep: setup all
 # the converter bench at the eight crossings of supply and temperature, one at a time; writes doc/crossings.md
 crossings: setup all
 	$(PYTHON) scripts/crossings.py
+
+# supply power of each block at 2 MS/s, tt_1v80_27C, core extracted; prints a table
+power_blocks: setup all extract
+	$(PYTHON) scripts/power_blocks.py
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
