@@ -1,0 +1,3 @@
+foreach inst [get_cells *] {
+  set_dont_touch $inst
+}

@@ -1,0 +1,90 @@
+import importlib.util
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vetsar.sdf import named_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sdf_keeps_named_cells_only():
+    text = named_cells((CASES / "gates_small.sdf").read_text())
+    assert "(INSTANCE clear_delay)" in text
+    assert "(INSTANCE data_clock_gate)" in text
+    assert "_08_" not in text
+    assert "code_bit" not in text
+
+
+def test_sdf_takes_the_max_and_drops_checks():
+    text = named_cells((CASES / "gates_small.sdf").read_text())
+    assert "(IOPATH A X (0.5200) (0.5300))" in text
+    assert "TIMINGCHECK" not in text
+    assert "VOLTAGE" not in text
+    assert text.count("(") == text.count(")")
+
+
+def test_sdf_garbled_fails():
+    text = (CASES / "gates_small.sdf").read_text()
+    with pytest.raises(ValueError):
+        named_cells(text[:-3])
+    with pytest.raises(ValueError):
+        named_cells("(DELAYFILE (SDFVERSION \"3.0\") (CELL (CELLTYPE \"x\") (INSTANCE _1_)))")
+    with pytest.raises(ValueError):
+        named_cells("module tiny; endmodule")
+
+
+def test_figure_read_once():
+    logic = load("logic")
+    assert logic.figure("cases = 12\nfailures = 3\n", "failures", "log") == 3
+    with pytest.raises(RuntimeError):
+        logic.figure("failures = 3\nfailures = 4\n", "failures", "log")
+    with pytest.raises(RuntimeError):
+        logic.figure("failed level_01\n", "failures", "log")
+
+
+def test_flow_cells_skip_physical(tmp_path):
+    flow = load("flow")
+    netlist = tmp_path / "routed.v"
+    netlist.write_text(
+        "module tiny (a, y);\n"
+        "  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();\n"
+        "  sky130_fd_sc_hd__clkinv_4 capture_driver (.A(a), .Y(y));\n"
+        "  sky130_fd_sc_hd__nand2_1 \\code_bit[0].take  (.A(a), .B(a), .Y(y));\n"
+        "  sky130_fd_sc_hd__fill_2 FILLER_1 ();\n"
+        "endmodule\n")
+    assert flow.cells(netlist) == {"capture_driver": "sky130_fd_sc_hd__clkinv_4",
+                                   "code_bit[0].take": "sky130_fd_sc_hd__nand2_1"}
+    empty = tmp_path / "empty.v"
+    empty.write_text("module tiny (a);\nendmodule\n")
+    with pytest.raises(RuntimeError):
+        flow.cells(empty)
+
+
+def reset_test(netlist, tmp_path):
+    logic = load("logic")
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "logic_reset_tb", "-o",
+                    str(tmp_path / "reset.vvp"), str(ROOT / "benches" / "logic_reset_tb.sv"), str(netlist),
+                    *map(str, logic.KIT_MODELS)], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "reset.vvp")], check=True, capture_output=True, text=True)
+    return logic.figure(out.stdout, "unknown_outputs", "vvp")
+
+
+def test_reset_test_counts_a_flop_without_reset(tmp_path):
+    # done is read five times and never leaves x
+    assert reset_test(CASES / "sar_no_reset.v", tmp_path) == 5
+
+
+def test_reset_test_passes_the_synthesised_logic(tmp_path):
+    netlist = ROOT / "build" / "logic" / "vetsar_sar.v"
+    assert netlist.exists(), "run make logic first"
+    assert reset_test(netlist, tmp_path) == 0
