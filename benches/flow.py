@@ -80,7 +80,7 @@ def main():
     if not counts:
         raise RuntimeError("the detailed router printed no violation count")
 
-    results = {}
+    figures = {}
     for corner, library in CORNERS.items():
         env = dict(os.environ, VETSAR_LIB=str(LIBRARY / library), VETSAR_ODB=str(odb),
                    VETSAR_SDC=str(FLOW / "vetsar_sar.sdc"),
@@ -92,7 +92,7 @@ def main():
             found = re.search(rf"^{rule}_violations (\d+)$", text, re.M)
             if not found:
                 raise RuntimeError(f"no {rule} violation count in {log}")
-            results[rule, corner] = int(found.group(1))
+            figures[rule, corner] = int(found.group(1))
         for check in ("setup", "hold"):
             found = re.search(rf"^{check}_slack (\S+)$", text, re.M)
             if not found:
@@ -100,7 +100,7 @@ def main():
             value = float(found.group(1))
             if abs(value) > 1e6:
                 raise RuntimeError(f"{check} slack at the {corner} corner is unconstrained ({value})")
-            results[check, corner] = value
+            figures[check, corner] = value
 
     # what the flow changed in the logic
     final = results / "5_route.v"
@@ -114,9 +114,9 @@ def main():
 
     print(f"route_violations = {int(counts[-1])}")
     for corner in CORNERS:
-        print(f"setup_slack_{corner}_ns = {results['setup', corner]:.4f}")
-        print(f"hold_slack_{corner}_ns = {results['hold', corner]:.4f}")
-    print(f"design_rule_violations = {sum(results[rule, corner] for rule in ('slew', 'capacitance') for corner in CORNERS)}")
+        print(f"setup_slack_{corner}_ns = {figures['setup', corner]:.4f}")
+        print(f"hold_slack_{corner}_ns = {figures['hold', corner]:.4f}")
+    print(f"design_rule_violations = {sum(figures[rule, corner] for rule in ('slew', 'capacitance') for corner in CORNERS)}")
     print(f"cells_changed = {changed}")
 
 

@@ -65,7 +65,8 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - DATA is loaded from the eighth capture into registers that only RST_N clears. DONE follows
        three delay cells later (at least 0.5 ns after DATA) and is cleared by CLK rising.
      - Converter bench, ``done_after_data_ns`` (at least 0.5 ns at every corner); logic bench
-       (pending); ``make clk_rise_sweep`` (finding 19 below).
+       (``logic_bench``, DATA before DONE in every conversion); ``make clk_rise_sweep`` (finding 19
+       below).
    * - 9
      - The trim capacitors cost more comparator power than budgeted.
      - minor
@@ -127,6 +128,8 @@ at levels that are not code centres and through mode changes. The numbers follow
      - The sequencer stays cleared after a reset until CLK has been seen high and has fallen
        again (the ``armed`` flop), so only a real sample edge starts a conversion.
      - Reset bench at every corner: ``reset_clocks`` (no CLKC edge after the release, at most 0).
+       Logic bench (``logic_bench``): releases with CLK low after power-up and in a conversion.
+       Reset test (``logic_reset``).
    * - 13
      - At power-up with RST_N held low and released with CLK low, the comparator was clocked on
        plates never sampled, hung and drew about 110 uA. An empty one-hot select register never
@@ -136,7 +139,8 @@ at levels that are not code centres and through mode changes. The numbers follow
        every state of the sequencer's flops reaches standby within eight captures.
      - Reset bench at every corner: ``reset_current`` after a power-up release and
        ``empty_select_current`` from a start with the select register emptied by .ic, both under
-       the 500 nA standby limit. The logic bench from every state of the flops is pending.
+       the 500 nA standby limit. Logic bench (``logic_bench``): a start from each of the 4096
+       states of the sequencer's flops with CLK low, on the behavioural model.
    * - 14
      - Setup and settling margins failed the project's rows at crossings of the range, because
        the setup was one slow-library figure at every corner and the DAC-ready replica sped up
@@ -186,4 +190,5 @@ at levels that are not code centres and through mode changes. The numbers follow
        delay cell later, so the code register stands until the result is in, and DONE has its own
        flop whose clear waits until DONE has been out for one delay cell.
      - ``make clk_rise_sweep`` at tt_1v80_27C and at ff, 1.98 V, -20 C, its table in
-       ``doc/clk_rise_sweep.md``; the logic bench (pending).
+       ``doc/clk_rise_sweep.md``; the logic bench (``logic_bench``), 91 rises in 0.1 ns steps on
+       the behavioural model.

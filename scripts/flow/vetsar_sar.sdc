@@ -1,10 +1,10 @@
 set_units -time ns
 
 # comparator ready
-# READY_N falls at every decision and rises once the comparator has reset. The shortest bit
-# cycle on transistors is about 6 ns (eight decisions in 48.6 ns at ff_1v98_85C), and READY_N is
-# back high within about 1.5 ns of the fall, so a 5 ns cycle is timed.
-create_clock -name ready -period 5.0 -waveform {1.5 5.0} [get_ports ready_n]
+# READY_N falls at every decision. The fastest conversion on transistors, 41.5 ns for eight
+# decisions at ff, 1.98 V, -20 C, gives under 5.2 ns a decision, so a 4 ns cycle is timed. The
+# rise, when the comparator has reset, clocks only the reset-seen flop, which feeds no register.
+create_clock -name ready -period 4.0 -waveform {1.5 4.0} [get_ports ready_n]
 
 # sample clock
 # 2 MS/s with the shortest high phase that the port table allows (120 ns).
@@ -15,7 +15,8 @@ set_propagated_clock [all_clocks]
 
 # CLK low outlasts the conversion (102.5 ns at ss_1v62_m20C on transistors), so CLK meets the
 # READY_N edges only when a conversion is abandoned. The result clock gate and the delayed
-# sequencer clear are built for that case, and the CLK-rise sweep checks it on transistors.
+# sequencer clear are built for that case, which the CLK-rise sweep checks on transistors and
+# the logic bench on the behavioural model.
 set_clock_groups -asynchronous -group {ready} -group {sample}
 
 # RST_N is asynchronous by the port table

@@ -89,7 +89,12 @@ from a model, which is not built yet. signoff's own table labels the rows of the
 | standby_current_stretch | ≤ 100 nA | 4.1 | | | met (stretch) |
 | model_agreement | ≤ 1 LSB | | | | not measured: no model yet (pending) |
 | enob_model | ≥ 7.7 bits | | | | not measured: no model yet (stretch) |
-| logic_bench, logic_reset, flow rows | | | | | not measured: not built yet (pending) |
+| logic_bench: failing cases of the logic bench, behavioural model (own run, see below) | 0 | 0 | | | met; one run, no corner bears on it |
+| logic_reset: unknown outputs after reset, gate netlist in Icarus (own run) | 0 | 0 | | | met; one run |
+| flow_routed: detailed routing violations (own run) | 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow: ss_100C_1v60, 5 % derate, extracted routing (own run) | ≥ 0 ns | setup 0.499, hold 0.291 | | | met |
+| flow_setup_fast, flow_hold_fast: ff_n40C_1v95, 5 % derate, extracted routing (own run) | ≥ 0 ns | setup 0.244, hold 0.065 | | | met |
+| flow_design_rules (project row): max slew and capacitance violations, both libraries (own run) | 0 | 22 | | | **not met** (pending) |
 | capture_margin (project row) | ≥ 0.1 ns | 0.377 | 0.664 | 0.265 | met |
 | setup_margin (project row) | ≥ 0.1 ns | 0.528 | 0.289 | 0.439 | met |
 | settle_margin (project row) | ≥ 30 % | 85.3 | 68.1 | 43.7 | met |
@@ -162,6 +167,107 @@ above. The wiring adds about 31 fF to each Di node, against the 4 fF the schemat
 lowers the trim step from 0.41 LSB (schematic) to 0.24 LSB and slows the decision (design failure
 note on the drawn wiring). A redraw with less Di load was tried and not kept (design failure note
 on latch regeneration).
+
+## Logic
+
+The SAR register, sequencer and standby control (`rtl/vetsar_sar.sv`) are synthesised once by
+`scripts/synth_logic.ys` (`make logic`). That one Yosys run writes the JSON from which
+`scripts/gates_to_spice.py` types the transistor netlist of kit cells, and the gate-level Verilog
+(`build/logic/vetsar_sar.v`) that the reset test simulates and the flow places and routes.
+
+### Behavioural model
+
+`verilog/vetsar.sv` is a Verilog model of the macro for integrators. Its ports are those of the
+macro, with INP and INN as `real` values in volts. It instantiates `rtl/vetsar_sar.sv` unchanged
+and puts behavioural analog blocks around it:
+
+| Block | Behaviour |
+|---|---|
+| sampling switch | the top plates follow INP and INN while SAMPLE is high and hold them, with the DAC code of the moment, when SAMPLE falls |
+| DAC | each top plate moves by weight × VDD / Cs for every bottom plate that its driver switches, `dac_settle_ns` after DACP or DACN changes |
+| comparator | decides at the rise of CLKC from the top-plate difference plus offset plus trim step × (TRIM − 15.5), in LSB of VDD/384; OUTP or OUTN rises `decision_ns` later (longer below 0.5 LSB of overdrive by `regeneration_ns` per e-fold), READY_N falls `ready_ns` after that, and all three return `reset_ns` after CLKC falls |
+| DAC-ready delay | SETTLE_END follows SETTLE_START after `dac_ready_ns` |
+
+The parameters are read at time zero from a text file of `name value` lines (`+vetsar_parameters=FILE`,
+default `vetsar_model.par`): vdd, cs_units, weight0 to weight7 (in units), offset_lsb,
+trim_step_lsb, decision_ns, regeneration_ns, ready_ns, reset_ns, dac_settle_ns and dac_ready_ns.
+A missing, repeated, unknown or unreadable entry stops the simulation. The kit's Verilog models of
+the cells that the rtl instantiates have no delays, so the model also takes an SDF of those cells
+(`+vetsar_sdf=FILE`). Without it DONE rises together with DATA, and the logic bench fails. Compile with Icarus:
+
+    iverilog -g2012 -gspecify -DUNIT_DELAY=#1 -s TOP your_bench.sv verilog/vetsar.sv rtl/vetsar_sar.sv \
+      $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+      $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+
+The logic bench (`benches/logic.py`) writes the parameter file and the SDF into its run folder.
+Its parameters are ideal binary weights with Cs of 768 units, the offset bench's decision time at
+0.5 LSB overdrive (3.0 ns) and trim step (0.24 LSB) at tt_1v80_27C, an offset of 0.36 LSB that
+trim code 14 cancels, and round delays of the order of the transistor runs (ready 0.2 ns, reset
+0.3 ns, DAC settling 2.0 ns, DAC-ready delay 3.0 ns). The SDF is OpenSTA's, from the tt_025C_1v80
+library and the gate netlist, for the cells that the rtl names at its top level. They are not yet
+taken from the converter model. With them a conversion takes at most 59.1 ns from the sample edge
+to DONE, against 62.7 ns on transistors at tt_1v80_27C.
+
+### Logic bench and reset test
+
+`benches/logic.py` is the `logic` command bench. It compiles and runs two Icarus simulations and
+prints `failures` and `unknown_outputs`. The self-checking bench (`benches/logic_tb.sv`) drives
+the model and checks DATA and DONE against the ideal transfer, floor(Vdiff / LSB + residual
+offset) + 128 clipped to 0 and 255, where the residual offset is zero for these parameters. Each
+case that fails is printed by name.
+
+| Cases | Count | Checks |
+|---|---:|---|
+| release_clk_low | 1 | RST_N released with CLK low after power-up: no CLKC edge in 300 ns, DONE low, DATA 0 |
+| level_00 to level_47 | 48 | ±0.62 V, the centres of codes 0, 127, 128 and 255, and 42 random levels up to ±0.65 V: DATA equals the ideal code, DONE rises within 300 ns and at least 0.5 ns after DATA, and falls within 5 ns of CLK rising |
+| abandoned, after_abandoned | 2 | CLK rises 20 ns after the sample edge: the comparator stops, DONE stays low, DATA keeps the old word; the next conversion is right |
+| reset_mid_conversion, after_reset | 2 | RST_N low 20 ns into a conversion clears DATA and DONE and stops CLKC; its release with CLK low starts nothing; the next conversion is right |
+| late_rise_-8.0ns to late_rise_+1.0ns | 91 | CLK rises in 0.1 ns steps from 8 ns before to 1 ns after the time of DONE, converting 0xAA after 0x55: DATA is wholly the old or the new word, a DONE that starts is at least 1 ns wide, and DONE never comes with the old word |
+| state_sel00_phase0_fin0_rphase0_armed0 and on | 4096 | every state of the sequencer's flops (select, phase, fin, reset seen, armed), with a random code, set with CLK low: at most 8 comparator clocks and none in the last 200 ns of 400, then a right conversion |
+
+The reset test (`benches/logic_reset_tb.sv`) simulates the gate netlist with the kit's Verilog
+models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), in which every flop powers up unknown. It reads all 29
+output bits in reset with CLK low and high, and after releases with CLK low and high, and counts
+every X or Z.
+
+In the run `signoff sim signoff/vetsar.toml logic --corner tt_1v80_27C` (model and gate netlist,
+logic of this commit), all 4240 cases passed and no output was unknown. Of the 91 late rises, 62
+left the old word and 29 loaded the new one, and the narrowest DONE was 2.14 ns. A power-up
+state made at most 8 comparator clocks. With the planted fault (`tests/faults/capture_edge.patch`,
+the capture driver a buffer, so the registers capture at the rise of READY_N) 4238 cases failed.
+
+### Place and route
+
+`benches/flow.py` is the `flow` command bench. It runs the kit's OpenROAD flow ($FLOW_HOME,
+platform sky130hd) through routing in its run folder (`$SIGNOFF_DIR/flow`, or `build/flow`), then
+extracts the routing with OpenRCX and times it once with ss_100C_1v60 and once with ff_n40C_1v95,
+with the constraints of `scripts/flow/vetsar_sar.sdc` and a 5 % derate. The flow uses CORNERS =
+slow fast and a hold margin of 0.05 ns, and skips timing repair after the clock stage as the
+sign-off tool's notes advise.
+
+The flow places the netlist of the project's own synthesis (`SYNTH_NETLIST_FILES`) and does not
+synthesise again. Every cell and net is kept (`scripts/flow/keep_cells.tcl`), ports are not
+buffered, and no clock tree is built, because the capture, result and sample clocks run through
+the delay cells and drivers that the rtl instantiates and the self-timing margins were measured on
+exactly those paths. The routed netlist therefore holds the same 93 cells, with the same names and
+types and on nets the flow may not change, as `build/logic/vetsar_sar.spice`, which the transistor benches simulate (the
+bench compares them and prints `cells_changed`, 0 in the run below). The flow adds 46 tap cells
+and filler, which carry no logic. What differs is the wiring. The transistor benches simulate the logic's cells with no
+wiring inside the logic and only the few wire estimates of the macro's top level, while the flow
+times the extracted routing.
+
+| Figure (run `signoff sim signoff/vetsar.toml flow --corner tt_1v80_27C`) | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---:|---:|
+| setup slack, ns | 0.499 | 0.244 |
+| hold slack, ns | 0.291 | 0.065 |
+| max slew and max capacitance violations | 22 | 0 |
+| detailed routing violations | 0 | |
+
+The tightest setup path at both corners is OUTP into the code register's MSB through the mux,
+checked on the same READY_N fall that clocks it through the capture delay cell. The tightest hold
+is a code flop into a result flop, whose clock comes later through the result clock gate. The 22
+rule violations are all on the sequencer clear, whose nor2_1 drives 19 flop resets and the CLKC
+gate (design failure note on the sequencer clear, pending).
 
 ## Sign-off
 
@@ -255,6 +361,8 @@ limit is 30 minutes.
 | dac | ss_1v62_m20C | two mismatch samples | 9.5 s | 2 |
 | noise | all three | both rows | 7.6 to 7.9 s | 2 |
 | offset | ss_1v62_m20C | one sample, extracted core | 45 s | 20 |
+| logic | none | 4240 cases and the reset test | 5.5 s | 2 |
+| flow | none | place, route, extraction and two timing runs, 2 cores | 56 s | 10 |
 
 ## Layout of the tree
 
@@ -263,8 +371,10 @@ limit is 30 minutes.
 | `xschem/` | leaf schematics, each device with the reason for its size |
 | `spice/` | hand-written levels above the leaves, and the generated DAC array |
 | `rtl/` | the logic in SystemVerilog |
+| `verilog/` | the behavioural model of the macro, around the rtl |
 | `scripts/` | DAC array generator, Yosys script, gate-to-SPICE writer, layout script of the comparator core, crossings runner |
-| `benches/` | ngspice decks and the command benches (converter, trimmed, offset), and the CLK-rise sweep of `make clk_rise_sweep` |
+| `scripts/flow/` | the logic's constraints and the flow's step scripts |
+| `benches/` | ngspice decks, the command benches (converter, trimmed, offset, logic, flow) with the logic's testbenches, and the CLK-rise sweep of `make clk_rise_sweep` |
 | `vetsar/` | measurement code: code extraction, ideal transfer, margins, settling, offset search, trim procedure |
 | `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/design_review.rst` | the review's findings, fixes and covering runs |
