@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -60,6 +61,9 @@ def run(command, log, env=None):
 
 
 def main():
+    for tool in ("make", "openroad", "yosys"):
+        if not shutil.which(tool):
+            raise RuntimeError(f"missing tool: {tool}")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").exists():
         raise RuntimeError("FLOW_HOME does not hold the OpenROAD flow")

@@ -150,7 +150,7 @@ module logic_tb;
   endtask
 
   function automatic real random_level();
-    real unit, x;
+    real unit;
     unit = real'($random(seed) & 32'h7fff_ffff) / 2147483647.0;
     // 0.65 V reaches past both ends of the 1.2 V range
     return (2.0 * unit - 1.0) * 0.65;

@@ -88,3 +88,47 @@ def test_reset_test_passes_the_synthesised_logic(tmp_path):
     netlist = ROOT / "build" / "logic" / "vetsar_sar.v"
     assert netlist.exists(), "run make logic first"
     assert reset_test(netlist, tmp_path) == 0
+
+
+def model_run(tmp_path, parameters):
+    logic = load("logic")
+    (tmp_path / "model.par").write_text(parameters)
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUNIT_DELAY=#1", "-s", "model_tb", "-o",
+                    str(tmp_path / "model.vvp"), str(CASES / "model_tb.sv"), str(ROOT / "verilog" / "vetsar.sv"),
+                    str(ROOT / "rtl" / "vetsar_sar.sv"), *map(str, logic.KIT_MODELS)], check=True, capture_output=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"), f"+vetsar_parameters={tmp_path / 'model.par'}"],
+                          capture_output=True, text=True)
+
+
+def nominal():
+    logic = load("logic")
+    return "".join(f"{name} {value}\n" for name, value in logic.PARAMETERS.items())
+
+
+def test_model_converts_both_signs(tmp_path):
+    # +-0.2 V is 42.67 LSB of 1.8 V / 384: codes 170 and 85, a factor of 2 or a swapped sign moves both
+    out = model_run(tmp_path, nominal())
+    assert out.returncode == 0
+    assert out.stdout.splitlines()[:2] == ["code 170 done 1", "code 85 done 1"]
+
+
+def test_model_follows_vdd(tmp_path):
+    # at 1.62 V the LSB is 4.22 mV, so 0.2 V is 47.41 LSB: codes 175 and 80
+    out = model_run(tmp_path, nominal().replace("vdd 1.8", "vdd 1.62"))
+    assert out.stdout.splitlines()[:2] == ["code 175 done 1", "code 80 done 1"]
+
+
+def test_model_offset_moves_the_code(tmp_path):
+    # five LSB of untrimmed offset on top of the trim's -0.36 LSB
+    out = model_run(tmp_path, nominal().replace("offset_lsb 0.36", "offset_lsb 5.36"))
+    assert out.stdout.splitlines()[:2] == ["code 175 done 1", "code 90 done 1"]
+
+
+def test_model_rejects_bad_parameters(tmp_path):
+    lines = nominal().splitlines()
+    for text in ("\n".join(lines[:-1]) + "\n",
+                 nominal() + "vdd 1.8\n",
+                 nominal().replace("reset_ns 0.3", "reset_ns fast"),
+                 nominal() + "gain 1.0\n"):
+        out = model_run(tmp_path, text)
+        assert out.returncode != 0 and "FATAL" in out.stdout, text

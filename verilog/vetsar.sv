@@ -120,7 +120,7 @@ module vetsar #(
     held_dacn = dacn_settled;
   end
 
-  // dac: a bottom plate driven high pulls its top plate down by its share of Cs
+  // dac: the drivers invert, so a bit set pulls its top plate down by the bit's share of Cs
   always @(dacp) dacp_settled <= #(dac_settle_ns) dacp;
   always @(dacn) dacn_settled <= #(dac_settle_ns) dacn;
 
