@@ -68,9 +68,12 @@ Every figure in this section comes from the CI run of commit 7b42594 (`signoff r
 configurations inside `.ci/run`, in a clean clone with an empty HOME; its `spec/table.md`,
 `spec/values.csv` and the benches' logs), unless a line names another run. The comparator core
 (comparator, trim array and ready detector) is the **extracted** layout, C only, in every bench
-that holds it, which is every bench below. The switch, drivers, DAC array, DAC-ready delay and
-logic are their **schematics** with estimated wire loads, the logic as kit cells. No figure comes
-from a model, which is not built yet. signoff's own table labels the rows of the whole converter
+that holds it, which is every transistor bench below. The switch, drivers, DAC array, DAC-ready
+delay and logic are their **schematics** with estimated wire loads, the logic as kit cells. No
+figure comes from the converter model, which is not built yet. The logic and flow rows come from
+the runs named in the section on the logic: the logic bench simulates the rtl inside the
+behavioural Verilog **model** of the analog blocks, the reset test the gate netlist, and the flow
+rows time the routed logic with its **extracted** wiring. signoff's own table labels the rows of the whole converter
 "on the schematic", because that configuration still holds schematic blocks.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
