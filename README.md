@@ -364,8 +364,11 @@ limit is 30 minutes.
 | dac | ss_1v62_m20C | two mismatch samples | 9.5 s | 2 |
 | noise | all three | both rows | 7.6 to 7.9 s | 2 |
 | offset | ss_1v62_m20C | one sample, extracted core | 45 s | 20 |
-| logic | none | 4240 cases and the reset test | 5.5 s | 2 |
-| flow | none | place, route, extraction and two timing runs, 2 cores | 56 s | 10 |
+| logic | none | 4240 cases and the reset test | 5.4 s | 2 |
+| flow | none | place, route, extraction and two timing runs, 2 cores | 57 s | 10 |
+
+The logic and flow benches were timed with `signoff sim signoff/vetsar.toml logic` (and `flow`)
+`--corner tt_1v80_27C -j 2` on this branch, while other work kept the load average at 4.5 to 6.
 
 ## Layout of the tree
 
