@@ -368,7 +368,7 @@ limit is 30 minutes.
 | flow | none | place, route, extraction and two timing runs, 2 cores | 57 s | 10 |
 
 The logic and flow benches were timed with `signoff sim signoff/vetsar.toml logic` (and `flow`)
-`--corner tt_1v80_27C -j 2` on this branch, while other work kept the load average at 4.5 to 6.
+`--corner tt_1v80_27C -j 2` on the design of this commit, while other work kept the load average at 4.5 to 6.
 
 ## Layout of the tree
 
