@@ -16,6 +16,7 @@ module vetsar_sar (
 
   logic       armed;
   logic       clk_late;
+  logic       conv_clear_n;
   logic       conv_rst_n;
   logic       load_enable;
   logic       ready_delayed;
@@ -55,7 +56,11 @@ module vetsar_sar (
   // leaves the code register and OUTP standing until the result clock has loaded them. The
   // decision to load is taken earlier, at the result clock gate, from the undelayed CLK.
   sky130_fd_sc_hd__dlygate4sd3_1 clear_delay (.A(clk), .X(clk_late));
-  assign conv_rst_n = rst_n & armed & ~clk_late;
+  assign conv_clear_n = rst_n & armed & ~clk_late;
+
+  // The clear reaches 19 flop resets and the CLKC gate, about 60 fF with routing, beyond what the
+  // smallest gate synthesis picks can drive within the slow library's transition limit.
+  sky130_fd_sc_hd__buf_4 clear_driver (.A(conv_clear_n), .X(conv_rst_n));
 
   // capture clock
   // READY_N falls as soon as a latch output passes a gate threshold, so the capture

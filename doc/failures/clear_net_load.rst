@@ -19,8 +19,9 @@ on this net are extrapolated beyond the slow library's tables. On transistors th
 simulated as synthesis drew it, and with it the converter and reset benches meet their rows at
 every corner and the converter bench at every crossing.
 
-Fix, not yet made. A kit buffer placed by hand in the rtl on ``conv_rst_n``, like the other
-hand-placed cells, would bring the net within the limits. It changes the netlist on which every
-transistor bench's margins were measured, so it waits for a release in which the converter, reset
-and trimmed benches and the CLK-rise sweep are run again. The item stands as
-``vetsar:spec:flow_design_rules`` in ``signoff/pending``.
+Fix. The clear is now the output of a hand-placed buf_4 (``clear_driver``), which the flow keeps
+like the other hand-placed cells. The flow bench then reports no violation at either corner, with
+setup and hold slack unchanged (0.499 ns and 0.291 ns slow, 0.244 ns and 0.065 ns fast). The
+buffer delays the clear's release at the sample edge by one gate, so the converter, reset and
+trimmed benches were run again in CI on this netlist. The crossings table and the CLK-rise sweep
+were made on the netlist before the buffer.

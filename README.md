@@ -97,7 +97,7 @@ rows time the routed logic with its **extracted** wiring. signoff's own table la
 | flow_routed: detailed routing violations (own run) | 0 | 0 | | | met |
 | flow_setup_slow, flow_hold_slow: ss_100C_1v60, 5 % derate, extracted routing (own run) | ≥ 0 ns | setup 0.499, hold 0.291 | | | met |
 | flow_setup_fast, flow_hold_fast: ff_n40C_1v95, 5 % derate, extracted routing (own run) | ≥ 0 ns | setup 0.244, hold 0.065 | | | met |
-| flow_design_rules (project row): max slew and capacitance violations, both libraries (own run) | 0 | 22 | | | **not met** (pending) |
+| flow_design_rules (project row): max slew and capacitance violations, both libraries (own run) | 0 | 0 | | | met |
 | capture_margin (project row) | ≥ 0.1 ns | 0.377 | 0.664 | 0.265 | met |
 | setup_margin (project row) | ≥ 0.1 ns | 0.528 | 0.289 | 0.439 | met |
 | settle_margin (project row) | ≥ 30 % | 85.3 | 68.1 | 43.7 | met |
@@ -252,7 +252,7 @@ The flow places the netlist of the project's own synthesis (`SYNTH_NETLIST_FILES
 synthesise again. Every cell and net is kept (`scripts/flow/keep_cells.tcl`), ports are not
 buffered, and no clock tree is built, because the capture, result and sample clocks run through
 the delay cells and drivers that the rtl instantiates and the self-timing margins were measured on
-exactly those paths. The routed netlist therefore holds the same 93 cells, with the same names and
+exactly those paths. The routed netlist therefore holds the same 94 cells, with the same names and
 types and on nets the flow may not change, as `build/logic/vetsar_sar.spice`, which the transistor benches simulate (the
 bench compares them and prints `cells_changed`, 0 in the run below). The flow adds 46 tap cells
 and filler, which carry no logic. What differs is the wiring. The transistor benches simulate the logic's cells with no
@@ -263,14 +263,15 @@ times the extracted routing.
 |---|---:|---:|
 | setup slack, ns | 0.499 | 0.244 |
 | hold slack, ns | 0.291 | 0.065 |
-| max slew and max capacitance violations | 22 | 0 |
+| max slew and max capacitance violations | 0 | 0 |
 | detailed routing violations | 0 | |
 
 The tightest setup path at both corners is OUTP into the code register's MSB through the mux,
 checked on the same READY_N fall that clocks it through the capture delay cell. The tightest hold
-is a code flop into a result flop, whose clock comes later through the result clock gate. The 22
-rule violations are all on the sequencer clear, whose nor2_1 drives 19 flop resets and the CLKC
-gate (design failure note on the sequencer clear, pending).
+is a code flop into a result flop, whose clock comes later through the result clock gate. The
+first run found 22 slew and capacitance violations at ss_100C_1v60, all on the sequencer clear,
+which a nor2_1 drove into 19 flop resets and the CLKC gate. The clear now has a hand-placed buf_4
+(design failure note on the sequencer clear), and the run in the table is on that netlist.
 
 ## Sign-off
 
