@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import measure  # noqa: E402
+from vetsar import blocks, measure, model  # noqa: E402
 from vetsar.converter import Conversion, corner_setup, simulate  # noqa: E402
 
 # 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
@@ -26,6 +26,7 @@ def main():
                     for offset in COMMON_MODE_SHIFTS for code in COMMON_MODE_CODES]
     setup, library = corner_setup()
     print(f"register setup {setup:.4f} ns, from {library}")
+    parameters, _ = blocks.parameters(os.environ["SIGNOFF_DIR"])
     done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs, setup)
 
     print(f"{'run':<16} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
@@ -45,6 +46,19 @@ def main():
     gaps = [c.done_after_data_ns for c in done]
     print(f"done_after_data_ns = {min(gaps):.4f}" if not any(map(math.isnan, gaps)) else "done_after_data_ns = nan")
     print(f"slowest_run_s = {max(c.run_seconds for c in done):.1f}")
+
+    # the model on the same 16 levels, noise and kT/C off because the transient is noiseless
+    levels = done[:len(CODES)]
+    if any(c.trim != parameters.trim_reference for c in levels):
+        raise measure.MeasureError("the model's offset was taken at another trim code than the conversions")
+    die = model.Converter(parameters, mismatch=False)
+    predicted = die.convert([c.vdiff for c in levels], parameters.trim_reference)
+    print(f"model at {parameters.corner} from this run's block simulations, nominal units, "
+          "noise and kT/C off because the transient is noiseless")
+    print(f"{'run':<16} {'transistors':>11} {'model':>6}")
+    for conversion, code in zip(levels, predicted):
+        print(f"{conversion.name:<16} {conversion.code:11d} {int(code):6d}")
+    print(f"code_difference_lsb = {max(abs(c.code - int(code)) for c, code in zip(levels, predicted))}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 The search is the same for every back end. A back end converts once with the inputs shorted at a
 given trim code and returns the output code. On the model a step takes a majority of 15
-conversions; on transistors one conversion, since a transient run is noiseless.
+conversions with noise on; on transistors one conversion, since a transient run is noiseless.
 """
 
 TRIM_BITS = 5
@@ -35,3 +35,18 @@ def search(convert, votes=1, raises_code=True):
         if high != raises_code:
             trim = trial
     return trim
+
+
+MODEL_VOTES = 15
+
+
+def model_backend(converter, noise):
+    """One conversion of a model die with the inputs shorted, its noise drawn from noise."""
+    def convert(trim):
+        return int(converter.convert(0.0, trim, noise)[0])
+    return convert
+
+
+def on_model(converter, noise, raises_code=True):
+    """Production trim of a model die, a majority of MODEL_VOTES conversions a step."""
+    return search(model_backend(converter, noise), votes=MODEL_VOTES, raises_code=raises_code)

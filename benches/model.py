@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vetsar import blocks, linearity, model, offset, trim  # noqa: E402
+
+# fixed seeds of the model's own draws
+DIE_SEED = 1
+NOISE_SEED = 2
+
+# coherent record near Nyquist, -0.5 dBFS
+RECORD = 16384
+CYCLES = 8167
+LEVEL_DBFS = -0.5
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    parameters, figures = blocks.parameters(folder)
+    lsb = parameters.lsb
+
+    print(f"model parameters at {parameters.corner}, from this run's block simulations")
+    print(f"  unit                 {parameters.unit_ff:9.4f} fF ({parameters.unit_width_um:g} x {parameters.unit_length_um:g} um, "
+          f"mismatch {100 * model.unit_sigma(parameters.unit_width_um, parameters.unit_length_um):.3f} %)")
+    print(f"  bits, units          {list(parameters.bit_units)}, Ch {parameters.hold_units}")
+    print(f"  Cs                   {figures['top_ff']:9.1f} fF a side")
+    print(f"  Cs read in decision  {figures['top_decide_ff']:9.1f} fF (1 ns in, not used)")
+    print(f"  top-plate parasitic  {parameters.top_parasitic_ff:9.1f} fF")
+    print(f"  sampled gain         {100 * parameters.injection_gain:+9.3f} %")
+    print(f"  offset at TRIM={parameters.trim_reference}   {parameters.offset_lsb:+9.3f} LSB")
+    print(f"  trim gain            {parameters.trim_gain_lsb:+9.4f} LSB a code")
+    print(f"  comparator noise     {parameters.comparator_noise_lsb:9.4f} LSB rms a decision (.noise estimate)")
+    print(f"  kT/C                 {parameters.sampling_noise_lsb:9.4f} LSB rms a sample (.noise estimate)")
+    print(f"  comparator decisions {figures['decisions']}")
+
+    die = model.Converter(parameters, die=DIE_SEED)
+    noise = np.random.default_rng(NOISE_SEED)
+
+    # production trim on the model die, noise on
+    held = trim.on_model(die, noise, raises_code=offset.TRIM_RAISES_CODE)
+    print(f"model die {DIE_SEED}: Cs {die.cs['p']:.1f} fF (p), {die.cs['n']:.1f} fF (n), trimmed at TRIM={held}")
+
+    # long spectrum near Nyquist, noise on
+    tone = linearity.sine(RECORD, CYCLES, 10 ** (LEVEL_DBFS / 20) * 128 * lsb)
+    sndr, sfdr = linearity.spectrum(die.convert(tone, held, noise), CYCLES)
+
+    # histogram ramp, noise on
+    inputs = linearity.ramp(lsb)
+    codes = die.convert(inputs, held, noise)
+    dnl, inl = linearity.histogram(codes)
+    error = int(np.max(np.abs(codes - model.ideal_code(inputs, parameters.vdd))))
+
+    print(f"record of {RECORD} samples, tone in bin {CYCLES} ({CYCLES / RECORD:.4f} of the sample rate), "
+          f"{LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-132 LSB; all figures from the model")
+    print(f"trim_code = {held}")
+    print(f"trimmed_offset_lsb = {die.offset(held) / lsb:.4f}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"sfdr_db = {sfdr:.3f}")
+    print(f"enob_bits = {linearity.enob(sndr):.4f}")
+    print(f"dnl_lsb = {linearity.worst(dnl):.4f}")
+    print(f"inl_lsb = {linearity.worst(inl):.4f}")
+    print(f"code_error_lsb = {error}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # any failed run, parse or parameter fails the bench
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

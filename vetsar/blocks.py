@@ -1,0 +1,225 @@
+"""Block simulations that give the converter model its parameters at the corner of a signoff run."""
+
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+from vetsar import measure, model, ngspice, offset
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DAC_ARRAY = ROOT / "spice/vetsar_dac_array.spice"
+NOISE_DECK = ROOT / "benches/noise.sp"
+OFFSET_BENCH = ROOT / "benches/offset.py"
+
+# trim code of the converter bench's conversions
+TRIM_REFERENCE = 16
+
+# differential charge for the top-plate capacitance, about 5 LSB on 4.2 pF a side
+CHARGE = 50e-15
+
+# the comparator is read this long after its clock source rises, inside the integration
+READ_AFTER_NS = 1.0
+
+DAC_FIGURES = ("v_decide_before", "v_reset_before", "v_reset_after", "v_decide_after",
+               "v_msb_before", "v_msb_after", "residue_high", "residue_low")
+
+
+def array_units(path=DAC_ARRAY):
+    """(units of each bit LSB first, units of Ch, unit W, unit L) from the DAC array netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"no DAC array netlist: {error}") from None
+    bits = [0] * model.BITS
+    hold = 0
+    sizes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x") or "sky130_fd_pr__cap_mim_m3_1" not in fields:
+            continue
+        size = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        sizes.add((float(size["w"]), float(size["l"])))
+        top, bottom = fields[1].upper(), fields[2].upper()
+        if top != "TOP":
+            raise measure.MeasureError(f"{fields[0]} does not sit on TOP")
+        found = re.fullmatch(r"B(\d)", bottom)
+        if found and int(found[1]) < model.BITS:
+            bits[int(found[1])] += 1
+        elif bottom == "VSS":
+            hold += 1
+        else:
+            raise measure.MeasureError(f"{fields[0]}: bottom plate on {bottom}")
+    if len(sizes) != 1 or not all(bits):
+        raise measure.MeasureError(f"{path}: units of {len(sizes)} sizes, bit counts {bits}")
+    width, length = sizes.pop()
+    return bits, hold, width, length
+
+
+def dac_deck(includes, vdd):
+    """Top plates of both arrays with switches, drivers and the comparator core.
+
+    The first sample holds zero: a known charge is put on the top plates and read with the
+    comparator in reset and 1 ns into a decision, then the MSB is stepped. The second and third
+    samples hold +127 and -128 LSB, which codes 255 and 0 bring back near zero before a decision.
+    """
+    lsb = vdd / 384
+    half = vdd / 2
+    high, low = half + 63.5 * lsb, half - 64 * lsb
+    e = 0.1
+
+    def pwl(points):
+        return " ".join(f"{time:g}n {volts:.9g}" for time, volts in points)
+
+    def line(level, spans):
+        """pwl of a DAC line that holds level outside spans [(start, stop)] and the other inside."""
+        other = vdd - level
+        points = [(0, level)]
+        for start, stop in spans:
+            points += [(start, level), (start + e, other), (stop, other), (stop + e, level)]
+        return pwl(points + [(400, points[-1][1])])
+
+    clock_spans = [(30, 33), (60, 63), (240, 243), (390, 393)]
+    clkc = [(0, 0)]
+    for start, stop in clock_spans:
+        clkc += [(start, 0), (start + e, vdd), (stop, vdd), (stop + e, 0)]
+    msb_low = [(70, 90), (375, 399)]
+    low_high = [(225, 247)]
+    bits = ["0", "1", "2", "3", "4", "5", "6"]
+    drivers = {0: "x1", 1: "x1", 2: "x1", 3: "x1", 4: "x1", 5: "x2", 6: "x4", 7: "x8"}
+
+    lines = ["* converter model, top-plate capacitance, unit and sampled gain", *includes,
+             f'.include "{DAC_ARRAY}"', f'.include "{ROOT / "spice/vetsar_core.spice"}"', f'.include "{KIT_CELLS}"', "",
+             f"vsupply vdd 0 {vdd}", f"vbench vbench 0 {vdd}", "",
+             "* inputs through the 1 kohm source",
+             f"vinp inp_source 0 pwl({pwl([(0, half), (96, half), (97, high), (246, high), (247, low), (400, low)])})",
+             f"vinn inn_source 0 pwl({pwl([(0, half), (96, half), (97, vdd - high), (246, vdd - high), (247, vdd - low), (400, vdd - low)])})",
+             "rinp inp_source inp 1k", "rinn inn_source inn 1k", "",
+             "* sample edges at 20, 220 and 370 ns, gates driven as the logic drives them",
+             f"vsample sample_source 0 pwl({pwl([(0, vdd), (19, vdd), (20, 0), (99, 0), (100, vdd), (219, vdd), (220, 0), (249, 0), (250, vdd), (369, vdd), (370, 0), (400, 0)])})",
+             "xclockbuffer sample_source 0 0 vbench vbench clock sky130_fd_sc_hd__clkbuf_4",
+             "xclockinverter clock 0 0 vbench vbench clock_b sky130_fd_sc_hd__clkinv_1",
+             "xsampledriver clock 0 0 vbench vbench sample sky130_fd_sc_hd__buf_2",
+             "xsamplebdriver clock_b 0 0 vbench vbench sample_b sky130_fd_sc_hd__buf_2",
+             "cwire_sample sample 0 10f", "cwire_sampleb sample_b 0 10f",
+             "xswitchp inp topp sample sample_b vdd 0 vetsar_switch",
+             "xswitchn inn topn sample sample_b vdd 0 vetsar_switch", "",
+             "* dac lines: tracking code 128, code 0 at 70 and 375 ns, code 255 at 225 ns",
+             f"vmsbp msbp_source 0 pwl({line(vdd, msb_low)})",
+             f"vmsbn msbn_source 0 pwl({line(0.0, msb_low)})",
+             f"vlowp lowp_source 0 pwl({line(0.0, low_high)})",
+             f"vlown lown_source 0 pwl({line(vdd, low_high)})"]
+    for side in ("p", "n"):
+        for bit in range(model.BITS):
+            source = f"msb{side}_source" if bit == 7 else f"low{side}_source"
+            lines.append(f"xbuf{side}{bit} {source} 0 0 vbench vbench dac{side}{bit} sky130_fd_sc_hd__buf_2")
+            lines.append(f"xdrv{side}{bit} dac{side}{bit} b{side}{bit} vdd 0 vetsar_drv_{drivers[bit]}")
+    lines += ["xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array",
+              "xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array", "",
+              "* comparator core, one decision at 30, 60, 240 and 390 ns",
+              f"vclkc clkc_source 0 pwl({pwl(clkc + [(400, 0)])})",
+              "xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4",
+              f"xcore topp topn clkc {' '.join(['0'] * 4)} vbench outp outn ready_n vdd 0 vetsar_core", "",
+              "* known charge from 40 to 50 ns: +q into topp, -q out of topn",
+              f"iinjectp 0 topp pwl({pwl([(0, 0), (40, 0), (40 + e, CHARGE / 10e-9), (50, CHARGE / 10e-9), (50 + e, 0)])})",
+              f"iinjectn topn 0 pwl({pwl([(0, 0), (40, 0), (40 + e, CHARGE / 10e-9), (50, CHARGE / 10e-9), (50 + e, 0)])})",
+              "", ".save v(topp) v(topn)", ".tran 0.1n 400n", "", ".control", "set num_threads=1", "run",
+              "let difference = v(topp)-v(topn)"]
+    reads = {"v_decide_before": 30 + READ_AFTER_NS, "v_reset_before": 38, "v_reset_after": 55,
+             "v_decide_after": 60 + READ_AFTER_NS, "v_msb_before": 68, "v_msb_after": 88,
+             "residue_high": 240 + READ_AFTER_NS, "residue_low": 390 + READ_AFTER_NS}
+    lines += [f"meas tran {name} find difference at={time:g}n" for name, time in reads.items()]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_figures(values, vdd, bits, hold):
+    """Unit, Cs, parasitic and sampled gain from the DAC deck.
+
+    Cs comes from the known charge's step with the comparator in reset, which is the capacitance
+    that holds the sampled charge and divides the DAC steps, and the unit from the MSB step against
+    that charge. The sampled gain is read from the residues 1 ns into a decision, so it carries the
+    switch's charge and the input pair in its deciding state. The same charge read 1 ns into a
+    decision is also returned (top_decide_ff): it reads larger because the integrating input pair
+    pulls the top plates together, which scales the comparator's input and leaves its thresholds.
+    """
+    missing = [name for name in DAC_FIGURES if name not in values]
+    if missing:
+        raise measure.MeasureError(f"DAC deck: no {', '.join(missing)}")
+    lsb = vdd / 384
+    charge_step = values["v_reset_after"] - values["v_reset_before"]
+    decide_step = values["v_decide_after"] - values["v_decide_before"]
+    msb_step = values["v_msb_after"] - values["v_msb_before"]
+    if min(charge_step, decide_step, msb_step) <= 0:
+        raise measure.MeasureError("a DAC deck step has the wrong sign")
+    cs_ff = 2 * CHARGE / charge_step * 1e15
+    unit_ff = CHARGE * 1e15 * msb_step / (bits[7] * vdd * charge_step)
+    switched = 2 * vdd * unit_ff * sum(bits) / cs_ff
+    gain = (values["residue_high"] - values["residue_low"] + switched) / (255 * lsb)
+    return {"unit_ff": unit_ff, "top_ff": cs_ff, "top_decide_ff": 2 * CHARGE / decide_step * 1e15,
+            "top_parasitic_ff": cs_ff - (sum(bits) + hold) * unit_ff, "injection_gain": gain - 1}
+
+
+def noise_deck(includes):
+    """The noise bench's deck with this run's header and the project's paths made absolute."""
+    text = NOISE_DECK.read_text()
+    text = re.sub(r"(?m)^\.include\s+(spice/\S+)", lambda found: f'.include "{ROOT / found[1]}"', text)
+    title, _, body = text.partition("\n")
+    return "\n".join([title, *includes, f'.include "{KIT_CELLS}"', body])
+
+
+def offset_bench():
+    spec = importlib.util.spec_from_file_location("offset_bench", OFFSET_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def comparator_figures(folder, includes, vdd, vcm):
+    """Offset at the reference trim code and the mean trim step, from searches in one session."""
+    bench = offset_bench()
+    path = Path(folder) / "comparator.sp"
+    path.write_text(bench.deck("converter model, comparator offset", includes, vdd, vcm))
+    session = offset.Session(Path(folder))
+    try:
+        comparator = bench.Comparator(session, path, vdd, vcm)
+        reference = comparator.offset_at(TRIM_REFERENCE, 0.0, bench.WIDE_STEP)
+        lowest = comparator.offset_at(0, reference, bench.WIDE_STEP)
+        highest = comparator.offset_at(offset.TRIM_CODES - 1, reference, bench.WIDE_STEP)
+    finally:
+        session.close()
+    return {"offset_lsb": reference, "trim_gain_lsb": (highest - lowest) / (offset.TRIM_CODES - 1),
+            "decisions": comparator.decisions}
+
+
+def parameters(folder):
+    """Run the block benches at this corner; return (Parameters, extra figures) and write
+    model_parameters.json in folder."""
+    folder = Path(folder)
+    includes = ngspice.header_lines()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = vdd / 2 + float(os.environ.get("SIGNOFF_VCM_SHIFT") or 0)
+    bits, hold, width, length = array_units()
+
+    dac = folder / "model_dac.sp"
+    dac.write_text(dac_deck(includes, vdd))
+    figures = dac_figures(ngspice.measures(ngspice.run(dac)), vdd, bits, hold)
+
+    noise = folder / "model_noise.sp"
+    noise.write_text(noise_deck(includes))
+    found = ngspice.measures(ngspice.run(noise))
+    for name in ("sampling_noise_lsb", "comparator_noise_lsb"):
+        if name not in found:
+            raise measure.MeasureError(f"noise deck printed no {name}")
+        figures[name] = found[name]
+
+    figures.update(comparator_figures(folder, includes, vdd, vcm))
+    result = model.Parameters(
+        corner=os.environ.get("SIGNOFF_CORNER", "corner"), vdd=vdd, unit_width_um=width, unit_length_um=length,
+        unit_ff=figures["unit_ff"], bit_units=tuple(bits), hold_units=hold,
+        top_parasitic_ff=figures["top_parasitic_ff"], injection_gain=figures["injection_gain"],
+        offset_lsb=figures["offset_lsb"], trim_reference=TRIM_REFERENCE, trim_gain_lsb=figures["trim_gain_lsb"],
+        comparator_noise_lsb=figures["comparator_noise_lsb"], sampling_noise_lsb=figures["sampling_noise_lsb"])
+    result.write(folder / "model_parameters.json")
+    return model.load(folder / "model_parameters.json"), figures

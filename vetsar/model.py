@@ -1,0 +1,163 @@
+"""Behavioural model of the converter, from the block benches' figures at one corner.
+
+Voltages are in volts and capacitances in fF. A conversion takes the differential input at the
+macro's pins (INP - INN) and returns the offset-binary code.
+"""
+
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+BITS = 8
+TRACK_CODE = 0b1000_0000
+FULL_CODE = 2 ** BITS - 1
+
+# the kit's mim mismatch, sigma(C)/C = 0.47 % / sqrt(area in um2), on the drawn size grown 0.15 um
+MIM_MISMATCH = 0.0047
+MIM_GROWTH_UM = 0.15
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    vdd: float
+    unit_width_um: float
+    unit_length_um: float
+    unit_ff: float
+    bit_units: tuple
+    hold_units: int
+    top_parasitic_ff: float
+    injection_gain: float
+    offset_lsb: float
+    trim_reference: int
+    trim_gain_lsb: float
+    comparator_noise_lsb: float
+    sampling_noise_lsb: float
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError("corner must be a name")
+        for item in fields(self):
+            if item.name in ("corner", "bit_units", "hold_units", "trim_reference"):
+                continue
+            value = getattr(self, item.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParameterError(f"{item.name} must be a finite number, not {value!r}")
+        for name in ("vdd", "unit_width_um", "unit_length_um", "unit_ff"):
+            if getattr(self, name) <= 0:
+                raise ParameterError(f"{name} must be positive")
+        for name in ("comparator_noise_lsb", "sampling_noise_lsb"):
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} must not be negative")
+        counts = list(self.bit_units) if isinstance(self.bit_units, (list, tuple)) else None
+        if counts is None or len(counts) != BITS or not all(isinstance(n, int) and not isinstance(n, bool) and n > 0
+                                                            for n in counts):
+            raise ParameterError(f"bit_units must be {BITS} positive unit counts, LSB first")
+        object.__setattr__(self, "bit_units", tuple(counts))
+        if isinstance(self.hold_units, bool) or not isinstance(self.hold_units, int) or self.hold_units < 0:
+            raise ParameterError("hold_units must be a count")
+        if isinstance(self.trim_reference, bool) or not isinstance(self.trim_reference, int) \
+                or not 0 <= self.trim_reference <= 31:
+            raise ParameterError("trim_reference must be a trim code, 0 to 31")
+
+    @property
+    def lsb(self):
+        return self.vdd / 384.0
+
+    def write(self, path):
+        values = {item.name: getattr(self, item.name) for item in fields(self)}
+        values["bit_units"] = list(self.bit_units)
+        Path(path).write_text(json.dumps(values, indent=1) + "\n")
+        return path
+
+
+def load(path):
+    """Parameters from a JSON file; a missing, unknown or malformed entry raises ParameterError."""
+    try:
+        values = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    if not isinstance(values, dict):
+        raise ParameterError(f"{path} holds no table of parameters")
+    names = {item.name for item in fields(Parameters)}
+    missing, unknown = names - set(values), set(values) - names
+    if missing or unknown:
+        raise ParameterError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+    return Parameters(**values)
+
+
+def ideal_code(vdiff, vdd):
+    """floor(Vdiff / LSB) + 128, clipped to 0 and 255, with LSB = VDD/384."""
+    codes = np.floor(np.asarray(vdiff, dtype=float) / (vdd / 384.0)) + 128
+    return np.clip(codes, 0, FULL_CODE).astype(int)
+
+
+def unit_sigma(width_um, length_um):
+    return MIM_MISMATCH / math.sqrt((width_um + MIM_GROWTH_UM) * (length_um + MIM_GROWTH_UM))
+
+
+class Converter:
+    """One die: both arrays' units drawn once, then any number of conversions."""
+
+    def __init__(self, parameters, die=None, mismatch=True):
+        self.parameters = p = parameters
+        draw = np.random.default_rng(die)
+        sigma = unit_sigma(p.unit_width_um, p.unit_length_um) if mismatch else 0.0
+
+        # binary units and ch, one draw each, per side
+        self.bits = {}
+        self.cs = {}
+        for side in ("p", "n"):
+            weights = [p.unit_ff * (1 + sigma * draw.standard_normal(count)).sum() for count in p.bit_units]
+            hold = p.unit_ff * (1 + sigma * draw.standard_normal(p.hold_units)).sum()
+            self.bits[side] = np.array(weights)
+            self.cs[side] = sum(weights) + hold + p.top_parasitic_ff
+
+    def offset(self, trim):
+        """Comparator offset at a trim code, in volts; OUTP rises for inputs above it."""
+        p = self.parameters
+        return (p.offset_lsb + p.trim_gain_lsb * (trim - p.trim_reference)) * p.lsb
+
+    def top_shift(self, side, code):
+        """Top-plate move of one side from the tracking code, for the code on its DACP lines.
+
+        The drivers invert, so a DAC line that rises pulls its bottom plate from VDD to ground.
+        """
+        p = self.parameters
+        codes = np.asarray(code)
+        lines = codes if side == "p" else FULL_CODE - codes
+        track = TRACK_CODE if side == "p" else FULL_CODE - TRACK_CODE
+        moved = np.zeros(codes.shape)
+        for bit in range(BITS):
+            change = ((lines >> bit) & 1) - ((track >> bit) & 1)
+            moved = moved - p.vdd * change * self.bits[side][bit] / self.cs[side]
+        return moved
+
+    def convert(self, vdiff, trim, noise=None):
+        """Codes for differential inputs. noise: a numpy Generator for kT/C and comparator noise,
+        or None for a noiseless conversion."""
+        p = self.parameters
+        vdiff = np.atleast_1d(np.asarray(vdiff, dtype=float))
+
+        # sampled charge, with the switch's level-dependent charge and kT/C
+        sampled = (1 + p.injection_gain) * vdiff
+        if noise is not None:
+            sampled = sampled + p.sampling_noise_lsb * p.lsb * noise.standard_normal(vdiff.shape)
+
+        # successive approximation from the tracking code
+        code = np.zeros(vdiff.shape, dtype=int)
+        threshold = self.offset(trim)
+        for bit in reversed(range(BITS)):
+            trial = code | (1 << bit)
+            compared = sampled + self.top_shift("p", trial) - self.top_shift("n", trial)
+            if noise is not None:
+                compared = compared + p.comparator_noise_lsb * p.lsb * noise.standard_normal(vdiff.shape)
+            code = np.where(compared > threshold, trial, code)
+        return code
