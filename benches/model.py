@@ -56,7 +56,7 @@ def main():
     error = int(np.max(np.abs(codes - model.ideal_code(inputs, parameters.vdd))))
 
     print(f"record of {RECORD} samples, tone in bin {CYCLES} ({CYCLES / RECORD:.4f} of the sample rate), "
-          f"{LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-132 LSB; all figures from the model")
+          f"{LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-144 LSB; all figures from the model")
     print(f"trim_code = {held}")
     print(f"trimmed_offset_lsb = {die.offset(held) / lsb:.4f}")
     print(f"sndr_db = {sndr:.3f}")

@@ -9,7 +9,7 @@ from vetsar.measure import MeasureError
 CODES = 256
 
 
-def ramp(lsb, span_lsb=132.0, hits_per_code=200):
+def ramp(lsb, span_lsb=144.0, hits_per_code=200):
     """Evenly spaced differential inputs over +-span_lsb, hits_per_code to each code width."""
     count = int(2 * span_lsb * hits_per_code)
     return (np.arange(count) + 0.5) / count * 2 * span_lsb * lsb - span_lsb * lsb

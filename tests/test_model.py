@@ -1,0 +1,333 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vetsar import blocks, linearity, measure, model, trim
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+LSB = VDD / 384
+
+
+def nominal(**changes):
+    """The case file's converter: 5 fF units, Cs exactly 768 units, no gain, offset or noise."""
+    return dataclasses.replace(model.load(CASES / "model_parameters.json"), **changes)
+
+
+def levels(codes):
+    """Differential inputs at the centres of the given ideal codes."""
+    return (np.asarray(codes, dtype=float) - 128 + 0.5) * LSB
+
+
+def phi(x):
+    return 0.5 * (1 + math.erf(x / math.sqrt(2)))
+
+
+# ideal transfer
+
+@pytest.mark.parametrize("vdiff_lsb, code", [(0.0, 128), (-1e-6, 127), (10.5, 138), (-10.5, 117),
+                                             (127.99, 255), (128.0, 255), (300.0, 255), (-128.0, 0), (-129.5, 0)])
+def test_ideal_code(vdiff_lsb, code):
+    assert int(model.ideal_code(vdiff_lsb * LSB, VDD)) == code
+
+
+def test_ideal_code_follows_the_supply():
+    # 10.5 LSB of 1.8 V is 5.25 LSB of 3.6 V
+    assert int(model.ideal_code(10.5 * LSB, 3.6)) == 133
+
+
+# unit mismatch
+
+def test_unit_sigma_grows_the_drawn_size():
+    assert model.unit_sigma(1.5, 1.5) == pytest.approx(0.0047 / 1.65)
+    assert model.unit_sigma(4.0, 1.0) == pytest.approx(0.0047 / math.sqrt(4.15 * 1.15))
+
+
+def test_each_unit_draws_once_on_each_side():
+    parameters = nominal()
+    lsb_units = np.array([model.Converter(parameters, die=seed).bits["p"][0] for seed in range(3000)])
+    msb_units = np.array([model.Converter(parameters, die=seed).bits["n"][7] for seed in range(3000)])
+    sigma = model.unit_sigma(1.5, 1.5)
+    assert np.std(lsb_units) / 5.0 == pytest.approx(sigma, rel=0.06)
+    assert np.std(msb_units) / (128 * 5.0) == pytest.approx(sigma / math.sqrt(128), rel=0.06)
+    p_side = np.array([model.Converter(parameters, die=seed).bits["p"][7] for seed in range(3000)])
+    assert abs(np.corrcoef(p_side, msb_units)[0, 1]) < 0.06
+
+
+def test_a_die_seed_repeats_its_draw():
+    first, second = model.Converter(nominal(), die=7), model.Converter(nominal(), die=7)
+    assert np.array_equal(first.bits["p"], second.bits["p"]) and first.cs == second.cs
+    assert not np.array_equal(first.bits["p"], model.Converter(nominal(), die=8).bits["p"])
+
+
+def test_without_mismatch_cs_is_the_sum_of_units_and_parasitic():
+    die = model.Converter(nominal(top_parasitic_ff=100.0), mismatch=False)
+    assert die.cs["p"] == pytest.approx(750 * 5.0 + 100.0)
+    assert list(die.bits["n"]) == pytest.approx([5.0 * 2 ** bit for bit in range(8)])
+
+
+# conversion sequence
+
+def test_top_plates_move_from_the_tracking_code():
+    die = model.Converter(nominal(), mismatch=False)
+    assert float(die.top_shift("p", 128)) == pytest.approx(0.0)
+    assert float(die.top_shift("n", 128)) == pytest.approx(0.0)
+    # code 0: the P MSB line falls, so its bottom plate rises and the top follows by 64 LSB;
+    # the N array holds 1111 1111 and its top falls by as much
+    assert float(die.top_shift("p", 0)) == pytest.approx(64 * LSB)
+    assert float(die.top_shift("n", 0)) == pytest.approx(-64 * LSB)
+    assert float(die.top_shift("p", 129)) == pytest.approx(-0.5 * LSB)
+    assert float(die.top_shift("n", 129)) == pytest.approx(0.5 * LSB)
+
+
+def test_nominal_converter_is_the_ideal_transfer():
+    die = model.Converter(nominal(), mismatch=False)
+    inputs = np.linspace(-130, 130, 5201) * LSB + 0.013 * LSB
+    assert np.array_equal(die.convert(inputs, 16), model.ideal_code(inputs, VDD))
+
+
+# ch ratio, top-plate parasitic and sampled gain
+
+@pytest.mark.parametrize("cs_units, code", [(768 * 1.01, 229), (768 * 0.99, 227)])
+def test_cs_sets_the_lsb(cs_units, code):
+    # 100.5 LSB reads floor(100.5 * Cs / 768 Cu) + 128
+    die = model.Converter(nominal(top_parasitic_ff=(cs_units - 750) * 5.0), mismatch=False)
+    assert int(die.convert(100.5 * LSB, 16)[0]) == code
+
+
+def test_short_hold_capacitor_widens_the_steps():
+    die = model.Converter(nominal(hold_units=459), mismatch=False)
+    # Cs is 732 units, so each step is 768/732 LSB and 100.5 LSB reads floor(100.5 * 732 / 768) + 128
+    assert int(die.convert(100.5 * LSB, 16)[0]) == 128 + math.floor(100.5 * 732 / 768)
+
+
+@pytest.mark.parametrize("gain, code", [(0.02, 189), (-0.02, 187)])
+def test_injection_gain_scales_the_sample(gain, code):
+    die = model.Converter(nominal(injection_gain=gain), mismatch=False)
+    assert int(die.convert(60.5 * LSB, 16)[0]) == code
+
+
+# comparator offset and trim
+
+@pytest.mark.parametrize("vdiff_lsb, code", [(0.5, 127), (1.5, 128), (-0.5, 126)])
+def test_offset_is_the_input_that_inp_must_win_by(vdiff_lsb, code):
+    die = model.Converter(nominal(offset_lsb=0.6), mismatch=False)
+    assert int(die.convert(vdiff_lsb * LSB, 16)[0]) == code
+
+
+def test_trim_moves_the_offset_by_its_gain_a_code():
+    die = model.Converter(nominal(offset_lsb=0.2, trim_gain_lsb=-0.25), mismatch=False)
+    assert die.offset(20) == pytest.approx((0.2 - 1.0) * LSB)
+    assert die.offset(12) == pytest.approx((0.2 + 1.0) * LSB)
+    # at TRIM=20 the offset is -0.8 LSB, so -0.5 LSB already reads 128
+    assert int(die.convert(-0.5 * LSB, 20)[0]) == 128
+    assert int(die.convert(-0.5 * LSB, 16)[0]) == 127
+
+
+# noise
+
+def test_sampling_noise_is_drawn_once_a_sample():
+    die = model.Converter(nominal(sampling_noise_lsb=0.5), mismatch=False)
+    codes = die.convert(np.full(40000, 0.5 * LSB), 16, np.random.default_rng(3))
+    assert np.mean(codes >= 128) == pytest.approx(phi(1.0), abs=0.01)
+    assert np.array_equal(die.convert(np.full(10, 0.5 * LSB), 16), np.full(10, 128))
+
+
+def test_comparator_noise_is_drawn_at_each_decision():
+    die = model.Converter(nominal(comparator_noise_lsb=0.5), mismatch=False)
+    codes = die.convert(np.full(40000, 0.5 * LSB), 16, np.random.default_rng(4))
+    assert np.mean(codes >= 128) == pytest.approx(phi(1.0), abs=0.01)
+    # at 8.5 LSB the first decisions are sure and the fourth, 0.5 LSB from its threshold, is not
+    codes = die.convert(np.full(40000, 8.5 * LSB), 16, np.random.default_rng(5))
+    assert np.mean(codes >= 136) == pytest.approx(phi(1.0), abs=0.012)
+
+
+# parameter file
+
+def test_parameters_round_trip(tmp_path):
+    parameters = nominal(offset_lsb=0.125)
+    assert model.load(parameters.write(tmp_path / "parameters.json")) == parameters
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(model.ParameterError):
+        model.load(CASES / "model_parameters_garbled.json")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ParameterError):
+        model.load(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("change", [
+    {"unit_ff": None}, {"offset_lsb": "0.1"}, {"vdd": float("nan")}, {"bit_units": [1, 2, 4]},
+    {"bit_units": [1, 2, 4, 8, 16, 32, 64, 128.0]}, {"hold_units": -1}, {"trim_reference": 32},
+    {"unit_ff": 0}, {"comparator_noise_lsb": -0.1}, {"unit_ff": True},
+])
+def test_bad_parameter_values_fail(tmp_path, change):
+    values = json.loads((CASES / "model_parameters.json").read_text())
+    values.update(change)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParameterError):
+        model.load(path)
+
+
+@pytest.mark.parametrize("edit", ["drop", "add"])
+def test_incomplete_or_extra_parameter_fails(tmp_path, edit):
+    values = json.loads((CASES / "model_parameters.json").read_text())
+    if edit == "drop":
+        del values["injection_gain"]
+    else:
+        values["ch_ratio"] = 0.6
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParameterError):
+        model.load(path)
+
+
+# block figures
+
+def test_dac_array_units_from_the_netlist():
+    bits, hold, width, length = blocks.array_units()
+    assert bits == [2 ** bit for bit in range(8)]
+    assert (width, length) == (1.5, 1.5)
+    assert hold > 0
+
+
+def test_dac_array_with_a_stray_unit_fails():
+    with pytest.raises(measure.MeasureError):
+        blocks.array_units(CASES / "dac_array_stray.spice")
+
+
+def dac_values(cs_ff, unit_ff, gain, bits=(1, 2, 4, 8, 16, 32, 64, 128)):
+    """DAC deck readings of an array with Cs a side, unit and sampled gain, residues as they come."""
+    charge = blocks.CHARGE * 1e15
+    high = gain * 127 * LSB - 2 * VDD * unit_ff * sum(bits[:7]) / cs_ff + 127 * LSB
+    low = -gain * 128 * LSB + 2 * VDD * unit_ff * bits[7] / cs_ff - 128 * LSB
+    return {"v_decide_before": 1e-5, "v_decide_after": 1e-5 + 2 * charge / (1.02 * cs_ff),
+            "v_reset_before": 2e-5, "v_reset_after": 2e-5 + 2 * charge / cs_ff,
+            "v_msb_before": 0.03, "v_msb_after": 0.03 + 2 * VDD * bits[7] * unit_ff / cs_ff,
+            "residue_high": high, "residue_low": low}
+
+
+@pytest.mark.parametrize("gain", [0.006, -0.004])
+def test_dac_figures_recover_a_known_array(gain):
+    figures = blocks.dac_figures(dac_values(4100.0, 5.3, gain), VDD, [2 ** bit for bit in range(8)], 495)
+    assert figures["top_ff"] == pytest.approx(4100.0)
+    assert figures["unit_ff"] == pytest.approx(5.3)
+    assert figures["top_parasitic_ff"] == pytest.approx(4100.0 - 750 * 5.3)
+    assert figures["injection_gain"] == pytest.approx(gain, abs=1e-9)
+    assert figures["top_decide_ff"] == pytest.approx(4100.0 * 1.02)
+
+
+def test_dac_figures_with_a_missing_reading_fail():
+    values = dac_values(4100.0, 5.3, 0.0)
+    del values["residue_low"]
+    with pytest.raises(measure.MeasureError):
+        blocks.dac_figures(values, VDD, [2 ** bit for bit in range(8)], 495)
+
+
+def test_dac_figures_with_a_reversed_step_fail():
+    values = dac_values(4100.0, 5.3, 0.0)
+    values["v_msb_before"], values["v_msb_after"] = values["v_msb_after"], values["v_msb_before"]
+    with pytest.raises(measure.MeasureError):
+        blocks.dac_figures(values, VDD, [2 ** bit for bit in range(8)], 495)
+
+
+# linearity
+
+def test_ideal_ramp_has_no_dnl_or_inl():
+    inputs = linearity.ramp(LSB)
+    dnl, inl = linearity.histogram(model.ideal_code(inputs, VDD))
+    assert np.max(np.abs(dnl)) < 1e-6 and np.max(np.abs(inl)) < 1e-6
+
+
+def test_a_wide_code_reads_its_dnl():
+    # code 100 takes the hits of codes 100 and 101, and 101 goes missing
+    codes = model.ideal_code(linearity.ramp(LSB), VDD)
+    codes = np.where(codes == 101, 100, codes)
+    dnl, inl = linearity.histogram(codes)
+    assert dnl[100 - 1] == pytest.approx(1.0)
+    assert dnl[101 - 1] == pytest.approx(-1.0)
+    assert np.max(np.abs(np.delete(dnl, [99, 100]))) < 1e-6
+    # the edge above code 100 sits a whole LSB high and the next one is back in place
+    assert inl[100 - 1] == pytest.approx(1.0)
+    assert np.max(np.abs(np.delete(inl, [99]))) < 1e-6
+
+
+def test_a_ramp_short_of_the_end_codes_fails():
+    with pytest.raises(measure.MeasureError):
+        linearity.histogram(np.arange(1, 255))
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3), ([0.3, -0.1], 0.3),
+                                              ([-0.1, 0.3], 0.3)])
+def test_worst_keeps_the_sign_of_the_largest(values, expected):
+    assert linearity.worst(values) == expected
+
+
+def test_ideal_quantiser_spectrum():
+    record, cycles = 16384, 8167
+    tone = linearity.sine(record, cycles, 10 ** (-0.5 / 20) * 128 * LSB)
+    sndr, sfdr = linearity.spectrum(model.ideal_code(tone, VDD), cycles)
+    assert sndr == pytest.approx(6.02 * 8 + 1.76 - 0.5, abs=0.3)
+    assert linearity.enob(sndr) == pytest.approx(8 - 0.5 / 6.02, abs=0.05)
+    assert sfdr > 55
+
+
+def test_a_known_harmonic_sets_the_sfdr():
+    record, cycles = 4096, 101
+    samples = np.arange(record)
+    tone = np.sin(2 * np.pi * cycles * samples / record) + 0.01 * np.sin(2 * np.pi * 3 * cycles * samples / record)
+    tone += 1e-6 * np.random.default_rng(6).standard_normal(record)
+    sndr, sfdr = linearity.spectrum(tone, cycles)
+    assert sfdr == pytest.approx(40.0, abs=0.01)
+    assert sndr == pytest.approx(40.0, abs=0.01)
+
+
+def test_a_record_that_is_not_coherent_fails():
+    with pytest.raises(measure.MeasureError):
+        linearity.sine(16384, 8192, 1.0)
+
+
+# production trim on the model
+
+def sweep_pick(die, votes, raises_code=True):
+    """The code a sweep of all 32 picks: the last one whose majority still reads below 128."""
+    noise = np.random.default_rng(11)
+    convert = trim.model_backend(die, noise)
+    low = [not trim.majority_high(convert, code, votes) for code in range(32)]
+    if not raises_code:
+        low = [not answer for answer in low]
+    picked = [code for code in range(32) if low[code]]
+    return picked[-1] if picked else 0
+
+
+@pytest.mark.parametrize("offset_lsb", [-3.1, -0.9, 0.13, 1.37, 3.4])
+def test_search_on_the_model_lands_where_the_sweep_does(offset_lsb):
+    die = model.Converter(nominal(offset_lsb=offset_lsb, trim_gain_lsb=-0.25, comparator_noise_lsb=0.05,
+                                  sampling_noise_lsb=0.01), die=5)
+    found = trim.on_model(die, np.random.default_rng(9))
+    assert found == sweep_pick(die, trim.MODEL_VOTES)
+    assert 0 <= die.offset(found) / LSB < 0.25 + 1e-9
+
+
+def test_majority_outvotes_noise_on_the_model():
+    # 0.1 LSB from the transition with 0.1 LSB of comparator noise, one vote errs 16 % of the time
+    die = model.Converter(nominal(offset_lsb=0.1 + 0.25 * 5, trim_gain_lsb=-0.25, comparator_noise_lsb=0.1),
+                          mismatch=False)
+    found = [trim.on_model(die, np.random.default_rng(seed)) for seed in range(20)]
+    assert found.count(21) >= 19
+
+
+def test_a_model_conversion_outside_the_codes_fails():
+    class Broken:
+        def convert(self, vdiff, trim_code, noise):
+            return np.array([256])
+    with pytest.raises(ValueError):
+        trim.on_model(Broken(), np.random.default_rng(1))
