@@ -51,12 +51,15 @@ def main():
 
     # histogram ramp, noise on
     inputs = linearity.ramp(lsb)
-    codes = die.convert(inputs, held, noise)
-    dnl, inl = linearity.histogram(codes)
-    error = int(np.max(np.abs(codes - model.ideal_code(inputs, parameters.vdd))))
+    dnl, inl = linearity.histogram(die.convert(inputs, held, noise))
+
+    # every code centre, noise on, against the ideal transfer
+    centres = (np.arange(256) - 128 + 0.5) * lsb
+    error = int(np.max(np.abs(die.convert(centres, held, noise) - model.ideal_code(centres, parameters.vdd))))
 
     print(f"record of {RECORD} samples, tone in bin {CYCLES} ({CYCLES / RECORD:.4f} of the sample rate), "
-          f"{LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-144 LSB; all figures from the model")
+          f"{LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-144 LSB; code error at the 256 code centres; "
+          "all figures from the model")
     print(f"trim_code = {held}")
     print(f"trimmed_offset_lsb = {die.offset(held) / lsb:.4f}")
     print(f"sndr_db = {sndr:.3f}")

@@ -239,6 +239,22 @@ def test_dac_figures_with_a_reversed_step_fail():
         blocks.dac_figures(values, VDD, [2 ** bit for bit in range(8)], 495)
 
 
+def test_noise_deck_takes_the_run_header_and_absolute_paths():
+    deck = blocks.noise_deck(['.include "header.spice"', '.include "cells.spice"'])
+    lines = deck.splitlines()
+    assert lines[0].startswith("* vetsar input-referred noise")
+    assert lines[1:3] == ['.include "header.spice"', '.include "cells.spice"']
+    assert f'.include "{blocks.ROOT / "spice/vetsar_dac_array.spice"}"' in lines
+    assert not any(line.startswith(".include spice/") for line in lines)
+
+
+def test_block_simulations_outside_signoff_fail(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(Exception, match="run under signoff"):
+        blocks.parameters(tmp_path)
+
+
 # linearity
 
 def test_ideal_ramp_has_no_dnl_or_inl():
