@@ -163,7 +163,9 @@ at levels that are not code centres and through mode changes. The numbers follow
      - The dac bench also samples +127 LSB and -128 LSB through the switch, as the logic drives
        it, and reads the residues 1 ns into a decision. Read in reset, the same residues agree
        within 0.03 %, so the gain is set while sampling, not by the deciding state.
-     - Dac bench, ``sampled_gain_error_pct``; model agreement (pending).
+     - Dac bench, ``sampled_gain_error_pct``; converter bench, ``code_difference_lsb``
+       (model_agreement) at every corner. The model takes Cs from a known charge with the
+       comparator in reset and the sampled gain from residues read 1 ns into a decision.
    * - 17
      - A trimmed-bench mismatch run timed out at its 30-minute limit while other work shared the
        cores, because its back-to-back deck held a 0.1 ns step through 2 us of mostly idle time.
