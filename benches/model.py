@@ -41,9 +41,12 @@ def main():
     die = model.Converter(parameters, die=DIE_SEED)
     noise = np.random.default_rng(NOISE_SEED)
 
-    # production trim on the model die, noise on
-    held = trim.on_model(die, noise, raises_code=offset.TRIM_RAISES_CODE)
-    print(f"model die {DIE_SEED}: Cs {die.cs['p']:.1f} fF (p), {die.cs['n']:.1f} fF (n), trimmed at TRIM={held}")
+    # production trim of the same die at typical, noise on, code held at this corner
+    typical = blocks.typical(parameters, folder)
+    held = trim.on_model(model.Converter(typical, die=DIE_SEED), noise, raises_code=offset.TRIM_RAISES_CODE)
+    print(f"model die {DIE_SEED}: Cs {die.cs['p']:.1f} fF (p), {die.cs['n']:.1f} fF (n)")
+    print(f"production trim at {typical.corner} on the model (offset {typical.offset_lsb:+.3f} LSB at "
+          f"TRIM={typical.trim_reference}, trim gain {typical.trim_gain_lsb:+.4f} LSB a code): TRIM={held}, held")
 
     # long spectrum near Nyquist, noise on
     tone = linearity.sine(RECORD, CYCLES, 10 ** (LEVEL_DBFS / 20) * 128 * lsb)

@@ -1,5 +1,6 @@
 """Block simulations that give the converter model its parameters at the corner of a signoff run."""
 
+import dataclasses
 import importlib.util
 import os
 import re
@@ -8,13 +9,19 @@ from pathlib import Path
 from vetsar import measure, model, ngspice, offset
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LIBRARY = KIT / "libs.tech/combined/sky130.lib.spice"
 DAC_ARRAY = ROOT / "spice/vetsar_dac_array.spice"
 NOISE_DECK = ROOT / "benches/noise.sp"
 OFFSET_BENCH = ROOT / "benches/offset.py"
 
 # trim code of the converter bench's conversions
 TRIM_REFERENCE = 16
+
+# production trim
+TYPICAL_CORNER = "tt_1v80_27C"
+TYPICAL_VDD = 1.8
 
 # differential charge for the top-plate capacitance, about 5 LSB on 4.2 pF a side
 CHARGE = 50e-15
@@ -179,9 +186,11 @@ def offset_bench():
 def comparator_figures(folder, includes, vdd, vcm):
     """Offset at the reference trim code and the mean trim step, from searches in one session."""
     bench = offset_bench()
-    path = Path(folder) / "comparator.sp"
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    path = folder / "comparator.sp"
     path.write_text(bench.deck("converter model, comparator offset", includes, vdd, vcm))
-    session = offset.Session(Path(folder))
+    session = offset.Session(folder)
     try:
         comparator = bench.Comparator(session, path, vdd, vcm)
         reference = comparator.offset_at(TRIM_REFERENCE, 0.0, bench.WIDE_STEP)
@@ -223,3 +232,18 @@ def parameters(folder):
         comparator_noise_lsb=figures["comparator_noise_lsb"], sampling_noise_lsb=figures["sampling_noise_lsb"])
     result.write(folder / "model_parameters.json")
     return model.load(folder / "model_parameters.json"), figures
+
+
+def typical(parameters, folder):
+    """The die at tt, 1.8 V, 27 C for its production trim, with this run's mismatch seed.
+
+    With the inputs shorted only the first decision counts, so the comparator's offset and trim
+    gain are simulated again at typical, and the rest is the corner's.
+    """
+    folder = Path(folder) / "typical"
+    folder.mkdir(exist_ok=True)
+    header = offset.typical_header(LIBRARY, os.environ.get("SIGNOFF_SEED", ""), folder / "typical_header.spice")
+    includes = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    figures = comparator_figures(folder, includes, TYPICAL_VDD, TYPICAL_VDD / 2)
+    return dataclasses.replace(parameters, corner=TYPICAL_CORNER, vdd=TYPICAL_VDD, offset_lsb=figures["offset_lsb"],
+                               trim_gain_lsb=figures["trim_gain_lsb"])

@@ -160,7 +160,7 @@ read back before use. A missing, unknown or malformed entry stops the bench.
 | unit capacitance | MSB step of the DAC deck against a known charge on the top plates |
 | Cs, top-plate parasitic | the known charge's step with the comparator in reset, less the units |
 | sampled gain g | residues of +127 LSB at code 255 and -128 LSB at code 0, read 1 ns into a decision |
-| offset at TRIM = 16, trim gain | flip-point searches at TRIM = 16, 0 and 31 with the offset bench's deck and session |
+| offset at TRIM = 16, trim gain | flip-point searches at TRIM = 16, 0 and 31 with the offset bench's deck and session, at the corner and, for the production trim, at tt_1v80_27C with the run's seed |
 | comparator noise a decision, kT/C a sample | the noise bench's deck, .noise estimates |
 
 Cs is the capacitance that holds the sampled charge and divides the DAC's steps, so it is taken
@@ -188,7 +188,8 @@ The gain that these give, (1 + g) Cs / 768 Cu, is 0.00 %, -0.59 % and +0.68 % in
 against the dac bench's `sampled_gain_error_pct` of +0.00 %, +0.60 % and -0.67 % in LSB size.
 
 The model bench draws one die (seed 1) and its noise (seed 2), trims it with the production
-search on the model (a majority of 15 conversions a step, noise on), and then converts a coherent
+search on the model at tt_1v80_27C (a majority of 15 conversions a step, noise on), holds the code,
+and then converts at the corner a coherent
 record of 16384 samples with the tone in bin 8167 at -0.5 dBFS, a ramp of 57600 samples over
 +-144 LSB for the histogram, and the 256 code centres. Every figure below is from the model, in
 the same runs:
