@@ -141,11 +141,11 @@ bits (1 to 128 units), Ch (495 units) and the top-plate parasitic. Every unit dr
 kit's MIM mismatch, sigma(C)/C = 0.47 % / sqrt((W + 0.15 um)(L + 0.15 um)), which is 0.285 % for
 the 1.5 um unit, and Cs of a side is the sum of its units and its parasitic. A conversion follows
 the macro's own sequence. The switch leaves the input scaled by the sampled gain, kT/C is added
-once a sample, and each of the eight decisions compares
+once a sample. Each of the eight decisions compares
 
     v = (1 + g) Vdiff - VDD sum_i (P_i - T_i) C_Pi / Cs_P + VDD sum_i (N_i - ~T_i) C_Ni / Cs_N
 
-with the comparator offset at the trim code, plus comparator noise drawn at every decision. P is
+plus comparator noise, drawn at every decision, with the comparator offset at the trim code. P is
 the code under trial on the DACP lines, N = ~P on the DACN lines, and T = 1000 0000 the tracking
 code. The drivers invert, so a DAC line that rises pulls its bottom plate to ground. The offset at
 a trim code is the offset at TRIM = 16 plus the trim gain for every code away from 16.
@@ -171,7 +171,7 @@ moves no threshold, and the model does not use it. The sampled gain is read in t
 state and carries the switch's channel charge.
 
 Parameters from the model bench's runs (`signoff sim signoff/vetsar.toml model --corner C
---samples 0`, commit 54b80a1, extracted comparator core, other blocks schematic):
+--samples 0`, commit 6999c33, extracted comparator core, other blocks schematic):
 
 | Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
@@ -188,11 +188,10 @@ The gain that these give, (1 + g) Cs / 768 Cu, is 0.00 %, -0.59 % and +0.68 % in
 against the dac bench's `sampled_gain_error_pct` of +0.00 %, +0.60 % and -0.67 % in LSB size.
 
 The model bench draws one die (seed 1) and its noise (seed 2), trims it with the production
-search on the model at tt_1v80_27C (a majority of 15 conversions a step, noise on), holds the code,
-and then converts at the corner a coherent
-record of 16384 samples with the tone in bin 8167 at -0.5 dBFS, a ramp of 57600 samples over
-+-144 LSB for the histogram, and the 256 code centres. Every figure below is from the model, in
-the same runs:
+search on the model at tt_1v80_27C (a majority of 15 conversions a step, noise on) and holds the
+code. At the corner it then converts a coherent record of 16384 samples with the tone in bin 8167
+at -0.5 dBFS, a ramp of 57600 samples over +-144 LSB for the histogram, and the 256 code centres.
+Every figure below is from the model, in the same runs:
 
 | Figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
@@ -213,7 +212,7 @@ each run was `signoff sim signoff/vetsar.toml converter --corner C --samples 0` 
 from a transition on the model, and in both the transistors read the higher code.
 
 The planted fault `tests/faults/ch_short.patch` types Ch as 459 units. Run on a patched copy of
-commit 54b80a1, the model bench's worst code at the code centres was 6, 7 and 5 LSB at tt, ss and
+commit 6999c33, the model bench's worst code at the code centres was 6, 7 and 5 LSB at tt, ss and
 ff against the 2 LSB of model_transfer. signoff's own faults check, which first runs every row
 on a clean copy, was not run.
 
@@ -334,7 +333,7 @@ limit is 30 minutes.
 | Bench | Corner | Run measured | Time | minutes |
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions and the model's block simulations, `VETSAR_JOBS=2`, host shared (load average 5), commit 0235b30 | 8 min 12 s | 25 |
-| model | ss_1v62_m20C | block simulations, trim, spectrum and ramp on the model, commit 54b80a1 | 30 s | 3 |
+| model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 6999c33 | 34 s | 3 |
 | trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 30 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
 | reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
