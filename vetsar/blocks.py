@@ -74,7 +74,7 @@ def dac_deck(includes, vdd):
     lsb = vdd / 384
     half = vdd / 2
     high, low = half + 63.5 * lsb, half - 64 * lsb
-    e = 0.1
+    edge = 0.1
 
     def pwl(points):
         return " ".join(f"{time:g}n {volts:.9g}" for time, volts in points)
@@ -84,13 +84,13 @@ def dac_deck(includes, vdd):
         other = vdd - level
         points = [(0, level)]
         for start, stop in spans:
-            points += [(start, level), (start + e, other), (stop, other), (stop + e, level)]
+            points += [(start, level), (start + edge, other), (stop, other), (stop + edge, level)]
         return pwl(points + [(400, points[-1][1])])
 
     clock_spans = [(30, 33), (60, 63), (240, 243), (390, 393)]
     clkc = [(0, 0)]
     for start, stop in clock_spans:
-        clkc += [(start, 0), (start + e, vdd), (stop, vdd), (stop + e, 0)]
+        clkc += [(start, 0), (start + edge, vdd), (stop, vdd), (stop + edge, 0)]
     msb_low = [(70, 90), (375, 399)]
     low_high = [(225, 247)]
     bits = ["0", "1", "2", "3", "4", "5", "6"]
@@ -129,8 +129,8 @@ def dac_deck(includes, vdd):
               "xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4",
               f"xcore topp topn clkc {' '.join(['0'] * 4)} vbench outp outn ready_n vdd 0 vetsar_core", "",
               "* known charge from 40 to 50 ns: +q into topp, -q out of topn",
-              f"iinjectp 0 topp pwl({pwl([(0, 0), (40, 0), (40 + e, CHARGE / 10e-9), (50, CHARGE / 10e-9), (50 + e, 0)])})",
-              f"iinjectn topn 0 pwl({pwl([(0, 0), (40, 0), (40 + e, CHARGE / 10e-9), (50, CHARGE / 10e-9), (50 + e, 0)])})",
+              f"iinjectp 0 topp pwl({pwl([(0, 0), (40, 0), (40 + edge, CHARGE / 10e-9), (50, CHARGE / 10e-9), (50 + edge, 0)])})",
+              f"iinjectn topn 0 pwl({pwl([(0, 0), (40, 0), (40 + edge, CHARGE / 10e-9), (50, CHARGE / 10e-9), (50 + edge, 0)])})",
               "", ".save v(topp) v(topn)", ".tran 0.1n 400n", "", ".control", "set num_threads=1", "run",
               "let difference = v(topp)-v(topn)"]
     reads = {"v_decide_before": 30 + READ_AFTER_NS, "v_reset_before": 38, "v_reset_after": 55,

@@ -107,49 +107,52 @@ class Converter:
     """One die: both arrays' units drawn once, then any number of conversions."""
 
     def __init__(self, parameters, die=None, mismatch=True):
-        self.parameters = p = parameters
+        self.parameters = parameters
         draw = np.random.default_rng(die)
-        sigma = unit_sigma(p.unit_width_um, p.unit_length_um) if mismatch else 0.0
+        sigma = unit_sigma(parameters.unit_width_um, parameters.unit_length_um) if mismatch else 0.0
 
         # binary units and ch, one draw each, per side
         self.bits = {}
         self.cs = {}
+        unit = parameters.unit_ff
         for side in ("p", "n"):
-            weights = [p.unit_ff * (1 + sigma * draw.standard_normal(count)).sum() for count in p.bit_units]
-            hold = p.unit_ff * (1 + sigma * draw.standard_normal(p.hold_units)).sum()
+            weights = [unit * (1 + sigma * draw.standard_normal(count)).sum() for count in parameters.bit_units]
+            hold = unit * (1 + sigma * draw.standard_normal(parameters.hold_units)).sum()
             self.bits[side] = np.array(weights)
-            self.cs[side] = sum(weights) + hold + p.top_parasitic_ff
+            self.cs[side] = sum(weights) + hold + parameters.top_parasitic_ff
 
     def offset(self, trim):
         """Comparator offset at a trim code, in volts; OUTP rises for inputs above it."""
-        p = self.parameters
-        return (p.offset_lsb + p.trim_gain_lsb * (trim - p.trim_reference)) * p.lsb
+        parameters = self.parameters
+        steps = trim - parameters.trim_reference
+        return (parameters.offset_lsb + parameters.trim_gain_lsb * steps) * parameters.lsb
 
     def top_shift(self, side, code):
         """Top-plate move of one side from the tracking code, for the code on its DACP lines.
 
         The drivers invert, so a DAC line that rises pulls its bottom plate from VDD to ground.
         """
-        p = self.parameters
+        parameters = self.parameters
         codes = np.asarray(code)
         lines = codes if side == "p" else FULL_CODE - codes
         track = TRACK_CODE if side == "p" else FULL_CODE - TRACK_CODE
         moved = np.zeros(codes.shape)
         for bit in range(BITS):
             change = ((lines >> bit) & 1) - ((track >> bit) & 1)
-            moved = moved - p.vdd * change * self.bits[side][bit] / self.cs[side]
+            moved = moved - parameters.vdd * change * self.bits[side][bit] / self.cs[side]
         return moved
 
     def convert(self, vdiff, trim, noise=None):
         """Codes for differential inputs. noise: a numpy Generator for kT/C and comparator noise,
         or None for a noiseless conversion."""
-        p = self.parameters
+        parameters = self.parameters
+        lsb = parameters.lsb
         vdiff = np.atleast_1d(np.asarray(vdiff, dtype=float))
 
         # sampled charge, with the switch's level-dependent charge and kT/C
-        sampled = (1 + p.injection_gain) * vdiff
+        sampled = (1 + parameters.injection_gain) * vdiff
         if noise is not None:
-            sampled = sampled + p.sampling_noise_lsb * p.lsb * noise.standard_normal(vdiff.shape)
+            sampled = sampled + parameters.sampling_noise_lsb * lsb * noise.standard_normal(vdiff.shape)
 
         # successive approximation from the tracking code
         code = np.zeros(vdiff.shape, dtype=int)
@@ -158,6 +161,6 @@ class Converter:
             trial = code | (1 << bit)
             compared = sampled + self.top_shift("p", trial) - self.top_shift("n", trial)
             if noise is not None:
-                compared = compared + p.comparator_noise_lsb * p.lsb * noise.standard_normal(vdiff.shape)
+                compared = compared + parameters.comparator_noise_lsb * lsb * noise.standard_normal(vdiff.shape)
             code = np.where(compared > threshold, trial, code)
         return code
