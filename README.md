@@ -171,7 +171,7 @@ moves no threshold, and the model does not use it. The sampled gain is read in t
 state and carries the switch's channel charge.
 
 Parameters from the model bench's runs (`signoff sim signoff/vetsar.toml model --corner C
---samples 0`, commit 6999c33, extracted comparator core, other blocks schematic):
+--samples 0`, commit 92b66d7, extracted comparator core, other blocks schematic):
 
 | Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
@@ -208,7 +208,8 @@ model at TRIM = 16, with nominal units and with noise and kT/C off, because the 
 noiseless. Its `code_difference_lsb` was 0 at tt_1v80_27C (commit bd8d664) and 1 at ss_1v62_m20C
 and ff_1v98_85C (commit 0235b30, whose converter bench and block code equal those of bd8d664);
 each run was `signoff sim signoff/vetsar.toml converter --corner C --samples 0` with
-`VETSAR_JOBS=2`. The two levels that differ (code 56 at ss, code 184 at ff) sit 0.01 and 0.03 LSB
+`VETSAR_JOBS=2`. The parameters those runs wrote equal, to six digits, the ones in the table above.
+The two levels that differ (code 56 at ss, code 184 at ff) sit 0.01 and 0.03 LSB
 from a transition on the model, and in both the transistors read the higher code.
 
 The planted fault `tests/faults/ch_short.patch` types Ch as 459 units. Run on a patched copy of
@@ -333,7 +334,7 @@ limit is 30 minutes.
 | Bench | Corner | Run measured | Time | minutes |
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions and the model's block simulations, `VETSAR_JOBS=2`, host shared (load average 5), commit 0235b30 | 8 min 12 s | 25 |
-| model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 6999c33 | 34 s | 3 |
+| model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 92b66d7, host shared | 40 s | 3 |
 | trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 30 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
 | reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
