@@ -279,6 +279,10 @@ One bench at one corner, while designing:
 
 The converter bench runs its conversions in parallel, four at a time by default (`VETSAR_JOBS`).
 
+The model bench (`signoff sim signoff/vetsar.toml model --corner C`) takes under a minute of one
+core and leaves the model's parameters in `model_parameters.json` in its run folder, which
+`vetsar.model.load` reads for longer studies on the model.
+
 Runs too long for CI are make targets whose results are committed:
 
 | Target | Runs | Writes |
