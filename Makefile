@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks test clean
+.PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks plots test clean
 
 all: netlists layout dac logic
 
@@ -77,6 +77,16 @@ crossings: setup all
 # supply power of each block at 2 MS/s, tt_1v80_27C, core extracted; prints a table
 power_blocks: setup all extract
 	$(PYTHON) scripts/power_blocks.py
+
+# the datasheet's plots at tt_1v80_27C: the model bench's die, and one conversion of the converter bench
+PLOTS := build/plots
+plots: setup all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	rm -rf $(PLOTS)
+	signoff sim signoff/vetsar.toml model --corner tt_1v80_27C -j 1 --out $(PLOTS)/model
+	VETSAR_JOBS=2 signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C -j 1 --out $(PLOTS)/converter
+	$(PYTHON) scripts/plot_model.py $(PLOTS)/model/spec/model/tt_1v80_27C doc
+	$(PYTHON) scripts/plot_conversion.py $(PLOTS)/converter/spec/converter/tt_1v80_27C/code200 doc/conversion.png
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
