@@ -20,6 +20,9 @@ WIDE_STEP = 1.0
 SPAN = 64.0
 OVERDRIVE = 0.5
 
+# code 0 and the powers of two, from which every other code's guess is built, to a finer resolution
+WEIGHT_RESOLUTION = 0.005
+
 # the outputs are read 1 ns after READY_N falls, because READY_N falls as the rising output passes
 # the logic's threshold, which at ss_1v62_m20C with the drawn wiring is still 0.4 V short of the rail
 READ_AFTER = "1n"
@@ -79,9 +82,9 @@ class Comparator:
     def decide(self, vdiff_lsb):
         return offset.decision(ngspice.measures(self.run(vdiff_lsb)), self.vdd)
 
-    def offset_at(self, code, guess, step):
+    def offset_at(self, code, guess, step, resolution=RESOLUTION):
         self.set_trim(code)
-        return offset.find_flip(self.decide, guess, step, RESOLUTION, SPAN)
+        return offset.find_flip(self.decide, guess, step, resolution, SPAN)
 
     def decision_ns(self, vdiff_lsb):
         self.run(vdiff_lsb)
@@ -91,18 +94,6 @@ class Comparator:
         if "clkc_rise" not in found or "ready_fall" not in found:
             raise measure.MeasureError(f"no CLKC rise or READY_N fall at {vdiff_lsb:.3f} LSB")
         return (found["ready_fall"] - found["clkc_rise"]) * 1e9
-
-
-def sweep(comparator):
-    """Offset at every trim code, each search started from the last offset and step."""
-    offsets = []
-    for code in range(offset.TRIM_CODES):
-        if not offsets:
-            offsets.append(comparator.offset_at(code, 0.0, WIDE_STEP))
-            continue
-        trend = offsets[-1] - offsets[-2] if len(offsets) > 1 else 0.0
-        offsets.append(comparator.offset_at(code, offsets[-1] + trend, FIRST_STEP))
-    return offsets
 
 
 def main():
@@ -132,14 +123,19 @@ def main():
 
         held = trim.search(convert, votes=1, raises_code=offset.TRIM_RAISES_CODE)
         figures["trim_code"] = held
-        centre = [typical.offset_at(code, 0.0, WIDE_STEP) for code in offset.CENTRE_CODES]
-        figures["untrimmed_typical_lsb"] = sum(centre) / 2
-        figures["trimmed_typical_lsb"] = typical.offset_at(held, 0.0, WIDE_STEP)
+        # the held code sits within a trim step or so of zero offset here
+        first, second = offset.CENTRE_CODES
+        centre = {first: typical.offset_at(first, 0.0, WIDE_STEP)}
+        centre[second] = typical.offset_at(second, centre[first], FIRST_STEP)
+        figures["untrimmed_typical_lsb"] = sum(centre.values()) / 2
+        if held not in centre:
+            centre[held] = typical.offset_at(held, 0.0, FIRST_STEP)
+        figures["trimmed_typical_lsb"] = centre[held]
         session.command("remcirc")
 
         # every trim code at this corner and common mode
         comparator = Comparator(session, folder / "corner.sp", vdd, vdd / 2 + shift)
-        offsets = sweep(comparator)
+        offsets = offset.sweep(comparator.offset_at, RESOLUTION, WEIGHT_RESOLUTION, FIRST_STEP, WIDE_STEP)
         figures.update(offset.trim_figures(offsets))
         figures["untrimmed_lsb"] = offset.untrimmed(offsets)
         figures["trimmed_lsb"] = offsets[held]

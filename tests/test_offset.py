@@ -36,6 +36,45 @@ def test_warm_start_costs_few_decisions():
     assert len(calls) <= 5
 
 
+def metastable(flip, window):
+    """Ideal comparator that stays undecided within window of its flip."""
+    calls = []
+
+    def decide(vdiff):
+        calls.append(vdiff)
+        if abs(vdiff - flip) < window:
+            raise offset.Undecided("no clean decision")
+        return vdiff > flip
+    return decide, calls
+
+
+@pytest.mark.parametrize("guess", [0.3, 0.3 + 1e-6, 0.3 - 1e-6])
+def test_an_undecided_input_at_the_flip_stands_once_bracketed(guess):
+    decide, calls = metastable(0.3, 1e-4)
+    found = offset.find_flip(decide, guess, 0.01, 0.02, 64)
+    assert found == pytest.approx(guess)
+    assert calls == pytest.approx([guess, guess - 0.005, guess + 0.005])
+
+
+def test_an_undecided_comparator_fails():
+    decide, _ = metastable(0.3, 1.0)
+    with pytest.raises(offset.Undecided):
+        offset.find_flip(decide, 0.3, 0.01, 0.02, 64)
+
+
+def test_an_undecided_input_away_from_the_flip_fails():
+    # undecided at 0.5 although the flip is at 0.3, so the two inputs beside it agree
+    calls = []
+
+    def decide(vdiff):
+        calls.append(vdiff)
+        if vdiff == 0.5:
+            raise offset.Undecided("no clean decision")
+        return vdiff > 0.3
+    with pytest.raises(offset.Undecided):
+        offset.find_flip(decide, 0.5, 0.01, 0.02, 64)
+
+
 def test_offset_sign_follows_the_input_that_must_win():
     # OUTP rises only with INP above INN by 0.8 LSB: the offset is +0.8
     decide, _ = comparator(0.8)
@@ -59,6 +98,73 @@ def test_bad_settings_fail():
         offset.find_flip(decide, 0.0, 0.0, 0.02, 64)
 
 
+# sweep of the trim codes
+
+def binary_trim(start, weights, interaction=0.0):
+    """Offsets of a trim array whose bits add, plus a term that grows with the units on."""
+    return [start + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+            + interaction * bin(code).count("1") ** 2 for code in range(32)]
+
+
+def test_prediction_of_an_additive_trim_is_exact():
+    offsets = binary_trim(3.9, [-0.25, -0.49, -0.98, -1.95, -3.80])
+    for code in range(2, 32):
+        if code & (code - 1):
+            assert offset.predicted(offsets[:code], code) == pytest.approx(offsets[code])
+
+
+def test_prediction_uses_the_last_step_of_the_lowest_bit():
+    offsets = [4.0 - 0.3 * code for code in range(6)]
+    offsets[3] = 3.0
+    # code 5 is code 4 plus the step of bit 0 last seen from code 2 to code 3
+    assert offset.predicted(offsets[:5], 5) == pytest.approx(offsets[4] + 3.0 - offsets[2])
+    # a power of two takes twice the weight of the bit below
+    assert offset.predicted(offsets[:4], 4) == pytest.approx(4.0 + 2 * (offsets[2] - 4.0))
+    assert offset.predicted(offsets[:1], 1) is None
+
+
+@pytest.mark.parametrize("code, known", [(0, 0), (5, 4), (32, 32)])
+def test_prediction_without_the_codes_below_fails(code, known):
+    with pytest.raises(ValueError):
+        offset.predicted([0.0] * known, code)
+
+
+@pytest.mark.parametrize("weights, interaction", [
+    ([-0.25, -0.49, -0.98, -1.95, -3.80], 0.0),
+    ([-0.92, -0.48, -0.95, -1.88, -3.68], 0.002),
+    ([0.24, 0.50, 0.97, 1.96, 3.85], -0.003),
+])
+def test_sweep_finds_every_code_within_half_the_resolution(weights, interaction):
+    truth = binary_trim(3.9 if weights[0] < 0 else -3.9, weights, interaction)
+    calls = []
+
+    def offset_at(code, guess, step, resolution):
+        decide, made = comparator(truth[code])
+        found = offset.find_flip(decide, guess, step, resolution, 64)
+        calls.extend(made)
+        return found
+
+    found = offset.sweep(offset_at, 0.02, 0.005, 0.05, 1.0)
+    assert len(found) == 32
+    assert max(abs(a - b) for a, b in zip(found, truth)) <= 0.01
+    assert len(calls) <= 120
+
+
+def test_sweep_brackets_a_good_guess_in_two_or_three_decisions():
+    truth = binary_trim(3.9, [-0.25, -0.49, -0.98, -1.95, -3.80])
+    counts = {}
+
+    def offset_at(code, guess, step, resolution):
+        decide, made = comparator(truth[code] + 0.003)
+        found = offset.find_flip(decide, guess, step, resolution, 64)
+        counts[code] = len(made)
+        return found
+
+    offset.sweep(offset_at, 0.02, 0.005, 0.05, 1.0)
+    guessed = [counts[code] for code in range(32) if code & (code - 1)]
+    assert max(guessed) <= 3 and sum(guessed) <= 2.2 * len(guessed)
+
+
 # decisions read from ngspice
 
 def test_decision_from_session_output():
@@ -80,6 +186,18 @@ def test_decision_for_outn():
 def test_undecided_or_missing_fails(values):
     with pytest.raises(measure.MeasureError):
         offset.decision(values, 1.8)
+
+
+def test_outputs_between_the_rails_are_undecided():
+    with pytest.raises(offset.Undecided):
+        offset.decision({"outp_end": 1.081, "outn_end": 0.843, "ready_end": 0.0}, 1.8)
+    # no decision at all is not the flip
+    try:
+        offset.decision({"outp_end": 1.8, "outn_end": 0.0, "ready_end": 1.8}, 1.8)
+    except offset.Undecided:
+        pytest.fail("READY_N high is no decision, not an undecided one")
+    except measure.MeasureError:
+        pass
 
 
 def test_garbled_output_fails():

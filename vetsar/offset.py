@@ -24,15 +24,44 @@ MARKER = "@@ready"
 SESSION_FAULT = re.compile(r"no such command|is not available|interrupted due to error", re.I)
 
 
+class Undecided(measure.MeasureError):
+    """The comparator was still resolving when its outputs were read."""
+
+
+class _Bracketed(Exception):
+    def __init__(self, value):
+        self.value = value
+
+
 def find_flip(decide, guess, step, resolution, span):
     """Input at which decide() turns from False to True, to within resolution.
 
     The search starts at guess and steps outward, doubling the step, until the answer changes; it
     then bisects. decide() must be False below the flip and True above it. No flip within span of
     the guess is an error.
+
+    An input that leaves the comparator undecided lies at the flip itself. It is answered with the
+    inputs a quarter of the resolution to either side, and stands as the result when those two
+    decide False and True; otherwise the search fails.
     """
     if step <= 0 or resolution <= 0:
         raise ValueError("step and resolution must be positive")
+
+    def ask(value):
+        try:
+            return decide(value)
+        except Undecided:
+            if decide(value - resolution / 4) or not decide(value + resolution / 4):
+                raise
+            raise _Bracketed(value) from None
+
+    try:
+        return _search(ask, guess, step, resolution, span)
+    except _Bracketed as found:
+        return found.value
+
+
+def _search(decide, guess, step, resolution, span):
     above = decide(guess)
     low, high = (None, guess) if above else (guess, None)
     distance = step
@@ -54,6 +83,43 @@ def find_flip(decide, guess, step, resolution, span):
     return (low + high) / 2
 
 
+def predicted(offsets, code):
+    """Offset expected at a trim code from the offsets of every code below it, or None for code 1.
+
+    The trim units add, so a code lies one weight of its lowest set bit away from the code without
+    that bit, and the weight is the last step measured on that bit alone. A power of two takes
+    twice the weight of the bit below, as the array is binary.
+    """
+    if not 0 < code < TRIM_CODES or len(offsets) < code:
+        raise ValueError(f"code {code} needs the offsets of codes 0 to {code - 1}")
+    lowest = code & -code
+    if code == 1:
+        return None
+    if code == lowest:
+        return offsets[0] + 2 * (offsets[lowest >> 1] - offsets[0])
+    pair = code - 2 * lowest
+    return offsets[code - lowest] + offsets[pair] - offsets[pair - lowest]
+
+
+def sweep(offset_at, resolution, weight_resolution, first_step, wide_step):
+    """Offsets at the 32 trim codes from offset_at(code, guess, step, resolution), in code order.
+
+    Code 0 is searched from zero with wide_step, code 1 from code 0 with first_step. Every other
+    code starts at its predicted offset with half the resolution as its first step, which brackets
+    the flip within half the resolution when the guess is that close. Code 0 and the powers of two
+    are found to weight_resolution, since the guesses are built from them.
+    """
+    offsets = [offset_at(0, 0.0, wide_step, weight_resolution)]
+    for code in range(1, TRIM_CODES):
+        guess = predicted(offsets, code)
+        single = code & (code - 1) == 0
+        if guess is None:
+            offsets.append(offset_at(code, offsets[0], first_step, weight_resolution))
+        else:
+            offsets.append(offset_at(code, guess, resolution / 2, weight_resolution if single else resolution))
+    return offsets
+
+
 def decision(values, vdd):
     """True for OUTP high, False for OUTN high, from the end of one comparator transient.
 
@@ -69,7 +135,7 @@ def decision(values, vdd):
         return True
     if outn > 0.8 * vdd and outp < 0.2 * vdd:
         return False
-    raise measure.MeasureError(f"OUTP {outp:.3f} V and OUTN {outn:.3f} V, no clean decision")
+    raise Undecided(f"OUTP {outp:.3f} V and OUTN {outn:.3f} V, no clean decision")
 
 
 def trim_figures(offsets):
