@@ -9,19 +9,14 @@
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* inputs through the 1 kohm source: vdd/2 until 260 ns, then +127 lsb and -128 lsb differential
-* for the sampled end levels
-.param top={vdd/2+63.5*lsb}
-.param bottom={vdd/2-64*lsb}
-vinp inp_source 0 pwl(0 {half} 260n {half} 261n {top} 480n {top} 481n {bottom})
-vinn inn_source 0 pwl(0 {half} 260n {half} 261n {vdd-top} 480n {vdd-top} 481n {vdd-bottom})
+* inputs at vdd/2 through the 1 kohm source
+vinp inp_source 0 {half}
+vinn inn_source 0 {half}
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* sample edges at 20, 400 and 620 ns with 1 ns edges, and the switch gates driven as the logic
-* drives them, because the edge rate sets how much channel charge stays on the top plates
-vsample sample_source 0 pwl(0 {vdd} 19n {vdd} 20n 0 260n 0 261n {vdd} 399n {vdd} 400n 0
-+ 480n 0 481n {vdd} 619n {vdd} 620n 0)
+* sample edge at 20 ns with a 1 ns edge, and the switch gates driven as the logic drives them
+vsample sample_source 0 pwl(0 {vdd} 19n {vdd} 20n 0)
 xclockbuffer sample_source 0 0 vbench vbench clock sky130_fd_sc_hd__clkbuf_4
 xclockinverter clock 0 0 vbench vbench clock_b sky130_fd_sc_hd__clkinv_1
 xsampledriver clock 0 0 vbench vbench sample sky130_fd_sc_hd__buf_2
@@ -32,15 +27,12 @@ cwire_sampleb sample_b 0 10f
 xswitchp inp topp sample sample_b vdd 0 vetsar_switch
 xswitchn inn topn sample sample_b vdd 0 vetsar_switch
 
-* code sequence: tracking 128, then 0 at 40 ns, 127 at 80 ns, 128 at 120 ns, 255 at 160 ns, 128 at 200 ns;
-* after the second sample edge 255 at 420 ns, 128 at 480 ns, after the third 0 at 640 ns
+* code sequence: tracking 128, then 0 at 40 ns, 127 at 80 ns, 128 at 120 ns, 255 at 160 ns, 128 at 200 ns
 .param e=0.1n
-vmsbp msbp_source 0 pwl(0 {vdd} 40n {vdd} {40n+e} 0 120n 0 {120n+e} {vdd} 640n {vdd} {640n+e} 0)
-vmsbn msbn_source 0 pwl(0 0 40n 0 {40n+e} {vdd} 120n {vdd} {120n+e} 0 640n 0 {640n+e} {vdd})
-vlowp lowp_source 0 pwl(0 0 80n 0 {80n+e} {vdd} 120n {vdd} {120n+e} 0 160n 0 {160n+e} {vdd} 200n {vdd} {200n+e} 0
-+ 420n 0 {420n+e} {vdd} 480n {vdd} {480n+e} 0)
-vlown lown_source 0 pwl(0 {vdd} 80n {vdd} {80n+e} 0 120n 0 {120n+e} {vdd} 160n {vdd} {160n+e} 0 200n 0 {200n+e} {vdd}
-+ 420n {vdd} {420n+e} 0 480n 0 {480n+e} {vdd})
+vmsbp msbp_source 0 pwl(0 {vdd} 40n {vdd} {40n+e} 0 120n 0 {120n+e} {vdd})
+vmsbn msbn_source 0 pwl(0 0 40n 0 {40n+e} {vdd} 120n {vdd} {120n+e} 0)
+vlowp lowp_source 0 pwl(0 0 80n 0 {80n+e} {vdd} 120n {vdd} {120n+e} 0 160n 0 {160n+e} {vdd} 200n {vdd} {200n+e} 0)
+vlown lown_source 0 pwl(0 {vdd} 80n {vdd} {80n+e} 0 120n 0 {120n+e} {vdd} 160n {vdd} {160n+e} 0 200n 0 {200n+e} {vdd})
 
 * driver inputs from kit buffers, as the logic drives them
 xbufp0 lowp_source 0 0 vbench vbench dacp0 sky130_fd_sc_hd__buf_2
@@ -81,8 +73,8 @@ xdrvn7 dacn7 bn7 vdd 0 vetsar_drv_x8
 xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array
 xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array
 
-* comparator core as the top-plate load, in reset but for one decision after each sampled end level
-vclkc clkc_source 0 pwl(0 0 455n 0 {455n+e} {vdd} 458n {vdd} {458n+e} 0 675n 0 {675n+e} {vdd} 678n {vdd} {678n+e} 0)
+* comparator core as the top-plate load, in reset
+vclkc clkc_source 0 0
 xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4
 xcore topp topn clkc 0 0 0 0 vbench outp outn ready_n vdd 0 vetsar_core
 
@@ -91,7 +83,7 @@ xcore topp topn clkc 0 0 0 0 vbench outp outn ready_n vdd 0 vetsar_core
 iinjectp 0 topp pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 0)
 iinjectn topn 0 pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 0)
 
-.tran 0.1n 700n
+.tran 0.1n 256n
 .save v(topp) v(topn) v(dacp7)
 
 .csparam lsb={lsb}
@@ -121,15 +113,6 @@ meas tran v_uncharged find difference at=229n
 meas tran v_charged find difference at=255n
 let top_cap_ff = 2*charge/(v_charged-v_uncharged)*1e15
 print top_cap_ff
-
-* gain as the comparator decides: the residue of a sampled +127 lsb against code 255 and of
-* -128 lsb against code 0, read 1 ns into the decision, so that the switch's charge and the input
-* pair's gate in its deciding state count. the offset cancels in the difference, and the sign is
-* that of gain_error_pct
-meas tran residue_high find difference at=456n
-meas tran residue_low find difference at=676n
-let sampled_gain_error_pct = 100*(residue_low-residue_high)/(255*lsb)
-print sampled_gain_error_pct
 
 * msb settling, 128 to 0: from the msb driver input crossing vdd/2 until the differential top plate
 * stays within 0.25 lsb of its value at 75 ns, one differential lsb being vdd/384

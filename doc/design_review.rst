@@ -153,8 +153,8 @@ at levels that are not code centres and through mode changes. The numbers follow
      - A smaller input pair (7.2 um2 a side, which the trim covers) took 19 fF of gate off each
        top plate, and Ch was re-centred for the drawn core at 495 units. The switch's channel
        charge cannot shrink further, so the gain is still 0.12 % over the plan's budget at
-       ff_1v98_85C (``dac_gain_budget``, pending).
-     - Dac bench, ``sampled_gain_error_pct`` at every corner; ``function_corners`` at every
+       ff_1v98_85C (``vetsar:spec:sampled_gain``, pending).
+     - Row ``sampled_gain`` (dac_gain bench) at every corner; ``function_corners`` at every
        corner; ``make crossings``.
    * - 16
      - The dac bench took Cs with the comparator in reset, so a model fed from it would carry a
@@ -163,7 +163,7 @@ at levels that are not code centres and through mode changes. The numbers follow
      - The dac bench also samples +127 LSB and -128 LSB through the switch, as the logic drives
        it, and reads the residues 1 ns into a decision. Read in reset, the same residues agree
        within 0.03 %, so the gain is set while sampling, not by the deciding state.
-     - Dac bench, ``sampled_gain_error_pct``; model agreement (pending).
+     - Row ``sampled_gain`` (dac_gain bench); model agreement (pending).
    * - 17
      - A trimmed-bench mismatch run timed out at its 30-minute limit while other work shared the
        cores, because its back-to-back deck held a 0.1 ns step through 2 us of mostly idle time.

@@ -66,7 +66,7 @@ ff_1v98_85C     +0.03 %      -0.67 %
 ==============  ===========  ======================
 
 The sampled gain spans 1.27 %, against the 1.1 % that the plan's budget of +-0.55 % allows, and
-ff_1v98_85C is 0.12 % over. The item stays open as ``dac_gain_budget`` in ``signoff/pending``. The
+ff_1v98_85C is 0.12 % over. The item stays open as ``vetsar:spec:sampled_gain`` in ``signoff/pending``. The
 next step is less wiring on the drawn input gates, or a DAC layout whose top-plate routing is
 known rather than estimated at 25 fF.
 

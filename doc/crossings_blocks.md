@@ -21,5 +21,5 @@ vdd=V --at temp=T --samples 0` or `signoff sim signoff/vetsar_core.toml offset .
 Every figure meets its row: input noise at most 0.3 LSB, trim step at most 0.5 LSB, trimmed offset
 within 1.5 LSB, and the decision at 0.5 LSB overdrive within the plan's 8 ns. The sampled gain
 misses the plan's budget of +-0.55 % at ss, 1.62 V, -20 C and at every ff crossing, by up to 0.13 %
-(`dac_gain_budget` in the pending list). The converter at the same crossings is in the table of
+(`vetsar:spec:sampled_gain` in the pending list, now judged on the dac_gain bench). The converter at the same crossings is in the table of
 `make crossings`.
