@@ -5,8 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import measure, ngspice, trim  # noqa: E402
-from vetsar.converter import Conversion, columns, corner_setup, deck, sequence_codes, sequence_conversions, sequence_deck  # noqa: E402
+from vetsar import measure, ngspice, offset, trim  # noqa: E402
+from vetsar.converter import (MSB_PROBES, Conversion, columns, corner_setup, msb, msb_deck, sequence_codes,  # noqa: E402
+                              sequence_conversions, sequence_deck)
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
@@ -18,12 +19,8 @@ TRIM_RAISES_CODE = True
 
 def typical_header(folder):
     """tt, 1.8 V, 27 C with the same mismatch seed as this run, for the production trim."""
-    seed = os.environ.get("SIGNOFF_SEED", "")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [f'.lib "{library}" {"tt_mm" if seed else "tt"}', f".option seed={seed or 1}",
-             ".temp 27", f".param vdd={TYPICAL_VDD}"]
-    path = Path(folder) / "typical_header.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path = offset.typical_header(library, os.environ.get("SIGNOFF_SEED", ""), Path(folder) / "typical_header.spice")
     return [f'.include "{path}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
@@ -35,20 +32,21 @@ def main():
     typical_includes = typical_header(folder)
     steps = []
 
+    # with the inputs shorted only the MSB tells 128 and above from 127 and below, so each
+    # conversion of the search stops once the MSB is captured
     def convert_typical(code):
         conversion = Conversion(f"trim{len(steps)}", 0.0, 0.0, code)
         place = folder / conversion.name
         place.mkdir(exist_ok=True)
-        (place / "deck.sp").write_text(deck(conversion, TYPICAL_VDD, typical_includes))
+        (place / "deck.sp").write_text(msb_deck(conversion, TYPICAL_VDD, typical_includes))
         ngspice.run(place / "deck.sp")
-        table = measure.read_table(place / "wave.txt", columns())
-        result = measure.bus_code([table[f"v(data{bit})"][-1] for bit in range(8)], TYPICAL_VDD)
-        steps.append((code, result))
-        return result
+        high = msb(measure.read_table(place / "wave.txt", [f"v({name})" for name in MSB_PROBES]), TYPICAL_VDD)
+        steps.append((code, high))
+        return trim.MID_CODE if high else trim.MID_CODE - 1
 
     held = trim.search(convert_typical, votes=1, raises_code=TRIM_RAISES_CODE)
-    for code, result in steps:
-        print(f"trim step: TRIM={code:2d} gives code {result}")
+    for code, high in steps:
+        print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
 
     vdiffs = [measure.code_centre(code, vdd) for code in CODES]
     place = folder / "levels"

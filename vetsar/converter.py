@@ -25,6 +25,9 @@ COARSE_STEP_NS = 1.0
 PACE_HZ = 1.8e9
 PACE_RAMP_NS = 2.0
 
+# saved by a run that stops at the MSB
+MSB_PROBES = ("clk", "xdut.ready_n", "xdut.dacp6", "xdut.dacp7")
+
 # probed nets inside the macro
 CAPTURE_CLOCK = "xdut.xlogic.cap_clk"
 FIRST_STAGE = ("xdut.xcore.dip", "xdut.xcore.din")
@@ -123,31 +126,43 @@ def columns():
     return [f"v({name})" for name in probes()]
 
 
-def pacing(windows):
-    """Deck lines that hold the simulator's step near FINE_STEP_NS inside windows [(start_ns, stop_ns)].
+def pacing(windows, conversions=(), vdd=None):
+    """Deck lines that hold the simulator's step near FINE_STEP_NS inside windows [(start_ns, stop_ns)],
+    and inside conversions [(start_ns, stop_ns)] until DONE has risen from half to three quarters of vdd.
 
     ngspice has one step ceiling for a whole transient, and every breakpoint cuts the next step
     tenfold, so neither can refine the step in windows alone. Two isolated capacitors are driven
     instead, in quadrature, with a sine on a large offset; their truncation error bounds the step
-    nearly evenly through the cycle. The sine ramps in over PACE_RAMP_NS before each window."""
+    nearly evenly through the cycle. The sine ramps in over PACE_RAMP_NS before each window. The
+    sources read DONE but load nothing of the macro."""
     ramp = PACE_RAMP_NS
-    gate = " + ".join(f"min(max((time-{start - ramp:g}n)/{ramp:g}n,0),1)*min(max(({stop + ramp:g}n-time)/{ramp:g}n,0),1)"
-                      for start, stop in windows)
-    lines = ["* step pacing, isolated from the macro", f".func fine(time) = '{gate}'"]
+
+    def gate(spans):
+        return " + ".join(f"min(max((time-{start - ramp:g}n)/{ramp:g}n,0),1)*min(max(({stop + ramp:g}n-time)/{ramp:g}n,0),1)"
+                          for start, stop in spans) or "0"
+
+    lines = ["* step pacing, isolated from the macro", f".func fine(time) = '{gate(windows)}'"]
+    amplitude = "fine(time)"
+    if conversions:
+        lines.append(f".func converting(time) = '{gate(conversions)}'")
+        amplitude = f"(fine(time) + converting(time)*min(max(3-4*v(done)/{vdd:g},0),1))"
     for index, wave in enumerate(("sin", "cos")):
-        lines += [f"bpace{index} pace{index} 0 v = '10 + fine(time)*{wave}({2 * 3.141592653589793 * PACE_HZ:.6g}*time)'",
+        lines += [f"bpace{index} pace{index} 0 v = '10 + {amplitude}*{wave}({2 * 3.141592653589793 * PACE_HZ:.6g}*time)'",
                   f"cpace{index} pace{index} 0 1p"]
     return lines
 
 
-def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine_windows=None):
+def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine_windows=None, stop_at_msb=False,
+             conversion_windows=()):
     """Deck text around the macro. inputs: [(time_ns, vp, vn)]; clock: [(time_ns, volts)];
-    fine_windows: [(start_ns, stop_ns)] of a long deck, which is stepped coarsely outside them."""
+    fine_windows: [(start_ns, stop_ns)] of a long deck, which is stepped coarsely outside them, and
+    conversion_windows those that end early at DONE. stop_at_msb ends the run 1 ns after the first
+    capture and saves only MSB_PROBES."""
     def pwl(points):
         return " ".join(f"{time}n {volts:.9f}" for time, volts in points)
 
     trims = [(trim >> bit) & 1 for bit in range(5)]
-    saved = " ".join(f"v({name})" for name in probes())
+    saved = " ".join(f"v({name})" for name in (MSB_PROBES if stop_at_msb else probes()))
     lines = [f"* {title}", *includes]
     lines += [f'.include "{ROOT / path}"' for path in LEVELS]
     lines += [f'.include "{KIT_CELLS}"', "",
@@ -168,17 +183,23 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
     # 8,700 Newton iterations, trtol=1 with a 0.1 ns ceiling 76.4 ns and 37.8 % in 11,900. The default
     # trtol with a 0.1 ns ceiling overstated the margin by 8 points, and a 0.5 ns ceiling moved a
     # code. A back-to-back sequence spends most of its time tracking, so it takes trtol=1 with the
-    # 0.1 ns step inside its conversion windows alone; a single conversion tracks for 10 ns and
-    # takes 0.05 ns throughout.
-    if fine_windows:
-        lines += pacing(fine_windows) + [""]
+    # 0.1 ns step inside its conversion windows alone, each closed by DONE; a single conversion
+    # tracks for 10 ns and takes 0.05 ns throughout.
+    if fine_windows or conversion_windows:
+        lines += pacing(fine_windows or [], conversion_windows, vdd) + [""]
         options, step, ceiling = ".option klu bypass=1 trtol=1", f"{FINE_STEP_NS}n", f"{COARSE_STEP_NS}n"
     else:
         options, step, ceiling = ".option klu bypass=1", "0.05n", "0.05n"
     lines += [options, f".save {saved}", f".tran {step} {stop}n 0 {ceiling}", "", ".control"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
-    lines += ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+    if stop_at_msb:
+        # the first capture sets the bit below the MSB for its trial, while DACP7 takes the MSB
+        lines += [f"stop when v(xdut.dacp6) > {0.5 * vdd:.3f}", "run", "let read_at = time[length(time) - 1] + 1n",
+                  "delete all", "stop when time > $&read_at", "resume"]
+    else:
+        lines.append("run")
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata wave.txt {saved}", "rusage traniter tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -193,11 +214,35 @@ def deck(conversion, vdd, includes):
     return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}", stop_at_done=True)
 
 
+def msb_deck(conversion, vdd, includes):
+    """One conversion of a DC level, run until the MSB is in the code register."""
+    vp = vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
+    vn = vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
+    edge = conversion.track_ns
+    clock = [(0, vdd), (edge, vdd), (edge + 1, 0.0), (conversion.stop_ns, 0.0)]
+    inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
+    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}, MSB", stop_at_msb=True)
+
+
+def msb(table, vdd):
+    """The first decision, from a run of msb_deck: whether the code is 128 or above.
+
+    The run must have ended after the first capture, with DACP6 set for the second trial.
+    """
+    if table["v(xdut.dacp6)"][-1] < 0.9 * vdd:
+        raise measure.MeasureError("the run ended before the first capture")
+    level = table["v(xdut.dacp7)"][-1]
+    if 0.1 * vdd < level < 0.9 * vdd:
+        raise measure.MeasureError(f"DACP7 at {level:.3f} V, no clean MSB")
+    return level > 0.5 * vdd
+
+
 def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=100):
     """Back-to-back conversions: each level steps in as its tracking phase starts. The step is fine
-    from 2 ns before each sample edge for window_ns after it, and for 12 ns after each CLK rise."""
+    from 2 ns before each sample edge until DONE, for window_ns after the edge at most, and for
+    12 ns after each CLK rise."""
     vcm = vdd / 2 + vcm_shift
-    inputs, clock, windows = [], [(0, vdd)], []
+    inputs, clock, windows, conversions = [], [(0, vdd)], [], []
     for index, vdiff in enumerate(vdiffs):
         start = index * period_ns
         if index:
@@ -207,12 +252,12 @@ def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns
             windows.append((start - 1, start + 12))
         inputs.append((start + 1 if index else 0, vcm + vdiff / 2, vcm - vdiff / 2))
         clock += [(start + high_ns, vdd), (start + high_ns + 1, 0.0)]
-        windows.append((start + high_ns - 2, start + high_ns + window_ns))
+        conversions.append((start + high_ns - 2, start + high_ns + window_ns))
     stop = len(vdiffs) * period_ns
     inputs.append((stop, vcm + vdiffs[-1] / 2, vcm - vdiffs[-1] / 2))
     clock.append((stop, 0.0))
     return stimulus(vdd, inputs, clock, trim, includes, f"converter, {len(vdiffs)} conversions back to back",
-                    fine_windows=windows)
+                    fine_windows=windows, conversion_windows=conversions)
 
 
 def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):
