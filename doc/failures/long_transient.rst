@@ -50,3 +50,45 @@ on the simulator's step), so no more is saved on this deck.
 The power bench keeps its 0.5 ns ceiling with trtol=1 through 4.25 us, because it reads charge,
 not codes or margins. Its nominal run at tt_1v80_27C takes 4 min 14 s and gives 44.2 uW with all
 eight DONE edges.
+
+In the CI run of commit 7b42594 the trimmed bench's runs still took 380 to 550 s each under load,
+and the whole spec check 21 minutes. Two parts of a run served no row. At tt_1v80_27C and
+ff_1v98_85C the conversion window stayed fine for 40 to 53 ns after DONE, which was 24 % and 31 %
+of the deck's time points. The production trim before it ran five whole conversions of about 1,430
+time points each, every one of them paying the several seconds that the kit's ``.lib`` statement
+costs, although with the inputs shorted only the MSB tells 127 and below from 128 and above.
+
+Second fix. Each conversion window now closes as DONE rises: the pacing sources read DONE, and the
+fine step holds until DONE passes half of VDD and fades out by three quarters. Nothing of the macro
+is loaded by this. The window still ends 100 ns after the sample edge at the latest, and the
+bench still fails a conversion whose DONE comes later. The windows after each CLK rise are kept.
+Each conversion of the trim search now stops 1 ns after the first capture, once DACP6 has risen
+for the second trial, and reads the MSB on DACP7; it keeps the 0.05 ns step throughout. Its
+header is the kit's typical section written out with the run's seed, as the offset bench builds
+it.
+
+The nominal runs of the bench before (CI run of commit 7b42594) and now (``signoff sim
+signoff/vetsar.toml trimmed --samples 0 -j 3``, on the same design) compare as follows. Both chose
+trim code 15 at every corner, and the five steps of the search gave the same answers.
+
+=============  ================  ================  ============  =========  =========  =========  ==========
+corner         time points of    Newton            conversion    capture    setup      settling   DONE after
+               the levels        iterations        ns            ns         ns         %          DATA, ns
+=============  ================  ================  ============  =========  =========  =========  ==========
+tt_1v80_27C    21,672 to 17,228  83,784 to 71,642  60.21, 60.17  0.377,     0.534,     85.1,      1.128,
+                                                                 0.376      0.530      85.8       1.126
+ss_1v62_m20C   19,990 to 19,684  81,178 to 80,431  97.43, 97.48  0.661,     0.293,     68.5,      0.836,
+                                                                 0.666      0.287      69.0       0.836
+ff_1v98_85C    22,114 to 16,254  83,772 to 67,869  47.27, 47.17  0.265,     0.442,     42.8,      0.826,
+                                                                 0.265      0.442      43.3       0.827
+=============  ================  ================  ============  =========  =========  =========  ==========
+
+All 24 codes are the same. The margins move by at most 0.006 ns and 0.7 points, less than the
+paced deck moved them against the reference above. A conversion of the trim search fell from
+1,434 time points and 5,905 Newton iterations to 358 to 370 points and about 1,280 iterations,
+and from about 25 s to 8 to 11 s of one core, of which about 4 s is reading the netlist. At
+ss_1v62_m20C a nominal run now takes about 45 s for the search and 5.4 min for the levels, with
+three runs side by side on a shared host.
+
+Dropping the windows after each CLK rise as well saved only 3.5 to 4.3 % more iterations, with
+the same codes, and was not kept, because nothing has shown what the tracking start needs.

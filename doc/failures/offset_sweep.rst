@@ -47,7 +47,20 @@ Every offset and every trim step stays within the 0.02 LSB resolution of the ben
 the untrimmed offsets within 0.008 LSB. The old brackets were 0.0125 LSB wide, the new ones 0.01
 LSB for nearly every code, so neither bench resolves the differences in the table.
 
+Under the planted wide unit (the fault's patch applied to a copy, samples 1 to 3 of each corner,
+against the fault's run in the same CI run) the trim step still fails its row at every corner, at
+0.80 to 0.93 LSB.
+
+=============  ===============  ================  ===============  ==============  ================
+corner         same trim code   any code's        offset_trimmed   trim_step       decisions a
+                                offset, LSB       LSB              LSB             sample
+=============  ===============  ================  ===============  ==============  ================
+tt_1v80_27C    3 of 3           0.010             0.005            0.007           446 to 154
+ss_1v62_m20C   3 of 3           0.009             0.004            0.008           444 to 149
+ff_1v98_85C    3 of 3           0.011             0.005            0.005           447 to 155
+=============  ===============  ================  ===============  ==============  ================
+
 With two samples side by side on a shared host (``--samples 2 -j 2``), a sample at ss_1v62_m20C took
 50 s before and 38 s now, and at ff_1v98_85C 27 s and 23 s. The time of a decision is unchanged.
-Under the planted wide unit a sample at ff_1v98_85C took 447 decisions and 88 s (one at a time)
-before, and 153 to 157 decisions and 27 s (two side by side) now.
+Under the planted wide unit a sample at ff_1v98_85C took 88 s before (one at a time) and 27 s now
+(two side by side), and one at a time a sample at ss_1v62_m20C now takes 41 s.

@@ -97,6 +97,7 @@ from a model, which is not built yet. signoff's own table labels the rows of the
 | reset_clocks (project row): CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 | met |
 | reset_current (project row): supply current 1 us after that release | ≤ 500 nA | 1.8 | 227.7 | 14.8 | met |
 | empty_select_current (project row): supply current after a start with the select register emptied by .ic | ≤ 500 nA | 3.0 | 228.6 | 15.3 | met |
+| sampled_gain (project row): DAC gain as the comparator decides, nominal devices, `signoff sim signoff/vetsar.toml dac_gain --samples 0` on the design of commit 7b42594 | ±0.55 % | +0.00 | +0.60 | -0.67 | not met (pending) |
 
 Notes on these figures:
 
@@ -109,13 +110,15 @@ Notes on these figures:
   38 nA each there. The standby row is stated at tt_1v80_27C, where the macro draws 4.1 nA.
 - The conversion at ss_1v62_m20C grew from 82.0 ns on the previous design to 102.5 ns, because
   the extracted Di wiring slows the first stage and the sequencer now sees CLK a delay cell late.
+- The sampled gain misses the plan's budget at ss_1v62_m20C and ff_1v98_85C (design failure note on
+  the gain across corners). Its row has the dac_gain bench to itself, which runs at nominal
+  devices, so that the 90 mismatch runs of the dac bench stop at 256 ns.
 
 Other figures printed by the benches in the same CI run (tt_1v80_27C unless named):
 
 | Figure | Value | Bench |
 |---|---|---|
 | top-plate capacitance, one side | 4159 fF (own run, nominal) | dac |
-| DAC gain as the comparator decides (`sampled_gain_error_pct`) | +0.00 % tt, +0.60 % ss, -0.67 % ff (own runs, nominal) | dac |
 | untrimmed offset, 20 samples | sigma 0.73 LSB, mean 0.21 LSB | offset |
 | trim codes chosen, 20 samples | 10 to 25 | offset |
 | comparator decision at 0.5 LSB overdrive | 2.84 to 3.03 ns tt, 4.10 to 4.40 ns ss, 2.47 to 2.60 ns ff | offset |
@@ -248,13 +251,20 @@ limit is 30 minutes.
 | Bench | Corner | Run measured | Time | minutes |
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions, `VETSAR_JOBS=2` | 4 min 11 s | 20 |
-| trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 30 |
+| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core, three corners side by side | 6 min 12 s | 30 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
 | reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
 | standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
-| dac | ss_1v62_m20C | two mismatch samples | 9.5 s | 2 |
+| dac | ss_1v62_m20C | a mismatch sample, 256 ns, two one after the other | 7.9 s | 2 |
+| dac_gain | ss_1v62_m20C | nominal, 700 ns, three corners side by side | 17 s | 2 |
 | noise | all three | both rows | 7.6 to 7.9 s | 2 |
-| offset | ss_1v62_m20C | one sample, extracted core | 45 s | 20 |
+| offset | ss_1v62_m20C | a sample, extracted core, two side by side | 38 s | 20 |
+
+The trimmed, dac, dac_gain and offset rows were measured on the design of commit 7b42594 with the
+benches as they are now, while other simulations shared the host. Before this change a dac
+mismatch run simulated 700 ns and took 18.3 s, an offset sample took 50 s, and a conversion of the
+trim search ran to DONE in about 25 s, against 8 to 11 s now (design failure notes on the offset
+sweep and on the back-to-back deck).
 
 ## Layout of the tree
 
