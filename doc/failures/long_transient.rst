@@ -84,7 +84,11 @@ ff_1v98_85C    22,114 to 16,254  83,772 to 67,869  47.27, 47.17  0.265,     0.44
 =============  ================  ================  ============  =========  =========  =========  ==========
 
 All 24 codes are the same. The margins move by at most 0.006 ns and 0.7 points, less than the
-paced deck moved them against the reference above. A conversion of the trim search fell from
+paced deck moved them against the reference above. Mismatch samples 1 and 2 at ff_1v98_85C
+(``--samples 2``) kept their trim codes (15 and 12, the second found through TRIM 16, 8, 12, 14
+and 13 as before, which shows that the written-out section draws the same die as the ``.lib``
+statement) and all 16 codes. Their levels took 68,630 and 68,353 Newton iterations against 84,447
+and 84,449, and their margins moved by at most 0.006 ns and 0.63 points. A conversion of the trim search fell from
 1,434 time points and 5,905 Newton iterations to 358 to 370 points and about 1,280 iterations,
 and from about 25 s to 8 to 11 s of one core, of which about 4 s is reading the netlist. At
 ss_1v62_m20C a nominal run now takes about 45 s for the search and 5.4 min for the levels, with
