@@ -112,7 +112,9 @@ Notes on these figures:
   the extracted Di wiring slows the first stage and the sequencer now sees CLK a delay cell late.
 - The sampled gain misses the plan's budget at ss_1v62_m20C and ff_1v98_85C (design failure note on
   the gain across corners). Its row has the dac_gain bench to itself, which runs at nominal
-  devices, so that the 90 mismatch runs of the dac bench stop at 256 ns.
+  devices, so that the 90 mismatch runs of the dac bench stop at 256 ns. Rerun that way
+  (`signoff sim signoff/vetsar.toml dac`), dnl_mid_sigma gave the figures above to every printed
+  digit.
 
 Other figures printed by the benches in the same CI run (tt_1v80_27C unless named):
 
@@ -233,6 +235,15 @@ offset bench's 60 runs. The 30 minutes that CI aims at are **not met**, and the 
 `ci_time` in `signoff/pending`. The back-to-back deck of the trimmed bench holds its fine step only
 inside each conversion window, which made a trimmed run 1.56 times cheaper (design failure note on
 the back-to-back deck).
+
+Four later changes cut the work without touching a circuit. The offset bench predicts each trim
+code's offset from the bit weights (131 decisions a sample against 174, and 155 against 447 under
+the planted wide unit). The dac bench's 90 mismatch runs end at 256 ns, and the sampled gain has
+a nominal bench of its own. The trim search of the trimmed bench stops each conversion at the
+MSB, and its conversion windows close at DONE (design failure notes on the offset sweep and on the
+back-to-back deck). `.ci/run` has not been run whole since. An estimate scaled from the run
+durations of the CI run of commit 7b42594, not a measurement, puts the spec rows of
+`signoff/vetsar.toml` at about 14 min of the 8 cores, against 21 min.
 
 The plan also budgets one conversion of the whole converter at 20 s of one core. On the design of
 commit 8afb38f, one conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V) took 7,735
