@@ -3,7 +3,7 @@ Offset sweep too slow for CI
 
 In the CI run of commit 7b42594 the drawn core's configuration took 22 minutes, 18 of them in the
 planted fault that widens the least significant trim unit. That fault reruns the offset bench's
-60 runs with four at a time, and each run took 64 to 88 s.
+60 runs with four at a time, and each run took 60 to 88 s.
 
 Cause. The bench searched every trim code from the offset of the code below it plus the last
 step, with a first step of 0.05 LSB. A search from a guess within 0.05 LSB took four or five
@@ -24,8 +24,8 @@ starts from zero. The code 1 search starts from code 0, as before.
 
 A guess that good puts some decisions within microvolts of the flip, where the latch is still
 resolving 1 ns after READY_N falls (OUTP 1.08 V and OUTN 0.84 V at tt_1v80_27C, sample 10). Such a
-decision now counts as the flip itself when the inputs 0.005 LSB to either side decide low and
-high. An input still undecided then, or a READY_N that never falls, fails the bench as before.
+decision now counts as the flip itself when the inputs a quarter of the resolution to either side
+(0.005 LSB for most codes) decide low and high. An input still undecided then, or a READY_N that never falls, fails the bench as before.
 
 Both sweeps were compared on the same samples, with the extracted core of commit 7b42594. The
 bench before is the CI run of that commit, and the bench now is ``signoff sim
