@@ -262,17 +262,19 @@ limit is 30 minutes.
 | Bench | Corner | Run measured | Time | minutes |
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions, `VETSAR_JOBS=2` | 4 min 11 s | 20 |
-| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core, three corners side by side | 6 min 12 s | 30 |
+| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core | 6 min 12 s to 7 min 50 s | 30 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
 | reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
 | standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
 | dac | ss_1v62_m20C | a mismatch sample, 256 ns, two one after the other | 7.9 s | 2 |
-| dac_gain | ss_1v62_m20C | nominal, 700 ns, three corners side by side | 17 s | 2 |
+| dac_gain | ss_1v62_m20C | nominal, 700 ns | 17 to 27 s | 2 |
 | noise | all three | both rows | 7.6 to 7.9 s | 2 |
-| offset | ss_1v62_m20C | a sample, extracted core, two side by side | 38 s | 20 |
+| offset | ss_1v62_m20C | a sample, extracted core | 38 to 47 s | 20 |
 
 The trimmed, dac, dac_gain and offset rows were measured on the design of commit 7b42594 with the
-benches as they are now, while other simulations shared the host. Before this change a dac
+benches as they are now, once alone and once beside two other runs of the same bench. Other
+simulations shared the host, and the alone runs were the slower ones, so the ranges give the
+spread of the host rather than of the benches. Before this change a dac
 mismatch run simulated 700 ns and took 18.3 s, an offset sample took 50 s, and a conversion of the
 trim search ran to DONE in about 25 s, against 8 to 11 s now (design failure notes on the offset
 sweep and on the back-to-back deck).
