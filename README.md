@@ -108,6 +108,7 @@ configuration still holds schematic blocks.
 | reset_clocks (project row): CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 | met |
 | reset_current (project row): supply current 1 us after that release | ≤ 500 nA | 1.8 | 227.7 | 14.8 | met |
 | empty_select_current (project row): supply current after a start with the select register emptied by .ic | ≤ 500 nA | 3.0 | 228.6 | 15.3 | met |
+| sampled_gain (project row): DAC gain as the comparator decides, nominal devices, `signoff sim signoff/vetsar.toml dac_gain --samples 0` on the design of commit 7b42594 | ±0.55 % | +0.00 | +0.60 | -0.67 | not met (pending) |
 
 Notes on these figures:
 
@@ -120,13 +121,17 @@ Notes on these figures:
   38 nA each there. The standby row is stated at tt_1v80_27C, where the macro draws 4.1 nA.
 - The conversion at ss_1v62_m20C grew from 82.0 ns on the previous design to 102.5 ns, because
   the extracted Di wiring slows the first stage and the sequencer now sees CLK a delay cell late.
+- The sampled gain misses the plan's budget at ss_1v62_m20C and ff_1v98_85C (design failure note on
+  the gain across corners). Its row has the dac_gain bench to itself, which runs at nominal
+  devices, so that the 90 mismatch runs of the dac bench stop at 256 ns. Rerun that way
+  (`signoff sim signoff/vetsar.toml dac`), dnl_mid_sigma gave the figures above to every printed
+  digit.
 
 Other figures printed by the benches in the same CI run (tt_1v80_27C unless named):
 
 | Figure | Value | Bench |
 |---|---|---|
 | top-plate capacitance, one side | 4159 fF (own run, nominal) | dac |
-| DAC gain as the comparator decides (`sampled_gain_error_pct`) | +0.00 % tt, +0.60 % ss, -0.67 % ff (own runs, nominal) | dac |
 | untrimmed offset, 20 samples | sigma 0.73 LSB, mean 0.21 LSB | offset |
 | trim codes chosen, 20 samples | 10 to 25 | offset |
 | comparator decision at 0.5 LSB overdrive | 2.84 to 3.03 ns tt, 4.10 to 4.40 ns ss, 2.47 to 2.60 ns ff | offset |
@@ -431,6 +436,15 @@ offset bench's 60 runs. The 30 minutes that CI aims at are **not met**, and the 
 inside each conversion window, which made a trimmed run 1.56 times cheaper (design failure note on
 the back-to-back deck).
 
+Four later changes cut the work without touching a circuit. The offset bench predicts each trim
+code's offset from the bit weights (131 decisions a sample against 174, and 155 against 447 under
+the planted wide unit). The dac bench's 90 mismatch runs end at 256 ns, and the sampled gain has
+a nominal bench of its own. The trim search of the trimmed bench stops each conversion at the
+MSB, and its conversion windows close at DONE (design failure notes on the offset sweep and on the
+back-to-back deck). `.ci/run` has not been run whole since. An estimate scaled from the run
+durations of the CI run of commit 7b42594, not a measurement, puts the spec rows of
+`signoff/vetsar.toml` at about 14 min of the 8 cores, against 21 min.
+
 The plan also budgets one conversion of the whole converter at 20 s of one core. On the design of
 commit 8afb38f, one conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V) took 7,735
 Newton iterations, 15 to 32 s of one core. About 1,100 of the macro's 1,200 transistors are the
@@ -449,18 +463,25 @@ limit is 30 minutes.
 |---|---|---|---|---|
 | converter | ss_1v62_m20C | 22 conversions and the model's block simulations, `VETSAR_JOBS=2`, host shared (load average 5), commit 0235b30 | 8 min 12 s | 25 |
 | model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 92b66d7, host shared | 40 s | 3 |
-| trimmed | ss_1v62_m20C | nominal: trim search at tt and 8 levels back to back | 5 min 19 s | 30 |
+| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core | 6 min 12 s to 7 min 50 s | 30 |
 | power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
 | reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
 | standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
-| dac | ss_1v62_m20C | two mismatch samples | 9.5 s | 2 |
+| dac | ss_1v62_m20C | a mismatch sample, 256 ns, two one after the other | 7.9 s | 2 |
+| dac_gain | ss_1v62_m20C | nominal, 700 ns | 17 to 27 s | 2 |
 | noise | all three | both rows | 7.6 to 7.9 s | 2 |
-| offset | ss_1v62_m20C | one sample, extracted core | 45 s | 20 |
+| offset | ss_1v62_m20C | a sample, extracted core | 38 to 47 s | 20 |
 | logic | none | 4240 cases and the reset test | 5.4 s | 2 |
 | flow | none | place, route, extraction and two timing runs, 2 cores | 57 s | 10 |
 
 The logic and flow benches were timed with `signoff sim signoff/vetsar.toml logic` (and `flow`)
-`--corner tt_1v80_27C -j 2` on the design of this commit, while other work kept the load average at 4.5 to 6.
+`--corner tt_1v80_27C -j 2`, while other work kept the load average at 4.5 to 6. The trimmed, dac,
+dac_gain and offset rows were measured on the design of commit 7b42594 with the benches as they
+are now, once alone and once beside two other runs of the same bench. Other simulations shared the
+host, and the alone runs were the slower ones, so the ranges give the spread of the host rather
+than of the benches. Before this change a dac mismatch run simulated 700 ns and took 18.3 s, an
+offset sample took 50 s, and a conversion of the trim search ran to DONE in about 25 s, against 8
+to 11 s now (design failure notes on the offset sweep and on the back-to-back deck).
 
 ## Layout of the tree
 
