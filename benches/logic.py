@@ -9,6 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
+from vetsar import blocks, model, offset, trim  # noqa: E402
 from vetsar.sdf import named_cells  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -17,15 +20,13 @@ TYPICAL = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 NETLIST = ROOT / "build" / "logic" / "vetsar_sar.v"
 CASES = 1 + 48 + 2 + 2 + 91 + 4096
 
-# The decision delay (0.5 LSB overdrive) and the trim step are the offset bench's figures at
-# tt_1v80_27C. The offset is cancelled by trim code 14, so that the trimmed transfer is the
-# ideal one. The other delays are round figures of the same order as the transistor runs.
-PARAMETERS = {
-    "vdd": 1.8,
-    "cs_units": 768,
-    **{f"weight{bit}": 2 ** bit for bit in range(8)},
-    "offset_lsb": 0.36,
-    "trim_step_lsb": 0.24,
+# fixed seed of the production trim's noise on the model
+TRIM_SEED = 3
+
+# The converter model has no timing, so the behavioural model's delays are round figures of the
+# transistor runs at tt_1v80_27C: the offset bench's decision at 0.5 LSB overdrive, and the
+# ready, reset, DAC settling and DAC-ready times of the converter bench.
+DELAYS = {
     "decision_ns": 3.0,
     "regeneration_ns": 0.2,
     "ready_ns": 0.2,
@@ -33,6 +34,29 @@ PARAMETERS = {
     "dac_settle_ns": 2.0,
     "dac_ready_ns": 3.0,
 }
+
+
+def verilog_parameters(parameters):
+    """The behavioural model's static parameters from the converter model's, nominal units.
+
+    The converter model compares (1 + g) Vdiff - VDD * shift / Cs against its offset at the trim
+    code, offset + gain * (TRIM - reference). The behavioural model compares Vdiff - VDD * shift /
+    cs + (offset + step * (TRIM - 15.5)) * LSB against zero, so the sampled gain g goes into its
+    Cs and both offset terms are divided by 1 + g and change sign.
+    """
+    gain = 1 + parameters.injection_gain
+    units = sum(parameters.bit_units) + parameters.hold_units + parameters.top_parasitic_ff / parameters.unit_ff
+    step = -parameters.trim_gain_lsb / gain
+    offset = -(parameters.offset_lsb + parameters.trim_gain_lsb * (15.5 - parameters.trim_reference)) / gain
+    return {
+        "vdd": parameters.vdd,
+        "cs_units": units * gain,
+        **{f"weight{bit}": count for bit, count in enumerate(parameters.bit_units)},
+        "offset_lsb": offset,
+        "trim_step_lsb": step,
+        **DELAYS,
+    }
+
 
 SDF_SCRIPT = """\
 read_liberty {library}
@@ -68,8 +92,12 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "logic_bench"
     work.mkdir(parents=True, exist_ok=True)
 
-    # model parameters
-    (work / "vetsar_model.par").write_text("".join(f"{name} {value}\n" for name, value in PARAMETERS.items()))
+    # the converter model at this corner from its block simulations, trimmed on the model
+    parameters, _ = blocks.parameters(work)
+    die = model.Converter(parameters, mismatch=False)
+    held = trim.on_model(die, np.random.default_rng(TRIM_SEED), raises_code=offset.TRIM_RAISES_CODE)
+    values = verilog_parameters(parameters)
+    (work / "vetsar_model.par").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
 
     # kit cell delays at typical, from the netlist of the same synthesis
     (work / "sdf.tcl").write_text(SDF_SCRIPT.format(library=TYPICAL, netlist=NETLIST, sdf=work / "gates.sdf"))
@@ -80,7 +108,8 @@ def main():
     run(["iverilog", "-g2012", "-gspecify", "-DUNIT_DELAY=#1", "-s", "logic_tb", "-o", "logic_tb.vvp",
          str(ROOT / "benches" / "logic_tb.sv"), str(ROOT / "verilog" / "vetsar.sv"),
          str(ROOT / "rtl" / "vetsar_sar.sv"), *map(str, KIT_MODELS)], work / "logic_tb_compile.log", work)
-    bench = run(["vvp", "-n", "logic_tb.vvp", "+vetsar_parameters=vetsar_model.par", "+vetsar_sdf=vetsar_sar.sdf"],
+    bench = run(["vvp", "-n", "logic_tb.vvp", "+vetsar_parameters=vetsar_model.par", "+vetsar_sdf=vetsar_sar.sdf",
+                 f"+vetsar_trim={held}"],
                 work / "logic_tb.log", work)
     if "SDF ERROR" in bench or "FATAL" in bench:
         raise RuntimeError(f"the model did not load its parameters or delays, {work / 'logic_tb.log'}")
@@ -102,6 +131,9 @@ def main():
     for line in reset.splitlines():
         if line.startswith("unknown "):
             print(line)
+    print(f"model at {parameters.corner}: Cs {values['cs_units']:.1f} units with the sampled gain, "
+          f"offset {values['offset_lsb']:+.3f} LSB and trim step {values['trim_step_lsb']:.4f} LSB in the "
+          f"behavioural model's terms; production trim on the model: TRIM={held}")
     print(f"cases = {cases}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

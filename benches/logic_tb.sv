@@ -61,11 +61,13 @@ module logic_tb;
   int seed = 20240611;
 
   // ideal transfer of the trimmed converter
+  // The converter model's Cs is not exactly 768 units, so its gain is kept here too: a random
+  // level a few microvolts from a transition would otherwise read one code off.
   function automatic int ideal(input real vdiff);
     real lsb, residual, code;
     lsb = dut.vdd / 384.0;
     residual = dut.offset_lsb + dut.trim_step_lsb * (real'(trim) - 15.5);
-    code = $floor(vdiff / lsb + residual) + 128.0;
+    code = $floor((vdiff / lsb + residual) * dut.cs_units / 768.0) + 128.0;
     if (code < 0.0) return 0;
     if (code > 255.0) return 255;
     return int'(code);
@@ -75,7 +77,7 @@ module logic_tb;
   function automatic real centre(input int code);
     real residual;
     residual = dut.offset_lsb + dut.trim_step_lsb * (real'(trim) - 15.5);
-    return (real'(code) - 128.0 + 0.5 - residual) * dut.vdd / 384.0;
+    return ((real'(code) - 128.0 + 0.5) * 768.0 / dut.cs_units - residual) * dut.vdd / 384.0;
   endfunction
 
   task automatic drive(input real vdiff);
@@ -157,11 +159,15 @@ module logic_tb;
   endfunction
 
   initial begin
-    int rises, old_word, new_word;
+    int rises, old_word, new_word, trim_code;
     real vdiff, old_level, new_level, end_time, offset, rise_time;
     string text;
 
-    trim = 5'd14;
+    if (!$value$plusargs("vetsar_trim=%d", trim_code)) begin
+      $display("FATAL: no +vetsar_trim");
+      $finish;
+    end
+    trim = 5'(trim_code);
     rst_n = 1'b0;
     #1;
 

@@ -100,9 +100,38 @@ def model_run(tmp_path, parameters):
                           capture_output=True, text=True)
 
 
+# an offset of 0.36 LSB that trim code 14 cancels, with the delays of the bench
+NOMINAL = {"vdd": 1.8, "cs_units": 768, **{f"weight{bit}": 2 ** bit for bit in range(8)}, "offset_lsb": 0.36,
+           "trim_step_lsb": 0.24}
+
+
 def nominal():
     logic = load("logic")
-    return "".join(f"{name} {value}\n" for name, value in logic.PARAMETERS.items())
+    return "".join(f"{name} {value}\n" for name, value in {**NOMINAL, **logic.DELAYS}.items())
+
+
+def model_parameters(**changes):
+    from vetsar import model
+    import dataclasses
+    return dataclasses.replace(model.load(CASES / "model_parameters.json"), **changes)
+
+
+def test_parameters_from_the_converter_model():
+    # the case's units make Cs 768 units; trim gain -0.25 LSB a code about TRIM = 16
+    values = load("logic").verilog_parameters(model_parameters())
+    assert values["cs_units"] == pytest.approx(768.0)
+    assert [values[f"weight{bit}"] for bit in range(8)] == [1, 2, 4, 8, 16, 32, 64, 128]
+    assert values["trim_step_lsb"] == pytest.approx(0.25)
+    assert values["offset_lsb"] == pytest.approx(-0.125)
+
+
+def test_parameters_carry_offset_and_gain_with_their_signs():
+    # +1 LSB of converter offset needs 1 LSB more input, a negative offset in the behavioural model;
+    # +1 % of sampled gain is 1 % more Cs there and divides the offsets
+    values = load("logic").verilog_parameters(model_parameters(offset_lsb=1.0, injection_gain=0.01))
+    assert values["cs_units"] == pytest.approx(768.0 * 1.01)
+    assert values["offset_lsb"] == pytest.approx(-(1.0 + 0.125) / 1.01)
+    assert values["trim_step_lsb"] == pytest.approx(0.25 / 1.01)
 
 
 def test_model_converts_both_signs(tmp_path):

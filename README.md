@@ -294,13 +294,18 @@ the cells that the rtl instantiates have no delays, so the model also takes an S
       $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 
 The logic bench (`benches/logic.py`) writes the parameter file and the SDF into its run folder.
-Its parameters are ideal binary weights with Cs of 768 units, the offset bench's decision time at
-0.5 LSB overdrive (3.0 ns) and trim step (0.24 LSB) at tt_1v80_27C, an offset of 0.36 LSB that
-trim code 14 cancels, and round delays of the order of the transistor runs (ready 0.2 ns, reset
-0.3 ns, DAC settling 2.0 ns, DAC-ready delay 3.0 ns). The SDF is OpenSTA's, from the tt_025C_1v80
-library and the gate netlist, for the cells that the rtl names at its top level. They are not yet
-taken from the converter model. With them a conversion takes at most 59.1 ns from the sample edge
-to DONE, against 62.7 ns on transistors at tt_1v80_27C.
+It takes the static parameters from the converter model at tt_1v80_27C, built from the same block
+simulations as the model bench (`vetsar/blocks.py`, nominal units): the bit weights and Cs with the
+sampled gain folded in, the offset and the trim step, turned into the behavioural model's sign
+convention. The production trim then runs on that model (15 conversions a step, noise on, fixed
+seed), and the bench holds the code it finds. The converter model has no timing, so the delays are
+round figures of the transistor runs: the offset bench's decision at 0.5 LSB overdrive (3.0 ns),
+ready 0.2 ns, reset 0.3 ns, DAC settling 2.0 ns and the DAC-ready delay 3.0 ns. The SDF is
+OpenSTA's, from the tt_025C_1v80 library and the gate netlist, for the cells that the rtl names at
+its top level. The bench's expected code is the ideal transfer with the trim residue and the
+model's Cs, so a random level a few microvolts from a transition is judged as the model converts
+it. With these a conversion takes at most 59.1 ns from the sample edge to DONE, against 62.7 ns
+on transistors at tt_1v80_27C.
 
 ### Logic bench and reset test
 
@@ -377,6 +382,10 @@ every corner and both planted faults caught), and `signoff run signoff/vetsar.to
 
 ## Use
 
+The datasheet, `doc/datasheet.md`, describes the macro for integrators: ports, timing, operating
+conditions, electrical characteristics at each corner, production trim, behaviour at mode
+changes, area and the views that come with it.
+
 On a fresh machine with the EDA tools and the PDK (ngspice, xschem, Yosys with read_slang, Magic,
 Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`), two commands do all the set-up:
 
@@ -405,6 +414,9 @@ Runs too long for CI are make targets whose results are committed:
 | `make crossings` | the converter bench at the eight crossings of supply and temperature, with `signoff sim ... --at vdd=V --at temp=T` on the corner of the same process | `doc/crossings.md` |
 | `make clk_rise_sweep` | one conversion with CLK rising at 0.1 ns steps over its end, at tt_1v80_27C and at ff, 1.98 V, -20 C | `doc/clk_rise_sweep.md` |
 | `make layout-image` | the picture of the comparator core's layout | `doc/core_layout.png` |
+| `make plots` | the model bench and the converter bench at tt_1v80_27C, then the datasheet's plots | `doc/linearity.png`, `doc/spectrum.png`, `doc/conversion.png` |
+| `make power_blocks` | the power bench's deck on a copy of the top level with a supply for each block, core extracted | a table on the terminal, typed into the datasheet |
+| `make extract` | C-only netlists of the three drawn cells, for integrators | `build/extract/*.spice` (not committed) |
 
 In the crossings run of commit 11bb940 (comparator core extracted, other blocks schematic) every
 project margin row held at every crossing. The tightest were DONE after DATA, 0.58 ns at ss,
