@@ -34,9 +34,9 @@ def test_sequence_deck_windows_follow_the_sample_edges(monkeypatch):
     for index in range(3):
         edge = (index * 250 + 120) * 1e-9
         assert converting(edge) == pytest.approx(1.0)
-        assert converting(edge + 99e-9) == pytest.approx(1.0)
+        assert converting(edge + 124e-9) == pytest.approx(1.0)
         assert converting(edge - 60e-9) == pytest.approx(0.0)
-        assert converting(edge + 110e-9) == pytest.approx(0.0)
+        assert converting(edge + 128e-9) == pytest.approx(0.0)
         assert fine(edge) == pytest.approx(0.0)
     assert fine(255e-9) == pytest.approx(1.0) and converting(255e-9) == pytest.approx(0.0)
     assert ".tran 0.1n 750n 0 1.0n" in text

@@ -237,7 +237,9 @@ def msb(table, vdd):
     return level > 0.5 * vdd
 
 
-def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=100):
+# a conversion window may take most of the 130 ns low phase: with mismatch at ss_1v62_m20C a
+# conversion reached 101.7 ns
+def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=125):
     """Back-to-back conversions: each level steps in as its tracking phase starts. The step is fine
     from 2 ns before each sample edge until DONE, for window_ns after the edge at most, and for
     12 ns after each CLK rise."""
@@ -277,7 +279,7 @@ def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):
     return results
 
 
-def sequence_conversions(table, vdiffs, vdd, setup_ns, period_ns=250, high_ns=120, window_ns=100):
+def sequence_conversions(table, vdiffs, vdd, setup_ns, period_ns=250, high_ns=120, window_ns=125):
     """Each period of a back-to-back run evaluated as one conversion, with the largest simulator
     step from its sample edge to DONE (the whole window if DONE never comes) in .largest_step_ns."""
     time = table["time"]
