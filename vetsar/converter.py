@@ -204,24 +204,21 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
     return "\n".join(lines) + "\n"
 
 
-def deck(conversion, vdd, includes):
-    """One conversion of a DC level, tracked from the operating point."""
+def deck(conversion, vdd, includes, stop_at_msb=False):
+    """One conversion of a DC level, tracked from the operating point, run until DONE or, with
+    stop_at_msb, until the MSB is in the code register."""
     vp = vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
     vn = vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
     edge = conversion.track_ns
     clock = [(0, vdd), (edge, vdd), (edge + 1, 0.0), (conversion.stop_ns, 0.0)]
     inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
-    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}", stop_at_done=True)
+    title = f"converter, {conversion.name}{', MSB' if stop_at_msb else ''}"
+    return stimulus(vdd, inputs, clock, conversion.trim, includes, title, stop_at_done=not stop_at_msb,
+                    stop_at_msb=stop_at_msb)
 
 
 def msb_deck(conversion, vdd, includes):
-    """One conversion of a DC level, run until the MSB is in the code register."""
-    vp = vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
-    vn = vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
-    edge = conversion.track_ns
-    clock = [(0, vdd), (edge, vdd), (edge + 1, 0.0), (conversion.stop_ns, 0.0)]
-    inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
-    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}, MSB", stop_at_msb=True)
+    return deck(conversion, vdd, includes, stop_at_msb=True)
 
 
 def msb(table, vdd):
