@@ -64,17 +64,16 @@ units, and kit standard cells in place of dynamic logic.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 7b42594 (`signoff run` on both
+Every figure in this section comes from the CI run of commit b217a0f (`signoff run` on both
 configurations inside `.ci/run`, in a clean clone with an empty HOME; its `spec/table.md`,
 `spec/values.csv` and the benches' logs), unless a line names another run. The comparator core
 (comparator, trim array and ready detector) is the **extracted** layout, C only, in every bench
 that holds it, which is every transistor bench below. The switch, drivers, DAC array, DAC-ready
 delay and logic are their **schematics** with estimated wire loads, the logic as kit cells. The
 model rows come from the converter **model**, whose parameters the model bench and the converter
-bench take from block simulations at the same corner (see the converter model below), and name
-their own runs. The logic and flow rows come from the runs named in the section on the logic: the
-logic bench simulates the rtl inside the behavioural Verilog **model** of the analog blocks, the
-reset test the gate netlist, and the flow rows time the routed logic with its **extracted** wiring.
+bench take from block simulations at the same corner (see the converter model below). The logic
+bench simulates the rtl inside the behavioural Verilog **model** of the analog blocks, the reset
+test the gate netlist, and the flow rows time the routed logic with its **extracted** wiring.
 signoff's own table labels the rows of the whole converter "on the schematic", because that
 configuration still holds schematic blocks.
 
@@ -83,32 +82,36 @@ configuration still holds schematic blocks.
 | function_typical: worst code error, 16 DC levels plus 6 at VDD/2 ± 0.1 V | ≤ 1 LSB | 0 | 1 (printed) | 1 (printed) | met; the row holds at tt alone |
 | function_corners: worst code error, trimmed at tt and held, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 0 | 1 | 1 | met |
 | function_sequence (project row): the same, nominal devices | ≤ 2 LSB | 0 | 1 | 1 | met |
-| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 62.7 | 102.5 | 48.6 | met |
+| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 62.2 | 101.5 | 48.2 | met |
 | dnl_mid_sigma: 30 mismatch samples | ≤ 0.17 LSB | 0.038 | 0.036 | 0.040 | met |
-| offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | 0.005 to 0.180 | -0.220 to 0.570 | -0.195 to 0.314 | met |
-| trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.237 | 0.219 | 0.256 | met |
+| offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | 0.005 to 0.190 | -0.213 to 0.574 | -0.198 to 0.308 | met |
+| trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.235 | 0.216 | 0.253 | met |
 | input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.026 | 0.025 | 0.026 | met |
 | input_noise_high_common_mode: VDD/2 + 0.1 V, .noise estimate | ≤ 0.3 LSB rms | 0.027 | 0.023 | 0.027 | met |
-| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 56.4 | | | met |
+| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 56.6 | | | met |
 | standby_current: clock stopped low, then high | ≤ 500 nA | 4.1 | | | met |
 | standby_current_stretch | ≤ 100 nA | 4.1 | | | met (stretch) |
-| model_agreement: model against transistors, 16 DC levels (own runs, see the converter model) | ≤ 1 LSB | 0 | 1 | 1 | met |
-| enob_model: model, -0.5 dBFS near Nyquist (own runs, see the converter model) | ≥ 7.7 bits | 7.91 | 7.89 | 7.94 | met (stretch) |
-| model_transfer (project row): model, trimmed on the model, worst code at the 256 code centres (own runs, see the converter model) | ≤ 2 LSB | 0 | 1 | 1 | met |
-| logic_bench: failing cases of the logic bench, behavioural model (own run, see below) | 0 | 0 | | | met; one run, no corner bears on it |
-| logic_reset: unknown outputs after reset, gate netlist in Icarus (own run) | 0 | 0 | | | met; one run |
-| flow_routed: detailed routing violations (own run) | 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow: ss_100C_1v60, 5 % derate, extracted routing (own run) | ≥ 0 ns | setup 0.499, hold 0.291 | | | met |
-| flow_setup_fast, flow_hold_fast: ff_n40C_1v95, 5 % derate, extracted routing (own run) | ≥ 0 ns | setup 0.244, hold 0.065 | | | met |
-| flow_design_rules (project row): max slew and capacitance violations, both libraries (own run) | 0 | 0 | | | met |
-| capture_margin (project row) | ≥ 0.1 ns | 0.377 | 0.664 | 0.265 | met |
-| setup_margin (project row) | ≥ 0.1 ns | 0.528 | 0.289 | 0.439 | met |
-| settle_margin (project row) | ≥ 30 % | 85.3 | 68.1 | 43.7 | met |
+| model_agreement: model against transistors, the 16 DC levels | ≤ 1 LSB | 0 | 1 | 1 | met |
+| enob_model: model, -0.5 dBFS near Nyquist | ≥ 7.7 bits | 7.91 | 7.89 | 7.94 | met (stretch) |
+| model_transfer (project row): model, trimmed on the model, worst code at the 256 code centres | ≤ 2 LSB | 0 | 1 | 1 | met |
+| sampled_gain (project row): DAC gain as the comparator decides, nominal devices (dac_gain bench) | ±0.55 % | +0.00 | +0.60 | -0.67 | **not met** (pending, three attempts) |
+| logic_bench: failing cases of the logic bench, 4240 cases | 0 | 0 | | | met; one run, no corner bears on it |
+| logic_reset: unknown outputs after reset, gate netlist in Icarus | 0 | 0 | | | met; one run |
+| flow_routed: detailed routing violations | 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow: ss_100C_1v60, 5 % derate, extracted routing | ≥ 0 ns | setup 0.499, hold 0.291 | | | met |
+| flow_setup_fast, flow_hold_fast: ff_n40C_1v95, 5 % derate, extracted routing | ≥ 0 ns | setup 0.244, hold 0.065 | | | met |
+| flow_design_rules (project row): max slew and capacitance violations, both libraries | 0 | 0 | | | met |
+| capture_margin (project row) | ≥ 0.1 ns | 0.375 | 0.662 | 0.264 | met |
+| setup_margin (project row) | ≥ 0.1 ns | 0.527 | 0.289 | 0.439 | met |
+| settle_margin (project row) | ≥ 30 % | 85.9 | 68.1 | 43.9 | met |
 | done_after_data (project row) | ≥ 0.5 ns | 1.13 | 0.85 | 0.82 | met |
 | reset_clocks (project row): CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 | met |
-| reset_current (project row): supply current 1 us after that release | ≤ 500 nA | 1.8 | 227.7 | 14.8 | met |
-| empty_select_current (project row): supply current after a start with the select register emptied by .ic | ≤ 500 nA | 3.0 | 228.6 | 15.3 | met |
-| sampled_gain (project row): DAC gain as the comparator decides, nominal devices, `signoff sim signoff/vetsar.toml dac_gain --samples 0` on the design of commit 7b42594 | ±0.55 % | +0.00 | +0.60 | -0.67 | not met (pending) |
+| reset_current (project row): supply current 1 us after that release | ≤ 500 nA | 1.9 | 227.7 | 15.2 | met |
+| empty_select_current (project row): supply current after a start with the select register emptied by .ic | ≤ 500 nA | 3.0 | 228.6 | 15.5 | met |
+
+The four planted faults were caught in the same run: the input-pair dummies tied to TAIL by lvs,
+the least significant trim unit four times wide by trim_step, Ch built with 459 units in place of
+495 by model_transfer, and the decision captured on the rise of READY_N by logic_bench.
 
 Notes on these figures:
 
@@ -119,8 +122,9 @@ Notes on these figures:
   allows 2 LSB.
 - The reset current at ss_1v62_m20C is the leakage of the kit's dlygate4sd3_1 delay cells, about
   38 nA each there. The standby row is stated at tt_1v80_27C, where the macro draws 4.1 nA.
-- The conversion at ss_1v62_m20C grew from 82.0 ns on the previous design to 102.5 ns, because
-  the extracted Di wiring slows the first stage and the sequencer now sees CLK a delay cell late.
+- The conversion at ss_1v62_m20C is 101.5 ns, against 82.0 ns on the design before the core was
+  drawn, because the extracted Di wiring slows the first stage and the sequencer sees CLK a delay
+  cell late.
 - The sampled gain misses the plan's budget at ss_1v62_m20C and ff_1v98_85C (design failure note on
   the gain across corners). Its row has the dac_gain bench to itself, which runs at nominal
   devices, so that the 90 mismatch runs of the dac bench stop at 256 ns. Rerun that way
@@ -132,18 +136,21 @@ Other figures printed by the benches in the same CI run (tt_1v80_27C unless name
 | Figure | Value | Bench |
 |---|---|---|
 | top-plate capacitance, one side | 4159 fF (own run, nominal) | dac |
-| untrimmed offset, 20 samples | sigma 0.73 LSB, mean 0.21 LSB | offset |
+| untrimmed offset, 20 samples | sigma 0.75 LSB, mean 0.21 LSB | offset |
 | trim codes chosen, 20 samples | 10 to 25 | offset |
-| comparator decision at 0.5 LSB overdrive | 2.84 to 3.03 ns tt, 4.10 to 4.40 ns ss, 2.47 to 2.60 ns ff | offset |
-| DAC error at each re-arm, gain included | 0.70 LSB tt, 1.11 LSB ss, 0.15 LSB ff | converter |
+| comparator decision at 0.5 LSB overdrive | 2.85 to 3.03 ns tt, 4.09 to 4.41 ns ss, 2.47 to 2.60 ns ff | offset |
+| DAC error at each re-arm, gain included | 0.70 LSB tt, 1.11 LSB ss, 0.37 LSB ff | converter |
 
 The offset bench prints the untrimmed offset at tt_1v80_27C that its production trim sees, and
 it reads the same 20 values in the runs at every corner, which shows that one seed draws the same
 die in the corner header and in the typical header that the bench builds.
 
 `make clk_rise_sweep` sweeps the CLK rise over the end of one conversion at tt_1v80_27C and at
-ff, 1.98 V, -20 C, and writes `doc/clk_rise_sweep.md` (schematic core, logic of commit 4cd6f9b).
-Every point read the old or the new word, and the narrowest DONE was 1.16 ns, at the fast crossing.
+ff, 1.98 V, -20 C, and writes `doc/clk_rise_sweep.md` (schematic core, logic of commit 4cd6f9b,
+before the sequencer clear got its buffer). Every point read the old or the new word, and the
+narrowest DONE was 1.16 ns, at the fast crossing. The sweep was not run again on the present
+logic; the logic bench's 91 late CLK rises on the behavioural model gave a narrowest DONE of
+2.14 ns.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
@@ -375,10 +382,11 @@ The project needs the `signoff` command (installed with the machine image at /us
 judges what the project builds against the locked rows in `signoff/vetsar.limits.toml` and
 `signoff/vetsar_core.limits.toml`, which `signoff/vetsar.toml` (the whole converter, kind models)
 and `signoff/vetsar_core.toml` (the drawn comparator core, kind analog) include. Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. In the CI run of commit 7b42594,
+the verdict, and only **SIGNOFF PASS** is signed off. In the CI run of commit b217a0f,
 `signoff run signoff/vetsar_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, the offset rows at
 every corner and both planted faults caught), and `signoff run signoff/vetsar.toml` ended
-**SIGNOFF OPEN**: every failing item there is on the pending list, so Vetsar is not signed off.
+**SIGNOFF OPEN**: its one failing item, the sampled gain, is on the pending list, so Vetsar is not
+signed off.
 
 ## Use
 
@@ -418,44 +426,46 @@ Runs too long for CI are make targets whose results are committed:
 | `make power_blocks` | the power bench's deck on a copy of the top level with a supply for each block, core extracted | a table on the terminal, typed into the datasheet |
 | `make extract` | C-only netlists of the three drawn cells, for integrators | `build/extract/*.spice` (not committed) |
 
-In the crossings run of commit 11bb940 (comparator core extracted, other blocks schematic) every
-project margin row held at every crossing. The tightest were DONE after DATA, 0.58 ns at ss,
-1.98 V, -20 C, and settling, 43.7 % at ff, 1.98 V, 85 C. The longest conversion was 102.5 ns at ss,
-1.62 V, -20 C. The worst code error was 1 LSB at every crossing, from the gain at the end levels.
-The dac, noise and offset benches were also run once at each crossing (`doc/crossings_blocks.md`):
-every row holds there, and the sampled gain reaches -0.68 % at ff, 1.62 V, 85 C.
+In the crossings run of commit ce5035e (comparator core extracted, other blocks schematic), made
+as the load of the loaded CI run below, every project margin row held at every crossing. The
+tightest were DONE after DATA, 0.58 ns at ss, 1.98 V, -20 C, setup, 0.234 ns at the same crossing,
+and settling, 43.9 % at ff, 1.98 V, 85 C. The longest conversion was 101.5 ns at ss, 1.62 V,
+-20 C. The worst code error was 1 LSB at every crossing, from the gain at the end levels. The dac,
+noise and offset benches were run once at each crossing on an earlier design of the same blocks
+(`doc/crossings_blocks.md`): every row holds there, and the sampled gain reaches -0.68 % at ff,
+1.62 V, 85 C.
 
 ## Simulation time
 
 CI's wall time for the whole of `.ci/run`, in a clean clone with an empty HOME on this machine's
-8 cores (`time bash .ci/run`, commit 7b42594 idle, commit 11bb940 loaded, which differs from it only in
-documentation), was:
+8 cores (`time bash .ci/run`), was:
 
-| Run | Wall time | CPU time |
-|---|---|---|
-| idle | 43 min 30 s | 251 min |
-| loaded, see below | 53 min 8 s | 266 min |
+| Run | Commit | Wall time | CPU time |
+|---|---|---|---|
+| idle | b217a0f | 38 min 52 s | 246 min |
+| loaded, see below | ce5035e | 44 min 23 s | 227 min |
 
-In the loaded run, `make crossings` with four conversions at a time kept four cores busy for the
-first 36 minutes. Nothing else ran for the next 10 minutes, and four `sha256sum /dev/zero`
-processes kept four cores busy for the last 10 minutes. Both configurations ended as in the idle
-run (SIGNOFF OPEN and SIGNOFF PASS), and no bench reached its time limit.
+The loaded run's commit differs from the idle run's only in a design failure note and in one deck
+writer that writes the same decks. In the loaded run, `make crossings` with four conversions at a
+time kept four cores busy for the first 41 min 51 s, and nothing else ran in the last 2 min 32 s. Both configurations ended as in the idle run (SIGNOFF OPEN
+and SIGNOFF PASS), and no bench reached its time limit. The longest runs were a trimmed run of
+13 min 5 s (limit 30), the converter bench at ss_1v62_m20C at 9 min 17 s (limit 25) and the power
+bench at 8 min 24 s (limit 15).
 
-The idle run took 21 min for the spec rows of `signoff/vetsar.toml`, 4 min for the offset rows of
-the drawn core, and 18 min for its two planted faults, of which the trim-unit fault reruns the
-offset bench's 60 runs. The 30 minutes that CI aims at are **not met**, and the item stands as
-`ci_time` in `signoff/pending`. The back-to-back deck of the trimmed bench holds its fine step only
+In the idle run the spec rows of `signoff/vetsar.toml` took 24 min 51 s and its two planted faults
+37 s, and the drawn core's offset rows took 4 min 3 s and its two planted faults 9 min 3 s. The 30
+minutes that CI aims at are **not met**, and the item stands as `ci_time` in `signoff/pending`
+with its three attempts. The back-to-back deck of the trimmed bench holds its fine step only
 inside each conversion window, which made a trimmed run 1.56 times cheaper (design failure note on
-the back-to-back deck).
-
-Four later changes cut the work without touching a circuit. The offset bench predicts each trim
-code's offset from the bit weights (131 decisions a sample against 174, and 155 against 447 under
-the planted wide unit). The dac bench's 90 mismatch runs end at 256 ns, and the sampled gain has
-a nominal bench of its own. The trim search of the trimmed bench stops each conversion at the
-MSB, and its conversion windows close at DONE (design failure notes on the offset sweep and on the
-back-to-back deck). `.ci/run` has not been run whole since. An estimate scaled from the run
-durations of the CI run of commit 7b42594, not a measurement, puts the spec rows of
-`signoff/vetsar.toml` at about 14 min of the 8 cores, against 21 min.
+the back-to-back deck). The offset bench predicts each trim code's offset from the bit weights (131
+decisions a sample against 174, and 155 against 447 under the planted wide unit), the dac bench's
+90 mismatch runs end at 256 ns with the sampled gain in a nominal bench of its own, and the trim
+search of the trimmed bench stops each conversion at the MSB while its conversion windows close at
+DONE (design failure notes on the offset sweep and on the back-to-back deck). The drawn core's
+faults fell from 18 min to 9 min. The model, logic and flow benches, the model's block simulations
+in the converter bench and the two new faults came in the same time, so the whole of CI fell from
+43 min 30 s (commit 7b42594) to 38 min 52 s. Running the two configurations side by side was
+tried and dropped (design failure note on running the sign-off configurations side by side).
 
 The plan also budgets one conversion of the whole converter at 20 s of one core. On the design of
 commit 8afb38f, one conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V) took 7,735
@@ -471,23 +481,26 @@ the three corners, and the offset bench about 45 s a sample at ss_1v62_m20C on t
 9 min 14 s in the idle CI run, where they shared the cores with the rest of the spec check, so its
 limit is 30 minutes.
 
-| Bench | Corner | Run measured | Time | minutes |
-|---|---|---|---|---|
-| converter | ss_1v62_m20C | 22 conversions and the model's block simulations, `VETSAR_JOBS=2`, host shared (load average 5), commit 0235b30 | 8 min 12 s | 25 |
-| model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 92b66d7, host shared | 40 s | 3 |
-| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core | 6 min 12 s to 7 min 50 s | 30 |
-| power | tt_1v80_27C | 4.25 us | 4 min 14 s | 15 |
-| reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 15 |
-| standby | tt_1v80_27C | clock stopped low, then high | 81 s | 5 |
-| dac | ss_1v62_m20C | a mismatch sample, 256 ns, two one after the other | 7.9 s | 2 |
-| dac_gain | ss_1v62_m20C | nominal, 700 ns | 17 to 27 s | 2 |
-| noise | all three | both rows | 7.6 to 7.9 s | 2 |
-| offset | ss_1v62_m20C | a sample, extracted core | 38 to 47 s | 20 |
-| logic | none | 4240 cases and the reset test | 5.4 s | 2 |
-| flow | none | place, route, extraction and two timing runs, 2 cores | 57 s | 10 |
+| Bench | Corner | Run measured | Time | Longest run in the idle CI run | minutes |
+|---|---|---|---|---|---|
+| converter | ss_1v62_m20C | 22 conversions and the model's block simulations, `VETSAR_JOBS=2`, host shared (load average 5), commit 0235b30 | 8 min 12 s | 8 min 49 s | 25 |
+| model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 92b66d7, host shared | 40 s | 43 s | 3 |
+| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core | 6 min 12 s to 7 min 50 s | 10 min 57 s (ff, a mismatch sample) | 30 |
+| power | tt_1v80_27C | 4.25 us | 4 min 14 s | 7 min 33 s | 15 |
+| reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 5 min 13 s | 15 |
+| standby | tt_1v80_27C | clock stopped low, then high | 81 s | 2 min 56 s | 10 |
+| dac | ss_1v62_m20C | a mismatch sample, 256 ns, two one after the other | 7.9 s | 30 s | 2 |
+| dac_gain | ss_1v62_m20C | nominal, 700 ns | 17 to 27 s | 20 s | 2 |
+| noise | all three | both rows | 7.6 to 7.9 s | 15 s | 2 |
+| offset | ss_1v62_m20C | a sample, extracted core | 38 to 47 s | 44 s | 20 |
+| logic | none | the model's block simulations at tt, 4240 cases and the reset test | 61 s | 47 s | 4 |
+| flow | none | place, route, extraction and two timing runs, 2 cores | 57 s | 68 s | 10 |
 
-The logic and flow benches were timed with `signoff sim signoff/vetsar.toml logic` (and `flow`)
-`--corner tt_1v80_27C -j 2`, while other work kept the load average at 4.5 to 6. The trimmed, dac,
+In the idle CI run a bench shares the 8 cores with up to seven others, and each converter run
+starts four conversions of its own, so its runs are longer than the idle runs of the fourth
+column. The logic bench was timed with `signoff sim signoff/vetsar.toml logic --corner
+tt_1v80_27C -j 1` at commit 526a97b while the CI run of commit 5008dee loaded the host; the
+flow bench with `-j 2` while other work kept the load average at 4.5 to 6. The trimmed, dac,
 dac_gain and offset rows were measured on the design of commit 7b42594 with the benches as they
 are now, once alone and once beside two other runs of the same bench. Other simulations shared the
 host, and the alone runs were the slower ones, so the ranges give the spread of the host rather

@@ -1,8 +1,8 @@
 # Vetsar datasheet
 
 Vetsar is an 8-bit asynchronous successive-approximation ADC hard macro for SKY130 at 1.8 V. It
-converts a differential input at up to 2 MS/s for under 100 uW and draws a few nanoamperes when
-its sample clock stops, for baseband and biopotential signals on a wearable medical chip. The
+converts a differential input at up to 2 MS/s for under 100 uW and draws about 4 nA at 1.8 V and
+27 C when its sample clock stops, for baseband and biopotential signals on a wearable medical chip. The
 input is sampled on the top plates of two binary MIM capacitor arrays, each bit is resolved by a
 two-stage dynamic comparator, and every bit cycle starts when the previous decision is ready, so
 the sample clock is the only timing input. The comparator offset is trimmed once in production
@@ -32,7 +32,7 @@ Radios" (IEEE Journal of Solid-State Circuits, 2011), Sections II and III.
         │                     │        │ 255 Cu + Ch each side   │
         │                     │◄──┐    └─────────────────────────┘
         └──┬──────────┬───────┘   │    ┌─────────────────────────┐
-           │          │           └────┤ DAC-ready delay         │◄── phase
+           │          │           └────┤ DAC-ready delay         │
        DATA[7:0]    DONE               └─────────────────────────┘
 ```
 
@@ -83,7 +83,7 @@ DONE     _________________________________________________________/‾‾‾‾�
 |---|---|---|---|---|
 | CLK high (tracking) | 120 | | ns | settles a full-scale step to 0.25 LSB through 1 kohm |
 | CLK low | conversion time | | ns | a CLK rise during a conversion abandons it |
-| conversion time, sample edge to DONE | | 250 | ns | 102.5 ns at ss_1v62_m20C, see the electrical characteristics |
+| conversion time, sample edge to DONE | | 250 | ns | 101.5 ns at ss_1v62_m20C, see the electrical characteristics |
 | DATA valid to DONE rising | 0.5 | | ns | |
 | DONE width, if DONE starts | 1.0 | | ns | also when CLK rises near the end |
 | sample rate | | 2 | MS/s | 250 ns high, 250 ns low |
@@ -113,39 +113,73 @@ phase (tracking settles with 1 kohm and 4.2 pF in 120 ns).
 Every figure names the run that made it and what it simulated: **extracted** means the comparator
 core as extracted from its layout (C only) with the other blocks as schematics, **schematic** that
 no drawn block takes part, and **model** the Python converter model with parameters from block
-simulations at the same corner. "CI" is the CI run of commit @@CI (`signoff run` on both
+simulations at the same corner. "CI" is the CI run of commit b217a0f (`signoff run` on both
 configurations, nominal devices unless a row names mismatch samples).
 
 | Parameter | Condition | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit | Source |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | 8 | 8 | | bits |
-| conversion time | sample edge to DONE, longest of 22 levels | @@CT | | | ≤ 250 ns | CI, converter bench, extracted |
-| code error | 16 levels at code centres, and 6 at VDD/2 ± 0.1 V | @@CE | | | ≤ 1 LSB at tt | CI, converter bench, extracted |
-| code error, trimmed | 8 levels back to back, 3 mismatch samples, trimmed at tt and held | @@CT2 | | | ≤ 2 LSB | CI, trimmed bench, extracted |
-| model against transistors | the 16 levels | @@MA | | | ≤ 1 LSB | CI, converter bench and model |
-| mid-code DNL, sigma | 30 mismatch samples of the DAC | @@DNL | | | ≤ 0.17 LSB | CI, dac bench, schematic |
-| DNL, INL, worst | histogram of a ramp, one die, noise on | @@LIN | | | | CI, model bench, model |
-| SNDR, SFDR | 16384 samples, tone near Nyquist at -0.5 dBFS, noise on | @@SNDR | | | | CI, model bench, model |
-| ENOB | same record | @@ENOB | | | ≥ 7.7 bits (stretch) | CI, model bench, model |
-| gain error | sampled +127 and -128 LSB against codes 255 and 0, as the comparator decides | @@GAIN | | | ±0.55 % (plan) | CI, dac_gain bench, extracted |
-| input-referred noise | kT/C plus comparator, .noise estimate | @@NZ | | | ≤ 0.3 LSB rms | CI, noise bench, extracted |
-| input-referred noise | common mode VDD/2 + 0.1 V | @@NZ2 | | | ≤ 0.3 LSB rms | CI, noise bench, extracted |
-| offset before trim, sigma (mean) | 20 mismatch samples | @@OFS | | | | CI, offset bench, extracted |
-| offset after trim, range | 20 samples, trimmed at tt and held | @@OFT | | | ±1.5 LSB | CI, offset bench, extracted |
-| trim step, largest | 20 samples | @@TS | | | ≤ 0.5 LSB | CI, offset bench, extracted |
-| trim range | TRIM 0 to 31 | @@TR | | | | CI, offset bench, extracted |
-| comparator decision | 0.5 LSB overdrive, 20 samples | @@DEC | | | | CI, offset bench, extracted |
-| supply power | 2 MS/s, eight conversions | @@PW | | | ≤ 100 uW | CI, power bench, extracted |
-| standby current | CLK stopped low, then high, worst | @@SB | @@SBSS | @@SBFF | ≤ 500 nA at tt | CI and own runs, standby bench, extracted |
-| standby current at 85 C | tt, 1.8 V, 85 C | @@SB85 | | | | own run, standby bench, extracted |
-| supply current after release | RST_N released with CLK low after power-up | @@RC | | | ≤ 500 nA | CI, reset bench, extracted |
+| conversion time | sample edge to DONE, longest of 22 levels | 62.2 ns | 101.5 ns | 48.2 ns | ≤ 250 ns | CI, converter bench, extracted |
+| code error | 16 levels at code centres, and 6 at VDD/2 ± 0.1 V | 0 LSB | 1 LSB | 1 LSB | ≤ 1 LSB at tt | CI, converter bench, extracted |
+| code error, trimmed | 8 levels back to back, 3 mismatch samples, trimmed at tt and held | 0 LSB | 1 LSB | 1 LSB | ≤ 2 LSB | CI, trimmed bench, extracted |
+| model against transistors | the 16 levels | 0 LSB | 1 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
+| mid-code DNL, sigma | 30 mismatch samples of the DAC | 0.038 LSB | 0.036 LSB | 0.040 LSB | ≤ 0.17 LSB | CI, dac bench, extracted core as the load |
+| DNL, INL, worst | histogram of a ramp, one die, noise on | +0.045, +0.048 LSB | +0.039, -0.036 LSB | +0.047, -0.041 LSB | | CI, model bench, model |
+| SNDR, SFDR | 16384 samples, tone near Nyquist at -0.5 dBFS, noise on | 49.4, 69.7 dB | 49.2, 70.1 dB | 49.5, 69.1 dB | | CI, model bench, model |
+| ENOB | same record | 7.91 bits | 7.89 bits | 7.94 bits | ≥ 7.7 bits (stretch) | CI, model bench, model |
+| gain error | sampled +127 and -128 LSB against codes 255 and 0, as the comparator decides | +0.00 % | +0.60 % | -0.67 % | ±0.55 % (plan) | CI, dac_gain bench, extracted |
+| input-referred noise | kT/C plus comparator, .noise estimate | 0.026 LSB rms | 0.025 LSB rms | 0.026 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
+| input-referred noise | common mode VDD/2 + 0.1 V | 0.027 LSB rms | 0.023 LSB rms | 0.027 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
+| offset before trim, sigma (mean) | 20 mismatch samples | 0.75 (+0.21) LSB | 0.84 (+0.24) LSB | 0.69 (+0.18) LSB | | CI, offset bench, extracted |
+| offset after trim, range | 20 samples, trimmed at tt and held | +0.005 to +0.190 LSB | -0.213 to +0.574 LSB | -0.198 to +0.308 LSB | ±1.5 LSB | CI, offset bench, extracted |
+| trim step, largest | 20 samples | 0.235 LSB | 0.216 LSB | 0.253 LSB | ≤ 0.5 LSB | CI, offset bench, extracted |
+| trim range | TRIM 0 to 31 | 6.8 LSB | 6.3 LSB | 7.4 LSB | | CI, offset bench, extracted |
+| comparator decision | 0.5 LSB overdrive, 20 samples | 2.85 to 3.03 ns | 4.09 to 4.41 ns | 2.47 to 2.60 ns | | CI, offset bench, extracted |
+| supply power | 2 MS/s, eight conversions | 56.6 uW | | | ≤ 100 uW | CI, power bench, extracted |
+| standby current | CLK stopped low, then high, worst | 4.1 nA | 228.8 nA | 17.9 nA | ≤ 500 nA at tt | CI at tt, own runs at ss and ff, standby bench, extracted |
+| standby current at 85 C | tt, 1.8 V, 85 C | 5.4 nA | | | | own run, standby bench, extracted |
+| supply current after release | RST_N released with CLK low after power-up | 1.9 nA | 227.7 nA | 15.2 nA | ≤ 500 nA | CI, reset bench, extracted |
 | comparator clocks after release | same | 0 | 0 | 0 | 0 | CI, reset bench, extracted |
+
+The own standby runs are `signoff sim signoff/vetsar.toml standby --corner C` at commit ce5035e
+(at tt_1v80_27C with `--at temp=85`). At ss_1v62_m20C nearly all of the standby current is the
+leakage of the logic's dlygate4sd3_1 delay cells, about 38 nA each there.
+
+Timing margins of the self-timed loop and the logic (CI; the margins from the converter bench,
+extracted; the logic rows from the logic bench on the behavioural model and the gate netlist, and
+from the flow bench on the routed logic with extracted wiring):
+
+| Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit |
+|---|---|---|---|---|
+| capture margin: comparator reset after the capture edge plus hold | 0.375 ns | 0.662 ns | 0.264 ns | ≥ 0.1 ns |
+| setup margin: OUTP at the register before its capture edge, less setup | 0.527 ns | 0.289 ns | 0.439 ns | ≥ 0.1 ns |
+| settling margin: CLKC re-arm after DAC settling and Di recovery | 85.9 % | 68.1 % | 43.9 % | ≥ 30 % |
+| DONE after the last DATA pin | 1.13 ns | 0.85 ns | 0.82 ns | ≥ 0.5 ns |
+| failing cases of the logic bench (4240 cases) | 0 | | | 0 |
+| unknown outputs after reset, gate netlist | 0 | | | 0 |
+| routed logic: routing violations, slew and capacitance violations | 0, 0 | | | 0 |
+| routed logic: setup and hold slack, ss_100C_1v60 with 5 % derate | 0.499 ns, 0.291 ns | | | ≥ 0 |
+| routed logic: setup and hold slack, ff_n40C_1v95 with 5 % derate | 0.244 ns, 0.065 ns | | | ≥ 0 |
+| worst code of the model at the 256 code centres, trimmed on the model | 0 LSB | 1 LSB | 1 LSB | ≤ 2 LSB |
 
 Power by block at 2 MS/s, tt_1v80_27C (`make power_blocks`: the power bench's deck on a copy of the
 top level whose blocks each draw from a supply of their own; comparator core extracted by
-`make extract`, other blocks schematic; commit @@PBC):
+`make extract`, other blocks schematic; commit ce5035e):
 
-@@PB
+| Block | Power, uW | Share |
+|---|---|---|
+| SAR logic and standby control (kit cells) | 19.6 | 35 % |
+| DAC drivers and arrays | 14.0 | 25 % |
+| comparator core | 18.9 | 33 % |
+| DAC-ready delay | 4.1 | 7 % |
+| sampling switches (bulk only; the logic drives their gates) | 0.0 | 0 % |
+| macro | 56.7 | |
+
+The blocks add up to the macro's supply current within 1 %, and the macro's 56.7 uW agrees with
+the power bench's 56.6 uW in CI. The DAC's share is the charge its drivers move from VDD. With the
+core's schematic and its wire estimates in place of the extraction, the same script gave 10.2 uW
+for the core and 46.7 uW for the macro (commit 643a54f), so the drawn wiring of the core costs
+about 9 uW at 2 MS/s.
 
 ## Noise
 
@@ -154,8 +188,9 @@ an estimate from .noise at two fixed bias points (noise bench). The sampling net
 while tracking (kT/C on 4.2 pF, about 45 uV), and the comparator's first stage at its integration
 bias, band-limited to its noise bandwidth. Of the 0.026 LSB rms at tt_1v80_27C (CI, noise bench,
 extracted), the comparator gives 0.023 LSB rms a decision and kT/C 0.011 LSB rms a sample. The
-model draws both at these levels, which leaves the ENOB 0.09 bit below that of an ideal 8-bit
-quantiser.
+model draws both at these levels, and its SNDR at tt_1v80_27C (49.4 dB at -0.5 dBFS) is within
+0.1 dB of an ideal 8-bit quantiser's at the same level, so the noise costs almost nothing against
+quantisation.
 
 ## Production trim
 
@@ -172,7 +207,9 @@ mismatch samples) is trimmed once at 1.8 V and 27 C and then held by TRIM[4:0]:
 The step between adjacent codes is 0.21 to 0.26 LSB over the corners and the range is about
 ±3.4 LSB (4.5 sigma). The procedure is Python (vetsar/trim.py), with a back end for the
 transistor-level converter (one conversion a step, since transient simulation is noiseless) and
-one for the model (15 conversions a step).
+one for the model (15 conversions a step). With the inputs shorted only the first decision tells
+128 and above from 127 and below, so the transistor back end stops each conversion once the MSB is
+in the code register and reads it there.
 
 ## Mode changes
 
@@ -228,7 +265,7 @@ bench places at 30 % utilisation in a block of 3,929 um² (own run of the flow b
 
 ## Plots
 
-The plots are made by `make plots` (commit @@PLC): the model bench and the converter bench at
+The plots are made by `make plots` (commit b14eec4): the model bench and the converter bench at
 tt_1v80_27C, then `scripts/plot_model.py` and `scripts/plot_conversion.py`.
 
 Transfer, DNL and INL of the model bench's die at tt_1v80_27C, trimmed on the model and held, with
