@@ -234,8 +234,8 @@ from a transition on the model, and in both the transistors read the higher code
 
 The planted fault `tests/faults/ch_short.patch` types Ch as 459 units. Run on a patched copy of
 commit 6999c33, the model bench's worst code at the code centres was 6, 7 and 5 LSB at tt, ss and
-ff against the 2 LSB of model_transfer. signoff's own faults check, which first runs every row
-on a clean copy, was not run.
+ff against the 2 LSB of model_transfer. In the idle CI run of commit b217a0f signoff's faults
+check caught it, and the capture-edge fault as well.
 
 ## Comparator core layout
 
@@ -318,9 +318,9 @@ on transistors at tt_1v80_27C.
 
 `benches/logic.py` is the `logic` command bench. It compiles and runs two Icarus simulations and
 prints `failures` and `unknown_outputs`. The self-checking bench (`benches/logic_tb.sv`) drives
-the model and checks DATA and DONE against the ideal transfer, floor(Vdiff / LSB + residual
-offset) + 128 clipped to 0 and 255, where the residual offset is zero for these parameters. Each
-case that fails is printed by name.
+the model and checks DATA and DONE against the ideal transfer of the trimmed converter,
+floor((Vdiff / LSB + residual offset) Cs / 768 Cu) + 128 clipped to 0 and 255, with the offset
+left by the trim code and the model's Cs. Each case that fails is printed by name.
 
 | Cases | Count | Checks |
 |---|---:|---|
@@ -336,8 +336,10 @@ models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), in which every flop powers up unknown. 
 output bits in reset with CLK low and high, and after releases with CLK low and high, and counts
 every X or Z.
 
-In the run `signoff sim signoff/vetsar.toml logic --corner tt_1v80_27C` (model and gate netlist,
-logic of this commit), all 4240 cases passed and no output was unknown. Of the 91 late rises, 62
+In the idle CI run of commit b217a0f (model and gate netlist), all 4240 cases passed and no
+output was unknown. The converter model at tt_1v80_27C gave Cs of 768.0 units with the sampled
+gain, an offset of -0.039 LSB and a trim step of 0.219 LSB in the behavioural model's terms, and
+the production trim on the model held TRIM = 15. Of the 91 late rises, 62
 left the old word and 29 loaded the new one, and the narrowest DONE was 2.14 ns. A power-up
 state made at most 8 comparator clocks. With the planted fault (`tests/faults/capture_edge.patch`,
 the capture driver a buffer, so the registers capture at the rise of READY_N) 4238 cases failed.
