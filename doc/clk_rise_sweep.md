@@ -1,117 +1,113 @@
 # CLK rise near the end of a conversion
 
-Made by `make clk_rise_sweep` on the schematic (transistors with estimated wire loads, logic as kit cells) at commit 4cd6f9b. DATA holds 200 when CLK falls to convert the centre of code 77, and CLK rises again at the time in the first column, taken at mid-supply and counted from the DONE rise of the same conversion left to finish. DATA is read at the end of each run, and a DONE pulse is measured at mid-supply. The sweep steps by 0.1 ns from 0.3 ns before the last comparator clock to 1.2 ns after DONE.
+Made by `make clk_rise_sweep` on the schematic (transistors with estimated wire loads, logic as kit cells) at commit 49dd747. DATA holds 200 when CLK falls to convert the centre of code 77, and CLK rises again at the time in the first column, taken at mid-supply and counted from the DONE rise of the same conversion left to finish. DATA is read at the end of each run, and a DONE pulse is measured at mid-supply. The sweep steps by 0.1 ns from 0.3 ns before the last comparator clock to 1.2 ns after DONE.
 
 ## tt_1v80_27C
 
-Left to finish, the conversion reads 77 and DONE rises 48.35 ns after the sample edge. The eighth CLKC rise comes at -3.76 ns and the eighth READY_N fall at -2.12 ns from DONE.
+Left to finish, the conversion reads 77 and DONE rises 47.47 ns after the sample edge. The eighth CLKC rise comes at -3.54 ns and the eighth READY_N fall at -2.12 ns from DONE.
 
-Every one of the 54 points reads the old or the new word, and every DONE is at least 1.0 ns wide and comes with the new word.
+Every one of the 51 points reads the old or the new word, and every DONE is at least 1.0 ns wide and comes with the new word.
 
 | CLK rise from DONE (ns) | DATA after | DONE width (ns) |
 |---|---|---|
-| -4.16 | 200 (old) | none |
-| -4.06 | 200 (old) | none |
-| -3.96 | 200 (old) | none |
-| -3.86 | 200 (old) | none |
-| -3.76 | 200 (old) | none |
-| -3.66 | 200 (old) | none |
-| -3.56 | 200 (old) | none |
-| -3.46 | 200 (old) | none |
-| -3.36 | 200 (old) | none |
-| -3.26 | 200 (old) | none |
-| -3.17 | 200 (old) | none |
-| -3.07 | 200 (old) | none |
-| -2.97 | 200 (old) | none |
-| -2.87 | 200 (old) | none |
-| -2.77 | 200 (old) | none |
-| -2.66 | 200 (old) | none |
-| -2.56 | 200 (old) | none |
-| -2.46 | 200 (old) | none |
-| -2.36 | 200 (old) | none |
-| -2.26 | 200 (old) | none |
-| -2.16 | 200 (old) | none |
-| -2.06 | 200 (old) | none |
-| -1.96 | 200 (old) | none |
-| -1.86 | 200 (old) | none |
-| -1.76 | 200 (old) | none |
-| -1.66 | 77 (new) | 1.75 |
-| -1.56 | 77 (new) | 1.76 |
-| -1.46 | 77 (new) | 1.76 |
-| -1.36 | 77 (new) | 1.76 |
-| -1.26 | 77 (new) | 1.76 |
-| -1.16 | 77 (new) | 1.76 |
-| -1.06 | 77 (new) | 1.76 |
-| -0.96 | 77 (new) | 1.76 |
-| -0.86 | 77 (new) | 1.76 |
-| -0.76 | 77 (new) | 1.76 |
-| -0.66 | 77 (new) | 1.75 |
-| -0.56 | 77 (new) | 1.77 |
-| -0.46 | 77 (new) | 1.75 |
-| -0.36 | 77 (new) | 1.77 |
-| -0.26 | 77 (new) | 1.76 |
-| -0.16 | 77 (new) | 1.75 |
-| -0.06 | 77 (new) | 1.75 |
-| +0.04 | 77 (new) | 1.76 |
-| +0.14 | 77 (new) | 1.76 |
-| +0.24 | 77 (new) | 1.76 |
-| +0.34 | 77 (new) | 1.77 |
-| +0.44 | 77 (new) | 1.81 |
-| +0.54 | 77 (new) | 1.91 |
-| +0.64 | 77 (new) | 2.01 |
-| +0.74 | 77 (new) | 2.11 |
-| +0.84 | 77 (new) | 2.21 |
-| +0.94 | 77 (new) | 2.31 |
-| +1.04 | 77 (new) | 2.41 |
-| +1.14 | 77 (new) | 2.51 |
+| -3.95 | 200 (old) | none |
+| -3.85 | 200 (old) | none |
+| -3.75 | 200 (old) | none |
+| -3.65 | 200 (old) | none |
+| -3.55 | 200 (old) | none |
+| -3.45 | 200 (old) | none |
+| -3.35 | 200 (old) | none |
+| -3.25 | 200 (old) | none |
+| -3.15 | 200 (old) | none |
+| -3.05 | 200 (old) | none |
+| -2.95 | 200 (old) | none |
+| -2.85 | 200 (old) | none |
+| -2.75 | 200 (old) | none |
+| -2.65 | 200 (old) | none |
+| -2.55 | 200 (old) | none |
+| -2.45 | 200 (old) | none |
+| -2.35 | 200 (old) | none |
+| -2.25 | 200 (old) | none |
+| -2.15 | 200 (old) | none |
+| -2.05 | 200 (old) | none |
+| -1.95 | 200 (old) | none |
+| -1.85 | 200 (old) | none |
+| -1.75 | 200 (old) | none |
+| -1.65 | 77 (new) | 1.75 |
+| -1.55 | 77 (new) | 1.75 |
+| -1.45 | 77 (new) | 1.76 |
+| -1.35 | 77 (new) | 1.78 |
+| -1.25 | 77 (new) | 1.78 |
+| -1.15 | 77 (new) | 1.78 |
+| -1.05 | 77 (new) | 1.77 |
+| -0.95 | 77 (new) | 1.78 |
+| -0.85 | 77 (new) | 1.77 |
+| -0.75 | 77 (new) | 1.77 |
+| -0.65 | 77 (new) | 1.78 |
+| -0.55 | 77 (new) | 1.77 |
+| -0.45 | 77 (new) | 1.77 |
+| -0.35 | 77 (new) | 1.77 |
+| -0.25 | 77 (new) | 1.76 |
+| -0.15 | 77 (new) | 1.75 |
+| -0.05 | 77 (new) | 1.76 |
+| +0.05 | 77 (new) | 1.76 |
+| +0.15 | 77 (new) | 1.77 |
+| +0.25 | 77 (new) | 1.77 |
+| +0.35 | 77 (new) | 1.77 |
+| +0.45 | 77 (new) | 1.82 |
+| +0.55 | 77 (new) | 1.92 |
+| +0.65 | 77 (new) | 2.03 |
+| +0.75 | 77 (new) | 2.12 |
+| +0.85 | 77 (new) | 2.22 |
+| +0.95 | 77 (new) | 2.32 |
+| +1.05 | 77 (new) | 2.42 |
 
 ## ff_1v98_m20C
 
-Left to finish, the conversion reads 77 and DONE rises 32.25 ns after the sample edge. The eighth CLKC rise comes at -2.59 ns and the eighth READY_N fall at -1.44 ns from DONE.
+Left to finish, the conversion reads 77 and DONE rises 32.49 ns after the sample edge. The eighth CLKC rise comes at -2.46 ns and the eighth READY_N fall at -1.46 ns from DONE.
 
-Every one of the 42 points reads the old or the new word, and every DONE is at least 1.0 ns wide and comes with the new word.
+Every one of the 41 points reads the old or the new word, and every DONE is at least 1.0 ns wide and comes with the new word.
 
 | CLK rise from DONE (ns) | DATA after | DONE width (ns) |
 |---|---|---|
-| -3.01 | 200 (old) | none |
-| -2.91 | 200 (old) | none |
-| -2.81 | 200 (old) | none |
-| -2.71 | 200 (old) | none |
-| -2.60 | 200 (old) | none |
-| -2.50 | 200 (old) | none |
-| -2.40 | 200 (old) | none |
-| -2.30 | 200 (old) | none |
-| -2.20 | 200 (old) | none |
-| -2.11 | 200 (old) | none |
-| -2.01 | 200 (old) | none |
-| -1.90 | 200 (old) | none |
-| -1.81 | 200 (old) | none |
-| -1.71 | 200 (old) | none |
-| -1.61 | 200 (old) | none |
-| -1.50 | 200 (old) | none |
-| -1.40 | 200 (old) | none |
-| -1.30 | 200 (old) | none |
-| -1.20 | 200 (old) | none |
-| -1.10 | 77 (new) | 1.17 |
-| -1.00 | 77 (new) | 1.17 |
-| -0.90 | 77 (new) | 1.17 |
-| -0.80 | 77 (new) | 1.17 |
-| -0.70 | 77 (new) | 1.17 |
-| -0.60 | 77 (new) | 1.17 |
-| -0.50 | 77 (new) | 1.17 |
-| -0.40 | 77 (new) | 1.17 |
-| -0.30 | 77 (new) | 1.17 |
-| -0.20 | 77 (new) | 1.16 |
-| -0.10 | 77 (new) | 1.17 |
-| -0.00 | 77 (new) | 1.16 |
-| +0.10 | 77 (new) | 1.16 |
-| +0.20 | 77 (new) | 1.17 |
-| +0.30 | 77 (new) | 1.21 |
-| +0.40 | 77 (new) | 1.31 |
-| +0.50 | 77 (new) | 1.41 |
-| +0.60 | 77 (new) | 1.51 |
-| +0.70 | 77 (new) | 1.60 |
-| +0.80 | 77 (new) | 1.71 |
-| +0.90 | 77 (new) | 1.80 |
-| +0.99 | 77 (new) | 1.90 |
-| +1.09 | 77 (new) | 2.00 |
+| -2.88 | 200 (old) | none |
+| -2.78 | 200 (old) | none |
+| -2.68 | 200 (old) | none |
+| -2.58 | 200 (old) | none |
+| -2.48 | 200 (old) | none |
+| -2.38 | 200 (old) | none |
+| -2.28 | 200 (old) | none |
+| -2.18 | 200 (old) | none |
+| -2.08 | 200 (old) | none |
+| -1.98 | 200 (old) | none |
+| -1.88 | 200 (old) | none |
+| -1.78 | 200 (old) | none |
+| -1.68 | 200 (old) | none |
+| -1.58 | 200 (old) | none |
+| -1.48 | 200 (old) | none |
+| -1.38 | 200 (old) | none |
+| -1.28 | 200 (old) | none |
+| -1.18 | 77 (new) | 1.18 |
+| -1.08 | 77 (new) | 1.18 |
+| -0.98 | 77 (new) | 1.19 |
+| -0.88 | 77 (new) | 1.19 |
+| -0.78 | 77 (new) | 1.17 |
+| -0.68 | 77 (new) | 1.18 |
+| -0.58 | 77 (new) | 1.18 |
+| -0.48 | 77 (new) | 1.19 |
+| -0.38 | 77 (new) | 1.19 |
+| -0.28 | 77 (new) | 1.16 |
+| -0.18 | 77 (new) | 1.19 |
+| -0.08 | 77 (new) | 1.17 |
+| +0.02 | 77 (new) | 1.16 |
+| +0.12 | 77 (new) | 1.18 |
+| +0.22 | 77 (new) | 1.18 |
+| +0.32 | 77 (new) | 1.25 |
+| +0.42 | 77 (new) | 1.34 |
+| +0.52 | 77 (new) | 1.45 |
+| +0.62 | 77 (new) | 1.53 |
+| +0.72 | 77 (new) | 1.63 |
+| +0.82 | 77 (new) | 1.73 |
+| +0.92 | 77 (new) | 1.83 |
+| +1.02 | 77 (new) | 1.93 |
+| +1.12 | 77 (new) | 2.03 |
