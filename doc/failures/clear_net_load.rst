@@ -23,5 +23,5 @@ Fix. The clear is now the output of a hand-placed buf_4 (``clear_driver``), whic
 like the other hand-placed cells. The flow bench then reports no violation at either corner, with
 setup and hold slack unchanged (0.499 ns and 0.291 ns slow, 0.244 ns and 0.065 ns fast). The
 buffer delays the clear's release at the sample edge by one gate, so the converter, reset and
-trimmed benches were run again in CI on this netlist, and `make crossings` and the CLK-rise sweep
+trimmed benches were run again in CI on this netlist, and ``make crossings`` and the CLK-rise sweep
 were made again on it.
