@@ -248,8 +248,9 @@ are 3,856 um² together, from the GDS bounding boxes that signoff reads (CI, drc
 
 The DAC arrays, switches, drivers, DAC-ready delay and logic are not drawn, so the area of the
 whole macro is not yet known. The DAC arrays hold 1,500 MIM units of 1.5 um x 1.5 um (2 x 750),
-which at the kit's 0.84 um spacing between MIM plates need at least 1,500 x (1.5 + 0.84)² =
-8,200 um² (an estimate, not a layout). The logic is 94 cells of sky130_fd_sc_hd, 1,105 um² of cells, which the flow
+which at the kit's 0.84 um spacing between MIM plates (capm.2a) need at least 1,500 x
+(1.5 + 0.84)² = 8,200 um², and more where the bottom plates of different bits must stand 1.2 um
+apart (capm.2b). This is an estimate, not a layout. The logic is 94 cells of sky130_fd_sc_hd, 1,105 um² of cells, which the flow
 bench places at 30 % utilisation in a block of 3,929 um² (own run of the flow bench at commit 24bb7f2).
 
 ![comparator core layout](core_layout.png)
