@@ -19,6 +19,20 @@ CYCLES = 8167
 LEVEL_DBFS = -0.5
 
 
+def records(die, held, noise):
+    """(codes of the long record, ramp inputs, codes of the ramp) of a trimmed die, noise on, drawn
+    in that order from noise."""
+    lsb = die.parameters.lsb
+
+    # long spectrum near Nyquist
+    tone = linearity.sine(RECORD, CYCLES, 10 ** (LEVEL_DBFS / 20) * 128 * lsb)
+    record = die.convert(tone, held, noise)
+
+    # histogram ramp
+    inputs = linearity.ramp(lsb)
+    return record, inputs, die.convert(inputs, held, noise)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     parameters, figures = blocks.parameters(folder)
@@ -48,13 +62,9 @@ def main():
     print(f"production trim at {typical.corner} on the model (offset {typical.offset_lsb:+.3f} LSB at "
           f"TRIM={typical.trim_reference}, trim gain {typical.trim_gain_lsb:+.4f} LSB a code): TRIM={held}, held")
 
-    # long spectrum near Nyquist, noise on
-    tone = linearity.sine(RECORD, CYCLES, 10 ** (LEVEL_DBFS / 20) * 128 * lsb)
-    sndr, sfdr = linearity.spectrum(die.convert(tone, held, noise), CYCLES)
-
-    # histogram ramp, noise on
-    inputs = linearity.ramp(lsb)
-    dnl, inl = linearity.histogram(die.convert(inputs, held, noise))
+    record, inputs, ramp = records(die, held, noise)
+    sndr, sfdr = linearity.spectrum(record, CYCLES)
+    dnl, inl = linearity.histogram(ramp)
 
     # every code centre, noise on, against the ideal transfer
     centres = (np.arange(256) - 128 + 0.5) * lsb

@@ -13,9 +13,6 @@ from vetsar.converter import (MSB_PROBES, Conversion, columns, corner_setup, msb
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
 TYPICAL_VDD = 1.8
 
-# a higher TRIM code raises the output code with the inputs shorted
-TRIM_RAISES_CODE = True
-
 
 def typical_header(folder):
     """tt, 1.8 V, 27 C with the same mismatch seed as this run, for the production trim."""
@@ -44,7 +41,7 @@ def main():
         steps.append((code, high))
         return trim.MID_CODE if high else trim.MID_CODE - 1
 
-    held = trim.search(convert_typical, votes=1, raises_code=TRIM_RAISES_CODE)
+    held = trim.search(convert_typical, votes=1, raises_code=offset.TRIM_RAISES_CODE)
     for code, high in steps:
         print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
 

@@ -40,10 +40,7 @@ def main(folder, output):
     die = model.Converter(parameters, die=bench.DIE_SEED)
     noise = np.random.default_rng(bench.NOISE_SEED)
     trim.on_model(die, noise)
-    tone = linearity.sine(bench.RECORD, bench.CYCLES, 10 ** (bench.LEVEL_DBFS / 20) * 128 * lsb)
-    record = die.convert(tone, held, noise)
-    inputs = linearity.ramp(lsb)
-    ramp = die.convert(inputs, held, noise)
+    record, inputs, ramp = bench.records(die, held, noise)
     dnl, inl = linearity.histogram(ramp)
     sndr, sfdr = linearity.spectrum(record, bench.CYCLES)
 

@@ -7,7 +7,6 @@ of its own, each held at VDD by a zero-volt source, so the average current of ea
 block's share. The copy and the deck are written into build/power_blocks and never committed.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -16,11 +15,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import measure, ngspice  # noqa: E402
+from vetsar.blocks import KIT_CELLS, LIBRARY, ROOT  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-LIBRARY = KIT / "libs.tech/combined/sky130.lib.spice"
-KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD = 1.8
 DRAWN = ("vetsar_cmp", "vetsar_trim", "vetsar_ready")
 
