@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks plots test clean
 
-all: netlists layout dac logic
+all: netlists layout extract dac logic
 
 netlists: $(NETLISTS)
 
@@ -36,7 +36,7 @@ $(LAYOUTS) &: scripts/layout.tcl
 layout-image: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/render_layout.py doc/core_layout.png $(LAYOUTS)
 
-# C-only netlists of the drawn core for integrators, into build/extract
+# C-only netlists of the drawn core, into build/extract: for integrators, and as the top-plate load of the dac bench
 extract: $(LAYOUTS)
 	@mkdir -p build/extract
 	rm -f $(DRAWN:%=build/extract/%.spice)

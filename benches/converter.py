@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import blocks, measure, model  # noqa: E402
+from vetsar import blocks, measure, model, ngspice  # noqa: E402
 from vetsar.converter import Conversion, corner_setup, simulate  # noqa: E402
 
 # 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
@@ -20,7 +20,7 @@ COMMON_MODE_SHIFTS = [-0.1, 0.1]
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
-    jobs = int(os.environ.get("VETSAR_JOBS", "4"))
+    jobs = ngspice.workers()
     conversions = [Conversion(f"code{code:03d}", measure.code_centre(code, vdd), shift) for code in CODES]
     conversions += [Conversion(f"code{code:03d}_cm{'low' if offset < 0 else 'high'}", measure.code_centre(code, vdd), shift + offset)
                     for offset in COMMON_MODE_SHIFTS for code in COMMON_MODE_CODES]

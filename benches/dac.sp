@@ -3,6 +3,12 @@
 .include spice/vetsar_dac_array.spice
 .include spice/vetsar_core.spice
 
+* the comparator core's own configuration signs off its layout, so its c-only extraction from the
+* build stands in here as the top-plate load
+.include build/extract/vetsar_cmp.spice
+.include build/extract/vetsar_trim.spice
+.include build/extract/vetsar_ready.spice
+
 .param lsb={vdd/384}
 .param half={vdd/2}
 

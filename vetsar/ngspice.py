@@ -19,6 +19,19 @@ def environment():
     return dict(os.environ, OPENBLAS_NUM_THREADS="1")
 
 
+def workers(default=4):
+    """Parallel ngspice runs for one bench: VETSAR_JOBS or the default, never more than the cores
+    this process may run on, because signoff follows the CPU affinity and so must the bench."""
+    text = os.environ.get("VETSAR_JOBS") or str(default)
+    try:
+        wanted = int(text)
+    except ValueError:
+        raise SimulationError(f"VETSAR_JOBS={text!r} is not a whole number") from None
+    if wanted < 1:
+        raise SimulationError(f"VETSAR_JOBS={wanted} asks for no worker")
+    return min(wanted, len(os.sched_getaffinity(0)))
+
+
 def run(deck, timeout_minutes=20):
     """Run a deck in its own folder; return the log text. Any error line or a bad exit raises."""
     deck = Path(deck)
