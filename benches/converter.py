@@ -2,19 +2,23 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import blocks, measure, model, ngspice  # noqa: E402
-from vetsar.converter import Conversion, corner_setup, simulate  # noqa: E402
+from vetsar.converter import Conversion, corner_setup, simulate, transition  # noqa: E402
 
 # 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
 CODES = [8 + 16 * step for step in range(16)]
 
-# conversion time also at the common-mode extremes, where the input pair is slowest
-COMMON_MODE_CODES = [8, 127, 248]
+# conversion time also at the common-mode extremes, where the input pair is slowest, at both ends
+# of the range and 1 uV above the 127 to 128 transition that the transistors show there, where the
+# first decision is the slowest one the converter makes
+COMMON_MODE_CODES = [8, 248]
 COMMON_MODE_SHIFTS = [-0.1, 0.1]
+ABOVE_TRANSITION_V = 1e-6
 
 
 def main():
@@ -27,6 +31,18 @@ def main():
     setup, library = corner_setup()
     print(f"register setup {setup:.4f} ns, from {library}")
     parameters, _ = blocks.parameters(os.environ["SIGNOFF_DIR"])
+
+    # each common mode's transition, the two searches side by side
+    includes = ngspice.header_lines()
+    names = {offset: f"transition_cm{'low' if offset < 0 else 'high'}" for offset in COMMON_MODE_SHIFTS}
+    with ThreadPoolExecutor(max_workers=min(jobs, len(COMMON_MODE_SHIFTS))) as pool:
+        found = dict(zip(COMMON_MODE_SHIFTS, pool.map(
+            lambda offset: transition(f"{names[offset]}_step", shift + offset, vdd, os.environ["SIGNOFF_DIR"], includes),
+            COMMON_MODE_SHIFTS)))
+    for offset, (vdiff, steps) in found.items():
+        print(f"{names[offset]}: 127 to 128 at {vdiff * 1e6:+.1f} uV, first decisions at "
+              + ", ".join(f"{level * 1e6:+.1f} uV {'high' if high else 'low'}" for level, high in steps))
+        conversions.append(Conversion(f"{names[offset]}", vdiff + ABOVE_TRANSITION_V, shift + offset))
     done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs, setup)
 
     print(f"{'run':<16} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
@@ -46,6 +62,10 @@ def main():
     gaps = [c.done_after_data_ns for c in done]
     print(f"done_after_data_ns = {min(gaps):.4f}" if not any(map(math.isnan, gaps)) else "done_after_data_ns = nan")
     print(f"slowest_run_s = {max(c.run_seconds for c in done):.1f}")
+    costly = max(done, key=lambda c: c.iterations)
+    print(f"costliest run: {costly.name}, {costly.conversion_ns:.1f} ns")
+    print(f"conversion_timepoints = {costly.timepoints}")
+    print(f"conversion_iterations = {costly.iterations}")
 
     # the model on the same 16 levels, noise and kT/C off because the transient is noiseless
     levels = done[:len(CODES)]

@@ -45,7 +45,9 @@ xdacn TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 VSS vetsar_dac_array
 xcore TOPP TOPN CLKC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN READY_N VDD VSS vetsar_core
 
 * outn dummy load
-* OUTN drives only this dummy, so it carries the same gate load as OUTP in the register
+* OUTN drives only this inverter, about 4.5 fF of gate against the 20 fF that OUTP drives in the
+* register, so the latch is loaded unequally and its offset carries that; the offset bench loads both
+* outputs as here
 xoutnload OUTN VSS VSS VDD VDD outn_dummy sky130_fd_sc_hd__inv_2
 
 * wire estimates

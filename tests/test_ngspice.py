@@ -25,3 +25,15 @@ def test_workers_refuse_a_garbled_count(monkeypatch, asked):
     monkeypatch.setenv("VETSAR_JOBS", asked)
     with pytest.raises(ngspice.SimulationError):
         ngspice.workers()
+
+
+def test_transient_cost_reads_both_counts():
+    log = "Initial Transient Solution\n\nTransient iterations = 9120\nTransient timepoints = 2204\n"
+    assert ngspice.transient_cost(log) == (2204, 9120)
+
+
+@pytest.mark.parametrize("log", ["Transient iterations = 9120\n", "Transient timepoints = x\nTransient iterations = 3\n",
+                                 "Transient timepoints = 1\nTransient timepoints = 2\nTransient iterations = 3\n", ""])
+def test_transient_cost_missing_or_garbled_fails(log):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.transient_cost(log)

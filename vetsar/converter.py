@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vetsar import liberty, measure, ngspice
+from vetsar import liberty, measure, ngspice, offset
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -110,6 +110,8 @@ class Conversion:
     done_after_data_ns: float = None
     largest_step_ns: float = None
     run_seconds: float = None
+    timepoints: int = None
+    iterations: int = None
 
 
 def probes():
@@ -232,6 +234,38 @@ def msb(table, vdd):
     if 0.1 * vdd < level < 0.9 * vdd:
         raise measure.MeasureError(f"DACP7 at {level:.3f} V, no clean MSB")
     return level > 0.5 * vdd
+
+
+# transition search: bisected to 1 uV, bracketed from the ideal transition in quarter-LSB steps
+TRANSITION_RESOLUTION_V = 1e-6
+TRANSITION_FIRST_STEP_LSB = 0.25
+TRANSITION_SPAN_LSB = 4.0
+
+
+def transition(name, vcm_shift, vdd, folder, includes, trim=16):
+    """(vdiff, steps): the differential input at which the first decision turns from 127 and below
+    to 128 and above, to within TRANSITION_RESOLUTION_V, and the [(vdiff, high)] of every run.
+
+    Each run stops once the MSB is captured. Within about 1 uV of its trip point a noiseless
+    transient decides from numerical error, so the search ends there and the answer stands for the
+    transition, not for a decision time.
+    """
+    steps = []
+
+    def decide(vdiff):
+        conversion = Conversion(f"{name}{len(steps):02d}", vdiff, vcm_shift, trim)
+        place = Path(folder) / conversion.name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "deck.sp").write_text(msb_deck(conversion, vdd, includes))
+        ngspice.run(place / "deck.sp")
+        high = msb(measure.read_table(place / "wave.txt", [f"v({probe})" for probe in MSB_PROBES]), vdd)
+        steps.append((vdiff, high))
+        return high
+
+    lsb = measure.lsb(vdd)
+    found = offset.find_flip(decide, 0.0, TRANSITION_FIRST_STEP_LSB * lsb, TRANSITION_RESOLUTION_V,
+                             TRANSITION_SPAN_LSB * lsb)
+    return found, steps
 
 
 # a conversion window may take most of the 130 ns low phase: with mismatch at ss_1v62_m20C a
@@ -396,8 +430,9 @@ def simulate(conversions, vdd, folder, jobs, setup_ns):
         place.mkdir(parents=True, exist_ok=True)
         (place / "deck.sp").write_text(deck(conversion, vdd, includes))
         start = monotonic()
-        ngspice.run(place / "deck.sp")
+        log = ngspice.run(place / "deck.sp")
         conversion.run_seconds = monotonic() - start
+        conversion.timepoints, conversion.iterations = ngspice.transient_cost(log)
         return evaluate(conversion, measure.read_table(place / "wave.txt", columns()), vdd, setup_ns)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

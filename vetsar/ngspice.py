@@ -79,6 +79,17 @@ def library_section(library, section, passives=None):
     return lines
 
 
+def transient_cost(text):
+    """(time points, Newton iterations) that ngspice's rusage printed for a transient run."""
+    found = {}
+    for key, name in (("timepoints", "Transient timepoints"), ("iterations", "Transient iterations")):
+        counts = re.findall(rf"(?m)^\s*{name}\s*=\s*(\d+)\s*$", text)
+        if len(counts) != 1:
+            raise SimulationError(f"expected one '{name} = N' line, found {len(counts)}")
+        found[key] = int(counts[0])
+    return found["timepoints"], found["iterations"]
+
+
 def measures(text):
     """{name: value} of 'name = number' lines; a measure that failed is absent."""
     found = {}

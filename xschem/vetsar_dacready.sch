@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {DAC-ready delay: a replica of the DAC drivers' devices and the Di precharge, charging a MIM. It delays both edges of its input. The delay must cover DAC settling to 0.25 LSB and Di recovery with 30 % to spare, which take 2.9 ns at tt_1v80_27C, 5.0 ns at ss_1v62_m20C and 2.1 ns at ff_1v98_85C from READY_N falling; kit delay cells grow less than that from tt to ss. Margins are the converter bench's settle_margin_pct: 80 % at tt, 66 % at ss, 52 % at ff, and at least 50 % at the crossings.} -300 -360 0 0 0.25 0.25 {}
+T {DAC-ready delay: a replica of the DAC drivers' devices and the Di precharge, charging a MIM. It delays both edges of its input. The delay must cover DAC settling to 0.25 LSB and Di recovery with 30 % to spare, which take 2.9 ns at tt_1v80_27C, 5.0 ns at ss_1v62_m20C and 2.1 ns at ff_1v98_85C from READY_N falling; kit delay cells grow less than that from tt to ss. The margin is the converter bench's settle_margin_pct, whose figures at each corner and crossing are in the results.} -300 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=4.5 W=1.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=M4 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}

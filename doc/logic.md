@@ -1,0 +1,108 @@
+# Logic
+
+The SAR register, sequencer and standby control (`rtl/vetsar_sar.sv`) are synthesised once by
+`scripts/synth_logic.ys` (`make logic`). That one Yosys run writes the JSON from which
+`scripts/gates_to_spice.py` types the transistor netlist of kit cells, and the gate-level Verilog
+(`build/logic/vetsar_sar.v`) that the reset test simulates and the flow places and routes.
+
+## Behavioural model
+
+`verilog/vetsar.sv` is a Verilog model of the macro for integrators. Its ports are those of the
+macro, with INP and INN as `real` values in volts. It instantiates `rtl/vetsar_sar.sv` unchanged
+and puts behavioural analog blocks around it:
+
+| Block | Behaviour |
+|---|---|
+| sampling switch | the top plates follow INP and INN while SAMPLE is high and hold them, with the DAC code of the moment, when SAMPLE falls |
+| DAC | each top plate moves by weight × VDD / Cs for every bottom plate that its driver switches, `dac_settle_ns` after DACP or DACN changes |
+| comparator | decides at the rise of CLKC from the top-plate difference plus offset plus trim step × (TRIM − 15.5), in LSB of VDD/384; OUTP or OUTN rises `decision_ns` later (longer below 0.5 LSB of overdrive by `regeneration_ns` per e-fold), READY_N falls `ready_ns` after that, and all three return `reset_ns` after CLKC falls |
+| DAC-ready delay | SETTLE_END follows SETTLE_START after `dac_ready_ns` |
+
+The parameters are read at time zero from a text file of `name value` lines (`+vetsar_parameters=FILE`,
+default `vetsar_model.par`): vdd, cs_units, weight0 to weight7 (in units), offset_lsb,
+trim_step_lsb, decision_ns, regeneration_ns, ready_ns, reset_ns, dac_settle_ns and dac_ready_ns.
+A missing, repeated, unknown or unreadable entry stops the simulation. The kit's Verilog models of
+the cells that the rtl instantiates have no delays, so the model also takes an SDF of those cells
+(`+vetsar_sdf=FILE`). Without it DONE rises together with DATA, and the logic bench fails. Compile with Icarus:
+
+    iverilog -g2012 -gspecify -DUNIT_DELAY=#1 -s TOP your_bench.sv verilog/vetsar.sv rtl/vetsar_sar.sv \
+      $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+      $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+
+The logic bench (`benches/logic.py`) writes the parameter file and the SDF into its run folder.
+It takes the static parameters from the converter model at tt_1v80_27C, built from the same block
+simulations as the model bench (`vetsar/blocks.py`, nominal units): the bit weights and Cs with the
+sampled gain folded in, the offset and the trim step, turned into the behavioural model's sign
+convention. The production trim then runs on that model (15 conversions a step, noise on, fixed
+seed), and the bench holds the code it finds. The converter model has no timing, so the delays are
+round figures of the transistor runs: the offset bench's decision at 0.5 LSB overdrive (3.0 ns),
+ready 0.2 ns, reset 0.3 ns, DAC settling 2.0 ns and the DAC-ready delay 3.0 ns. The SDF is
+OpenSTA's, from the tt_025C_1v80 library and the gate netlist, for the cells that the rtl names at
+its top level. The bench's expected code is the ideal transfer with the trim residue and the
+model's Cs, so a random level a few microvolts from a transition is judged as the model converts
+it. With these a conversion takes at most 59.1 ns from the sample edge to DONE, against 62.7 ns
+on transistors at tt_1v80_27C.
+
+## Logic bench and reset test
+
+`benches/logic.py` is the `logic` command bench. It compiles and runs two Icarus simulations and
+prints `failures` and `unknown_outputs`. The self-checking bench (`benches/logic_tb.sv`) drives
+the model and checks DATA and DONE against the ideal transfer of the trimmed converter,
+floor((Vdiff / LSB + residual offset) Cs / 768 Cu) + 128 clipped to 0 and 255, with the offset
+left by the trim code and the model's Cs. Each case that fails is printed by name.
+
+| Cases | Count | Checks |
+|---|---:|---|
+| release_clk_low | 1 | RST_N released with CLK low after power-up: no CLKC edge in 300 ns, DONE low, DATA 0 |
+| level_00 to level_47 | 48 | ±0.62 V, the centres of codes 0, 127, 128 and 255, and 42 random levels up to ±0.65 V: DATA equals the ideal code, DONE rises within 300 ns and at least 0.5 ns after DATA, and falls within 5 ns of CLK rising |
+| abandoned, after_abandoned | 2 | CLK rises 20 ns after the sample edge: the comparator stops, DONE stays low, DATA keeps the old word; the next conversion is right |
+| reset_mid_conversion, after_reset | 2 | RST_N low 20 ns into a conversion clears DATA and DONE and stops CLKC; its release with CLK low starts nothing; the next conversion is right |
+| late_rise_-8.0ns to late_rise_+1.0ns | 91 | CLK rises in 0.1 ns steps from 8 ns before to 1 ns after the time of DONE, converting 0xAA after 0x55: DATA is wholly the old or the new word, a DONE that starts is at least 1 ns wide, and DONE never comes with the old word |
+| state_sel00_phase0_fin0_rphase0_armed0 and on | 4096 | every state of the sequencer's flops (select, phase, fin, reset seen, armed), with a random code, set with CLK low: at most 8 comparator clocks and none in the last 200 ns of 400, then a right conversion |
+
+The reset test (`benches/logic_reset_tb.sv`) simulates the gate netlist with the kit's Verilog
+models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), in which every flop powers up unknown. It reads all 29
+output bits in reset with CLK low and high, and after releases with CLK low and high, and counts
+every X or Z.
+
+In the idle CI run of commit b217a0f (model and gate netlist), all 4240 cases passed and no
+output was unknown. The converter model at tt_1v80_27C gave Cs of 768.0 units with the sampled
+gain, an offset of -0.039 LSB and a trim step of 0.219 LSB in the behavioural model's terms, and
+the production trim on the model held TRIM = 15. Of the 91 late rises, 62
+left the old word and 29 loaded the new one, and the narrowest DONE was 2.14 ns. A power-up
+state made at most 8 comparator clocks. With the planted fault (`tests/faults/capture_edge.patch`,
+the capture driver a buffer, so the registers capture at the rise of READY_N) 4238 cases failed.
+
+## Place and route
+
+`benches/flow.py` is the `flow` command bench. It runs the kit's OpenROAD flow ($FLOW_HOME,
+platform sky130hd) through routing in its run folder (`$SIGNOFF_DIR/flow`, or `build/flow`), then
+extracts the routing with OpenRCX and times it once with ss_100C_1v60 and once with ff_n40C_1v95,
+with the constraints of `scripts/flow/vetsar_sar.sdc` and a 5 % derate. The flow uses CORNERS =
+slow fast and a hold margin of 0.05 ns, and skips timing repair after the clock stage as the
+sign-off tool's notes advise.
+
+The flow places the netlist of the project's own synthesis (`SYNTH_NETLIST_FILES`) and does not
+synthesise again. Every cell and net is kept (`scripts/flow/keep_cells.tcl`), ports are not
+buffered, and no clock tree is built, because the capture, result and sample clocks run through
+the delay cells and drivers that the rtl instantiates and the self-timing margins were measured on
+exactly those paths. The routed netlist therefore holds the same 94 cells, with the same names and
+types and on nets the flow may not change, as `build/logic/vetsar_sar.spice`, which the transistor benches simulate (the
+bench compares them and prints `cells_changed`, 0 in the run below). The flow adds 46 tap cells
+and filler, which carry no logic. What differs is the wiring. The transistor benches simulate the logic's cells with no
+wiring inside the logic and only the few wire estimates of the macro's top level, while the flow
+times the extracted routing.
+
+| Figure (run `signoff sim signoff/vetsar.toml flow --corner tt_1v80_27C`) | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---:|---:|
+| setup slack, ns | 0.499 | 0.244 |
+| hold slack, ns | 0.291 | 0.065 |
+| max slew and max capacitance violations | 0 | 0 |
+| detailed routing violations | 0 | |
+
+The tightest setup path at both corners is OUTP into the code register's MSB through the mux,
+checked on the same READY_N fall that clocks it through the capture delay cell. The tightest hold
+is a code flop into a result flop, whose clock comes later through the result clock gate. The
+first run found 22 slew and capacitance violations at ss_100C_1v60, all on the sequencer clear,
+which a nor2_1 drove into 19 flop resets and the CLKC gate. The clear now has a hand-placed buf_4
+(design failure note on the sequencer clear), and the run in the table is on that netlist.
