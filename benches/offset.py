@@ -27,6 +27,13 @@ WEIGHT_RESOLUTION = 0.005
 # the logic's threshold, which at ss_1v62_m20C with the drawn wiring is still 0.4 V short of the rail
 READ_AFTER = "1n"
 
+# regeneration: overdrives above the held code's flip point, in volts
+REGENERATION_OVERDRIVES = (1e-3, 1e-4, 1e-5)
+
+# The flip is narrowed to 2 uV and no further, because a noiseless transient decides within about
+# 1 uV of its trip point from numerical error, so the decisions stop being monotonic there.
+FLIP_WIDTH = 2e-6
+
 # a 0.1 ns step moves the flip point by under 0.002 LSB against 0.01 ns, at a quarter of the time
 TRAN = "tran 0.1n 50n"
 
@@ -86,14 +93,32 @@ class Comparator:
         self.set_trim(code)
         return offset.find_flip(self.decide, guess, step, resolution, SPAN)
 
-    def decision_ns(self, vdiff_lsb):
-        self.run(vdiff_lsb)
+    def timed(self, vdiff_lsb):
+        """Decision and its time from the CLKC rise to the READY_N fall, in ns."""
+        decided = offset.decision(ngspice.measures(self.run(vdiff_lsb)), self.vdd)
         half = self.vdd / 2
         found = ngspice.measures(self.session.command(
             f"meas tran clkc_rise when v(clkc)={half} rise=1\nmeas tran ready_fall when v(ready_n)={half} fall=1"))
         if "clkc_rise" not in found or "ready_fall" not in found:
-            raise measure.MeasureError(f"no CLKC rise or READY_N fall at {vdiff_lsb:.3f} LSB")
-        return (found["ready_fall"] - found["clkc_rise"]) * 1e9
+            raise measure.MeasureError(f"no CLKC rise or READY_N fall at {vdiff_lsb:.6f} LSB")
+        return decided, (found["ready_fall"] - found["clkc_rise"]) * 1e9
+
+    def decision_ns(self, vdiff_lsb):
+        return self.timed(vdiff_lsb)[1]
+
+    def regeneration(self, code, found, resolution):
+        """Decision times at REGENERATION_OVERDRIVES above the flip of a code found to resolution."""
+        self.set_trim(code)
+        low, high = offset.narrow(self.decide, found - resolution / 2, found + resolution / 2,
+                                  FLIP_WIDTH / self.lsb)
+        flip = (low + high) / 2
+        times = []
+        for volts in REGENERATION_OVERDRIVES:
+            decided, ns = self.timed(flip + volts / self.lsb)
+            if not decided:
+                raise measure.MeasureError(f"OUTN won {volts * 1e6:g} uV above the flip at code {code}")
+            times.append(ns)
+        return flip, times
 
 
 def main():
@@ -111,7 +136,9 @@ def main():
     (folder / "corner.sp").write_text(deck(f"offset, {corner}", includes, vdd, vdd / 2 + shift))
 
     figures = {name: None for name in ("untrimmed_typical_lsb", "trimmed_typical_lsb", "untrimmed_lsb", "trim_code",
-                                       "trimmed_lsb", "trim_step_lsb", "trim_gain", "trim_range_lsb", "decision_ns")}
+                                       "trimmed_lsb", "trim_step_lsb", "trim_gain", "trim_range_lsb", "decision_ns",
+                                       "decision_1mv_ns", "decision_100uv_ns", "decision_10uv_ns",
+                                       "regeneration_tau_ns")}
     session = offset.Session(folder)
     try:
         # production trim at typical with the inputs shorted, then that die's centre offset
@@ -142,7 +169,20 @@ def main():
 
         comparator.set_trim(held)
         figures["decision_ns"] = max(comparator.decision_ns(offsets[held] + sign * OVERDRIVE) for sign in (1, -1))
+
+        # regeneration at the held code's flip, from the bracket its search left
+        single = held & (held - 1) == 0
+        flip, times = comparator.regeneration(held, offsets[held], WEIGHT_RESOLUTION if single else RESOLUTION)
+        for name, ns in zip(("decision_1mv_ns", "decision_100uv_ns", "decision_10uv_ns"), times):
+            figures[name] = ns
+        figures["regeneration_tau_ns"] = offset.regeneration_tau(REGENERATION_OVERDRIVES, times)
         print(f"decisions: {typical.decisions} at tt_1v80_27C, {comparator.decisions} at {corner}")
+        print(f"regeneration at trim code {held}, flip at {flip:+.6f} LSB to {FLIP_WIDTH * 1e6:g} uV")
+        print("overdrive (uV)   decision (ns)")
+        for volts, ns in zip(REGENERATION_OVERDRIVES, times):
+            print(f"{volts * 1e6:13g}   {ns:13.3f}")
+        steps = [offset.regeneration_tau(REGENERATION_OVERDRIVES[i:i + 2], times[i:i + 2]) for i in (0, 1)]
+        print(f"ns per e-fold: {steps[0]:.3f} from 1 mV to 100 uV, {steps[1]:.3f} from 100 uV to 10 uV")
         print("untrimmed offset: mean of trim codes 15 and 16, the centre of the range")
         print("trim code   offset (LSB)")
         for code, value in enumerate(offsets):

@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -96,6 +97,74 @@ def test_bad_settings_fail():
     decide, _ = comparator(0.0)
     with pytest.raises(ValueError):
         offset.find_flip(decide, 0.0, 0.0, 0.02, 64)
+
+
+def test_narrowing_keeps_the_flip_inside_a_bracket_of_the_width():
+    decide, calls = comparator(0.0691234)
+    low, high = offset.narrow(decide, 0.06, 0.08, 0.0004)
+    assert low < 0.0691234 < high and high - low <= 0.0004
+    assert len(calls) == 6
+
+
+@pytest.mark.parametrize("low, high, width", [(0.08, 0.06, 0.001), (0.06, 0.06, 0.001), (0.06, 0.08, 0.0)])
+def test_narrowing_a_bad_bracket_fails(low, high, width):
+    decide, _ = comparator(0.07)
+    with pytest.raises(ValueError):
+        offset.narrow(decide, low, high, width)
+
+
+# regeneration time constant
+
+OVERDRIVES = [1e-3, 1e-4, 1e-5]
+
+
+def latch(t0, tau, overdrives, v0=1e-3):
+    return [t0 + tau * math.log(v0 / volts) for volts in overdrives]
+
+
+@pytest.mark.parametrize("tau", [0.23, 1.55, 3.1])
+def test_tau_is_the_slope_against_log_overdrive(tau):
+    assert offset.regeneration_tau(OVERDRIVES, latch(4.2, tau, OVERDRIVES)) == pytest.approx(tau, rel=1e-9)
+
+
+def test_tau_is_the_least_squares_slope():
+    # 1.0 then 2.0 ns per e-fold: the fit's slope is their mean
+    times = [3.0, 3.0 + math.log(10), 3.0 + 3 * math.log(10)]
+    assert offset.regeneration_tau(OVERDRIVES, times) == pytest.approx(1.5)
+
+
+def test_tau_does_not_depend_on_the_order_of_the_points():
+    times = latch(2.6, 0.8, OVERDRIVES)
+    order = [2, 0, 1]
+    assert offset.regeneration_tau([OVERDRIVES[i] for i in order], [times[i] for i in order]) == pytest.approx(0.8)
+
+
+def test_times_paired_with_the_wrong_overdrives_fail():
+    # the 10 uV decision reported as the 1 mV one: time falls as the overdrive shrinks
+    with pytest.raises(measure.MeasureError):
+        offset.regeneration_tau(OVERDRIVES, latch(4.2, 1.5, OVERDRIVES[::-1]))
+
+
+def test_a_non_monotonic_point_fails():
+    with pytest.raises(measure.MeasureError):
+        offset.regeneration_tau(OVERDRIVES, [3.1, 3.6, 3.5])
+
+
+@pytest.mark.parametrize("overdrives, times", [
+    (OVERDRIVES, [3.1, float("nan"), 4.2]),
+    (OVERDRIVES, [3.1, None, 4.2]),
+    (OVERDRIVES, [3.1, "4.2 ns", 5.0]),
+    ([1e-3, -1e-4, 1e-5], [3.1, 3.6, 4.2]),
+    ([1e-3, 0.0, 1e-5], [3.1, 3.6, 4.2]),
+    ([1e-3, 1e-4, 1e-4], [3.1, 3.6, 4.2]),
+    (OVERDRIVES, [3.1, 3.6]),
+    ([1e-3], [3.1]),
+    ([], []),
+    (OVERDRIVES, [-3.1, -2.6, -2.1]),
+])
+def test_garbled_regeneration_input_fails(overdrives, times):
+    with pytest.raises(measure.MeasureError):
+        offset.regeneration_tau(overdrives, times)
 
 
 # sweep of the trim codes

@@ -83,6 +83,45 @@ def _search(decide, guess, step, resolution, span):
     return (low + high) / 2
 
 
+def narrow(decide, low, high, width):
+    """Bisect a bracket whose low end decides False and high end True until it is at most width wide."""
+    if not low < high or width <= 0:
+        raise ValueError("need low below high and a positive width")
+    while high - low > width:
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def regeneration_tau(overdrives, times):
+    """Regeneration time constant from decision times at overdrives above the flip point.
+
+    A latch decides in T = T0 + tau ln(V0 / overdrive), so tau is the least-squares slope of T
+    against ln(1 / overdrive). Overdrives must be positive and distinct, and T must grow as the
+    overdrive shrinks.
+    """
+    try:
+        overdrives = np.asarray(overdrives, dtype=float)
+        times = np.asarray(times, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("overdrives and decision times must be numbers") from None
+    if overdrives.ndim != 1 or overdrives.shape != times.shape or overdrives.size < 2:
+        raise measure.MeasureError(f"need two or more pairs of overdrive and time, got {overdrives.size} and {times.size}")
+    if not (np.all(np.isfinite(overdrives)) and np.all(np.isfinite(times))):
+        raise measure.MeasureError("an overdrive or decision time is not a number")
+    if np.any(overdrives <= 0) or np.any(times <= 0):
+        raise measure.MeasureError("overdrives and decision times must be positive")
+    if np.unique(overdrives).size != overdrives.size:
+        raise measure.MeasureError("overdrives must be distinct")
+    order = np.argsort(-overdrives)
+    if np.any(np.diff(times[order]) <= 0):
+        raise measure.MeasureError("a smaller overdrive did not take longer to decide")
+    return float(np.polyfit(-np.log(overdrives), times, 1)[0])
+
+
 def predicted(offsets, code):
     """Offset expected at a trim code from the offsets of every code below it, or None for code 1.
 
