@@ -25,10 +25,13 @@ TRIM_SEED = 3
 
 # The converter model has no timing, so the behavioural model's delays are round figures of the
 # transistor runs at tt_1v80_27C: the offset bench's decision at 0.5 LSB overdrive, and the
-# ready, reset, DAC settling and DAC-ready times of the converter bench.
+# ready, reset, DAC settling and DAC-ready times of the converter bench. The regeneration constant
+# is the slowest corner's instead, regeneration_tau_ns of the offset bench at ss_1v62_m20C on the
+# extracted core (nominal devices), because it alone sets how long a decision near a transition
+# can take.
 DELAYS = {
     "decision_ns": 3.0,
-    "regeneration_ns": 0.2,
+    "regeneration_ns": 1.55,
     "ready_ns": 0.2,
     "reset_ns": 0.3,
     "dac_settle_ns": 2.0,
