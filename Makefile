@@ -74,6 +74,12 @@ clk_rise_sweep: setup all
 crossings: setup all
 	$(PYTHON) scripts/crossings.py
 
+# the offset_trimmed samples trimmed at VDD/2 and read at VDD/2 -+ 0.1 V at every corner, two
+# runs at a time; writes doc/offset_common_mode.md
+.PHONY: offset_common_mode
+offset_common_mode: setup all
+	$(PYTHON) scripts/offset_common_mode.py
+
 # supply power of each block at 2 MS/s, tt_1v80_27C, core extracted; prints a table
 power_blocks: setup all extract
 	$(PYTHON) scripts/power_blocks.py

@@ -133,7 +133,8 @@ def main():
     typical_includes = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     (folder / "typical.sp").write_text(
         deck("offset, production trim at tt_1v80_27C", typical_includes, TYPICAL_VDD, TYPICAL_VDD / 2))
-    (folder / "corner.sp").write_text(deck(f"offset, {corner}", includes, vdd, vdd / 2 + shift))
+    (folder / "corner.sp").write_text(
+        deck(f"offset, {corner}, common mode {vdd / 2 + shift:.3f} V", includes, vdd, vdd / 2 + shift))
 
     figures = {name: None for name in ("untrimmed_typical_lsb", "trimmed_typical_lsb", "untrimmed_lsb", "trim_code",
                                        "trimmed_lsb", "trim_step_lsb", "trim_gain", "trim_range_lsb", "decision_ns",

@@ -369,3 +369,43 @@ def test_session_runs_and_reports_faults(tmp_path):
             session.command("quit")
     finally:
         session.close()
+
+
+# offset at the common-mode extremes
+
+VALUES = (CASES / "offset_common_mode_values.csv").read_text()
+WHERE = (["tt_1v80_27C", "ss_1v62_m20C"], [-0.1, 0.1])
+
+
+def test_extremes_of_each_corner_and_common_mode():
+    # the trim_step rows in the same table would raise the highest at tt_1v80_27C, -0.1 V
+    found = offset.common_mode_extremes(VALUES, "offset_trimmed", 3, *WHERE)
+    assert found == {
+        ("tt_1v80_27C", -0.1): (-0.412, 0.1524),
+        ("tt_1v80_27C", 0.1): (0.0113, 0.931),
+        ("ss_1v62_m20C", -0.1): (-1.602, 0.3),
+        ("ss_1v62_m20C", 0.1): (-0.05, 0.2),
+    }
+
+
+def test_extremes_do_not_depend_on_the_order_of_the_runs():
+    header, *records = VALUES.splitlines()
+    reordered = "\n".join([header, *reversed(records)]) + "\n"
+    assert (offset.common_mode_extremes(reordered, "offset_trimmed", 3, *WHERE)
+            == offset.common_mode_extremes(VALUES, "offset_trimmed", 3, *WHERE))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("ss_1v62_m20C vcm_shift=0.1 sample 2,0.1000", "ss_1v62_m20C vcm_shift=0.1 sample 2,nan"),
+    lambda text: text.replace("ss_1v62_m20C vcm_shift=0.1 sample 2,0.1000", "ss_1v62_m20C vcm_shift=0.1 sample 2,low"),
+    lambda text: text.replace("offset_trimmed,ss_1v62_m20C vcm_shift=0.1 sample 2,0.1000,LSB,layout\n", ""),
+    lambda text: text.replace("sample 3,-0.0500", "sample 2,-0.0500"),
+    lambda text: text.replace("ss_1v62_m20C vcm_shift=0.1 sample 3", "ss_1v62_m20C sample 3"),
+    lambda text: text.replace("tt_1v80_27C vcm_shift=0.1 sample 3", "tt_1v80_27C vcm_shift=0.2 sample 3"),
+    lambda text: text + "offset_trimmed,tt_1v80_27C vcm_shift=0.1 sample 4,0.1,LSB,layout\n",
+    lambda text: text.replace("row,where,value", "row,place,value"),
+    lambda text: "",
+])
+def test_garbled_or_missing_values_fail(edit):
+    with pytest.raises(measure.MeasureError):
+        offset.common_mode_extremes(edit(VALUES), "offset_trimmed", 3, *WHERE)

@@ -4,6 +4,8 @@ Offset is the differential input INP - INN, in LSB, at which the decision flips:
 any input above it. A positive offset means INP must exceed INN by that much before OUTP rises.
 """
 
+import csv
+import io
 import math
 import re
 import subprocess
@@ -305,3 +307,41 @@ class Session:
 
 def figure_text(value):
     return "nan" if value is None or not math.isfinite(value) else f"{value:.4f}"
+
+
+COMMON_MODE_RUN = re.compile(r"^(\S+) vcm_shift=([-+]?[\d.]+) sample (\d+)$")
+
+
+def common_mode_extremes(values_csv, row, samples, corners, shifts):
+    """Lowest and highest value of a row at each corner and common-mode shift, from signoff's values.csv.
+
+    Every corner, shift and sample 1 to samples must appear exactly once with a finite value.
+    Returns {(corner, shift): (lowest, highest)}.
+    """
+    found = {}
+    try:
+        records = list(csv.DictReader(io.StringIO(values_csv)))
+        for record in records:
+            if record["row"] != row:
+                continue
+            where = COMMON_MODE_RUN.match(record["where"])
+            if not where:
+                raise measure.MeasureError(f"{row}: a run at {record['where']!r} names no shift and sample")
+            key = (where[1], float(where[2]), int(where[3]))
+            if key in found:
+                raise measure.MeasureError(f"{row}: {record['where']} appears twice")
+            found[key] = float(record["value"])
+    except (KeyError, TypeError, ValueError, csv.Error) as error:
+        raise measure.MeasureError(f"{row}: values table unreadable ({error})") from None
+    extremes = {}
+    for corner in corners:
+        for shift in shifts:
+            values = [found.get((corner, float(shift), sample)) for sample in range(1, samples + 1)]
+            missing = [sample for sample, value in enumerate(values, 1) if value is None or not math.isfinite(value)]
+            if missing:
+                raise measure.MeasureError(f"{row} at {corner}, shift {shift:+g} V: no value for sample {missing[0]}")
+            extremes[(corner, float(shift))] = (min(values), max(values))
+    extra = [key for key in found if key[:2] not in extremes or not 0 < key[2] <= samples]
+    if extra:
+        raise measure.MeasureError(f"{row}: a run that was not asked for, {extra[0]}")
+    return extremes
