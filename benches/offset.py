@@ -34,6 +34,10 @@ REGENERATION_OVERDRIVES = (1e-3, 1e-4, 1e-5)
 # 1 uV of its trip point from numerical error, so the decisions stop being monotonic there.
 FLIP_WIDTH = 2e-6
 
+# within a few uV of the flip at ss_1v62_m20C and VDD/2 + 0.1 V the rising output is still near
+# 1.26 V 1 ns after READY_N falls, so these decisions are read later
+REGENERATION_READ_AFTER = "5n"
+
 # a 0.1 ns step moves the flip point by under 0.002 LSB against 0.01 ns, at a quarter of the time
 TRAN = "tran 0.1n 50n"
 
@@ -76,26 +80,26 @@ class Comparator:
         for bit in range(5):
             self.session.command(f"alter vtrim{bit} dc = {self.vdd * ((code >> bit) & 1)}")
 
-    def run(self, vdiff_lsb):
+    def run(self, vdiff_lsb, read_after=READ_AFTER):
         volts = vdiff_lsb * self.lsb
         self.decisions += 1
         return self.session.command(
             f"alter vinp dc = {self.vcm + volts / 2:.9f}\nalter vinn dc = {self.vcm - volts / 2:.9f}\n"
             f"destroy all\ndelete all\nstop when v(ready_n) < {0.1 * self.vdd}\n{TRAN}\n"
-            f"let read_at = time[length(time) - 1] + {READ_AFTER}\ndelete all\nstop when time > $&read_at\nresume\n"
+            f"let read_at = time[length(time) - 1] + {read_after}\ndelete all\nstop when time > $&read_at\nresume\n"
             "let outp_end = v(outp)[length(time) - 1]\nlet outn_end = v(outn)[length(time) - 1]\n"
             "let ready_end = v(ready_n)[length(time) - 1]\nprint outp_end outn_end ready_end")
 
-    def decide(self, vdiff_lsb):
-        return offset.decision(ngspice.measures(self.run(vdiff_lsb)), self.vdd)
+    def decide(self, vdiff_lsb, read_after=READ_AFTER):
+        return offset.decision(ngspice.measures(self.run(vdiff_lsb, read_after)), self.vdd)
 
     def offset_at(self, code, guess, step, resolution=RESOLUTION):
         self.set_trim(code)
         return offset.find_flip(self.decide, guess, step, resolution, SPAN)
 
-    def timed(self, vdiff_lsb):
+    def timed(self, vdiff_lsb, read_after=READ_AFTER):
         """Decision and its time from the CLKC rise to the READY_N fall, in ns."""
-        decided = offset.decision(ngspice.measures(self.run(vdiff_lsb)), self.vdd)
+        decided = self.decide(vdiff_lsb, read_after)
         half = self.vdd / 2
         found = ngspice.measures(self.session.command(
             f"meas tran clkc_rise when v(clkc)={half} rise=1\nmeas tran ready_fall when v(ready_n)={half} fall=1"))
@@ -109,12 +113,12 @@ class Comparator:
     def regeneration(self, code, found, resolution):
         """Decision times at REGENERATION_OVERDRIVES above the flip of a code found to resolution."""
         self.set_trim(code)
-        low, high = offset.narrow(self.decide, found - resolution / 2, found + resolution / 2,
-                                  FLIP_WIDTH / self.lsb)
+        low, high = offset.narrow(lambda vdiff: self.decide(vdiff, REGENERATION_READ_AFTER),
+                                  found - resolution / 2, found + resolution / 2, FLIP_WIDTH / self.lsb)
         flip = (low + high) / 2
         times = []
         for volts in REGENERATION_OVERDRIVES:
-            decided, ns = self.timed(flip + volts / self.lsb)
+            decided, ns = self.timed(flip + volts / self.lsb, REGENERATION_READ_AFTER)
             if not decided:
                 raise measure.MeasureError(f"OUTN won {volts * 1e6:g} uV above the flip at code {code}")
             times.append(ns)

@@ -106,6 +106,12 @@ def test_narrowing_keeps_the_flip_inside_a_bracket_of_the_width():
     assert len(calls) == 6
 
 
+def test_an_undecided_input_closes_the_bracket():
+    decide, calls = metastable(0.0691234, 0.003)
+    assert offset.narrow(decide, 0.06, 0.08, 0.0004) == (0.07, 0.07)
+    assert calls == [0.07]
+
+
 @pytest.mark.parametrize("low, high, width", [(0.08, 0.06, 0.001), (0.06, 0.06, 0.001), (0.06, 0.08, 0.0)])
 def test_narrowing_a_bad_bracket_fails(low, high, width):
     decide, _ = comparator(0.07)
@@ -244,6 +250,11 @@ def test_decision_from_session_output():
 
 def test_decision_for_outn():
     assert offset.decision({"outp_end": 0.01, "outn_end": 1.79, "ready_end": 0.0}, 1.8) is False
+
+
+def test_no_ready_fall_is_undecided():
+    with pytest.raises(offset.Undecided):
+        offset.decision({"outp_end": 0.31, "outn_end": 0.06, "ready_end": 1.6}, 1.62)
 
 
 @pytest.mark.parametrize("values", [

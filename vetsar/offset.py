@@ -86,12 +86,19 @@ def _search(decide, guess, step, resolution, span):
 
 
 def narrow(decide, low, high, width):
-    """Bisect a bracket whose low end decides False and high end True until it is at most width wide."""
+    """Bisect a bracket whose low end decides False and high end True until it is at most width wide.
+
+    An input that leaves the comparator undecided lies at the flip, and closes the bracket there.
+    """
     if not low < high or width <= 0:
         raise ValueError("need low below high and a positive width")
     while high - low > width:
         middle = (low + high) / 2
-        if decide(middle):
+        try:
+            above = decide(middle)
+        except Undecided:
+            return middle, middle
+        if above:
             high = middle
         else:
             low = middle
@@ -165,12 +172,17 @@ def decision(values, vdd):
     """True for OUTP high, False for OUTN high, from the end of one comparator transient.
 
     Both outputs must sit at opposite rails and READY_N must be low, or the decision was not made.
+    READY_N still high with neither output near its rail is undecided too: at ss_1v62_m20C and
+    VDD/2 + 0.1 V an input within a few uV of the flip held the latch there for the whole 50 ns
+    transient. READY_N high with an output at its rail is a fault of the ready detector.
     """
     try:
         outp, outn, ready = values["outp_end"], values["outn_end"], values["ready_end"]
     except KeyError as missing:
         raise measure.MeasureError(f"no {missing.args[0]} in the ngspice output") from None
     if ready > 0.2 * vdd:
+        if max(outp, outn) < 0.8 * vdd:
+            raise Undecided(f"READY_N still at {ready:.3f} V, OUTP {outp:.3f} V and OUTN {outn:.3f} V")
         raise measure.MeasureError(f"READY_N still at {ready:.3f} V, no decision")
     if outp > 0.8 * vdd and outn < 0.2 * vdd:
         return True
