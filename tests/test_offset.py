@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -98,6 +99,80 @@ def test_bad_settings_fail():
         offset.find_flip(decide, 0.0, 0.0, 0.02, 64)
 
 
+def test_narrowing_keeps_the_flip_inside_a_bracket_of_the_width():
+    decide, calls = comparator(0.0691234)
+    low, high = offset.narrow(decide, 0.06, 0.08, 0.0004)
+    assert low < 0.0691234 < high and high - low <= 0.0004
+    assert len(calls) == 6
+
+
+def test_an_undecided_input_closes_the_bracket():
+    decide, calls = metastable(0.0691234, 0.003)
+    assert offset.narrow(decide, 0.06, 0.08, 0.0004) == (0.07, 0.07)
+    assert calls == [0.07]
+
+
+@pytest.mark.parametrize("low, high, width", [(0.08, 0.06, 0.001), (0.06, 0.06, 0.001), (0.06, 0.08, 0.0)])
+def test_narrowing_a_bad_bracket_fails(low, high, width):
+    decide, _ = comparator(0.07)
+    with pytest.raises(ValueError):
+        offset.narrow(decide, low, high, width)
+
+
+# regeneration time constant
+
+OVERDRIVES = [1e-3, 1e-4, 1e-5]
+
+
+def latch(t0, tau, overdrives, v0=1e-3):
+    return [t0 + tau * math.log(v0 / volts) for volts in overdrives]
+
+
+@pytest.mark.parametrize("tau", [0.23, 1.55, 3.1])
+def test_tau_is_the_slope_against_log_overdrive(tau):
+    assert offset.regeneration_tau(OVERDRIVES, latch(4.2, tau, OVERDRIVES)) == pytest.approx(tau, rel=1e-9)
+
+
+def test_tau_is_the_least_squares_slope():
+    # 1.0 then 2.0 ns per e-fold: the fit's slope is their mean
+    times = [3.0, 3.0 + math.log(10), 3.0 + 3 * math.log(10)]
+    assert offset.regeneration_tau(OVERDRIVES, times) == pytest.approx(1.5)
+
+
+def test_tau_does_not_depend_on_the_order_of_the_points():
+    times = latch(2.6, 0.8, OVERDRIVES)
+    order = [2, 0, 1]
+    assert offset.regeneration_tau([OVERDRIVES[i] for i in order], [times[i] for i in order]) == pytest.approx(0.8)
+
+
+def test_times_paired_with_the_wrong_overdrives_fail():
+    # the 10 uV decision reported as the 1 mV one: time falls as the overdrive shrinks
+    with pytest.raises(measure.MeasureError):
+        offset.regeneration_tau(OVERDRIVES, latch(4.2, 1.5, OVERDRIVES[::-1]))
+
+
+def test_a_non_monotonic_point_fails():
+    with pytest.raises(measure.MeasureError):
+        offset.regeneration_tau(OVERDRIVES, [3.1, 3.6, 3.5])
+
+
+@pytest.mark.parametrize("overdrives, times", [
+    (OVERDRIVES, [3.1, float("nan"), 4.2]),
+    (OVERDRIVES, [3.1, None, 4.2]),
+    (OVERDRIVES, [3.1, "4.2 ns", 5.0]),
+    ([1e-3, -1e-4, 1e-5], [3.1, 3.6, 4.2]),
+    ([1e-3, 0.0, 1e-5], [3.1, 3.6, 4.2]),
+    ([1e-3, 1e-4, 1e-4], [3.1, 3.6, 4.2]),
+    (OVERDRIVES, [3.1, 3.6]),
+    ([1e-3], [3.1]),
+    ([], []),
+    (OVERDRIVES, [-3.1, -2.6, -2.1]),
+])
+def test_garbled_regeneration_input_fails(overdrives, times):
+    with pytest.raises(measure.MeasureError):
+        offset.regeneration_tau(overdrives, times)
+
+
 # sweep of the trim codes
 
 def binary_trim(start, weights, interaction=0.0):
@@ -175,6 +250,11 @@ def test_decision_from_session_output():
 
 def test_decision_for_outn():
     assert offset.decision({"outp_end": 0.01, "outn_end": 1.79, "ready_end": 0.0}, 1.8) is False
+
+
+def test_no_ready_fall_is_undecided():
+    with pytest.raises(offset.Undecided):
+        offset.decision({"outp_end": 0.31, "outn_end": 0.06, "ready_end": 1.6}, 1.62)
 
 
 @pytest.mark.parametrize("values", [
@@ -300,3 +380,43 @@ def test_session_runs_and_reports_faults(tmp_path):
             session.command("quit")
     finally:
         session.close()
+
+
+# offset at the common-mode extremes
+
+VALUES = (CASES / "offset_common_mode_values.csv").read_text()
+WHERE = (["tt_1v80_27C", "ss_1v62_m20C"], [-0.1, 0.1])
+
+
+def test_extremes_of_each_corner_and_common_mode():
+    # the trim_step rows in the same table would raise the highest at tt_1v80_27C, -0.1 V
+    found = offset.common_mode_extremes(VALUES, "offset_trimmed", 3, *WHERE)
+    assert found == {
+        ("tt_1v80_27C", -0.1): (-0.412, 0.1524),
+        ("tt_1v80_27C", 0.1): (0.0113, 0.931),
+        ("ss_1v62_m20C", -0.1): (-1.602, 0.3),
+        ("ss_1v62_m20C", 0.1): (-0.05, 0.2),
+    }
+
+
+def test_extremes_do_not_depend_on_the_order_of_the_runs():
+    header, *records = VALUES.splitlines()
+    reordered = "\n".join([header, *reversed(records)]) + "\n"
+    assert (offset.common_mode_extremes(reordered, "offset_trimmed", 3, *WHERE)
+            == offset.common_mode_extremes(VALUES, "offset_trimmed", 3, *WHERE))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("ss_1v62_m20C vcm_shift=0.1 sample 2,0.1000", "ss_1v62_m20C vcm_shift=0.1 sample 2,nan"),
+    lambda text: text.replace("ss_1v62_m20C vcm_shift=0.1 sample 2,0.1000", "ss_1v62_m20C vcm_shift=0.1 sample 2,low"),
+    lambda text: text.replace("offset_trimmed,ss_1v62_m20C vcm_shift=0.1 sample 2,0.1000,LSB,layout\n", ""),
+    lambda text: text.replace("sample 3,-0.0500", "sample 2,-0.0500"),
+    lambda text: text.replace("ss_1v62_m20C vcm_shift=0.1 sample 3", "ss_1v62_m20C sample 3"),
+    lambda text: text.replace("tt_1v80_27C vcm_shift=0.1 sample 3", "tt_1v80_27C vcm_shift=0.2 sample 3"),
+    lambda text: text + "offset_trimmed,tt_1v80_27C vcm_shift=0.1 sample 4,0.1,LSB,layout\n",
+    lambda text: text.replace("row,where,value", "row,place,value"),
+    lambda text: "",
+])
+def test_garbled_or_missing_values_fail(edit):
+    with pytest.raises(measure.MeasureError):
+        offset.common_mode_extremes(edit(VALUES), "offset_trimmed", 3, *WHERE)

@@ -4,6 +4,8 @@ Offset is the differential input INP - INN, in LSB, at which the decision flips:
 any input above it. A positive offset means INP must exceed INN by that much before OUTP rises.
 """
 
+import csv
+import io
 import math
 import re
 import subprocess
@@ -83,6 +85,52 @@ def _search(decide, guess, step, resolution, span):
     return (low + high) / 2
 
 
+def narrow(decide, low, high, width):
+    """Bisect a bracket whose low end decides False and high end True until it is at most width wide.
+
+    An input that leaves the comparator undecided lies at the flip, and closes the bracket there.
+    """
+    if not low < high or width <= 0:
+        raise ValueError("need low below high and a positive width")
+    while high - low > width:
+        middle = (low + high) / 2
+        try:
+            above = decide(middle)
+        except Undecided:
+            return middle, middle
+        if above:
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def regeneration_tau(overdrives, times):
+    """Regeneration time constant from decision times at overdrives above the flip point.
+
+    A latch decides in T = T0 + tau ln(V0 / overdrive), so tau is the least-squares slope of T
+    against ln(1 / overdrive). Overdrives must be positive and distinct, and T must grow as the
+    overdrive shrinks.
+    """
+    try:
+        overdrives = np.asarray(overdrives, dtype=float)
+        times = np.asarray(times, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("overdrives and decision times must be numbers") from None
+    if overdrives.ndim != 1 or overdrives.shape != times.shape or overdrives.size < 2:
+        raise measure.MeasureError(f"need two or more pairs of overdrive and time, got {overdrives.size} and {times.size}")
+    if not (np.all(np.isfinite(overdrives)) and np.all(np.isfinite(times))):
+        raise measure.MeasureError("an overdrive or decision time is not a number")
+    if np.any(overdrives <= 0) or np.any(times <= 0):
+        raise measure.MeasureError("overdrives and decision times must be positive")
+    if np.unique(overdrives).size != overdrives.size:
+        raise measure.MeasureError("overdrives must be distinct")
+    order = np.argsort(-overdrives)
+    if np.any(np.diff(times[order]) <= 0):
+        raise measure.MeasureError("a smaller overdrive did not take longer to decide")
+    return float(np.polyfit(-np.log(overdrives), times, 1)[0])
+
+
 def predicted(offsets, code):
     """Offset expected at a trim code from the offsets of every code below it, or None for code 1.
 
@@ -124,12 +172,17 @@ def decision(values, vdd):
     """True for OUTP high, False for OUTN high, from the end of one comparator transient.
 
     Both outputs must sit at opposite rails and READY_N must be low, or the decision was not made.
+    READY_N still high with neither output near its rail is undecided too: at ss_1v62_m20C and
+    VDD/2 + 0.1 V an input within a few uV of the flip held the latch there for the whole 50 ns
+    transient. READY_N high with an output at its rail is a fault of the ready detector.
     """
     try:
         outp, outn, ready = values["outp_end"], values["outn_end"], values["ready_end"]
     except KeyError as missing:
         raise measure.MeasureError(f"no {missing.args[0]} in the ngspice output") from None
     if ready > 0.2 * vdd:
+        if max(outp, outn) < 0.8 * vdd:
+            raise Undecided(f"READY_N still at {ready:.3f} V, OUTP {outp:.3f} V and OUTN {outn:.3f} V")
         raise measure.MeasureError(f"READY_N still at {ready:.3f} V, no decision")
     if outp > 0.8 * vdd and outn < 0.2 * vdd:
         return True
@@ -266,3 +319,41 @@ class Session:
 
 def figure_text(value):
     return "nan" if value is None or not math.isfinite(value) else f"{value:.4f}"
+
+
+COMMON_MODE_RUN = re.compile(r"^(\S+) vcm_shift=([-+]?[\d.]+) sample (\d+)$")
+
+
+def common_mode_extremes(values_csv, row, samples, corners, shifts):
+    """Lowest and highest value of a row at each corner and common-mode shift, from signoff's values.csv.
+
+    Every corner, shift and sample 1 to samples must appear exactly once with a finite value.
+    Returns {(corner, shift): (lowest, highest)}.
+    """
+    found = {}
+    try:
+        records = list(csv.DictReader(io.StringIO(values_csv)))
+        for record in records:
+            if record["row"] != row:
+                continue
+            where = COMMON_MODE_RUN.match(record["where"])
+            if not where:
+                raise measure.MeasureError(f"{row}: a run at {record['where']!r} names no shift and sample")
+            key = (where[1], float(where[2]), int(where[3]))
+            if key in found:
+                raise measure.MeasureError(f"{row}: {record['where']} appears twice")
+            found[key] = float(record["value"])
+    except (KeyError, TypeError, ValueError, csv.Error) as error:
+        raise measure.MeasureError(f"{row}: values table unreadable ({error})") from None
+    extremes = {}
+    for corner in corners:
+        for shift in shifts:
+            values = [found.get((corner, float(shift), sample)) for sample in range(1, samples + 1)]
+            missing = [sample for sample, value in enumerate(values, 1) if value is None or not math.isfinite(value)]
+            if missing:
+                raise measure.MeasureError(f"{row} at {corner}, shift {shift:+g} V: no value for sample {missing[0]}")
+            extremes[(corner, float(shift))] = (min(values), max(values))
+    extra = [key for key in found if key[:2] not in extremes or not 0 < key[2] <= samples]
+    if extra:
+        raise measure.MeasureError(f"{row}: a run that was not asked for, {extra[0]}")
+    return extremes
