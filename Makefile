@@ -52,10 +52,19 @@ spice/vetsar_dac_array.spice: scripts/gen_dac_array.py
 
 logic: build/logic/vetsar_sar.spice
 
-build/logic/vetsar_sar.spice: rtl/vetsar_sar.sv scripts/synth_logic.ys scripts/gates_to_spice.py
-	@mkdir -p $(@D)
+build/logic/vetsar_sar.json build/logic/vetsar_sar.v &: rtl/vetsar_sar.sv scripts/synth_logic.ys
+	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_logic.ys
-	$(PYTHON) scripts/gates_to_spice.py build/logic/vetsar_sar.json vetsar_sar > $@
+
+# the stock flow places and routes the synthesised netlist, and OpenRCX extracts its wiring
+build/logic/vetsar_sar.spef: build/logic/vetsar_sar.v $(wildcard scripts/flow/*)
+	rm -f $@
+	$(PYTHON) scripts/flow/route.py $< $@ --work build/logic/route --cores 2
+
+# every net carries its routed capacitance
+build/logic/vetsar_sar.spice: build/logic/vetsar_sar.json build/logic/vetsar_sar.spef scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< vetsar_sar --spef build/logic/vetsar_sar.spef > $@.tmp
+	mv $@.tmp $@
 
 RESULT := build/signoff/vetsar.sim.converter/spec/converter/tt_1v80_27C/command.log
 

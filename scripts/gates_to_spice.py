@@ -3,7 +3,8 @@
 
 Cell pins are connected by name to the port order of each cell's .subckt in the
 kit's SPICE library. The subcircuit's ports follow the module's port order, with
-vector bits LSB first as NAME0, NAME1, ..., then VDD and VSS.
+vector bits LSB first as NAME0, NAME1, ..., then VDD and VSS. With --spef, every
+net gets the lumped capacitance of its routed wiring as a capacitor to VSS.
 """
 
 import argparse
@@ -87,6 +88,74 @@ def sanitise(name):
     if not name or not name[0].isalpha():
         name = "n" + name
     return name
+
+
+SPEF_UNITS = {"F": 1e15, "PF": 1e3, "FF": 1.0, "NF": 1e6, "UF": 1e9}
+
+
+def spef_name(token, name_map):
+    if token.startswith("*"):
+        if token not in name_map:
+            raise NetlistError(f"SPEF net {token} is not in the name map")
+        token = name_map[token]
+    return re.sub(r"\\(.)", r"\1", token)
+
+
+def read_spef(path):
+    """{net name: lumped capacitance in fF} of every *D_NET in a SPEF file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}")
+    if not lines or not lines[0].startswith("*SPEF"):
+        raise NetlistError(f"{path} does not start with *SPEF, so it is not a SPEF file")
+
+    scale, name_map, nets = None, {}, {}
+    section, net = None, None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("//"):
+            continue
+        keyword = words[0]
+        where = f"{path}:{number}"
+        if keyword == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
+                raise NetlistError(f"{where}: unreadable *C_UNIT")
+            scale = float(words[1]) * SPEF_UNITS[words[2].upper()]
+        elif keyword == "*D_NET":
+            if net is not None:
+                raise NetlistError(f"{where}: *D_NET inside net {net}, which has no *END")
+            if scale is None:
+                raise NetlistError(f"{where}: *D_NET before *C_UNIT")
+            try:
+                total = float(words[2]) if len(words) == 3 else None
+            except ValueError:
+                total = None
+            if total is None or total < 0:
+                raise NetlistError(f"{where}: unreadable *D_NET line")
+            net = spef_name(words[1], name_map)
+            if net in nets:
+                raise NetlistError(f"{where}: net {net} is given twice")
+            nets[net] = total * scale
+            section = keyword
+        elif keyword == "*END":
+            if net is None:
+                raise NetlistError(f"{where}: *END outside a net")
+            net = None
+        elif section == "*NAME_MAP" and keyword[1:].isdigit():
+            if len(words) != 2:
+                raise NetlistError(f"{where}: unreadable name map entry")
+            name_map[keyword] = words[1]
+        elif keyword in ("*CONN", "*CAP", "*RES", "*INDUC"):
+            if net is None:
+                raise NetlistError(f"{where}: {keyword} outside a net")
+        elif re.fullmatch(r"\*[A-Z_]+", keyword):
+            section = keyword
+    if net is not None:
+        raise NetlistError(f"{path}: net {net} has no *END")
+    if not nets:
+        raise NetlistError(f"{path} holds no *D_NET")
+    return nets
 
 
 def bit_index(wire, position):
@@ -220,6 +289,42 @@ def format_line(words):
     return "\n".join(lines)
 
 
+def bit_names(module):
+    """Every name of each net bit, as a flat netlist writes it (code[3], settle_start)."""
+    names = {}
+    for group in ("ports", "netnames"):
+        for name, wire in module[group].items():
+            bits = wire.get("bits", [])
+            for position, bit in enumerate(bits):
+                if isinstance(bit, int):
+                    label = name if len(bits) == 1 else f"{name}[{bit_index(wire, position)}]"
+                    names.setdefault(bit, set()).add(label)
+    return names
+
+
+def wire_loads(module, bit_to_net, spef_path):
+    """[(SPICE net, fF)] for every net, from the lumped capacitances of a SPEF file.
+
+    A net of the netlist that the SPEF does not hold, or a SPEF net that the netlist does not
+    hold, means that the routed design is not this one, so both fail.
+    """
+    routed = read_spef(spef_path)
+    names = bit_names(module)
+    loads, matched = [], set()
+    for bit, net in sorted(bit_to_net.items(), key=lambda item: item[1].lower()):
+        found = sorted(names.get(bit, set()) & routed.keys())
+        if not found:
+            raise NetlistError(f"net {net} has no entry in {spef_path}")
+        if len(found) > 1:
+            raise NetlistError(f"net {net} is {' and '.join(found)} in {spef_path}")
+        matched.add(found[0])
+        loads.append((net, routed[found[0]]))
+    extra = sorted(routed.keys() - matched)
+    if extra:
+        raise NetlistError(f"{spef_path} holds nets that the netlist does not: {', '.join(extra[:5])}")
+    return loads
+
+
 def source_files(module, fallback):
     sources = []
     for entry in str(module.get("attributes", {}).get("src", "")).split("|"):
@@ -229,7 +334,7 @@ def source_files(module, fallback):
     return ", ".join(sources) or fallback
 
 
-def convert(json_path, top, library_path):
+def convert(json_path, top, library_path, spef_path=None):
     library = read_library(library_path)
     modules, module = read_design(json_path, top)
 
@@ -275,15 +380,26 @@ def convert(json_path, top, library_path):
         elif not isinstance(bit, int):
             raise NetlistError(f"port {name} is not connected ({bit!r})")
 
+    wires = []
+    if spef_path:
+        used = {node for line in instances for node in line.split()}
+        capacitors = Namer([])
+        for net, load in wire_loads(module, {bit: net for bit, net in bit_to_net.items() if net in used}, spef_path):
+            wires.append(f"{capacitors.take('cwire_' + net)} {net} VSS {load:.4f}f")
+
     source = source_files(module, str(json_path))
     header = [
         f"* {top}, sky130_fd_sc_hd gate netlist",
         f"* generated by scripts/gates_to_spice.py from {source}; do not edit",
         f"* {len(instances)} cells",
-        "",
     ]
+    if spef_path:
+        header.append(f"* routed wiring from {Path(spef_path).name}, lumped to VSS")
+    header.append("")
     body = [format_line([".subckt", top] + [name for name, _, _ in ports] + ["VDD", "VSS"])]
     body += instances
+    if wires:
+        body += ["", "* routed wiring"] + wires
     body.append(f".ends {top}")
     return "\n".join(header + body) + "\n"
 
@@ -293,10 +409,11 @@ def main(argv=None):
     parser.add_argument("json", help="Yosys write_json output")
     parser.add_argument("top", help="module to write")
     parser.add_argument("--library", default=None, help="cell library SPICE file (default: the kit's sky130_fd_sc_hd.spice)")
+    parser.add_argument("--spef", default=None, help="routed wiring of the same netlist, written as a capacitor on each net")
     args = parser.parse_args(argv)
 
     try:
-        text = convert(args.json, args.top, args.library or default_library())
+        text = convert(args.json, args.top, args.library or default_library(), args.spef)
     except NetlistError as error:
         print(f"gates_to_spice: error: {error}", file=sys.stderr)
         return 1

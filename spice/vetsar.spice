@@ -49,13 +49,39 @@ xcore TOPP TOPN CLKC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN READY_N VDD VSS vet
 xoutnload OUTN VSS VSS VDD VDD outn_dummy sky130_fd_sc_hd__inv_2
 
 * wire estimates
-cwire_clkc CLKC VSS 8f
+* Each array is about 800 units at 3 um pitch, 85 um on a side. Its eight drivers stand 10.6 um
+* apart in a row along the edge facing the logic, MSB and DAC-ready replica nearest the comparator
+* axis, and the logic sits on that axis 10 um from the rows. Wire is 0.136 fF/um (the flow's metal2
+* figure). The logic's own routing to its pins is in its netlist.
 cwire_ready READY_N VSS 4f
 cwire_outp OUTP VSS 6f
 cwire_outn OUTN VSS 6f
-cwire_settle_start SETTLE_START VSS 4f
-cwire_settle_end SETTLE_END VSS 4f
 cwire_sample SAMPLE VSS 10f
 cwire_sampleb SAMPLE_B VSS 10f
+
+* logic to the comparator's clock input on the axis, 60 um
+cwire_clkc CLKC VSS 8.2f
+
+* logic to the replica beside the MSB driver, 10 um up and 10 um along
+cwire_settle_start SETTLE_START VSS 2.7f
+cwire_settle_end SETTLE_END VSS 2.7f
+
+* dac lines, 10 um to the driver row plus (7.5 - k) x 10.6 um along it, the same on both sides
+cwire_dacp7 DACP7 VSS 2.1f
+cwire_dacn7 DACN7 VSS 2.1f
+cwire_dacp6 DACP6 VSS 3.5f
+cwire_dacn6 DACN6 VSS 3.5f
+cwire_dacp5 DACP5 VSS 5.0f
+cwire_dacn5 DACN5 VSS 5.0f
+cwire_dacp4 DACP4 VSS 6.4f
+cwire_dacn4 DACN4 VSS 6.4f
+cwire_dacp3 DACP3 VSS 7.8f
+cwire_dacn3 DACN3 VSS 7.8f
+cwire_dacp2 DACP2 VSS 9.3f
+cwire_dacn2 DACN2 VSS 9.3f
+cwire_dacp1 DACP1 VSS 10.7f
+cwire_dacn1 DACN1 VSS 10.7f
+cwire_dacp0 DACP0 VSS 12.2f
+cwire_dacn0 DACN0 VSS 12.2f
 
 .ends vetsar

@@ -147,3 +147,101 @@ def test_unnamed_flop_takes_its_output_net(tmp_path):
     result = run(write_case(tmp_path, design))
     assert result.returncode == 0, result.stderr
     assert instance_line(result.stdout, "xQ")[1:4] == ["CLK", "d_next", "RST_N"]
+
+
+def run_with_wiring(json_path, spef_path, top="tiny"):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), str(json_path), top, "--spef", str(spef_path)],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+
+
+def wire_loads(text):
+    return {words[1]: words[3] for words in (line.split() for line in text.splitlines()) if words[:1] and words[0].startswith("cwire_")}
+
+
+def write_spef(tmp_path, text):
+    path = tmp_path / "case.spef"
+    path.write_text(text)
+    return path
+
+
+def small_spef():
+    return (CASES / "gates_small.spef").read_text()
+
+
+def test_wiring_on_every_net():
+    result = run_with_wiring(CASES / "gates_small.json", CASES / "gates_small.spef")
+    assert result.returncode == 0, result.stderr
+    # picofarads in the SPEF, femtofarads in the netlist; the tie net is named by its bit
+    assert wire_loads(result.stdout) == {
+        "A0": "1.1000f", "A1": "1.2500f", "CLK": "3.2000f", "d_next": "2.5000f",
+        "net9": "0.4000f", "Q": "0.9000f", "RST_N": "2.1000f", "Y": "0.7000f",
+    }
+    assert "cwire_ZERO" not in result.stdout
+    assert result.stdout.index("cwire_") < result.stdout.index(".ends tiny")
+
+
+def test_wiring_follows_its_net(tmp_path):
+    # the loads of d_next and y swapped in the SPEF swap in the netlist
+    text = small_spef().replace("*D_NET *5 0.0025", "*D_NET *5 0.0007").replace("*D_NET *8 0.0007", "*D_NET *8 0.0025")
+    result = run_with_wiring(CASES / "gates_small.json", write_spef(tmp_path, text))
+    assert result.returncode == 0, result.stderr
+    loads = wire_loads(result.stdout)
+    assert (loads["d_next"], loads["Y"]) == ("0.7000f", "2.5000f")
+
+
+def test_wiring_in_femtofarads(tmp_path):
+    text = small_spef().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    result = run_with_wiring(CASES / "gates_small.json", write_spef(tmp_path, text))
+    assert result.returncode == 0, result.stderr
+    assert wire_loads(result.stdout)["CLK"] == "0.0032f"
+
+
+def test_wiring_without_name_map(tmp_path):
+    text = small_spef().replace("*D_NET *5 ", "*D_NET d_next ").replace("*D_NET *2 ", "*D_NET a\\[0\\] ")
+    result = run_with_wiring(CASES / "gates_small.json", write_spef(tmp_path, text))
+    assert result.returncode == 0, result.stderr
+    assert wire_loads(result.stdout)["d_next"] == "2.5000f"
+    assert wire_loads(result.stdout)["A0"] == "1.1000f"
+
+
+def test_net_missing_from_wiring_fails(tmp_path):
+    text = small_spef()
+    start = text.index("*D_NET *5 ")
+    text = text[:start] + text[text.index("*END", start) + len("*END"):]
+    result = run_with_wiring(CASES / "gates_small.json", write_spef(tmp_path, text))
+    assert result.returncode != 0
+    assert "net d_next has no entry" in result.stderr
+    assert result.stdout == ""
+
+
+def test_net_foreign_to_netlist_fails(tmp_path):
+    text = small_spef().replace("*8 y\n", "*8 y\n*13 buffered\n") + "\n*D_NET *13 0.0001\n*END\n"
+    result = run_with_wiring(CASES / "gates_small.json", write_spef(tmp_path, text))
+    assert result.returncode != 0
+    assert "buffered" in result.stderr
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace("*C_UNIT 1 PF\n", ""),
+    lambda text: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 XF"),
+    lambda text: text.replace("*D_NET *4 0.0032", "*D_NET *4 O.0032"),
+    lambda text: text.replace("*D_NET *4 0.0032", "*D_NET *4"),
+    lambda text: text.replace("*D_NET *4 0.0032", "*D_NET *44 0.0032"),
+    lambda text: text.replace("*SPEF", "*SPFE"),
+    lambda text: text.replace("*D_NET *4 0.0032", "*D_NET *5 0.0032"),
+    lambda text: "",
+])
+def test_garbled_wiring_fails(tmp_path, garble):
+    result = run_with_wiring(CASES / "gates_small.json", write_spef(tmp_path, garble(small_spef())))
+    assert result.returncode != 0
+    assert "gates_to_spice: error" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_wiring_fails(tmp_path):
+    result = run_with_wiring(CASES / "gates_small.json", tmp_path / "absent.spef")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr

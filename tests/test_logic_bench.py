@@ -53,7 +53,9 @@ def test_figure_read_once():
 
 
 def test_flow_cells_skip_physical(tmp_path):
-    flow = load("flow")
+    spec = importlib.util.spec_from_file_location("route", ROOT / "scripts" / "flow" / "route.py")
+    flow = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(flow)
     netlist = tmp_path / "routed.v"
     netlist.write_text(
         "module tiny (a, y);\n"
@@ -66,7 +68,7 @@ def test_flow_cells_skip_physical(tmp_path):
                                    "code_bit[0].take": "sky130_fd_sc_hd__nand2_1"}
     empty = tmp_path / "empty.v"
     empty.write_text("module tiny (a);\nendmodule\n")
-    with pytest.raises(RuntimeError):
+    with pytest.raises(flow.FlowError):
         flow.cells(empty)
 
 
