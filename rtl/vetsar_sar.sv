@@ -55,7 +55,9 @@ module vetsar_sar (
   // CLK reaches the sequencer one delay cell late, so that a CLK rise during the eighth capture
   // leaves the code register and OUTP standing until the result clock has loaded them. The
   // decision to load is taken earlier, at the result clock gate, from the undelayed CLK.
-  sky130_fd_sc_hd__dlygate4sd3_1 clear_delay (.A(clk), .X(clk_late));
+  // Every delay cell is a clkdlybuf4s50_2, which matches dlygate4sd3_1 at tt and ff. The ss model
+  // of the kit's pfet_01v8_hvt at W=0.42, L=0.5, two of each dlygate4sd3_1, leaks 38 nA at -20 C.
+  sky130_fd_sc_hd__clkdlybuf4s50_2 clear_delay (.A(clk), .X(clk_late));
   assign conv_clear_n = rst_n & armed & ~clk_late;
 
   // The clear reaches 19 flop resets and the CLKC gate, about 60 fF with routing, beyond what the
@@ -65,7 +67,7 @@ module vetsar_sar (
   // capture clock
   // READY_N falls as soon as a latch output passes a gate threshold, so the capture
   // edge is held back by one delay cell until OUTP has passed its buffer and the muxes.
-  sky130_fd_sc_hd__dlygate4sd3_1 capture_delay (.A(ready_n), .X(ready_delayed));
+  sky130_fd_sc_hd__clkdlybuf4s50_2 capture_delay (.A(ready_n), .X(ready_delayed));
   sky130_fd_sc_hd__clkinv_4 capture_driver (.A(ready_delayed), .Y(cap_clk));
 
   // next code: the bit under trial takes OUTP, the bit below it is set for the next trial
@@ -147,14 +149,14 @@ module vetsar_sar (
   end
 
   // DONE follows the result flops by three delay cells (at least 0.5 ns at every corner)
-  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_first (.A(done_flag), .X(done_early));
-  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_second (.A(done_early), .X(done_late));
-  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_third (.A(done_late), .X(done));
+  sky130_fd_sc_hd__clkdlybuf4s50_2 done_delay_first (.A(done_flag), .X(done_early));
+  sky130_fd_sc_hd__clkdlybuf4s50_2 done_delay_second (.A(done_early), .X(done_late));
+  sky130_fd_sc_hd__clkdlybuf4s50_2 done_delay_third (.A(done_late), .X(done));
 
   // done clear, from CLK high once DONE has been out for a delay cell
   // A CLK rise just after the result clock would otherwise cut DONE to a runt, so the clear
   // waits for done_hold. DONE is then high for four delay cells and the clear at least.
-  sky130_fd_sc_hd__dlygate4sd3_1 done_delay_hold (.A(done), .X(done_hold));
+  sky130_fd_sc_hd__clkdlybuf4s50_2 done_delay_hold (.A(done), .X(done_hold));
   assign done_clear_n = rst_n & ~(clk & done_hold);
 
   // switch control
