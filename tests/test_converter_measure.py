@@ -284,7 +284,6 @@ def test_dac_error_with_a_missing_dac_line_fails():
         dac_error_of(table, vdiff)
 
 
-@pytest.mark.xfail(strict=True, reason="dac_error takes max() with a NaN as 0")
 def test_dac_error_of_a_garbled_top_plate_fails():
     table, vdiff = single()
     table["v(xdut.topp)"][:] = np.nan
@@ -292,7 +291,6 @@ def test_dac_error_of_a_garbled_top_plate_fails():
         dac_error_of(table, vdiff)
 
 
-@pytest.mark.xfail(strict=True, reason="dac_error returns 0 when no re-arm follows a decision")
 def test_dac_error_without_a_rearm_fails():
     table, vdiff = single(dac_errors={3: 1.0})
     time = table["time"]
@@ -432,7 +430,6 @@ def test_sequence_codes_with_a_bit_between_the_levels_fails():
         converter.sequence_codes(table, VDD, 2, PERIOD_NS, HIGH_NS)
 
 
-@pytest.mark.xfail(strict=True, reason="bus_code reads a NaN level as a 0")
 def test_sequence_codes_with_a_garbled_bit_fails():
     table, _, _ = sequence([200, 19])
     table["v(data3)"][:] = np.nan

@@ -408,16 +408,22 @@ def dac_error(time, topdiff, sample_edge, ready_falls, clkc_rises, table, vdd):
     """
     sampled = float(measure.np.interp(sample_edge + 1e-9, time, topdiff))
     worst = 0.0
-    for ready in ready_falls:
+    # the last decision loads the result and is never followed by a re-arm
+    for index, ready in enumerate(ready_falls):
         rearm = measure.first_after(clkc_rises, ready)
         if rearm is None:
-            continue
+            if index == len(ready_falls) - 1:
+                continue
+            raise measure.MeasureError(f"decision {index} is never followed by a re-arm")
         trial = 0
         for bit in range(8):
             level = float(measure.np.interp(rearm, time, table[f"v(xdut.dacp{bit})"]))
             trial |= (level > vdd / 2) << bit
         expected = sampled - (trial - 128) * measure.lsb(vdd)
-        worst = max(worst, abs(float(measure.np.interp(rearm, time, topdiff)) - expected) / measure.lsb(vdd))
+        error = abs(float(measure.np.interp(rearm, time, topdiff)) - expected) / measure.lsb(vdd)
+        if not measure.math.isfinite(error):
+            raise measure.MeasureError(f"decision {index}: no top-plate difference at the re-arm")
+        worst = max(worst, error)
     return worst
 
 

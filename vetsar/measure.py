@@ -71,6 +71,8 @@ def bus_code(levels, vdd):
     """Offset-binary word from bit voltages (bit 0 first). An undecided bit is an error."""
     code = 0
     for bit, volts in enumerate(levels):
+        if not math.isfinite(volts):
+            raise MeasureError(f"bit {bit} reads {volts}, no level")
         if 0.2 * vdd < volts < 0.8 * vdd:
             raise MeasureError(f"bit {bit} sits at {volts:.3f} V, between the logic levels")
         code |= (volts > vdd / 2) << bit
