@@ -30,5 +30,21 @@ bench's deck:
    there grew from 77 to 82 ns. Alternating runs of that deck and of the deck before the change
    took 30 and 32 s against 35 and 36 s. At tt_1v80_27C the conversion is 30 % shorter.
 
-The 20 s is still not met at ss_1v62_m20C. A shorter sequencer (a counter in place of the one-hot
-select register) is the next step.
+5. A counter in place of the one-hot select register: the trial bit is decoded from two count
+   flops and the phase flop, so eight select flops become two, and the logic falls from 1,197 to
+   1,088 transistors (94 to 97 cells). On the logic with its routed wiring, two pairs of runs side
+   by side took 8,943 iterations and 2,320 time points in 35.9 and 37.2 s for the one-hot
+   register, and 9,032 iterations and 2,335 time points in 30.1 and 33.2 s for the counter
+   (``ngspice -b`` on the converter bench's deck, each run with its own netlist). The iterations
+   stay, and each is about 14 % cheaper. The counter was not kept. With the delay cells of the
+   note on standby at the slow corner (1,100 transistors against 1,209), the converter bench at
+   ss_1v62_m20C stopped on its first conversion: the counter wraps to the MSB's trial after the
+   eighth capture, so the decoded select moves the code flops' D pins after the last capture, and
+   the setup measurement finds a data edge that no clock takes. Its margins at the three corners
+   were therefore not measured. The reset bench's start with an emptied select register also has
+   no counterpart in a counter, whose every state is a valid trial, so that row would need a new
+   definition first.
+
+The 20 s is still not met at ss_1v62_m20C. The counter of attempt 5 with its decode held by
+``fin`` after the eighth capture is the next step, once the reset row for an empty select register
+is restated for it.
