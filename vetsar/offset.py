@@ -118,7 +118,8 @@ def regeneration_tau(overdrives, times):
     except (TypeError, ValueError):
         raise measure.MeasureError("overdrives and decision times must be numbers") from None
     if overdrives.ndim != 1 or overdrives.shape != times.shape or overdrives.size < 2:
-        raise measure.MeasureError(f"need two or more pairs of overdrive and time, got {overdrives.size} and {times.size}")
+        raise measure.MeasureError(
+            f"need two or more pairs of overdrive and time, got {overdrives.size} and {times.size}")
     if not (np.all(np.isfinite(overdrives)) and np.all(np.isfinite(times))):
         raise measure.MeasureError("an overdrive or decision time is not a number")
     if np.any(overdrives <= 0) or np.any(times <= 0):
