@@ -195,3 +195,112 @@ at levels that are not code centres and through mode changes. The numbers follow
      - ``make clk_rise_sweep`` at tt_1v80_27C and at ff, 1.98 V, -20 C, its table in
        ``doc/clk_rise_sweep.md``; the logic bench (``logic_bench``), 91 rises in 0.1 ns steps on
        the behavioural model.
+   * - 20
+     - A 906 kHz sine at ss, 1.62 V, -20 C gave 6.89 bits on transistors (7.82 at tt), with a third
+       harmonic at -44.6 dBc: the switch's R_on moved from 172 ohm to 1.77 kohm across the input
+       range there, and the track time constant with it. The model had no tracking.
+     - serious
+     - The switch is an lvt NMOS of 24/0.2 um and an lvt PMOS of 24/0.35 um, each with its own gate
+       inverter in the cell, and Ch moved to 486 units. The 0.5 ns budget is not met (R_on 67 to
+       740 ohm at ss_1v62_m20C), but the sine it stood for is: 7.87 bits at ss_1v62_m20C and 7.86
+       at tt_1v80_27C on transistors. The model tracks through the source and R_on(v) from the
+       switch deck at the corner. The wider switch moves the untrimmed gain further (design failure
+       note on tracking distortion near Nyquist).
+     - ``make sine`` (``doc/sine.md``); row ``sine_model_agreement`` at ss_1v62_m20C; ``enob_model``
+       with tracking; switch bench (``ron_spread_ohm``).
+   * - 21
+     - Conversion time and the margins were taken at code centres only. A decision on the MSB
+       transition at ss_1v62_m20C takes 10 to 29 ns, and conversions there reached 118.6 ns
+       against the 101.5 ns quoted.
+     - serious
+     - The converter bench bisects the 127 to 128 transition on transistors at VDD/2 - 0.1 V and
+       VDD/2 + 0.1 V, with runs stopped after the first decision, to 1 uV, and converts 1 uV above
+       it; conversion_time and every margin include those conversions. The datasheet's CLK low
+       minimum is T(1 uV) + tau ln(4.7e-4 / P) with P = 1e-9.
+     - Converter bench (``conversion_ns`` and the margin rows); offset bench
+       (``regeneration_tau_ns``).
+   * - 22
+     - The logic was simulated with no wire load, and the 16 DAC lines had no estimate, while the
+       thinnest margins were taken on it.
+     - serious
+     - ``make logic`` routes the logic with the stock flow and writes each net's extracted
+       capacitance (OpenRCX, SPEF) into the transistor netlist; the DAC lines, SETTLE and CLKC get
+       floorplan estimates. Margins moved by more than 20 % at some corners and hold (design
+       failure note on the logic simulated without its wiring). ``make crossings`` was not rerun
+       on this netlist.
+     - Converter bench margins at every corner; the build's check of the SPEF against the netlist.
+   * - 23
+     - The measurement code behind the converter rows had no tests, so a reversed DATA bit order
+       or a DONE window one period off would pass.
+     - moderate
+     - Tests on synthetic runs of an ideal SAR loop for evaluate, dac_error, decision_setups,
+       sequence_codes, sequence_conversions and register_data_map. They found three misses, now
+       fixed: a NaN top plate or a missing re-arm gave a DAC error of 0, and a NaN DATA level read
+       as 0.
+     - The project's tests (``tests/test_converter_measure.py``).
+   * - 24
+     - Offset after trim was never shown at VDD/2 +- 0.1 V.
+     - moderate
+     - ``make offset_common_mode`` trims the 20 samples at VDD/2 and reads them at both
+       extremes at every corner: -0.19 to +0.62 LSB against +-1.5 LSB.
+     - ``doc/offset_common_mode.md``.
+   * - 25
+     - The drawn leaves of the core were joined with no wire estimate on Di, OUTP and OUTN.
+     - moderate
+     - Symmetric estimates from a stacked floorplan in the core's netlist (0.9 fF on each Di,
+       2.4 fF on OUTP and OUTN). The trim step moved by under 0.005 LSB.
+     - Offset and converter benches.
+   * - 26
+     - The behavioural model's regeneration constant (0.2 ns per e-fold) was a guess.
+     - minor
+     - 1.55 ns per e-fold, the offset bench's fit at ss_1v62_m20C, nominal devices.
+     - Logic bench.
+   * - 27
+     - Standby at ss_1v62_m20C was 228 nA against 4.1 nA at tt, from a pfet_01v8_hvt bin of the
+       kit's dlygate4sd3_1 that fails BSIM4's parameter check and leaks at ss.
+     - moderate
+     - The logic's six delay cells are clkdlybuf4s50_2, whose devices lie outside that bin (design
+       failure note on standby at the slow corner).
+     - Standby and reset benches at every corner.
+   * - 28
+     - Stale statements: the DAC-ready delay's margin, the OUTN dummy's load, the conversion cost
+       and the pending items called out of reach.
+     - minor
+     - Each corrected: the DAC-ready note points at the converter bench's figures, the OUTN
+       dummy's note gives both loads, the cost is restated in time points and iterations from
+       ngspice's counts, and the pending list names the next step of each item.
+     - Reading.
+   * - 29
+     - The gain-trim budget did not close with the offset that TRIM leaves.
+     - serious
+     - The tester finds the 127/128 transition first and adds 119.92 LSB. The gain trim is built
+       later, so this finding is not covered yet.
+     - Trimmed-gain row of the gain trim (not built).
+   * - 30
+     - A CLK low minimum taken at 1 uV is not a bound, and levels typed from an ideal transition
+       miss the transistors' own.
+     - serious
+     - As in finding 21: the transition is bisected on transistors, and the minimum carries
+       tau ln(4.7e-4 / P).
+     - Converter bench; offset bench's tau.
+   * - 31
+     - CI took 117 minutes on two cores, within 3 of CI's limit.
+     - serious
+     - CPU-minutes tabulated by bench (``doc/simulation_time.md``); the wide-unit fault aimed at a
+       nominal trim-step row of three runs; the nominal back-to-back row dropped; converter
+       workers follow the CPU affinity. The counter in place of the select register was tried
+       and not kept (design failure note on run time).
+     - ``.ci/run`` under ``taskset -c 0,1``, its time in the README.
+   * - 32
+     - The planted faults planned for the DAC layout and the gain trim were aimed at rows that
+       cannot catch them.
+     - serious
+     - Aimed at the dac bench's step of each bit and at the gain steps of GTRIM. Both parts are
+       built later, so this finding is not covered yet.
+     - Not built.
+   * - 33
+     - The top plate's budget, the trim gate's speed, metal4 bridges over bit lines and the
+       trimmed gain at the die's process.
+     - minor
+     - Carried into the plan for the drawn DAC and the gain trim, both built later.
+     - Not built.
