@@ -6,7 +6,7 @@ LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 
           vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks plots test clean
+.PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks plots sine test clean
 
 all: netlists layout dac logic
 
@@ -87,6 +87,15 @@ plots: setup all
 	VETSAR_JOBS=2 signoff sim signoff/vetsar.toml converter --corner tt_1v80_27C -j 1 --out $(PLOTS)/converter
 	$(PYTHON) scripts/plot_model.py $(PLOTS)/model/spec/model/tt_1v80_27C doc
 	$(PYTHON) scripts/plot_conversion.py $(PLOTS)/converter/spec/converter/tt_1v80_27C/code200 doc/conversion.png
+
+# the 906.25 kHz sine on transistors at tt and ss, 64 conversions as 8 decks on 3 workers; writes doc/sine.md
+SINE := build/sine
+SINE_JOBS ?= 3
+sine: setup all
+	rm -rf $(SINE)
+	VETSAR_SINE_SAMPLES=64 VETSAR_JOBS=$(SINE_JOBS) signoff sim signoff/vetsar.toml sine --corner tt_1v80_27C -j 1 --out $(SINE)/tt
+	VETSAR_SINE_SAMPLES=64 VETSAR_JOBS=$(SINE_JOBS) signoff sim signoff/vetsar.toml sine --corner ss_1v62_m20C -j 1 --out $(SINE)/ss
+	$(PYTHON) scripts/sine_table.py doc/sine.md $(SINE)/tt/spec/sine/tt_1v80_27C $(SINE)/ss/spec/sine/ss_1v62_m20C
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -13,10 +13,12 @@ from vetsar import blocks, linearity, model, offset, trim  # noqa: E402
 DIE_SEED = 1
 NOISE_SEED = 2
 
-# coherent record near Nyquist, -0.5 dBFS
+# coherent record near Nyquist at 2 MS/s, -0.5 dBFS, tracked through the source and the switch
 RECORD = 16384
 CYCLES = 8167
 LEVEL_DBFS = -0.5
+SAMPLE_RATE = 2e6
+PHASE = 0.3
 
 
 def records(die, held, noise):
@@ -25,8 +27,13 @@ def records(die, held, noise):
     lsb = die.parameters.lsb
 
     # long spectrum near Nyquist
-    tone = linearity.sine(RECORD, CYCLES, 10 ** (LEVEL_DBFS / 20) * 128 * lsb)
-    record = die.convert(tone, held, noise)
+    amplitude = 10 ** (LEVEL_DBFS / 20) * 128 * lsb
+    omega = 2 * np.pi * CYCLES / RECORD * SAMPLE_RATE
+    vcm = die.parameters.vdd / 2
+    instants = np.arange(RECORD) / SAMPLE_RATE
+    held_input = die.tracked(lambda time: vcm + amplitude / 2 * np.sin(omega * time + PHASE),
+                             lambda time: vcm - amplitude / 2 * np.sin(omega * time + PHASE), instants)
+    record = die.convert(held_input, held, noise)
 
     # histogram ramp
     inputs = linearity.ramp(lsb)
@@ -51,6 +58,9 @@ def main():
     print(f"  comparator noise     {parameters.comparator_noise_lsb:9.4f} LSB rms a decision (.noise estimate)")
     print(f"  kT/C                 {parameters.sampling_noise_lsb:9.4f} LSB rms a sample (.noise estimate)")
     print(f"  comparator decisions {figures['decisions']}")
+    span = [volts for volts in parameters.switch_volts if abs(volts - parameters.vdd / 2) <= 0.1 + 0.3 * parameters.vdd / 1.8]
+    inside = model.Converter(parameters, mismatch=False).switch_ohms(np.array(span))
+    print(f"  switch on-resistance {inside.min():9.1f} to {inside.max():.1f} ohm over the input range")
 
     die = model.Converter(parameters, die=DIE_SEED)
     noise = np.random.default_rng(NOISE_SEED)
@@ -70,8 +80,8 @@ def main():
     centres = (np.arange(256) - 128 + 0.5) * lsb
     error = int(np.max(np.abs(die.convert(centres, held, noise) - model.ideal_code(centres, parameters.vdd))))
 
-    print(f"record of {RECORD} samples, tone in bin {CYCLES} ({CYCLES / RECORD:.4f} of the sample rate), "
-          f"{LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-144 LSB; code error at the 256 code centres; "
+    print(f"record of {RECORD} samples at {SAMPLE_RATE / 1e6:g} MS/s tracked through 1 kohm and the switch, tone in bin "
+          f"{CYCLES} ({CYCLES / RECORD:.4f} of the sample rate), {LEVEL_DBFS} dBFS; ramp of {inputs.size} samples over +-144 LSB; code error at the 256 code centres; "
           "all figures from the model")
     print(f"trim_code = {held}")
     print(f"trimmed_offset_lsb = {die.offset(held) / lsb:.4f}")

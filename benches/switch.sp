@@ -1,4 +1,4 @@
-* vetsar sampling switch: on-resistance, full-scale tracking, charge-injection gain and droop
+* vetsar sampling switch: on-resistance, track time constant, full-scale tracking, charge-injection gain and droop
 
 .include ../spice/vetsar_dac_array.spice
 
@@ -6,19 +6,32 @@
 .param vcm={vdd/2}
 .param swing=0.3
 
+* one side's input range: common mode vdd/2 +- 0.1 V and a full-scale signal
+.param range_low={vdd/2-0.1-0.3*vdd/1.8}
+.param range_high={vdd/2+0.1+0.3*vdd/1.8}
+
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* on-resistance across vdd/2 +- 0.4 V, 1 mV forced across a separate switch
+* on-resistance over the input range, 1 mV forced across a separate switch
 vsweep sweep 0 0
-bron ron_in 0 v={vdd/2}+v(sweep)
+bron ron_in 0 v={range_low}+v(sweep)
 bron_out ron_out 0 v=v(ron_in)+0.001
 vron ron_out ron_drain 0
 xswitchron ron_in ron_drain vdd 0 vdd 0 vetsar_switch
-.dc vsweep -0.4 0.4 5m
 bresistance resistance 0 v=0.001/(abs(i(vron))+1e-15)
-.meas dc ron_max_ohm max v(resistance)
-.meas dc ron_min_ohm min v(resistance)
+
+* track time constant: a third switch, held on, follows a 10 V/us ramp through 1 kohm into its own
+* array at the tracking code; the lag over the slope is (1 kohm + r_on) times the top-plate capacitance,
+* with the channel charge of the switch, once 30 ns of ramp below the range have settled it
+.param ramp_slope=1e7
+.param ramp_start=180n
+vramp ramp_source 0 pwl(0 {range_low-0.3} {ramp_start} {range_low-0.3}
++ {ramp_start+(range_high-range_low+0.35)/ramp_slope} {range_high+0.05})
+rramp ramp_source ramp_in 1k
+xswitchramp ramp_in ramp_top vdd 0 vdd 0 vetsar_switch
+xdacramp ramp_top bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array
+ccomparatorramp ramp_top 0 30f
 
 * full-scale differential step through 1 kohm at 10 ns, sample edge at 130 ns, input reversed at 150 ns,
 * second sample edge at 520 ns
@@ -60,10 +73,13 @@ ccomparatorp topp 0 30f
 ccomparatorn topn 0 30f
 
 .tran 20p 650n
-.save v(topp) v(topn) v(inp_source) v(inn_source) v(resistance) v(sweep)
+.save v(topp) v(topn) v(inp_source) v(inn_source) v(resistance) v(sweep) v(ramp_source) v(ramp_top)
 
 .csparam lsb={lsb}
 .csparam swing={swing}
+.csparam range_low={range_low}
+.csparam range_high={range_high}
+.csparam ramp_slope={ramp_slope}
 
 .control
 run
@@ -88,9 +104,23 @@ meas tran droop_end find v(topp) at=390n
 let droop_lsb = abs(droop_end-droop_start)/lsb
 print droop_lsb
 
-dc vsweep -0.4 0.4 5m
+* track time constant over the input range, once the lag has settled
+let tau = (v(ramp_source)-v(ramp_top))/ramp_slope
+meas tran ramp_low when v(ramp_source)=range_low
+meas tran ramp_high when v(ramp_source)=range_high
+meas tran tau_max max tau from=ramp_low to=ramp_high
+meas tran tau_min min tau from=ramp_low to=ramp_high
+let tau_max_ns = tau_max*1e9
+let tau_min_ns = tau_min*1e9
+let tau_spread_ns = (tau_max-tau_min)*1e9
+print tau_max_ns tau_min_ns tau_spread_ns
+
+let span = range_high-range_low
+dc vsweep 0 $&span 5m
 meas dc ron_max_ohm max v(resistance)
 meas dc ron_min_ohm min v(resistance)
+let ron_spread_ohm = ron_max_ohm-ron_min_ohm
+print ron_spread_ohm
 .endc
 
 .end

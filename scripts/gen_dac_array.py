@@ -3,8 +3,9 @@ import sys
 
 BITS = 8
 # ch makes Cs up to 768 units with the top-plate parasitics (switch, input pair, wiring), about
-# 14 units with the drawn 7.2 um2 input pair; 495 centres the sampled gain between ss and ff
-HOLD_UNITS = 495
+# 14 units with the drawn 7.2 um2 input pair; 486 centres the sampled gain between ss and ff with
+# the wider sampling switch, whose channel charge lowers the gain
+HOLD_UNITS = 486
 UNIT = "sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5"
 
 # wire estimates in fF

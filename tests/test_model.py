@@ -347,3 +347,96 @@ def test_a_model_conversion_outside_the_codes_fails():
             return np.array([256])
     with pytest.raises(ValueError):
         trim.on_model(Broken(), np.random.default_rng(1))
+
+
+# tracking through the source and the switch
+
+CS_NOMINAL_F = (750 * 5.0 + 90.0) * 1e-15
+
+
+def flat_switch(ohms):
+    return nominal(switch_volts=(0.0, 1.8), switch_ohms=(ohms, ohms))
+
+
+def test_a_still_input_is_held_exactly():
+    die = model.Converter(flat_switch(2000.0), mismatch=False)
+    held = die.top_plate("p", lambda time: 0.7 + 0 * time, [1e-6, 2e-6])
+    assert held == pytest.approx([0.7, 0.7], abs=1e-12)
+
+
+def test_a_ramp_lags_by_the_time_constant():
+    # (1 kohm + 500 ohm) * 3.84 pF = 5.76 ns, so 10 V/us lags by 57.6 mV
+    die = model.Converter(flat_switch(500.0), mismatch=False)
+    slope = 1e7
+    held = die.top_plate("p", lambda time: 0.5 + slope * (time - 1e-6), [1e-6])
+    assert float(held[0]) == pytest.approx(0.5 - slope * 1500 * CS_NOMINAL_F, rel=1e-4)
+
+
+def test_a_sine_is_attenuated_and_delayed_as_through_rc():
+    die = model.Converter(flat_switch(1000.0), mismatch=False)
+    omega, tau = 2 * math.pi * 906.25e3, 2000 * CS_NOMINAL_F
+    instants = np.linspace(1e-6, 2e-6, 7)
+    held = die.top_plate("n", lambda time: 0.9 + 0.3 * np.sin(omega * time), instants)
+    expected = 0.9 + 0.3 / math.hypot(1, omega * tau) * np.sin(omega * instants - math.atan(omega * tau))
+    assert held == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("ohms, sign", [((100.0, 1900.0), -1), ((1900.0, 100.0), 1)])
+def test_each_side_lags_by_its_own_resistance(ohms, sign):
+    # both pins rise 1 V/us from 0.9 V, so with equal lags the difference is zero; the high
+    # side sees the larger resistance when it rises with voltage, and the difference turns negative
+    die = model.Converter(nominal(switch_volts=(0.4, 1.4), switch_ohms=ohms), mismatch=False)
+    slope = 1e6
+    high = lambda time: 1.2 + slope * (time - 1e-6)
+    low = lambda time: 0.6 + slope * (time - 1e-6)
+    difference = float(die.tracked(high, low, [1e-6])[0])
+
+    # each lag is (1 kohm + R at the held voltage) Cs times the slope, less 1 % because R moves
+    # along the ramp
+    lags = np.zeros(2)
+    for _ in range(20):
+        ohm = np.interp(np.array([1.2, 0.6]) - lags, (0.4, 1.4), ohms)
+        lags = (1000 + ohm) * CS_NOMINAL_F * slope
+    assert difference - 0.6 == pytest.approx(lags[1] - lags[0], rel=0.02)
+    assert math.copysign(1, difference - 0.6) == sign
+
+
+@pytest.mark.parametrize("change", [
+    {"switch_volts": [0.0, 1.8, 1.0], "switch_ohms": [1.0, 1.0, 1.0]},
+    {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0]},
+    {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0, -1.0]},
+    {"switch_volts": [0.9], "switch_ohms": [1.0]},
+    {"switch_ohms": "1.0"},
+])
+def test_bad_switch_tables_fail(tmp_path, change):
+    values = json.loads((CASES / "model_parameters.json").read_text())
+    values.update(change)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParameterError):
+        model.load(path)
+
+
+def test_switch_table_is_required(tmp_path):
+    values = json.loads((CASES / "model_parameters.json").read_text())
+    del values["switch_ohms"]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParameterError):
+        model.load(path)
+
+
+# spectrum
+
+def test_largest_spur_finds_the_third_harmonic():
+    count, cycles = 64, 29
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    record = 100 * np.sin(phase) + 1 * np.sin(3 * phase)
+    level, spur = linearity.largest_spur(record, cycles)
+    # the third harmonic of bin 29 folds to 64 - 87 % 64 = 23
+    assert spur == 23 and level == pytest.approx(-40.0, abs=0.01)
+
+
+def test_largest_spur_needs_a_tone():
+    with pytest.raises(measure.MeasureError):
+        linearity.largest_spur(np.zeros(64), 29)

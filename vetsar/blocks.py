@@ -168,6 +168,37 @@ def dac_figures(values, vdd, bits, hold):
             "top_parasitic_ff": cs_ff - (sum(bits) + hold) * unit_ff, "injection_gain": gain - 1}
 
 
+# on-resistance sweep of the sampling switch, 1 mV across it, rail to rail less this margin
+SWITCH_MARGIN = 0.05
+SWITCH_STEP = 0.01
+
+
+def switch_deck(includes, vdd):
+    """On-resistance of one sampling switch, held on, against its input voltage."""
+    return "\n".join([
+        "* converter model, sampling switch on-resistance", *includes, "",
+        f"vsupply vdd 0 {vdd}", "vin in 0 0", "bout out 0 v=v(in)+0.001", "vsense out drain 0",
+        "xswitch in drain vdd 0 vdd 0 vetsar_switch", "", ".control", "set num_threads=1",
+        f"dc vin {SWITCH_MARGIN} {vdd - SWITCH_MARGIN:.4f} {SWITCH_STEP}",
+        "let ohms = 0.001/abs(i(vsense))", "set wr_singlescale", "option numdgt=9", "wrdata switch.txt ohms",
+        ".endc", ".end"]) + "\n"
+
+
+def switch_figures(folder, includes, vdd):
+    """(volts, ohms) of the switch's on-resistance sweep at this corner."""
+    path = Path(folder) / "model_switch.sp"
+    path.write_text(switch_deck(includes, vdd))
+    ngspice.run(path)
+    try:
+        rows = [line.split() for line in (path.parent / "switch.txt").read_text().splitlines() if line.strip()]
+        volts, ohms = zip(*((float(row[0]), float(row[1])) for row in rows))
+    except (OSError, ValueError, IndexError) as error:
+        raise measure.MeasureError(f"switch sweep unreadable: {error}") from None
+    if len(volts) < 2 or abs(volts[0] - SWITCH_MARGIN) > 1e-6 or abs(volts[-1] - (vdd - SWITCH_MARGIN)) > 1e-3:
+        raise measure.MeasureError("switch sweep does not span the rails")
+    return volts, ohms
+
+
 def noise_deck(includes):
     """The noise bench's deck with this run's header and the project's paths made absolute."""
     text = NOISE_DECK.read_text()
@@ -224,12 +255,14 @@ def parameters(folder):
         figures[name] = found[name]
 
     figures.update(comparator_figures(folder, includes, vdd, vcm))
+    volts, ohms = switch_figures(folder, includes, vdd)
     result = model.Parameters(
         corner=os.environ.get("SIGNOFF_CORNER", "corner"), vdd=vdd, unit_width_um=width, unit_length_um=length,
         unit_ff=figures["unit_ff"], bit_units=tuple(bits), hold_units=hold,
         top_parasitic_ff=figures["top_parasitic_ff"], injection_gain=figures["injection_gain"],
         offset_lsb=figures["offset_lsb"], trim_reference=TRIM_REFERENCE, trim_gain_lsb=figures["trim_gain_lsb"],
-        comparator_noise_lsb=figures["comparator_noise_lsb"], sampling_noise_lsb=figures["sampling_noise_lsb"])
+        comparator_noise_lsb=figures["comparator_noise_lsb"], sampling_noise_lsb=figures["sampling_noise_lsb"],
+        switch_volts=volts, switch_ohms=ohms)
     result.write(folder / "model_parameters.json")
     return model.load(folder / "model_parameters.json"), figures
 

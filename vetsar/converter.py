@@ -402,3 +402,53 @@ def simulate(conversions, vdd, folder, jobs, setup_ns):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, conversions))
+
+
+def sine_deck(vdd, amplitude, frequency_hz, first_sample, count, trim, includes, period_ns=500, high_ns=120,
+              window_ns=125, track_window_ns=20):
+    """count back-to-back conversions of a differential sine (amplitude in volts, peak
+    differential) around vdd/2, starting at sample index first_sample of the record, so that
+    each chunk of a record is a deck of its own. The step is fine as in sequence_deck and also for
+    track_window_ns before each sample edge, so tracking is resolved. SAMPLE is saved as well."""
+    inputs, clock, windows, conversions = [(0, vdd / 2, vdd / 2)], [(0, vdd)], [], []
+    for index in range(count):
+        start = index * period_ns
+        if index:
+            clock += [(start, 0.0), (start + 1, vdd)]
+            windows.append((start - 1, start + 12))
+        clock += [(start + high_ns, vdd), (start + high_ns + 1, 0.0)]
+        windows.append((start + high_ns - track_window_ns, start + high_ns - 2))
+        conversions.append((start + high_ns - 2, start + high_ns + window_ns))
+    stop = count * period_ns
+    inputs.append((stop, vdd / 2, vdd / 2))
+    clock.append((stop, 0.0))
+    text = stimulus(vdd, inputs, clock, trim, includes, f"converter, {count} sine samples from sample {first_sample}",
+                    fine_windows=windows, conversion_windows=conversions)
+
+    # the pwl sources become sines; the record's time origin is the first sample's tracking phase
+    delay = first_sample * period_ns * 1e-9
+    phase = (360.0 * frequency_hz * delay) % 360.0
+    sources = {"vinp inp_source": 0.5, "vinn inn_source": -0.5}
+    lines = []
+    for line in text.splitlines():
+        name = " ".join(line.split()[:2])
+        if name in sources:
+            peak = sources[name] * amplitude
+            line = f"{name} 0 sin({vdd / 2:.9f} {peak:.9f} {frequency_hz:.6f} 0 0 {phase:.9f})"
+        elif line.startswith(".save ") or line.startswith("wrdata "):
+            line += " v(xdut.sample)"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def sample_instants(table, vdd, count, period_ns=500, high_ns=120):
+    """Time of each sample edge, where SAMPLE falls through vdd/2, in seconds from the deck's start."""
+    falls = measure.crossings(table["time"], table["v(xdut.sample)"], vdd / 2, "fall")
+    instants = []
+    for index in range(count):
+        edge = (index * period_ns + high_ns) * 1e-9
+        found = [t for t in falls if edge - 1e-9 < t < edge + 10e-9]
+        if not found:
+            raise measure.MeasureError(f"sample {index}: SAMPLE never falls after the CLK edge")
+        instants.append(found[0])
+    return instants

@@ -65,3 +65,19 @@ def spectrum(codes, cycles):
 
 def enob(sndr_db):
     return (sndr_db - 1.76) / 6.02
+
+
+def largest_spur(codes, cycles):
+    """(level in dBc, bin) of the largest spectral line other than the tone and DC; no window."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 16 or not 0 < cycles < codes.size / 2:
+        raise MeasureError("the tone bin lies outside the record's spectrum")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    if power[cycles] <= 0:
+        raise MeasureError("a record with no tone gives no spur")
+    others = power.copy()
+    others[[0, cycles]] = 0
+    spur = int(np.argmax(others))
+    if others[spur] <= 0:
+        raise MeasureError("a record with no spur")
+    return 10 * math.log10(others[spur] / power[cycles]), spur

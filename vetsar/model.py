@@ -1,7 +1,8 @@
 """Behavioural model of the converter, from the block benches' figures at one corner.
 
-Voltages are in volts and capacitances in fF. A conversion takes the differential input at the
-macro's pins (INP - INN) and returns the offset-binary code.
+Voltages are in volts, capacitances in fF and resistances in ohms. A conversion takes the
+differential input at the macro's pins (INP - INN) and returns the offset-binary code; tracked
+gives that input as the top plates hold it when the switches open on a moving input.
 """
 
 import json
@@ -18,6 +19,12 @@ FULL_CODE = 2 ** BITS - 1
 # the kit's mim mismatch, sigma(C)/C = 0.47 % / sqrt(area in um2), on the drawn size grown 0.15 um
 MIM_MISMATCH = 0.0047
 MIM_GROWTH_UM = 0.15
+
+# tracking: the input's source resistance, and how far before each sample edge the top plate is
+# taken to sit on the input, which the full-scale step settling bounds
+SOURCE_OHM = 1000.0
+TRACK_SPAN_S = 100e-9
+TRACK_STEP_S = 0.1e-9
 
 
 class ParameterError(Exception):
@@ -40,12 +47,14 @@ class Parameters:
     trim_gain_lsb: float
     comparator_noise_lsb: float
     sampling_noise_lsb: float
+    switch_volts: tuple
+    switch_ohms: tuple
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise ParameterError("corner must be a name")
         for item in fields(self):
-            if item.name in ("corner", "bit_units", "hold_units", "trim_reference"):
+            if item.name in ("corner", "bit_units", "hold_units", "trim_reference", "switch_volts", "switch_ohms"):
                 continue
             value = getattr(self, item.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -66,6 +75,15 @@ class Parameters:
         if isinstance(self.trim_reference, bool) or not isinstance(self.trim_reference, int) \
                 or not 0 <= self.trim_reference <= 31:
             raise ParameterError("trim_reference must be a trim code, 0 to 31")
+        volts, ohms = self.switch_volts, self.switch_ohms
+        if not isinstance(volts, (list, tuple)) or not isinstance(ohms, (list, tuple)) or len(volts) != len(ohms) \
+                or len(volts) < 2 or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                                             for x in [*volts, *ohms]):
+            raise ParameterError("switch_volts and switch_ohms must be two lists of numbers of one length")
+        if any(b <= a for a, b in zip(volts, volts[1:])) or min(ohms) <= 0:
+            raise ParameterError("switch_volts must rise and switch_ohms be positive")
+        object.__setattr__(self, "switch_volts", tuple(float(x) for x in volts))
+        object.__setattr__(self, "switch_ohms", tuple(float(x) for x in ohms))
 
     @property
     def lsb(self):
@@ -74,6 +92,8 @@ class Parameters:
     def write(self, path):
         values = {item.name: getattr(self, item.name) for item in fields(self)}
         values["bit_units"] = list(self.bit_units)
+        values["switch_volts"] = list(self.switch_volts)
+        values["switch_ohms"] = list(self.switch_ohms)
         Path(path).write_text(json.dumps(values, indent=1) + "\n")
         return path
 
@@ -141,6 +161,37 @@ class Converter:
             change = ((lines >> bit) & 1) - ((track >> bit) & 1)
             moved = moved - parameters.vdd * change * self.bits[side][bit] / self.cs[side]
         return moved
+
+    def switch_ohms(self, volts):
+        """On-resistance of the sampling switch at an input voltage, from the switch simulation."""
+        parameters = self.parameters
+        return np.interp(volts, parameters.switch_volts, parameters.switch_ohms)
+
+    def top_plate(self, side, source, instants):
+        """Top plate of one side at each sample instant while tracking source(t), in volts:
+        dv/dt = (source(t) - v) / ((Rs + Ron(v)) Cs), from v = source(t) TRACK_SPAN_S before."""
+        cs = self.cs[side] * 1e-15
+        instants = np.asarray(instants, dtype=float)
+        steps = int(round(TRACK_SPAN_S / TRACK_STEP_S))
+        h = TRACK_STEP_S
+        time = instants - steps * h
+        v = source(time)
+
+        def slope(t, v):
+            return (source(t) - v) / ((SOURCE_OHM + self.switch_ohms(v)) * cs)
+
+        for _ in range(steps):
+            k1 = slope(time, v)
+            k2 = slope(time + h / 2, v + h / 2 * k1)
+            k3 = slope(time + h / 2, v + h / 2 * k2)
+            k4 = slope(time + h, v + h * k3)
+            v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            time = time + h
+        return v
+
+    def tracked(self, source_p, source_n, instants):
+        """Differential input held at each sample instant, INP and INN given as functions of time."""
+        return self.top_plate("p", source_p, instants) - self.top_plate("n", source_n, instants)
 
     def convert(self, vdiff, trim, noise=None):
         """Codes for differential inputs. noise: a numpy Generator for kT/C and comparator noise,
