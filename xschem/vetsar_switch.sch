@@ -9,21 +9,21 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l2 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l4 sig_type=std_logic lab=GATE_N}
-T {lvt, because vtn + vtp with body effect exceeds 1.62 V at ss cold} 40 60 0 0 0.2 0.2 {}
-T {twice the old width, with M2 three times, cuts the r_on bulge at ss 1.62 V -20 C threefold} 40 80 0 0 0.2 0.2 {}
+T {lvt, because vtn + vtp with body effect exceeds 1.62 V at ss cold; at 0.2 um its threshold is lower than at 0.15 um} 40 60 0 0 0.2 0.2 {}
+T {width with M2 sets the tracking distortion at ss 1.62 V -20 C (sine near Nyquist 7.7 bits)} 40 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M2 L=0.35 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l6 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l8 sig_type=std_logic lab=GATE_P}
-T {lvt at its minimum length, carries the upper half of the range} 40 -140 0 0 0.2 0.2 {}
+T {lvt at its minimum length, carries the upper half of the range; wider raises the sampled gain past the trim} 40 -140 0 0 0.2 0.2 {}
 T {drains (inner diffusion, even nf) on OUT to keep the top-plate load low} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 170 0 1 {name=l9 sig_type=std_logic lab=GATE_N}
 C {devices/lab_pin.sym} -380 230 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -380 200 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l12 sig_type=std_logic lab=SB}
-T {local gate drivers keep the sample edge sharp, the 0.12 pF gate of M2 off SAMPLE_B} -360 160 0 0 0.2 0.2 {}
+T {local gate drivers keep the sample edge sharp, the 0.07 pF gate of M2 off SAMPLE_B} -360 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 100 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 70 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -380 130 0 1 {name=l14 sig_type=std_logic lab=GATE_N}
