@@ -106,7 +106,9 @@ inverters and the wider gates draw 0.71 uW a switch at 2 MS/s and tt_1v80_27C, a
 the old switch driven by the logic's buffers (one switch with its kit buffer, 2 us transient), so
 0.8 uW for the pair. The settling of a full-scale
 step to 0.25 LSB takes 50 ns at ss_1v62_m20C, the droop in 250 ns at ff_1v98_85C stays below
-0.001 LSB, and the input noise (.noise estimate) is 0.025 to 0.027 LSB rms at the three corners.
+0.001 LSB, and the input noise (.noise estimate) is 0.025 to 0.027 LSB rms at the three corners. The standby
+bench reads 4.9 nA at tt_1v80_27C, 229 nA at ss_1v62_m20C and 554 nA at ff_1v98_85C with the new
+switch; the old switch was not run at ss and ff for comparison.
 
 The model takes R_on(v) from a switch simulation at the corner and tracks each side through
 1 kohm + R_on(v) into its Cs for 100 ns before each sample edge. On 8 back-to-back samples of the
