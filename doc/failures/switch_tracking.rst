@@ -88,7 +88,9 @@ sampled gain row moves further out and the gain trim must cover +-1.0 %. In the 
 (``signoff sim signoff/vetsar.toml converter --corner C``) the levels from 56 LSB off centre
 outwards read one code towards mid-scale at ss_1v62_m20C, and the end levels two codes away from it
 at ff_1v98_85C (codes 8 and 248 gave 6 and 250), where the function row is not judged; at
-tt_1v80_27C every level read its own code. The margins of the same runs:
+tt_1v80_27C every level read its own code. The trimmed bench at ff_1v98_85C (three mismatch
+samples and the nominal run) reads a worst code of 2 LSB in every run, on its 2 LSB limit, so the
+function rows at ff hold no margin until the gain trim exists. The margins of the converter runs:
 
 ====================  ===========  ============  ============
 figure                tt_1v80_27C  ss_1v62_m20C  ff_1v98_85C
