@@ -109,8 +109,13 @@ the old switch driven by the logic's buffers (one switch with its kit buffer, 2 
 0.8 uW for the pair. The settling of a full-scale
 step to 0.25 LSB takes 50 ns at ss_1v62_m20C, the droop in 250 ns at ff_1v98_85C stays below
 0.001 LSB, and the input noise (.noise estimate) is 0.025 to 0.027 LSB rms at the three corners. The standby
-bench reads 4.9 nA at tt_1v80_27C, 229 nA at ss_1v62_m20C and 554 nA at ff_1v98_85C with the new
-switch; the old switch was not run at ss and ff for comparison.
+bench reads 4.9 nA at tt_1v80_27C, 2.5 nA at ss_1v62_m20C and 554.5 nA at ff_1v98_85C with the new
+switch and the logic's new delay cells (commit ab0ab93), against 17.9 nA at ff_1v98_85C before.
+The gate inverters are standard-threshold devices of 0.15 um, which leak at ff, 1.98 V, 85 C: one
+switch alone draws 97 nA from VDD with CLK low, and 0.05 nA with a pfet_01v8_hvt and 0.25 um
+NMOS in each inverter (a deck of one switch, outside CI). That change, checked for the gate edge
+at ss_1v62_m20C, is the next step; the further 350 nA that the macro draws with CLK high at ff
+has not been traced yet.
 
 The model takes R_on(v) from a switch simulation at the corner and tracks each side through
 1 kohm + R_on(v) into its Cs for 100 ns before each sample edge. On 8 back-to-back samples of the

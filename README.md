@@ -40,7 +40,7 @@ units, and kit standard cells in place of dynamic logic.
 
 | Block | Form | Source |
 |---|---|---|
-| sample switch | xschem leaf | `xschem/vetsar_switch.sch` |
+| sample switch, with its gate inverters | xschem leaf | `xschem/vetsar_switch.sch` |
 | DAC drivers, x1 to x8 | xschem leaves | `xschem/vetsar_drv_x*.sch` |
 | comparator | xschem leaf, drawn in Magic | `xschem/vetsar_cmp.sch`, layout from `scripts/layout.tcl` |
 | offset trim array | xschem leaf, drawn in Magic | `xschem/vetsar_trim.sch`, layout from `scripts/layout.tcl` |
@@ -48,7 +48,7 @@ units, and kit standard cells in place of dynamic logic.
 | DAC-ready delay (replica of the driver and precharge devices) | xschem leaf | `xschem/vetsar_dacready.sch` |
 | DAC array with Ch | SPICE, generated | `spice/vetsar_dac_array.spice` from `scripts/gen_dac_array.py` |
 | comparator core, macro top | hand-written SPICE | `spice/vetsar_core.spice`, `spice/vetsar.spice` |
-| SAR register, sequencer, standby control | SystemVerilog, synthesised by Yosys into sky130_fd_sc_hd and written as a SPICE netlist of kit cells | `rtl/vetsar_sar.sv` |
+| SAR register, sequencer, standby control | SystemVerilog, synthesised by Yosys into sky130_fd_sc_hd, placed and routed by the stock OpenROAD flow, and written as a SPICE netlist of kit cells with each net's extracted capacitance | `rtl/vetsar_sar.sv` |
 
 ## Ports
 
@@ -64,152 +64,115 @@ units, and kit standard cells in place of dynamic logic.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit b217a0f (`signoff run` on both
-configurations inside `.ci/run`, in a clean clone with an empty HOME; its `spec/table.md`,
-`spec/values.csv` and the benches' logs), unless a line names another run. The comparator core
-(comparator, trim array and ready detector) is the **extracted** layout, C only, in every bench
-that holds it, which is every transistor bench below. The switch, drivers, DAC array, DAC-ready
-delay and logic are their **schematics** with estimated wire loads, the logic as kit cells. The
-model rows come from the converter **model**, whose parameters the model bench and the converter
-bench take from block simulations at the same corner (see the converter model below). The logic
-bench simulates the rtl inside the behavioural Verilog **model** of the analog blocks, the reset
-test the gate netlist, and the flow rows time the routed logic with its **extracted** wiring.
-signoff's own table labels the rows of the whole converter "on the schematic", because that
-configuration still holds schematic blocks.
+Every figure comes from the idle CI run of commit 808d192 (`.ci/run` in a clean clone with an
+empty HOME, 8 cores, `signoff run` on each configuration), unless a line names another run. The
+comparator core (comparator, trim array, ready detector) is its **extracted** layout, C only, in
+every transistor bench. The switch, drivers, DAC array and DAC-ready delay are **schematics** with
+floorplan wire estimates, and the logic is kit cells carrying the **extracted** capacitance of its
+routed wiring. Model rows come from the converter **model**, whose parameters come from block
+simulations at the same corner. signoff labels the whole converter's rows "on the schematic",
+because that configuration still holds schematic blocks.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
-| function_typical: worst code error, 16 DC levels plus 6 at VDD/2 ± 0.1 V | ≤ 1 LSB | 0 | 1 (printed) | 1 (printed) | met; the row holds at tt alone |
-| function_corners: worst code error, trimmed at tt and held, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 0 | 1 | 1 | met |
-| function_sequence (project row): the same, nominal devices | ≤ 2 LSB | 0 | 1 | 1 | met |
-| conversion_time: sample edge to DONE, longest of 22 conversions | ≤ 250 ns | 62.2 | 101.5 | 48.2 | met |
-| dnl_mid_sigma: 30 mismatch samples | ≤ 0.17 LSB | 0.038 | 0.036 | 0.040 | met |
-| offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | 0.005 to 0.190 | -0.213 to 0.574 | -0.198 to 0.308 | met |
-| trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.235 | 0.216 | 0.253 | met |
-| input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.026 | 0.025 | 0.026 | met |
-| input_noise_high_common_mode: VDD/2 + 0.1 V, .noise estimate | ≤ 0.3 LSB rms | 0.027 | 0.023 | 0.027 | met |
-| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 56.6 | | | met |
-| standby_current: clock stopped low, then high | ≤ 500 nA | 4.1 | | | met |
-| standby_current_stretch | ≤ 100 nA | 4.1 | | | met (stretch) |
-| model_agreement: model against transistors, the 16 DC levels | ≤ 1 LSB | 0 | 1 | 1 | met |
-| enob_model: model, -0.5 dBFS near Nyquist | ≥ 7.7 bits | 7.91 | 7.89 | 7.94 | met (stretch) |
-| model_transfer (project row): model, trimmed on the model, worst code at the 256 code centres | ≤ 2 LSB | 0 | 1 | 1 | met |
-| sampled_gain (project row): DAC gain as the comparator decides, nominal devices (dac_gain bench) | ±0.55 % | +0.00 | +0.60 | -0.67 | **not met** (pending, three attempts) |
-| logic_bench: failing cases of the logic bench, 4240 cases | 0 | 0 | | | met; one run, no corner bears on it |
-| logic_reset: unknown outputs after reset, gate netlist in Icarus | 0 | 0 | | | met; one run |
-| flow_routed: detailed routing violations | 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow: ss_100C_1v60, 5 % derate, extracted routing | ≥ 0 ns | setup 0.499, hold 0.291 | | | met |
-| flow_setup_fast, flow_hold_fast: ff_n40C_1v95, 5 % derate, extracted routing | ≥ 0 ns | setup 0.244, hold 0.065 | | | met |
-| flow_design_rules (project row): max slew and capacitance violations, both libraries | 0 | 0 | | | met |
-| capture_margin (project row) | ≥ 0.1 ns | 0.375 | 0.662 | 0.264 | met |
-| setup_margin (project row) | ≥ 0.1 ns | 0.527 | 0.289 | 0.439 | met |
-| settle_margin (project row) | ≥ 30 % | 85.9 | 68.1 | 43.9 | met |
-| done_after_data (project row) | ≥ 0.5 ns | 1.13 | 0.85 | 0.82 | met |
-| reset_clocks (project row): CLKC edges after RST_N is released with CLK low, after a supply ramp | 0 | 0 | 0 | 0 | met |
-| reset_current (project row): supply current 1 us after that release | ≤ 500 nA | 1.9 | 227.7 | 15.2 | met |
-| empty_select_current (project row): supply current after a start with the select register emptied by .ic | ≤ 500 nA | 3.0 | 228.6 | 15.5 | met |
+| function_typical: worst code error, 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 2 on the 127/128 transition | ≤ 1 LSB | 1 | 1 (printed) | 2 (printed) | met; held at tt alone |
+| function_corners: trimmed at tt and held, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 0 | 2 | 2 | met |
+| conversion_time: sample edge to DONE, longest of 22, transitions included | ≤ 250 ns | 64.3 | 119.3 | 49.3 | met |
+| dnl_mid_sigma: 30 mismatch samples (DAC configuration) | ≤ 0.17 LSB | 0.033 to 0.037 over the corners | | | met on the schematic; pending until the DAC is drawn |
+| offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | +0.023 to +0.225 | -0.031 to +0.585 | -0.192 to +0.455 | met |
+| trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.232 | 0.213 | 0.253 | met |
+| input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.026 | 0.023 | 0.026 | met |
+| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 61.5 | | | met |
+| standby_current: clock stopped low, then high | ≤ 500 nA (stretch 100) | 4.95 | | | met |
+| model_agreement: model against transistors, the 16 levels | ≤ 1 LSB | 0 | 0 | 1 | met |
+| enob_model: model with tracking, -0.5 dBFS near Nyquist | ≥ 7.7 bits (stretch) | 7.88 | 7.79 | 7.91 | met |
+| logic_bench, logic_reset: failing cases of 4240, unknown outputs | 0 | 0, 0 | | | met |
+| flow_routed, flow_design_rules: routing, slew and capacitance violations | 0 | 0, 0 | | | met |
+| flow setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | slow 0.198 and 0.291, fast 0.181 and 0.065 | | | met |
+| capture_margin (project row) | ≥ 0.1 ns | 0.452 | 0.811 | 0.323 | met |
+| setup_margin (project row) | ≥ 0.1 ns | 0.543 | 0.625 | 0.473 | met |
+| settle_margin (project row) | ≥ 30 % | 73.1 | 50.8 | 42.1 | met |
+| done_after_data (project row) | ≥ 0.5 ns | 1.18 | 1.92 | 0.89 | met |
+| input_noise_high_common_mode (project row), VDD/2 + 0.1 V | ≤ 0.3 LSB rms | 0.024 | 0.023 | 0.027 | met |
+| sampled_gain (project row): DAC gain as the comparator decides | ±0.55 % | -0.19 | +0.95 | -1.07 | **not met**, pending |
+| model_transfer (project row): model at the 256 code centres | ≤ 2 LSB | 0 | 1 | 2 | met |
+| sine_model_agreement (project row): model against transistors, 8 samples of the 906 kHz sine | ≤ 1 LSB | | 1 | | met |
+| reset_clocks, reset_current, empty_select_current (project rows) | 0, ≤ 500 nA, ≤ 500 nA | 0, 2.7, 3.8 | 0, 1.4, 2.3 | 0, 206.5, 206.9 | met |
+| trim_step_nominal (project row): nominal devices | ≤ 0.5 LSB | 0.231 | 0.213 | 0.248 | met |
 
 The four planted faults were caught in the same run: the input-pair dummies tied to TAIL by lvs,
-the least significant trim unit four times wide by trim_step, Ch built with 459 units in place of
-495 by model_transfer, and the decision captured on the rise of READY_N by logic_bench.
+the least significant trim unit four times wide by trim_step_nominal, Ch typed 36 units short by
+model_transfer, and the decision captured on the rise of READY_N by logic_bench. The idle run
+ended with SIGNOFF FAIL for the DAC configuration only because its pending row was not yet
+written; commit ab0ab93 adds that row and nothing else, and its 2-core run is in the page on
+simulation time.
 
-Notes on these figures:
-
-- At ss_1v62_m20C and ff_1v98_85C the converter bench reads some end levels one code off, in
-  opposite directions. This is gain: the top-plate parasitic does not follow the MIM corners, and
-  the switch leaves a level-dependent charge on the top plates (design failure note on the gain
-  across corners). function_typical holds at tt alone by its definition, and function_corners
-  allows 2 LSB.
-- The reset current at ss_1v62_m20C is the leakage of the kit's dlygate4sd3_1 delay cells, about
-  38 nA each there. The standby row is stated at tt_1v80_27C, where the macro draws 4.1 nA.
-- The conversion at ss_1v62_m20C is 101.5 ns, against 82.0 ns on the design before the core was
-  drawn, because the extracted Di wiring slows the first stage and the sequencer sees CLK a delay
-  cell late.
-- The sampled gain misses the plan's budget at ss_1v62_m20C and ff_1v98_85C (design failure note on
-  the gain across corners). Its row has the dac_gain bench to itself, which runs at nominal
-  devices, so that the 90 mismatch runs of the dac bench stop at 256 ns. Rerun that way
-  (`signoff sim signoff/vetsar.toml dac`), dnl_mid_sigma gave the figures above to every printed
-  digit.
-
-Other figures printed by the benches in the same CI run (tt_1v80_27C unless named):
-
-| Figure | Value | Bench |
-|---|---|---|
-| top-plate capacitance, one side | 4159 fF (own run, nominal) | dac |
-| untrimmed offset, 20 samples | sigma 0.75 LSB, mean 0.21 LSB | offset |
-| trim codes chosen, 20 samples | 10 to 25 | offset |
-| comparator decision at 0.5 LSB overdrive | 2.85 to 3.03 ns tt, 4.09 to 4.41 ns ss, 2.47 to 2.60 ns ff | offset |
-| DAC error at each re-arm, gain included | 0.70 LSB tt, 1.11 LSB ss, 0.37 LSB ff | converter |
-
-The offset bench prints the untrimmed offset at tt_1v80_27C that its production trim sees, and
-it reads the same 20 values in the runs at every corner, which shows that one seed draws the same
-die in the corner header and in the typical header that the bench builds.
-
-`make clk_rise_sweep` sweeps the CLK rise over the end of one conversion at tt_1v80_27C and at
-ff, 1.98 V, -20 C, and writes `doc/clk_rise_sweep.md` (schematic core, logic of commit 49dd747,
-with the sequencer clear's buffer). Every one of the 92 points read the old or the new word, and
-the narrowest DONE was 1.16 ns.
-
-Open items, each with its reason, are in `signoff/pending`, which CI prints.
-
-## Sign-off
-
-The project needs the `signoff` command (installed with the machine image at /usr/local/bin). It
-judges what the project builds against the locked rows in `signoff/vetsar.limits.toml` and
-`signoff/vetsar_core.limits.toml`, which `signoff/vetsar.toml` (the whole converter, kind models)
-and `signoff/vetsar_core.toml` (the drawn comparator core, kind analog) include. Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. In the CI run of commit b217a0f,
-`signoff run signoff/vetsar_core.toml` ended **SIGNOFF PASS** (drc, lvs, pex, the offset rows at
-every corner and both planted faults caught), and `signoff run signoff/vetsar.toml` ended
-**SIGNOFF OPEN**: its one failing item, the sampled gain, is on the pending list, so Vetsar is not
-signed off.
+On transistors (`make sine`, extracted core, nominal devices) a 64-point coherent sine at
+906.25 kHz gave 7.86 bits at tt_1v80_27C and 7.87 bits at ss_1v62_m20C (`doc/sine.md`). Offset
+after trim at VDD/2 ± 0.1 V stays within -0.19 to +0.62 LSB at every corner
+(`doc/offset_common_mode.md`). The end levels read up to 2 codes off at ff_1v98_85C and the trimmed
+levels sit on the 2 LSB limit there, from gain: the wider switch that tracking needs moved the
+sampled gain to -1.07 % at ff, which the planned gain trim on Ch must absorb. At ff_1v98_85C the macro
+draws 207 nA with CLK stopped low, mostly the leakage of the switch's standard-threshold gate
+inverters, and 555 nA with CLK stopped high (own standby run, commit ab0ab93; the datasheet has
+the evidence). Open items, each with
+its reason, are in `signoff/pending`, which CI prints.
 
 ## Use
 
-The datasheet, `doc/datasheet.md`, describes the macro for integrators: ports, timing, operating
-conditions, electrical characteristics at each corner, production trim, behaviour at mode
-changes, area and the views that come with it.
+On a machine with the EDA tools and the PDK (ngspice, xschem, Yosys with read_slang, Magic,
+Netgen, KLayout, OpenROAD with its flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and
+`signoff`):
 
-On a fresh machine with the EDA tools and the PDK (ngspice, xschem, Yosys with read_slang, Magic,
-Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`), two commands do all the set-up:
-
-    make convert    # builds everything, converts the 16-level DC set at tt_1v80_27C on transistors, prints the codes
+    make convert    # builds everything, converts the DC levels at tt_1v80_27C on transistors, prints the codes
     make test       # builds everything and runs the project's tests
+    bash .ci/run    # what CI runs: install, build, sign off every configuration, test
 
-`make all` builds into `build/`: the netlists of the xschem leaves, the layout of the comparator
-core, the DAC array from its script, and the logic. `.ci/run` installs what it uses, builds,
-checks that the committed DAC array equals its generator's output, prints the pending list, runs
-`signoff run` on every configuration in `signoff/`, and runs `make test`.
-
-One bench at one corner, while designing:
+`make all` builds into `build/`: the netlists of the xschem leaves, the comparator core's layout
+and its C-only extraction, the DAC array from its script, and the logic (synthesis, the stock
+flow's placement and routing, and the SPICE netlist with the routed wiring). One bench at one
+corner, while designing:
 
     signoff sim signoff/vetsar.toml converter --corner ss_1v62_m20C
 
-The converter bench runs its conversions in parallel, four at a time by default (`VETSAR_JOBS`).
-
-The model bench (`signoff sim signoff/vetsar.toml model --corner C`) takes under a minute of one
-core and leaves the model's parameters in `model_parameters.json` in its run folder, which
-`vetsar.model.load` reads for longer studies on the model.
+The converter bench runs four conversions at a time by default (`VETSAR_JOBS`), never more than
+the cores the process may run on.
 
 Runs too long for CI are make targets whose results are committed:
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make crossings` | the converter bench at the eight crossings of supply and temperature, with `signoff sim ... --at vdd=V --at temp=T` on the corner of the same process | `doc/crossings.md` |
-| `make clk_rise_sweep` | one conversion with CLK rising at 0.1 ns steps over its end, at tt_1v80_27C and at ff, 1.98 V, -20 C | `doc/clk_rise_sweep.md` |
+| `make sine` | the 906.25 kHz sine, 64 samples in chunks of 8, at tt_1v80_27C and ss_1v62_m20C, on transistors and on the model | `doc/sine.md` |
+| `make offset_common_mode` | the 20 offset samples trimmed at VDD/2 and read at VDD/2 ± 0.1 V at every corner | `doc/offset_common_mode.md` |
+| `make crossings` | the converter bench at the eight crossings of supply and temperature | `doc/crossings.md` |
+| `make clk_rise_sweep` | one conversion with CLK rising in 0.1 ns steps over its end | `doc/clk_rise_sweep.md` |
+| `make plots` | the model and converter benches at tt_1v80_27C, then the datasheet's plots | `doc/*.png` |
 | `make layout-image` | the picture of the comparator core's layout | `doc/core_layout.png` |
-| `make plots` | the model bench and the converter bench at tt_1v80_27C, then the datasheet's plots | `doc/linearity.png`, `doc/spectrum.png`, `doc/conversion.png` |
-| `make power_blocks` | the power bench's deck on a copy of the top level with a supply for each block, core extracted | a table on the terminal, typed into the datasheet |
-| `make extract` | C-only netlists of the three drawn cells, for integrators | `build/extract/*.spice` (not committed) |
+| `make power_blocks` | the power bench with a supply for each block | a table on the terminal |
 
-In the crossings run of commit ce5035e (comparator core extracted, other blocks schematic), made
-as the load of the loaded CI run below, every project margin row held at every crossing. The
-tightest were DONE after DATA, 0.58 ns at ss, 1.98 V, -20 C, setup, 0.234 ns at the same crossing,
-and settling, 43.9 % at ff, 1.98 V, 85 C. The longest conversion was 101.5 ns at ss, 1.62 V,
--20 C. The worst code error was 1 LSB at every crossing, from the gain at the end levels. The dac,
-noise and offset benches were run once at each crossing on an earlier design of the same blocks
-(`doc/crossings_blocks.md`): every row holds there, and the sampled gain reaches -0.68 % at ff,
-1.62 V, 85 C.
+## Sign-off
+
+The project needs the `signoff` command (installed with the machine image). Three configurations
+include the locked rows: `signoff/vetsar.toml` (the whole converter and what stays schematic, kind
+models), `signoff/vetsar_core.toml` (the drawn comparator core, kind analog) and
+`signoff/vetsar_dac.toml` (the DAC's leaves, kind analog). The DAC's leaves have no layout yet, so
+signoff holds its mid-code DNL row to the schematic and that row stands in the pending list until
+they are drawn. signoff's last line is the verdict, and only **SIGNOFF PASS** is signed off. The
+comparator core ends SIGNOFF PASS; the whole converter and the DAC end SIGNOFF OPEN, so Vetsar is
+not signed off.
+
+## Documentation
+
+| Page | Holds |
+|---|---|
+| `doc/datasheet.md` | the macro for integrators: ports, timing, conditions, characteristics by corner, trim, mode changes, area, views |
+| `doc/model.md` | the converter model and its parameters |
+| `doc/logic.md` | the logic, its behavioural model, its bench and its place and route |
+| `doc/core_layout.md` | the comparator core's layout |
+| `doc/simulation_time.md` | CI's wall time and CPU-minutes by bench |
+| `doc/design_review.rst` | the review's findings, fixes and covering runs |
+| `doc/failures/` | one note per design failure met, with its cause and fix |
+| `doc/sine.md`, `doc/offset_common_mode.md`, `doc/crossings.md`, `doc/clk_rise_sweep.md` | tables written by the make targets above |
 
 ## Layout of the tree
 
@@ -217,16 +180,9 @@ noise and offset benches were run once at each crossing on an earlier design of 
 |---|---|
 | `xschem/` | leaf schematics, each device with the reason for its size |
 | `spice/` | hand-written levels above the leaves, and the generated DAC array |
-| `rtl/` | the logic in SystemVerilog |
-| `verilog/` | the behavioural model of the macro, around the rtl |
-| `scripts/` | DAC array generator, Yosys script, gate-to-SPICE writer, layout script of the comparator core, crossings runner |
-| `scripts/flow/` | the logic's constraints and the flow's step scripts |
-| `benches/` | ngspice decks, the command benches (converter, trimmed, offset, model, logic, flow) with the logic's testbenches, and the CLK-rise sweep of `make clk_rise_sweep` |
-| `vetsar/` | measurement code: code extraction, ideal transfer, margins, settling, offset search, trim procedure; the converter model, its block simulations, and linearity and spectrum figures |
-| `tests/` | tests of the measurement code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/design_review.rst` | the review's findings, fixes and covering runs |
-| `doc/clk_rise_sweep.md`, `doc/crossings.md` | the tables that `make clk_rise_sweep` and `make crossings` write |
-| `doc/crossings_blocks.md` | the block benches at the crossings, typed from their runs |
-| `doc/core_layout.png` | the comparator core's layout, as `make layout-image` draws it |
-| `doc/failures/` | one note per design failure met, with its cause and fix |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `rtl/`, `verilog/` | the logic, and the behavioural model of the macro around it |
+| `scripts/` | generators, synthesis, the flow's scripts, layout and extraction, the make targets' runners |
+| `benches/` | ngspice decks and the command benches with the logic's testbenches |
+| `vetsar/` | measurement code, the converter model and its block simulations, the trim procedure |
+| `tests/` | the project's tests; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the configurations, the locked limits and the pending list |

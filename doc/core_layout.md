@@ -29,3 +29,10 @@ above. The wiring adds about 31 fF to each Di node, against the 4 fF the schemat
 lowers the trim step from 0.41 LSB (schematic) to 0.24 LSB and slows the decision (design failure
 note on the drawn wiring). A redraw with less Di load was tried and not kept (design failure note
 on latch regeneration).
+
+The three cells are joined in `spice/vetsar_core.spice`, whose capacitors stand for the wiring
+between them until the core is placed as one cell: 0.9 fF on each Di node and 2.4 fF on OUTP and
+OUTN, from a floorplan with the trim array, the comparator and the ready detector stacked on the
+comparator's axis 1 um apart (metal3 and metal4 at 0.1 fF/um). They moved the trim step by under
+0.01 LSB (offset bench at the three corners, nominal devices).
+

@@ -1,7 +1,7 @@
 # Vetsar datasheet
 
 Vetsar is an 8-bit asynchronous successive-approximation ADC hard macro for SKY130 at 1.8 V. It
-converts a differential input at up to 2 MS/s for under 100 uW and draws about 4 nA at 1.8 V and
+converts a differential input at up to 2 MS/s for under 100 uW and draws about 5 nA at 1.8 V and
 27 C when its sample clock stops, for baseband and biopotential signals on a wearable medical chip. The
 input is sampled on the top plates of two binary MIM capacitor arrays, each bit is resolved by a
 two-stage dynamic comparator, and every bit cycle starts when the previous decision is ready, so
@@ -82,8 +82,8 @@ DONE     _________________________________________________________/‾‾‾‾�
 | Parameter | Min | Max | Unit | Note |
 |---|---|---|---|---|
 | CLK high (tracking) | 120 | | ns | settles a full-scale step to 0.25 LSB through 1 kohm |
-| CLK low | conversion time | | ns | a CLK rise during a conversion abandons it |
-| conversion time, sample edge to DONE | | 250 | ns | 101.5 ns at ss_1v62_m20C, see the electrical characteristics |
+| CLK low | 162 | | ns | at ss_1v62_m20C; 69 ns at tt_1v80_27C, 51 ns at ff_1v98_85C; see below |
+| conversion time, sample edge to DONE | | 250 | ns | 119.3 ns at ss_1v62_m20C, see the electrical characteristics |
 | DATA valid to DONE rising | 0.5 | | ns | |
 | DONE width, if DONE starts | 1.0 | | ns | also when CLK rises near the end |
 | sample rate | | 2 | MS/s | 250 ns high, 250 ns low |
@@ -94,6 +94,26 @@ which stores OUTP in the bit under trial and sets the next trial bit in the DAC.
 the captured state, so the comparator resets only after the capture, and rises again when READY_N
 is high and the DAC-ready delay has run out. After the eighth decision DATA is loaded, DONE rises,
 CLKC stays low and the DAC returns to the tracking code.
+
+A CLK rise during a conversion abandons it, so CLK must stay low until DONE. The conversion time
+is longest when a decision sits on a transition, where the comparator's latch starts from almost
+no imbalance. The converter bench bisects the 127 to 128 transition on transistors to 1 uV at
+both common-mode extremes and converts 1 uV above it: T(1 uV) is 64.3 ns at tt_1v80_27C, 119.3 ns
+at ss_1v62_m20C and 49.3 ns at ff_1v98_85C (idle CI run of commit 808d192, extracted core). A
+residue closer to a transition than 1 uV takes longer still, by the latch's regeneration time
+constant tau for every e-fold. The CLK low minimum is therefore
+
+    T(1 uV) + tau ln(4.7e-4 / P)
+
+where 4.7e-4 is the share of conversions with a residue within 1 uV of some transition and P is
+the chance that a conversion is abandoned, 1e-9 here, so the second term is 13.1 tau. tau is the
+largest fitted in the offset bench at the extracted core's flip point (decisions 1 mV, 100 uV and
+10 uV above it): 0.31 ns at tt_1v80_27C and 0.12 ns at ff_1v98_85C over 20 mismatch samples
+(CI), and 3.27 ns at ss_1v62_m20C over the same samples with the common mode at VDD/2 + 0.1 V
+(`make offset_common_mode`), against 2.59 ns at VDD/2. A noiseless transient resolves a decision
+on its trip point from numerical error, so no simulation bounds a truly metastable decision: the
+figure rests on the fitted tau, and at ss_1v62_m20C the fit is not a single exponential (0.88 ns
+per e-fold from 1 mV to 100 uV, 2.21 ns from 100 uV to 10 uV, nominal devices).
 
 ## Operating conditions
 
@@ -111,39 +131,46 @@ phase (tracking settles with 1 kohm and 4.2 pF in 120 ns).
 ## Electrical characteristics
 
 Every figure names the run that made it and what it simulated: **extracted** means the comparator
-core as extracted from its layout (C only) with the other blocks as schematics, **schematic** that
-no drawn block takes part, and **model** the Python converter model with parameters from block
-simulations at the same corner. "CI" is the CI run of commit b217a0f (`signoff run` on both
-configurations, nominal devices unless a row names mismatch samples).
+core as extracted from its layout (C only) with the other analog blocks as schematics and the
+logic as kit cells with its routed wiring, and **model** the Python converter model with
+parameters from block simulations at the same corner. "CI" is the idle CI run of commit 808d192
+(`signoff run` on each configuration, nominal devices unless a row names mismatch samples).
 
 | Parameter | Condition | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit | Source |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | 8 | 8 | | bits |
-| conversion time | sample edge to DONE, longest of 22 levels | 62.2 ns | 101.5 ns | 48.2 ns | ≤ 250 ns | CI, converter bench, extracted |
-| code error | 16 levels at code centres, and 6 at VDD/2 ± 0.1 V | 0 LSB | 1 LSB | 1 LSB | ≤ 1 LSB at tt | CI, converter bench, extracted |
-| code error, trimmed | 8 levels back to back, 3 mismatch samples, trimmed at tt and held | 0 LSB | 1 LSB | 1 LSB | ≤ 2 LSB | CI, trimmed bench, extracted |
-| model against transistors | the 16 levels | 0 LSB | 1 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
-| mid-code DNL, sigma | 30 mismatch samples of the DAC | 0.038 LSB | 0.036 LSB | 0.040 LSB | ≤ 0.17 LSB | CI, dac bench, extracted core as the load |
-| DNL, INL, worst | histogram of a ramp, one die, noise on | +0.045, +0.048 LSB | +0.039, -0.036 LSB | +0.047, -0.041 LSB | | CI, model bench, model |
-| SNDR, SFDR | 16384 samples, tone near Nyquist at -0.5 dBFS, noise on | 49.4, 69.7 dB | 49.2, 70.1 dB | 49.5, 69.1 dB | | CI, model bench, model |
-| ENOB | same record | 7.91 bits | 7.89 bits | 7.94 bits | ≥ 7.7 bits (stretch) | CI, model bench, model |
-| gain error | sampled +127 and -128 LSB against codes 255 and 0, as the comparator decides | +0.00 % | +0.60 % | -0.67 % | ±0.55 % (plan) | CI, dac_gain bench, extracted |
-| input-referred noise | kT/C plus comparator, .noise estimate | 0.026 LSB rms | 0.025 LSB rms | 0.026 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
-| input-referred noise | common mode VDD/2 + 0.1 V | 0.027 LSB rms | 0.023 LSB rms | 0.027 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
-| offset before trim, sigma (mean) | 20 mismatch samples | 0.75 (+0.21) LSB | 0.84 (+0.24) LSB | 0.69 (+0.18) LSB | | CI, offset bench, extracted |
-| offset after trim, range | 20 samples, trimmed at tt and held | +0.005 to +0.190 LSB | -0.213 to +0.574 LSB | -0.198 to +0.308 LSB | ±1.5 LSB | CI, offset bench, extracted |
-| trim step, largest | 20 samples | 0.235 LSB | 0.216 LSB | 0.253 LSB | ≤ 0.5 LSB | CI, offset bench, extracted |
-| trim range | TRIM 0 to 31 | 6.8 LSB | 6.3 LSB | 7.4 LSB | | CI, offset bench, extracted |
-| comparator decision | 0.5 LSB overdrive, 20 samples | 2.85 to 3.03 ns | 4.09 to 4.41 ns | 2.47 to 2.60 ns | | CI, offset bench, extracted |
-| supply power | 2 MS/s, eight conversions | 56.6 uW | | | ≤ 100 uW | CI, power bench, extracted |
-| standby current | CLK stopped low, then high, worst | 4.1 nA | 228.8 nA | 17.9 nA | ≤ 500 nA at tt | CI at tt, own runs at ss and ff, standby bench, extracted |
-| standby current at 85 C | tt, 1.8 V, 85 C | 5.4 nA | | | | own run, standby bench, extracted |
-| supply current after release | RST_N released with CLK low after power-up | 1.9 nA | 227.7 nA | 15.2 nA | ≤ 500 nA | CI, reset bench, extracted |
+| conversion time | sample edge to DONE, longest of 22 levels, 1 uV above the 127/128 transition included | 64.3 ns | 119.3 ns | 49.3 ns | ≤ 250 ns | CI, converter bench, extracted |
+| code error | 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 2 on the transition | 1 LSB | 1 LSB | 2 LSB | ≤ 1 LSB at tt | CI, converter bench, extracted |
+| code error, trimmed | 8 levels back to back, 3 mismatch samples, trimmed at tt and held | 0 LSB | 2 LSB | 2 LSB | ≤ 2 LSB | CI, trimmed bench, extracted |
+| model against transistors | the 16 levels | 0 LSB | 0 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
+| model against transistors | 8 samples of a 906.25 kHz sine | | 1 LSB | | ≤ 1 LSB | CI, sine bench and model |
+| SNDR, ENOB on transistors | 64-point sine at 906.25 kHz, -0.5 dBFS, 1 kohm source | 49.1 dB, 7.86 bits | 49.2 dB, 7.87 bits | | | `make sine`, extracted |
+| mid-code DNL, sigma | 30 mismatch samples of the DAC | 0.033 to 0.037 LSB over the corners | | | ≤ 0.17 LSB | CI, dac bench, schematic DAC, extracted core as the load |
+| DNL, INL, worst | histogram of a ramp, one die, noise on | +0.042, -0.043 LSB | +0.045, +0.039 LSB | -0.039, -0.046 LSB | | CI, model bench, model |
+| SNDR, SFDR | 16384 samples, tone near Nyquist at -0.5 dBFS, tracked, noise on | 49.2, 64.6 dB | 48.7, 58.4 dB | 49.4, 69.4 dB | | CI, model bench, model |
+| ENOB | same record | 7.88 bits | 7.79 bits | 7.91 bits | ≥ 7.7 bits (stretch) | CI, model bench, model |
+| gain error | sampled +127 and -128 LSB against codes 255 and 0, as the comparator decides | -0.19 % | +0.95 % | -1.07 % | ±0.55 % (plan) | CI, dac_gain bench, extracted |
+| input-referred noise | kT/C plus comparator, .noise estimate | 0.026 LSB rms | 0.023 LSB rms | 0.026 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
+| input-referred noise | common mode VDD/2 + 0.1 V | 0.024 LSB rms | 0.023 LSB rms | 0.027 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
+| offset after trim, range | 20 samples, trimmed at tt and held | +0.023 to +0.225 LSB | -0.031 to +0.585 LSB | -0.192 to +0.455 LSB | ±1.5 LSB | CI, offset bench, extracted |
+| offset after trim, range | same, common mode VDD/2 ± 0.1 V | +0.011 to +0.246 LSB | -0.070 to +0.620 LSB | -0.191 to +0.458 LSB | ±1.5 LSB | `make offset_common_mode`, extracted |
+| trim step, largest | 20 samples | 0.232 LSB | 0.213 LSB | 0.253 LSB | ≤ 0.5 LSB | CI, offset bench, extracted |
+| comparator decision | 0.5 LSB overdrive, nominal | 3.01 ns | 4.36 ns | 2.59 ns | | CI, offset bench, extracted |
+| regeneration time constant | at the flip point, 20 samples | 0.18 to 0.31 ns | 1.09 to 2.59 ns | 0.09 to 0.12 ns | | CI, offset bench, extracted |
+| supply power | 2 MS/s, eight conversions | 61.5 uW | | | ≤ 100 uW | CI, power bench, extracted |
+| standby current | CLK stopped low, then high, worst | 4.95 nA | 2.5 nA | 554.5 nA | ≤ 500 nA at tt | CI at tt, own runs at ss and ff, standby bench, extracted |
+| standby current at 85 C | tt, 1.8 V, 85 C | STANDBY_HOT | | | | own run, standby bench, extracted |
+| supply current after release | RST_N released with CLK low after power-up | 2.7 nA | 1.4 nA | 206.5 nA | ≤ 500 nA | CI, reset bench, extracted |
 | comparator clocks after release | same | 0 | 0 | 0 | 0 | CI, reset bench, extracted |
 
-The own standby runs are `signoff sim signoff/vetsar.toml standby --corner C` at commit ce5035e
-(at tt_1v80_27C with `--at temp=85`). At ss_1v62_m20C nearly all of the standby current is the
-leakage of the logic's dlygate4sd3_1 delay cells, about 38 nA each there.
+The own standby runs are `signoff sim signoff/vetsar.toml standby --corner C` at commit ab0ab93
+(at tt_1v80_27C with `--at temp=85`). At ff_1v98_85C the macro draws 206.7 nA with CLK stopped low
+and 554.5 nA with CLK stopped high. With CLK low nearly all of it is the leakage of the sampling
+switches' gate inverters, standard-threshold devices of 0.15 um length: one switch alone draws
+97 nA from VDD there, and 0.05 nA with high-threshold PMOS and 0.25 um NMOS in those inverters (a
+deck of one switch at ff, 1.98 V, 85 C, outside CI). The further 350 nA with CLK high has not been
+traced to its devices yet. The logic's delay cells no longer leak at ss (design failure note on
+standby at the slow corner).
 
 Timing margins of the self-timed loop and the logic (CI; the margins from the converter bench,
 extracted; the logic rows from the logic bench on the behavioural model and the gate netlist, and
@@ -151,18 +178,19 @@ from the flow bench on the routed logic with extracted wiring):
 
 | Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| capture margin: comparator reset after the capture edge plus hold | 0.375 ns | 0.662 ns | 0.264 ns | ≥ 0.1 ns |
-| setup margin: OUTP at the register before its capture edge, less setup | 0.527 ns | 0.289 ns | 0.439 ns | ≥ 0.1 ns |
-| settling margin: CLKC re-arm after DAC settling and Di recovery | 85.9 % | 68.1 % | 43.9 % | ≥ 30 % |
-| DONE after the last DATA pin | 1.13 ns | 0.85 ns | 0.82 ns | ≥ 0.5 ns |
+| capture margin: comparator reset after the capture edge plus hold | 0.452 ns | 0.811 ns | 0.323 ns | ≥ 0.1 ns |
+| setup margin: OUTP at the register before its capture edge, less setup | 0.543 ns | 0.625 ns | 0.473 ns | ≥ 0.1 ns |
+| settling margin: CLKC re-arm after DAC settling and Di recovery | 73.1 % | 50.8 % | 42.1 % | ≥ 30 % |
+| DONE after the last DATA pin | 1.18 ns | 1.92 ns | 0.89 ns | ≥ 0.5 ns |
 | failing cases of the logic bench (4240 cases) | 0 | | | 0 |
 | unknown outputs after reset, gate netlist | 0 | | | 0 |
 | routed logic: routing violations, slew and capacitance violations | 0, 0 | | | 0 |
-| routed logic: setup and hold slack, ss_100C_1v60 with 5 % derate | 0.499 ns, 0.291 ns | | | ≥ 0 |
-| routed logic: setup and hold slack, ff_n40C_1v95 with 5 % derate | 0.244 ns, 0.065 ns | | | ≥ 0 |
-| worst code of the model at the 256 code centres, trimmed on the model | 0 LSB | 1 LSB | 1 LSB | ≤ 2 LSB |
+| routed logic: setup and hold slack, ss_100C_1v60 with 5 % derate | 0.198 ns, 0.291 ns | | | ≥ 0 |
+| routed logic: setup and hold slack, ff_n40C_1v95 with 5 % derate | 0.181 ns, 0.065 ns | | | ≥ 0 |
+| worst code of the model at the 256 code centres, trimmed on the model | 0 LSB | 1 LSB | 2 LSB | ≤ 2 LSB |
 
-Power by block at 2 MS/s, tt_1v80_27C (`make power_blocks`: the power bench's deck on a copy of the
+Power by block at 2 MS/s, tt_1v80_27C, on the design before the switch and the logic's wiring
+changed (`make power_blocks`: the power bench's deck on a copy of the
 top level whose blocks each draw from a supply of their own; comparator core extracted by
 `make extract`, other blocks schematic; commit ce5035e):
 
@@ -225,15 +253,22 @@ in the code register and reads it there.
 
 ## Known limitations
 
-- The sampled gain, as the comparator decides, is +0.60 % at ss_1v62_m20C and -0.67 % at
-  ff_1v98_85C against the design budget of ±0.55 %. It moves the end codes by up to one code at
-  those corners. The switch's level-dependent channel charge and about 75 fF of top-plate
-  capacitance that is not MIM make the spread.
-- Near its flip point the comparator's latch regenerates slowly at ss_1v62_m20C, because the
-  cross-coupled high-threshold PMOS devices have little more than their threshold across them. A
-  decision within microvolts of the flip point can still be resolving 1 ns after READY_N falls.
+- The sampled gain, as the comparator decides, is +0.95 % at ss_1v62_m20C and -1.07 % at
+  ff_1v98_85C against the design budget of ±0.55 %. The end codes read up to 2 codes off at
+  ff_1v98_85C, and trimmed levels reach the 2 LSB limit of the function rows at ss and ff. The
+  switch's channel charge and about 89 fF of top-plate capacitance that is not MIM make the
+  spread; the switch was widened for tracking near Nyquist, which moved the gain further out. A
+  gain trim on Ch is the planned remedy.
+- The switch's on-resistance still moves from 68 to 740 ohm over the input range at
+  ss_1v62_m20C, 2.9 ns of track time constant against the plan's 0.5 ns. The sine near Nyquist
+  that the budget stands for reaches 7.87 bits there on transistors.
+- At ff_1v98_85C the standby current is 207 nA with CLK stopped low, mostly the leakage of the
+  switches' standard-threshold gate inverters, and 555 nA with CLK stopped high.
+- Near its flip point the comparator's latch regenerates slowly at ss_1v62_m20C (tau up to
+  3.3 ns), because the cross-coupled high-threshold PMOS devices have little more than their
+  threshold across them. The CLK low minimum carries that.
 - Only the comparator core is drawn. The other blocks are simulated as schematics with estimated
-  wire loads.
+  wire loads, and the logic with the extracted wiring of its own routing.
 
 ## Area
 

@@ -36,11 +36,14 @@ sampled gain folded in, the offset and the trim step, turned into the behavioura
 convention. The production trim then runs on that model (15 conversions a step, noise on, fixed
 seed), and the bench holds the code it finds. The converter model has no timing, so the delays are
 round figures of the transistor runs: the offset bench's decision at 0.5 LSB overdrive (3.0 ns),
-ready 0.2 ns, reset 0.3 ns, DAC settling 2.0 ns and the DAC-ready delay 3.0 ns. The SDF is
+ready 0.2 ns, reset 0.3 ns, DAC settling 2.0 ns and the DAC-ready delay 3.0 ns. The regeneration
+constant is 1.55 ns per e-fold, the offset bench's fit at the flip point at ss_1v62_m20C (nominal
+devices, extracted core), the slowest corner, so that decisions near a transition take as long as
+they can on transistors. The SDF is
 OpenSTA's, from the tt_025C_1v80 library and the gate netlist, for the cells that the rtl names at
 its top level. The bench's expected code is the ideal transfer with the trim residue and the
 model's Cs, so a random level a few microvolts from a transition is judged as the model converts
-it. With these a conversion takes at most 59.1 ns from the sample edge to DONE, against 62.7 ns
+it. With these a conversion takes at most 70.7 ns from the sample edge to DONE, against 64.3 ns
 on transistors at tt_1v80_27C.
 
 ## Logic bench and reset test
@@ -65,11 +68,11 @@ models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), in which every flop powers up unknown. 
 output bits in reset with CLK low and high, and after releases with CLK low and high, and counts
 every X or Z.
 
-In the idle CI run of commit b217a0f (model and gate netlist), all 4240 cases passed and no
-output was unknown. The converter model at tt_1v80_27C gave Cs of 768.0 units with the sampled
-gain, an offset of -0.039 LSB and a trim step of 0.219 LSB in the behavioural model's terms, and
-the production trim on the model held TRIM = 15. Of the 91 late rises, 62
-left the old word and 29 loaded the new one, and the narrowest DONE was 2.14 ns. A power-up
+In the idle CI run of commit 808d192 (model and gate netlist), all 4240 cases passed and no
+output was unknown. The converter model at tt_1v80_27C gave Cs of 769.5 units with the sampled
+gain, an offset of -0.038 LSB and a trim step of 0.214 LSB in the behavioural model's terms, and
+the production trim on the model held TRIM = 15. Of the 91 late rises, 64
+left the old word and 27 loaded the new one, and the narrowest DONE was 1.86 ns. A power-up
 state made at most 8 comparator clocks. With the planted fault (`tests/faults/capture_edge.patch`,
 the capture driver a buffer, so the registers capture at the rise of READY_N) 4238 cases failed.
 
@@ -86,16 +89,27 @@ The flow places the netlist of the project's own synthesis (`SYNTH_NETLIST_FILES
 synthesise again. Every cell and net is kept (`scripts/flow/keep_cells.tcl`), ports are not
 buffered, and no clock tree is built, because the capture, result and sample clocks run through
 the delay cells and drivers that the rtl instantiates and the self-timing margins were measured on
-exactly those paths. The routed netlist therefore holds the same 94 cells, with the same names and
-types and on nets the flow may not change, as `build/logic/vetsar_sar.spice`, which the transistor benches simulate (the
-bench compares them and prints `cells_changed`, 0 in the run below). The flow adds 46 tap cells
-and filler, which carry no logic. What differs is the wiring. The transistor benches simulate the logic's cells with no
-wiring inside the logic and only the few wire estimates of the macro's top level, while the flow
-times the extracted routing.
+exactly those paths. The routed netlist therefore holds the same cells, with the same names and
+types and on the same nets, as the synthesis (the bench compares them and prints `cells_changed`,
+0 in the run below). The flow adds tap cells and filler, which carry no logic.
 
-| Figure (run `signoff sim signoff/vetsar.toml flow --corner tt_1v80_27C`) | ss_100C_1v60 | ff_n40C_1v95 |
+`make logic` runs the same placement and routing in the build (`scripts/flow/route.py`), extracts
+the routing with OpenRCX into `build/logic/vetsar_sar.spef`, and `scripts/gates_to_spice.py` writes
+each net's lumped capacitance as a capacitor to VSS in the transistor netlist. A net of the netlist
+with no SPEF entry, a SPEF net the netlist lacks, or an unreadable SPEF stops the build. The
+largest loads are `fin` (15.1 fF), the capture clock (14.8 fF) and the sequencer clear (14.4 fF).
+The flow bench routes on its own again, because signoff's benches share no results. Every
+transistor bench of the whole converter therefore simulates the logic with its routed wiring
+(design failure note on the logic simulated without its wiring).
+
+The six delay cells are clkdlybuf4s50_2. The kit's dlygate4sd3_1 holds a pfet_01v8_hvt bin
+(W=0.42, L=0.5) that fails BSIM4's parameter check at ss and leaks 38 nA at -20 C there, which
+made the standby at ss_1v62_m20C 228 nA; clkdlybuf4s50_2's devices lie outside that bin (design
+failure note on standby at the slow corner).
+
+| Figure (idle CI run of commit 808d192) | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|
-| setup slack, ns | 0.499 | 0.244 |
+| setup slack, ns | 0.198 | 0.181 |
 | hold slack, ns | 0.291 | 0.065 |
 | max slew and max capacitance violations | 0 | 0 |
 | detailed routing violations | 0 | |
@@ -105,4 +119,6 @@ checked on the same READY_N fall that clocks it through the capture delay cell. 
 is a code flop into a result flop, whose clock comes later through the result clock gate. The
 first run found 22 slew and capacitance violations at ss_100C_1v60, all on the sequencer clear,
 which a nor2_1 drove into 19 flop resets and the CLKC gate. The clear now has a hand-placed buf_4
-(design failure note on the sequencer clear), and the run in the table is on that netlist.
+(design failure note on the sequencer clear), and the run in the table is on that netlist. The
+setup slack fell from 0.499 ns to 0.198 ns at the slow corner with the clkdlybuf4s50_2 delay cells,
+whose capture delay the kit's Liberty gives shorter than dlygate4sd3_1's.

@@ -1,18 +1,27 @@
 # Converter model
 
 `vetsar/model.py` holds one die of the converter at one corner. Each side has its eight binary
-bits (1 to 128 units), Ch (495 units) and the top-plate parasitic. Every unit draws once from the
+bits (1 to 128 units), Ch (486 units) and the top-plate parasitic. Every unit draws once from the
 kit's MIM mismatch, sigma(C)/C = 0.47 % / sqrt((W + 0.15 um)(L + 0.15 um)), which is 0.285 % for
-the 1.5 um unit, and Cs of a side is the sum of its units and its parasitic. A conversion follows
-the macro's own sequence. The switch leaves the input scaled by the sampled gain, kT/C is added
-once a sample. Each of the eight decisions compares
+the 1.5 um unit, and Cs of a side is the sum of its units and its parasitic.
+
+While CLK is high each top plate tracks its pin through the 1 kohm source and the switch,
+
+    dv/dt = (v_source(t) - v) / ((R_s + R_on(v)) Cs)
+
+integrated for 100 ns up to each sample instant, so a fast input is held with a lag that depends
+on its level. R_on(v) is the switch's on-resistance against input voltage from a switch
+simulation at the corner. The switch then leaves the held difference scaled by the sampled gain,
+and kT/C is added once a sample. A conversion follows the macro's own sequence, and each of the
+eight decisions compares
 
     v = (1 + g) Vdiff - VDD sum_i (P_i - T_i) C_Pi / Cs_P + VDD sum_i (N_i - ~T_i) C_Ni / Cs_N
 
 plus comparator noise, drawn at every decision, with the comparator offset at the trim code. P is
 the code under trial on the DACP lines, N = ~P on the DACN lines, and T = 1000 0000 the tracking
 code. The drivers invert, so a DAC line that rises pulls its bottom plate to ground. The offset at
-a trim code is the offset at TRIM = 16 plus the trim gain for every code away from 16.
+a trim code is the offset at TRIM = 16 plus the trim gain for every code away from 16. A DC level
+has no lag, so DC conversions skip the tracking step.
 
 The parameters are a JSON file (`model_parameters.json` in each run folder), written by
 `vetsar/blocks.py` from simulations at the run's corner through signoff's header and netlist, and
@@ -26,6 +35,7 @@ read back before use. A missing, unknown or malformed entry stops the bench.
 | sampled gain g | residues of +127 LSB at code 255 and -128 LSB at code 0, read 1 ns into a decision |
 | offset at TRIM = 16, trim gain | flip-point searches at TRIM = 16, 0 and 31 with the offset bench's deck and session, at the corner and, for the production trim, at tt_1v80_27C with the run's seed |
 | comparator noise a decision, kT/C a sample | the noise bench's deck, .noise estimates |
+| switch on-resistance against input voltage | a DC sweep of one switch over one side's input range |
 
 Cs is the capacitance that holds the sampled charge and divides the DAC's steps, so it is taken
 with the comparator in reset. The same charge read 1 ns into a decision reads 2.6 % larger at
@@ -34,49 +44,48 @@ plates together. That scales the comparator's input exactly as the offset bench 
 moves no threshold, and the model does not use it. The sampled gain is read in the deciding
 state and carries the switch's channel charge.
 
-Parameters from the model bench's runs (`signoff sim signoff/vetsar.toml model --corner C
---samples 0`, commit 92b66d7, extracted comparator core, other blocks schematic):
+Parameters from the model bench in the idle CI run of commit 808d192 (extracted comparator core,
+other blocks schematic):
 
 | Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
 | unit, fF | 5.446 | 6.795 | 4.306 |
-| Cs a side, fF | 4162.1 | 5173.5 | 3307.2 |
-| top-plate parasitic, fF | 77.4 | 77.5 | 77.5 |
-| sampled gain g | +0.50 % | +0.27 % | +0.68 % |
+| Cs a side, fF | 4125.0 | 5125.1 | 3279.6 |
+| top-plate parasitic, fF | 89.3 | 90.1 | 88.6 |
+| sampled gain g | +1.59 % | +0.87 % | +2.03 % |
 | offset at TRIM = 16, LSB | -0.070 | -0.070 | -0.086 |
-| trim gain, LSB a code | -0.220 | -0.202 | -0.239 |
-| comparator noise, LSB rms (.noise estimate) | 0.023 | 0.023 | 0.023 |
+| trim gain, LSB a code | -0.218 | -0.201 | -0.237 |
+| comparator noise, LSB rms (.noise estimate) | 0.023 | 0.021 | 0.023 |
 | kT/C, LSB rms (.noise estimate) | 0.011 | 0.010 | 0.012 |
-
-The gain that these give, (1 + g) Cs / 768 Cu, is 0.00 %, -0.59 % and +0.68 % in codes per volt,
-against the dac bench's `sampled_gain_error_pct` of +0.00 %, +0.60 % and -0.67 % in LSB size.
+| switch on-resistance over the input range, ohm | 62 to 326 | 68 to 740 | 59 to 240 |
 
 The model bench draws one die (seed 1) and its noise (seed 2), trims it with the production
 search on the model at tt_1v80_27C (a majority of 15 conversions a step, noise on) and holds the
-code. At the corner it then converts a coherent record of 16384 samples with the tone in bin 8167
-at -0.5 dBFS, a ramp of 57600 samples over +-144 LSB for the histogram, and the 256 code centres.
-Every figure below is from the model, in the same runs:
+code. At the corner it then converts a coherent record of 16384 samples at 2 MS/s with the tone in
+bin 8167 at -0.5 dBFS, tracked through the source and the switch, a ramp of 57600 samples over
++-144 LSB for the histogram, and the 256 code centres. Every figure below is from the model, in
+the same runs:
 
 | Figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
-| trim code, offset left after trim (LSB) | 15, +0.149 | 15, +0.132 | 15, +0.154 |
-| SNDR, dB | 49.39 | 49.24 | 49.53 |
-| SFDR, dB | 69.7 | 70.1 | 69.1 |
-| ENOB, bits | 7.91 | 7.89 | 7.94 |
-| worst DNL, LSB | +0.045 | +0.039 | +0.047 |
-| worst INL, LSB | +0.048 | -0.036 | -0.041 |
-| worst code at the code centres, LSB | 0 | 1 | 1 |
+| trim code, offset left after trim (LSB) | 15, +0.147 | 15, +0.130 | 15, +0.152 |
+| SNDR, dB | 49.20 | 48.67 | 49.38 |
+| SFDR, dB | 64.6 | 58.4 | 69.4 |
+| ENOB, bits | 7.88 | 7.79 | 7.91 |
+| worst DNL, LSB | +0.042 | +0.045 | -0.039 |
+| worst INL, LSB | -0.043 | +0.039 | -0.046 |
+| worst code at the code centres, LSB | 0 | 1 | 2 |
+
+Tracking costs 0.1 bit at ss_1v62_m20C, where the model gave 7.89 bits without it on the earlier
+switch. On the 64-point sine of `make sine` the model's codes match the transistors' within 1 LSB
+at tt_1v80_27C and ss_1v62_m20C (`doc/sine.md`), and the row sine_model_agreement compares them on
+8 samples at ss_1v62_m20C in CI.
 
 The converter bench builds the same parameters at its corner and converts its 16 levels on the
 model at TRIM = 16, with nominal units and with noise and kT/C off, because the transient is
-noiseless. Its `code_difference_lsb` was 0 at tt_1v80_27C (commit bd8d664) and 1 at ss_1v62_m20C
-and ff_1v98_85C (commit 0235b30, whose converter bench and block code equal those of bd8d664);
-each run was `signoff sim signoff/vetsar.toml converter --corner C --samples 0` with
-`VETSAR_JOBS=2`. The parameters those runs wrote equal, to six digits, the ones in the table above.
-The two levels that differ (code 56 at ss, code 184 at ff) sit 0.01 and 0.03 LSB
-from a transition on the model, and in both the transistors read the higher code.
+noiseless. Its `code_difference_lsb` (model_agreement) was 0, 0 and 1 LSB at tt_1v80_27C,
+ss_1v62_m20C and ff_1v98_85C in the idle CI run of commit 808d192.
 
-The planted fault `tests/faults/ch_short.patch` types Ch as 459 units. Run on a patched copy of
-commit 6999c33, the model bench's worst code at the code centres was 6, 7 and 5 LSB at tt, ss and
-ff against the 2 LSB of model_transfer. In the idle CI run of commit b217a0f signoff's faults
-check caught it, and the capture-edge fault as well.
+The planted fault `tests/faults/ch_short.patch` types Ch as 450 units in place of 486. In the same
+CI run signoff's faults check caught it with model_transfer, and the capture-edge fault with the
+logic bench.

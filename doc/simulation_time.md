@@ -1,72 +1,77 @@
 # Simulation time
 
-CI's wall time for the whole of `.ci/run`, in a clean clone with an empty HOME on this machine's
-8 cores (`time bash .ci/run`), was:
+CI must pass on a machine of two cores within 100 minutes, so its cost is budgeted in CPU-minutes
+(user plus system), which do not depend on the number of cores. The plan allows about 150
+CPU-minutes for the whole of `.ci/run`.
 
-| Run | Commit | Wall time | CPU time |
-|---|---|---|---|
-| idle | b217a0f | 38 min 52 s | 246 min |
-| loaded, see below | ce5035e | 44 min 23 s | 227 min |
+## Whole runs
 
-The loaded run's commit differs from the idle run's only in a design failure note and in one deck
-writer that writes the same decks. In the loaded run, `make crossings` with four conversions at a
-time kept four cores busy for the first 41 min 51 s, and nothing else ran in the last 2 min 32 s. Both configurations ended as in the idle run (SIGNOFF OPEN
-and SIGNOFF PASS), and no bench reached its time limit. The longest runs were a trimmed run of
-13 min 5 s (limit 30), the converter bench at ss_1v62_m20C at 9 min 17 s (limit 25) and the power
-bench at 8 min 24 s (limit 15).
+| Run | Commit | Cores | Wall time | CPU-minutes |
+|---|---|---|---|---|
+| idle | cfc66a2 | 8 | 31 min 47 s | 205 |
+| two cores (`taskset -c 0,1`) | cfc66a2 | 2 | 117 min 14 s | |
+| idle | 808d192 | 8 | 30 min 26 s | 191.3 |
+| two cores (`taskset -c 0,1`) | ab0ab93 | 2 | see below | |
 
-In the idle run the spec rows of `signoff/vetsar.toml` took 24 min 51 s and its two planted faults
-37 s, and the drawn core's offset rows took 4 min 3 s and its two planted faults 9 min 3 s. The 30
-minutes that CI aims at are **not met**, and the item stands as `ci_time` in `signoff/pending`
-with its three attempts. The back-to-back deck of the trimmed bench holds its fine step only
-inside each conversion window, which made a trimmed run 1.56 times cheaper (design failure note on
-the back-to-back deck). The offset bench predicts each trim code's offset from the bit weights (131
-decisions a sample against 174, and 155 against 447 under the planted wide unit), the dac bench's
-90 mismatch runs end at 256 ns with the sampled gain in a nominal bench of its own, and the trim
-search of the trimmed bench stops each conversion at the MSB while its conversion windows close at
-DONE (design failure notes on the offset sweep and on the back-to-back deck). The drawn core's
-faults fell from 18 min to 9 min. The model, logic and flow benches, the model's block simulations
-in the converter bench and the two new faults came in the same time, so the whole of CI fell from
-43 min 30 s (commit 7b42594) to 38 min 52 s. Running the two configurations side by side was
-tried and dropped (design failure note on running the sign-off configurations side by side).
+Each run is `/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME and the lock
+beside it. Commit ab0ab93 differs from 808d192 only in the pending list, which gives the DAC
+configuration's row its entry. The run of 808d192 stopped after the DAC configuration, whose row
+had no entry yet, so its figures leave out `make test` (about 10 s).
 
-The plan also budgets one conversion of the whole converter at 20 s of one core. On the design of
-commit 8afb38f, one conversion at ss_1v62_m20C (code 127, common mode VDD/2 - 0.1 V) took 7,735
-Newton iterations, 15 to 32 s of one core. About 1,100 of the macro's 1,200 transistors are the
-logic's kit cells, and each Newton iteration evaluates them all. Four attempts are in the design
-failure note on run time, and the item stands as `conversion_cost` in `signoff/pending`.
+## CPU-minutes by bench
 
-Each bench's time-out in `signoff/vetsar.toml` is at least three times its idle run, measured one
-bench at a time with `signoff sim ... -j 1` at the bench's slowest corner (design of commit
-3205667, schematic core). Other simulations shared the host during these runs (load average 1.5 to
-5), so the times are upper bounds of an idle run. The reset bench took 3 min 31 s to 4 min 8 s at
-the three corners, and the offset bench about 45 s a sample at ss_1v62_m20C on the extracted core. On the drawn core the trimmed bench's runs took up to
-9 min 14 s in the idle CI run, where they shared the cores with the rest of the spec check, so its
-limit is 30 minutes.
+The table comes from the idle run of commit 808d192. The run had `scripts/cost/` first on PATH,
+so every ngspice that signoff and the command benches started ran under `/usr/bin/time`, and
+`scripts/cpu_by_bench.py` added the figures up by the run folder. Python's own work in the
+command benches, Magic, Netgen, KLayout, Yosys, OpenROAD and signoff are the last line, the
+whole run's CPU time less ngspice's.
 
-| Bench | Corner | Run measured | Time | Longest run in the idle CI run | minutes |
-|---|---|---|---|---|---|
-| converter | ss_1v62_m20C | 22 conversions and the model's block simulations, `VETSAR_JOBS=2`, host shared (load average 5), commit 0235b30 | 8 min 12 s | 8 min 49 s | 25 |
-| model | ss_1v62_m20C | block simulations at the corner and at typical, trim, spectrum and ramp on the model, commit 92b66d7, host shared | 40 s | 43 s | 3 |
-| trimmed | ss_1v62_m20C | nominal: trim search at tt to the MSB and 8 levels back to back, extracted core | 6 min 12 s to 7 min 50 s | 10 min 57 s (ff, a mismatch sample) | 30 |
-| power | tt_1v80_27C | 4.25 us | 4 min 14 s | 7 min 33 s | 15 |
-| reset | ss_1v62_m20C | power-up release and emptied start | 4 min 8 s | 5 min 13 s | 15 |
-| standby | tt_1v80_27C | clock stopped low, then high | 81 s | 2 min 56 s | 10 |
-| dac | ss_1v62_m20C | a mismatch sample, 256 ns, two one after the other | 7.9 s | 30 s | 2 |
-| dac_gain | ss_1v62_m20C | nominal, 700 ns | 17 to 27 s | 20 s | 2 |
-| noise | all three | both rows | 7.6 to 7.9 s | 15 s | 2 |
-| offset | ss_1v62_m20C | a sample, extracted core | 38 to 47 s | 44 s | 20 |
-| logic | none | the model's block simulations at tt, 4240 cases and the reset test | 61 s | 47 s | 4 |
-| flow | none | place, route, extraction and two timing runs, 2 cores | 57 s | 68 s | 10 |
+| Configuration | Check | Bench | ngspice runs | CPU-minutes |
+|---|---|---|---:|---:|
+| vetsar | spec | trimmed | 54 | 60.1 |
+| vetsar | spec | converter | 156 | 51.9 |
+| vetsar_core | spec | offset | 63 | 28.0 |
+| vetsar | spec | reset | 3 | 13.8 |
+| vetsar_dac | spec | dac | 90 | 9.7 |
+| vetsar | spec | power | 1 | 7.0 |
+| vetsar | spec | sine | 5 | 6.8 |
+| vetsar | spec | standby | 1 | 2.4 |
+| vetsar_core | faults | trim_unit_wide | 3 | 1.4 |
+| vetsar | spec | model | 15 | 1.4 |
+| vetsar | faults | ch_short | 15 | 1.2 |
+| vetsar | spec | dac_gain | 3 | 0.9 |
+| vetsar | spec | noise | 6 | 0.6 |
+| vetsar | spec | logic | 4 | 0.4 |
+| vetsar | faults | capture_edge | 4 | 0.3 |
+| all ngspice | | | 423 | 185.9 |
+| everything else | | | | 5.4 |
 
-In the idle CI run a bench shares the 8 cores with up to seven others, and each converter run
-starts four conversions of its own, so its runs are longer than the idle runs of the fourth
-column. The logic bench was timed with `signoff sim signoff/vetsar.toml logic --corner
-tt_1v80_27C -j 1` at commit 526a97b while the CI run of commit 5008dee loaded the host; the
-flow bench with `-j 2` while other work kept the load average at 4.5 to 6. The trimmed, dac,
-dac_gain and offset rows were measured on the design of commit 7b42594 with the benches as they
-are now, once alone and once beside two other runs of the same bench. Other simulations shared the
-host, and the alone runs were the slower ones, so the ranges give the spread of the host rather
-than of the benches. Before this change a dac mismatch run simulated 700 ns and took 18.3 s, an
-offset sample took 50 s, and a conversion of the trim search ran to DONE in about 25 s, against 8
-to 11 s now (design failure notes on the offset sweep and on the back-to-back deck).
+The trimmed bench's nine runs (three mismatch samples at three corners) cost 6.7 CPU-minutes each,
+most of it the eight back-to-back levels at the corner. The reset bench's three runs cost 4.6 each.
+
+## What changed against commit cfc66a2
+
+| Change | CPU-minutes | Coverage |
+|---|---|---|
+| the wide trim unit's fault aimed at the nominal row trim_step_nominal, three runs in place of sixty | about -33 (1.4 left) | none lost: the same fault, caught by the same step at every corner |
+| the nominal back-to-back row function_sequence dropped, three trimmed runs | about -20 | the nominal sequence at each corner; the three mismatch samples of function_corners run the same deck at every corner |
+| the 127/128 transition bisected at both common-modes and converted 1 uV above it, in place of code 127 at those common modes | about +10 | wider: the slowest first decision |
+| trim_step_nominal's own three offset runs | +1.4 | |
+| the 906 kHz sine, 8 samples at ss_1v62_m20C | +6.8 | new |
+| the regeneration time constant in every offset run, 9 decisions | about +3.5 | new |
+| the logic's routing in the build, and in the logic fault's build | +2.2 | |
+| the routed wiring and the new switch on every whole-converter run | a few percent a run | |
+
+A conversion is budgeted in time points, which do not depend on the host. The costliest one in
+the converter bench at ss_1v62_m20C is the conversion 1 uV above the transition at VDD/2 - 0.1 V:
+119.3 ns, 2,621 time points and 9,818 Newton iterations, against the plan's 2,300 points for a
+101.5 ns conversion (3.7 iterations a point). The bench prints `conversion_timepoints` and
+`conversion_iterations` of its costliest run.
+
+## Time limits
+
+Every bench's `minutes` in the configurations is at least three times its longest run alone and
+at least 1.5 times its CPU-minutes a run. The converter bench's 40 minutes cover 17.4 CPU-minutes
+at ss_1v62_m20C (22 conversions and 26 first decisions, `VETSAR_JOBS=2`, 9 min 10 s alone, commit
+d8433e6). The sine bench's 30 minutes cover its 6.8 CPU-minutes, one process. The trimmed bench's
+30 minutes cover its 6.7 CPU-minutes a run.
