@@ -167,6 +167,11 @@ def test_missing_parameter_file_fails(tmp_path):
     {"unit_ff": None}, {"offset_lsb": "0.1"}, {"vdd": float("nan")}, {"bit_units": [1, 2, 4]},
     {"bit_units": [1, 2, 4, 8, 16, 32, 64, 128.0]}, {"hold_units": -1}, {"trim_reference": 32},
     {"unit_ff": 0}, {"comparator_noise_lsb": -0.1}, {"unit_ff": True},
+    {"switch_volts": [0.0, 1.8, 1.0], "switch_ohms": [1.0, 1.0, 1.0]},
+    {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0]},
+    {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0, -1.0]},
+    {"switch_volts": [0.9], "switch_ohms": [1.0]},
+    {"switch_ohms": "1.0"},
 ])
 def test_bad_parameter_values_fail(tmp_path, change):
     values = json.loads((CASES / "model_parameters.json").read_text())
@@ -399,22 +404,6 @@ def test_each_side_lags_by_its_own_resistance(ohms, sign):
         lags = (1000 + ohm) * CS_NOMINAL_F * slope
     assert difference - 0.6 == pytest.approx(lags[1] - lags[0], rel=0.02)
     assert math.copysign(1, difference - 0.6) == sign
-
-
-@pytest.mark.parametrize("change", [
-    {"switch_volts": [0.0, 1.8, 1.0], "switch_ohms": [1.0, 1.0, 1.0]},
-    {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0]},
-    {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0, -1.0]},
-    {"switch_volts": [0.9], "switch_ohms": [1.0]},
-    {"switch_ohms": "1.0"},
-])
-def test_bad_switch_tables_fail(tmp_path, change):
-    values = json.loads((CASES / "model_parameters.json").read_text())
-    values.update(change)
-    path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(values))
-    with pytest.raises(model.ParameterError):
-        model.load(path)
 
 
 def test_switch_table_is_required(tmp_path):
