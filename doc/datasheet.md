@@ -159,7 +159,7 @@ parameters from block simulations at the same corner. "CI" is the idle CI run of
 | regeneration time constant | at the flip point, 20 samples | 0.18 to 0.31 ns | 1.09 to 2.59 ns | 0.09 to 0.12 ns | | CI, offset bench, extracted |
 | supply power | 2 MS/s, eight conversions | 61.5 uW | | | ≤ 100 uW | CI, power bench, extracted |
 | standby current | CLK stopped low, then high, worst | 4.95 nA | 2.5 nA | 554.5 nA | ≤ 500 nA at tt | CI at tt, own runs at ss and ff, standby bench, extracted |
-| standby current at 85 C | tt, 1.8 V, 85 C | STANDBY_HOT | | | | own run, standby bench, extracted |
+| standby current at 85 C | tt, 1.8 V, 85 C | 54.0 nA | | | | own run, standby bench, extracted |
 | supply current after release | RST_N released with CLK low after power-up | 2.7 nA | 1.4 nA | 206.5 nA | ≤ 500 nA | CI, reset bench, extracted |
 | comparator clocks after release | same | 0 | 0 | 0 | 0 | CI, reset bench, extracted |
 
