@@ -118,6 +118,27 @@ inverters, and 555 nA with CLK stopped high (own standby run, commit ab0ab93; th
 the evidence). Open items, each with
 its reason, are in `signoff/pending`, which CI prints.
 
+## CI cost
+
+`.ci/run` must finish within 100 minutes on two cores, so every bench is costed in CPU-minutes
+(user plus system). The idle run of commit 808d192 took 30 min 26 s on 8 cores and 191.3
+CPU-minutes; on two cores (`taskset -c 0,1`) commit ab0ab93 took TWO_CORE_WALL. By bench, from the
+idle run (ngspice's own CPU time of each run, `scripts/cpu_by_bench.py`; details in
+`doc/simulation_time.md`):
+
+| Bench (configuration) | Runs | CPU-minutes |
+|---|---:|---:|
+| trimmed (vetsar): 3 mismatch samples at 3 corners | 9 | 60.1 |
+| converter (vetsar): 22 conversions and 2 transition searches a corner | 3 | 51.9 |
+| offset (vetsar_core): 20 samples and the nominal run at 3 corners | 63 | 28.0 |
+| reset (vetsar) | 3 | 13.8 |
+| dac (vetsar_dac): 30 samples at 3 corners | 90 | 9.7 |
+| power (vetsar) | 1 | 7.0 |
+| sine (vetsar): 8 samples at ss_1v62_m20C | 1 | 6.8 |
+| standby, model, dac_gain, noise, logic (vetsar) | 14 | 5.7 |
+| planted faults: trim_unit_wide, ch_short, capture_edge | | 2.9 |
+| everything but ngspice (build, flow, drc, lvs, Python) | | 5.4 |
+
 ## Use
 
 On a machine with the EDA tools and the PDK (ngspice, xschem, Yosys with read_slang, Magic,

@@ -301,7 +301,7 @@ bench places at 30 % utilisation in a block of 3,929 um² (own run of the flow b
 
 ## Plots
 
-The plots are made by `make plots` (commit b14eec4): the model bench and the converter bench at
+The plots are made by `make plots` (commit 50e9224): the model bench and the converter bench at
 tt_1v80_27C, then `scripts/plot_model.py` and `scripts/plot_conversion.py`.
 
 Transfer, DNL and INL of the model bench's die at tt_1v80_27C, trimmed on the model and held, with
@@ -309,7 +309,8 @@ noise, from a ramp of 57,600 samples over ±144 LSB (model):
 
 ![transfer, DNL and INL](linearity.png)
 
-Spectrum of the same die, 16,384 samples with the tone in bin 8,167 at -0.5 dBFS (model):
+Spectrum of the same die, 16,384 samples with the tone in bin 8,167 at -0.5 dBFS, tracked through
+the source and the switch (model):
 
 ![spectrum](spectrum.png)
 
