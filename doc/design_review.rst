@@ -226,9 +226,10 @@ at levels that are not code centres and through mode changes. The numbers follow
      - ``make logic`` routes the logic with the stock flow and writes each net's extracted
        capacitance (OpenRCX, SPEF) into the transistor netlist; the DAC lines, SETTLE and CLKC get
        floorplan estimates. Margins moved by more than 20 % at some corners and hold (design
-       failure note on the logic simulated without its wiring). ``make crossings`` was not rerun
-       on this netlist.
-     - Converter bench margins at every corner; the build's check of the SPEF against the netlist.
+       failure note on the logic simulated without its wiring), and they hold at the eight
+       crossings.
+     - Converter bench margins at every corner; ``make crossings`` (``doc/crossings.md``); the
+       build's check of the SPEF against the netlist.
    * - 23
      - The measurement code behind the converter rows had no tests, so a reversed DATA bit order
        or a DONE window one period off would pass.

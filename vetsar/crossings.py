@@ -108,9 +108,10 @@ def document(rows, commit, bounds=None):
     lines = [
         "# Converter at the crossings",
         "",
-        "The converter bench (16 DC levels at code centres and 6 at the common-mode extremes, nominal",
-        "devices) was run at the eight crossings of the supply and temperature ranges, with the comparator",
-        "core extracted and the other blocks from their schematics, and with",
+        "The converter bench (16 DC levels at code centres, 4 at the common-mode extremes and 1 uV above",
+        "the 127/128 transition at both extremes, nominal devices) was run at the eight crossings of the",
+        "supply and temperature ranges, with the comparator core extracted, the logic with its routed",
+        "wiring and the other blocks from their schematics, and with",
         "the passives at the side of their process: ss with res and cap high, ff with res and cap low.",
         f"The figures come from `make crossings` at commit {commit}. The project's margin rows ask for {wanted},",
         f"and the conversion time is held to at most {bounds['conversion_ns'][1]:g} ns.",

@@ -76,3 +76,9 @@ fifth:
 
 The power bench at tt_1v80_27C gives 60.5 uW against 56.6 uW before, from the wiring and the new
 delay cells together.
+
+At the eight crossings (``make crossings`` at commit ab0ab93, with the wider sampling switch as
+well, ``doc/crossings.md``) every margin row holds. The tightest are capture 0.305 ns and DONE
+after DATA 0.82 ns at ff, 1.98 V, -20 C, setup 0.390 ns at ss, 1.98 V, -20 C, and settling 42.1 %
+at ff, 1.98 V, 85 C. Against the crossings of commit ce5035e, setup at ss, 1.98 V, -20 C grew from
+0.234 ns and DONE after DATA there from 0.58 ns, for the reason given above for ss.
