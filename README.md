@@ -110,7 +110,9 @@ simulation time.
 On transistors (`make sine`, extracted core, nominal devices) a 64-point coherent sine at
 906.25 kHz gave 7.86 bits at tt_1v80_27C and 7.87 bits at ss_1v62_m20C (`doc/sine.md`). Offset
 after trim at VDD/2 ± 0.1 V stays within -0.19 to +0.62 LSB at every corner
-(`doc/offset_common_mode.md`). The end levels read up to 2 codes off at ff_1v98_85C and the trimmed
+(`doc/offset_common_mode.md`). At the eight crossings of supply and temperature
+(`make crossings`, commit ab0ab93) every margin row holds, the tightest being capture 0.305 ns
+and DONE after DATA 0.82 ns at ff, 1.98 V, -20 C (`doc/crossings.md`). The end levels read up to 2 codes off at ff_1v98_85C and the trimmed
 levels sit on the 2 LSB limit there, from gain: the wider switch that tracking needs moved the
 sampled gain to -1.07 % at ff, which the planned gain trim on Ch must absorb. At ff_1v98_85C the macro
 draws 207 nA with CLK stopped low, mostly the leakage of the switch's standard-threshold gate
