@@ -124,7 +124,9 @@ its reason, are in `signoff/pending`, which CI prints.
 
 `.ci/run` must finish within 100 minutes on two cores, so every bench is costed in CPU-minutes
 (user plus system). The idle run of commit 808d192 took 30 min 26 s on 8 cores and 191.3
-CPU-minutes; on two cores (`taskset -c 0,1`) commit ab0ab93 took TWO_CORE_WALL. By bench, from the
+CPU-minutes; on two cores (`taskset -c 0,1`, the other six cores running `make crossings`, a standby run and
+`make plots` for part of the time) commit ab0ab93 took 92 min 8 s and 178.5 CPU-minutes, and
+ended green. By bench, from the
 idle run (ngspice's own CPU time of each run, `scripts/cpu_by_bench.py`; details in
 `doc/simulation_time.md`):
 

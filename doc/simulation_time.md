@@ -11,12 +11,19 @@ CPU-minutes for the whole of `.ci/run`.
 | idle | cfc66a2 | 8 | 31 min 47 s | 205 |
 | two cores (`taskset -c 0,1`) | cfc66a2 | 2 | 117 min 14 s | |
 | idle | 808d192 | 8 | 30 min 26 s | 191.3 |
-| two cores (`taskset -c 0,1`) | ab0ab93 | 2 | see below | |
+| two cores (`taskset -c 0,1`) | ab0ab93 | 2 | 92 min 8 s | 178.5 |
 
 Each run is `/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME and the lock
 beside it. Commit ab0ab93 differs from 808d192 only in the pending list, which gives the DAC
 configuration's row its entry. The run of 808d192 stopped after the DAC configuration, whose row
-had no entry yet, so its figures leave out `make test` (about 10 s).
+had no entry yet, so its figures leave out `make test` (about 10 s). The two-core run ended green:
+SIGNOFF OPEN for the whole converter and the DAC, SIGNOFF PASS for the comparator core, 324 tests
+passed. While it ran, the other six cores ran `make crossings` (four cores, its first 45 minutes),
+a standby run and `make plots` (two cores, about 20 minutes), so the figure is of a two-core
+machine whose neighbours were busy for half the run. On two cores the spec rows of the whole
+converter took 68 min 11 s, the comparator core's 14 min 38 s and the DAC's 5 min 3 s. ngspice took
+172.7 CPU-minutes there against 185.9 in the idle 8-core run (the trimmed bench 51.3 against 60.1),
+because two busy cores share less than eight.
 
 ## CPU-minutes by bench
 
