@@ -33,7 +33,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     count = int(os.environ.get("VETSAR_SINE_SAMPLES", str(CHUNK)))
-    jobs = int(os.environ.get("VETSAR_JOBS", "3"))
+    jobs = ngspice.workers(default=3)
     if count % CHUNK or not CHUNK <= count <= RECORD:
         raise measure.MeasureError(f"VETSAR_SINE_SAMPLES must be a multiple of {CHUNK} up to {RECORD}")
     lsb = measure.lsb(vdd)
@@ -50,8 +50,8 @@ def main():
         table = measure.read_table(place / "wave.txt", columns() + ["v(xdut.sample)"])
         results = sequence_codes(table, vdd, CHUNK, PERIOD_NS, HIGH_NS)
         instants = [first * PERIOD_NS * 1e-9 + t for t in sample_instants(table, vdd, CHUNK, PERIOD_NS, HIGH_NS)]
-        iterations = [int(float(line.split()[-1])) for line in log.splitlines() if "traniter" in line.lower() or "transient iterations" in line.lower()]
-        return results, instants, iterations[-1:] or [0]
+        _, iterations = ngspice.transient_cost(log)
+        return results, instants, iterations
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         chunks = list(pool.map(chunk, range(0, count, CHUNK)))
@@ -77,7 +77,7 @@ def main():
               f"{times[index]:8.2f}")
     difference = int(np.max(np.abs(codes - predicted)))
     summary = {"samples": count, "conversion_ns": max(times), "model_difference_lsb": difference,
-               "transient_iterations": sum(part[2][0] for part in chunks),
+               "transient_iterations": sum(part[2] for part in chunks),
                "codes": codes.tolist(), "model_codes": predicted.tolist(), "ideal_codes": ideal.tolist()}
     if count == RECORD:
         for name, record in (("", codes), ("model_", predicted)):
