@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import crossings  # noqa: E402
+from vetsar import crossings, revision  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,16 +23,10 @@ def run(crossing, out):
     return logs[0].read_text(errors="replace")
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True, check=True)
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
 
 def main():
     build = ROOT / "build/crossings"
-    made_at = commit()
+    made_at = revision.describe()
     rows = []
     for crossing in crossings.CROSSINGS:
         text = run(crossing, build / crossing.name)

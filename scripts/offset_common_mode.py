@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import measure, offset  # noqa: E402
+from vetsar import measure, offset, revision  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/offset_common_mode"
@@ -18,12 +18,6 @@ SHIFTS = [-0.1, 0.1]
 SAMPLES = 20
 LIMIT = 1.5
 
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True, check=True)
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def document(extremes, made_at, minutes):
@@ -50,7 +44,7 @@ def document(extremes, made_at, minutes):
 
 
 def main():
-    made_at = commit()
+    made_at = revision.describe()
     command = ["signoff", "sim", "signoff/vetsar_core.toml", "offset", "--corner", ",".join(CORNERS),
                "--samples", str(SAMPLES), "--at", "vcm_shift=" + ",".join(f"{shift:g}" for shift in SHIFTS),
                "-j", "2", "--out", str(OUT)]
