@@ -3,7 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 LEAVES := vetsar_switch vetsar_drv_x1 vetsar_drv_x2 vetsar_drv_x4 vetsar_drv_x8 \
-          vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready
+          vetsar_cmp vetsar_trim vetsar_ready vetsar_dacready \
+          vetsar_gtrim_x1 vetsar_gtrim_x2 vetsar_gtrim_x4 vetsar_gtrim_x8
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout layout-image extract dac logic setup convert clk_rise_sweep crossings power_blocks plots sine test clean

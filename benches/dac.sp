@@ -76,8 +76,8 @@ xdrvn5 dacn5 bn5 vdd 0 vetsar_drv_x2
 xdrvn6 dacn6 bn6 vdd 0 vetsar_drv_x4
 xdrvn7 dacn7 bn7 vdd 0 vetsar_drv_x8
 
-xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array
-xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array
+xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 0 0 0 vdd vdd 0 vetsar_dac_array
+xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 0 0 0 vdd vdd 0 vetsar_dac_array
 
 * comparator core as the top-plate load, in reset
 vclkc clkc_source 0 0

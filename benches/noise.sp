@@ -48,8 +48,8 @@ xdrvn4 high bn4 vdd 0 vetsar_drv_x1
 xdrvn5 high bn5 vdd 0 vetsar_drv_x2
 xdrvn6 high bn6 vdd 0 vetsar_drv_x4
 xdrvn7 low bn7 vdd 0 vetsar_drv_x8
-xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array
-xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array
+xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 0 0 0 vdd vdd 0 vetsar_dac_array
+xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 0 0 0 vdd vdd 0 vetsar_dac_array
 
 * comparator on the top plates, reset while tracking, clocked 10 ns after the sample edge
 vclkc clkc_source 0 pwl(0 0 30n 0 30.1n {vdd})

@@ -26,8 +26,13 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
+vgtrim0 gtrim0 0 0
+vgtrim1 gtrim1 0 0
+vgtrim2 gtrim2 0 0
+vgtrim3 gtrim3 0 0
+vgtrim4 gtrim4 0 {vdd}
 
-xdut inp inn clk rst_n trim0 trim1 trim2 trim3 trim4
+xdut inp inn clk rst_n trim0 trim1 trim2 trim3 trim4 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4
 + data0 data1 data2 data3 data4 data5 data6 data7 done vdd 0 vetsar
 
 cload0 data0 0 5f

@@ -30,7 +30,7 @@ vramp ramp_source 0 pwl(0 {range_low-0.3} {ramp_start} {range_low-0.3}
 + {ramp_start+(range_high-range_low+0.35)/ramp_slope} {range_high+0.05})
 rramp ramp_source ramp_in 1k
 xswitchramp ramp_in ramp_top vdd 0 vdd 0 vetsar_switch
-xdacramp ramp_top bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array
+xdacramp ramp_top bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 0 0 0 vdd vdd 0 vetsar_dac_array
 ccomparatorramp ramp_top 0 30f
 
 * full-scale differential step through 1 kohm at 10 ns, sample edge at 130 ns, input reversed at 150 ns,
@@ -65,8 +65,20 @@ xdrvn4 vdd bn4 vdd 0 vetsar_drv_x1
 xdrvn5 vdd bn5 vdd 0 vetsar_drv_x2
 xdrvn6 vdd bn6 vdd 0 vetsar_drv_x4
 xdrvn7 0 bn7 vdd 0 vetsar_drv_x8
-xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array
-xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array
+xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 0 0 0 vdd vdd 0 vetsar_dac_array
+xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 0 0 0 vdd vdd 0 vetsar_dac_array
+
+* gain-trim gates: on-resistance of the 16-unit and 8-unit gates, 1 mV forced across each, and
+* the off leakage into one array's top plate at GTRIM = 16, over 0.4 to 1.3 V on the top plate
+vgate gate_top 0 0.4
+bgate_group16 group16 0 v=v(gate_top)-0.001
+vgate16 group16 group16_drain 0
+xgate16 gate_top group16_drain vdd vdd 0 vetsar_gtrim_x8
+bgate_group8 group8 0 v=v(gate_top)-0.001
+vgate8 group8 group8_drain 0
+xgate8 gate_top group8_drain vdd vdd 0 vetsar_gtrim_x4
+vleak leak_top gate_top 0
+xdacleak leak_top 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd 0 vetsar_dac_array
 
 * comparator input, gate-capacitance estimate
 ccomparatorp topp 0 30f
@@ -74,6 +86,7 @@ ccomparatorn topn 0 30f
 
 .tran 20p 650n
 .save v(topp) v(topn) v(inp_source) v(inn_source) v(resistance) v(sweep) v(ramp_source) v(ramp_top)
++ i(vgate16) i(vgate8) i(vleak)
 
 .csparam lsb={lsb}
 .csparam swing={swing}
@@ -121,6 +134,17 @@ meas dc ron_max_ohm max v(resistance)
 meas dc ron_min_ohm min v(resistance)
 let ron_spread_ohm = ron_max_ohm-ron_min_ohm
 print ron_spread_ohm
+
+* droop from the gates' leakage, on the smallest Cs (768 units at the low cap corner, 3.3 pF)
+dc vgate 0.4 1.3 0.01
+let gate16_kohm = 1e-6/abs(i(vgate16))
+let gate8_kohm = 1e-6/abs(i(vgate8))
+meas dc gate16_ron_kohm max gate16_kohm
+meas dc gate8_ron_kohm max gate8_kohm
+let leak = abs(i(vleak))
+meas dc gate_leak_max max leak
+let gate_droop_lsb = gate_leak_max*250e-9/3.3e-12/lsb
+print gate_droop_lsb
 .endc
 
 .end

@@ -5,9 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import measure, ngspice, offset, trim  # noqa: E402
-from vetsar.converter import (MSB_PROBES, Conversion, columns, corner_setup, msb, msb_deck, sequence_codes,  # noqa: E402
-                              sequence_conversions, sequence_deck)
+from vetsar import measure, ngspice, offset  # noqa: E402
+from vetsar.converter import (columns, corner_setup, offset_trim, sequence_codes, sequence_conversions,  # noqa: E402
+                              sequence_deck)
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
@@ -27,21 +27,7 @@ def main():
     shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
     corner_includes = ngspice.header_lines()
     typical_includes = typical_header(folder)
-    steps = []
-
-    # with the inputs shorted only the MSB tells 128 and above from 127 and below, so each
-    # conversion of the search stops once the MSB is captured
-    def convert_typical(code):
-        conversion = Conversion(f"trim{len(steps)}", 0.0, 0.0, code)
-        place = folder / conversion.name
-        place.mkdir(exist_ok=True)
-        (place / "deck.sp").write_text(msb_deck(conversion, TYPICAL_VDD, typical_includes))
-        ngspice.run(place / "deck.sp")
-        high = msb(measure.read_table(place / "wave.txt", [f"v({name})" for name in MSB_PROBES]), TYPICAL_VDD)
-        steps.append((code, high))
-        return trim.MID_CODE if high else trim.MID_CODE - 1
-
-    held = trim.search(convert_typical, votes=1, raises_code=offset.TRIM_RAISES_CODE)
+    held, steps = offset_trim(folder, typical_includes, TYPICAL_VDD, offset.TRIM_RAISES_CODE)
     for code, high in steps:
         print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
 

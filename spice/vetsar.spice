@@ -1,6 +1,7 @@
 * vetsar top level
 
 .subckt vetsar INP INN CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ GTRIM0 GTRIM1 GTRIM2 GTRIM3 GTRIM4
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DONE VDD VSS
 
 * sar logic and standby control
@@ -37,9 +38,9 @@ xdrvn5 DACN5 BN5 VDD VSS vetsar_drv_x2
 xdrvn6 DACN6 BN6 VDD VSS vetsar_drv_x4
 xdrvn7 DACN7 BN7 VDD VSS vetsar_drv_x8
 
-* capacitor arrays with ch
-xdacp TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 VSS vetsar_dac_array
-xdacn TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 VSS vetsar_dac_array
+* capacitor arrays with ch and its gain-trim groups
+xdacp TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 GTRIM0 GTRIM1 GTRIM2 GTRIM3 GTRIM4 VDD VSS vetsar_dac_array
+xdacn TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 GTRIM0 GTRIM1 GTRIM2 GTRIM3 GTRIM4 VDD VSS vetsar_dac_array
 
 * comparator core
 xcore TOPP TOPN CLKC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN READY_N VDD VSS vetsar_core

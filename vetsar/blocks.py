@@ -49,6 +49,9 @@ def array_units(path=DAC_ARRAY):
         size = dict(field.lower().split("=", 1) for field in fields if "=" in field)
         sizes.add((float(size["w"]), float(size["l"])))
         top, bottom = fields[1].upper(), fields[2].upper()
+        if re.fullmatch(r"GT\d", top) and bottom == "VSS":
+            hold += int(top[2]) == 4
+            continue
         if top != "TOP":
             raise measure.MeasureError(f"{fields[0]} does not sit on TOP")
         found = re.fullmatch(r"B(\d)", bottom)
@@ -122,8 +125,8 @@ def dac_deck(includes, vdd):
             source = f"msb{side}_source" if bit == 7 else f"low{side}_source"
             lines.append(f"xbuf{side}{bit} {source} 0 0 vbench vbench dac{side}{bit} sky130_fd_sc_hd__buf_2")
             lines.append(f"xdrv{side}{bit} dac{side}{bit} b{side}{bit} vdd 0 vetsar_drv_{drivers[bit]}")
-    lines += ["xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array",
-              "xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array", "",
+    lines += ["xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 0 0 0 vdd vdd 0 vetsar_dac_array",
+              "xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 0 0 0 vdd vdd 0 vetsar_dac_array", "",
               "* comparator core, one decision at 30, 60, 240 and 390 ns",
               f"vclkc clkc_source 0 pwl({pwl(clkc + [(400, 0)])})",
               "xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4",

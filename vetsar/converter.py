@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vetsar import liberty, measure, ngspice, offset
+from vetsar import liberty, measure, ngspice, offset, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -25,8 +25,18 @@ COARSE_STEP_NS = 1.0
 PACE_HZ = 1.8e9
 PACE_RAMP_NS = 2.0
 
+# gain-trim code of the untrimmed design
+GTRIM_UNTRIMMED = 16
+
 # saved by a run that stops at the MSB
 MSB_PROBES = ("clk", "xdut.ready_n", "xdut.dacp6", "xdut.dacp7")
+
+
+
+def partial_probes(bit):
+    """Nets saved by a run that ends once the given bit is captured: the MSB_PROBES of the MSB."""
+    return ("clk", "xdut.ready_n", *(f"xdut.dacp{line}" for line in range(bit - 1, 8)))
+
 
 # probed nets inside the macro
 CAPTURE_CLOCK = "xdut.xlogic.cap_clk"
@@ -99,6 +109,7 @@ class Conversion:
     vdiff: float
     vcm_shift: float = 0.0
     trim: int = 16
+    gtrim: int = GTRIM_UNTRIMMED
     track_ns: float = 10.0
     stop_ns: float = 400.0
     code: int = None
@@ -155,7 +166,7 @@ def pacing(windows, conversions=(), vdd=None):
 
 
 def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine_windows=None, stop_at_msb=False,
-             conversion_windows=()):
+             conversion_windows=(), gtrim=GTRIM_UNTRIMMED, stop_at_bit=None):
     """Deck text around the macro. inputs: [(time_ns, vp, vn)]; clock: [(time_ns, volts)];
     fine_windows: [(start_ns, stop_ns)] of a long deck, which is stepped coarsely outside them, and
     conversion_windows those that end early at DONE. stop_at_msb ends the run 1 ns after the first
@@ -164,7 +175,10 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
         return " ".join(f"{time}n {volts:.9f}" for time, volts in points)
 
     trims = [(trim >> bit) & 1 for bit in range(5)]
-    saved = " ".join(f"v({name})" for name in (MSB_PROBES if stop_at_msb else probes()))
+    gains = [(gtrim >> bit) & 1 for bit in range(5)]
+    if stop_at_msb:
+        stop_at_bit = 7
+    saved = " ".join(f"v({name})" for name in (partial_probes(stop_at_bit) if stop_at_bit else probes()))
     lines = [f"* {title}", *includes]
     lines += [f'.include "{ROOT / path}"' for path in LEVELS]
     lines += [f'.include "{KIT_CELLS}"', "",
@@ -176,7 +190,8 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
               "xclockbuffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
               f"vreset rst_n 0 {vdd}"]
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * level}" for bit, level in enumerate(trims)]
-    lines += ["", "xdut inp inn clk rst_n trim0 trim1 trim2 trim3 trim4",
+    lines += [f"vgtrim{bit} gtrim{bit} 0 {vdd * level}" for bit, level in enumerate(gains)]
+    lines += ["", "xdut inp inn clk rst_n trim0 trim1 trim2 trim3 trim4 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4",
               "+ data0 data1 data2 data3 data4 data5 data6 data7 done vdd 0 vetsar", ""]
     lines += [f"cload{bit} data{bit} 0 5f" for bit in range(8)] + ["cloaddone done 0 5f", ""]
     stop = max(time for time, _ in clock)
@@ -195,9 +210,10 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
     lines += [options, f".save {saved}", f".tran {step} {stop}n 0 {ceiling}", "", ".control"]
     if stop_at_done:
         lines.append(f"stop when v(done) > {0.5 * vdd:.3f}")
-    if stop_at_msb:
-        # the first capture sets the bit below the MSB for its trial, while DACP7 takes the MSB
-        lines += [f"stop when v(xdut.dacp6) > {0.5 * vdd:.3f}", "run", "let read_at = time[length(time) - 1] + 1n",
+    if stop_at_bit:
+        # the capture of a bit sets the bit below it for its trial, while the DACP lines above hold the code
+        lines += [f"stop when v(xdut.dacp{stop_at_bit - 1}) > {0.5 * vdd:.3f}", "run",
+                  "let read_at = time[length(time) - 1] + 1n",
                   "delete all", "stop when time > $&read_at", "resume"]
     else:
         lines.append("run")
@@ -216,7 +232,32 @@ def deck(conversion, vdd, includes, stop_at_msb=False):
     inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
     title = f"converter, {conversion.name}{', MSB' if stop_at_msb else ''}"
     return stimulus(vdd, inputs, clock, conversion.trim, includes, title, stop_at_done=not stop_at_msb,
-                    stop_at_msb=stop_at_msb)
+                    stop_at_msb=stop_at_msb, gtrim=conversion.gtrim)
+
+
+def partial_deck(conversion, vdd, includes, bit):
+    """One conversion of a DC level that ends 1 ns after the given bit is captured."""
+    vp = vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
+    vn = vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
+    edge = conversion.track_ns
+    clock = [(0, vdd), (edge, vdd), (edge + 1, 0.0), (conversion.stop_ns, 0.0)]
+    inputs = [(0, vp, vn), (conversion.stop_ns, vp, vn)]
+    return stimulus(vdd, inputs, clock, conversion.trim, includes, f"converter, {conversion.name}, to bit {bit}",
+                    stop_at_bit=bit, gtrim=conversion.gtrim)
+
+
+def partial_code(table, vdd, bit):
+    """The code's bits from the MSB down to the given bit, from a run of partial_deck, as the lowest
+    code they allow (bits below it zero)."""
+    if table[f"v(xdut.dacp{bit - 1})"][-1] < 0.9 * vdd:
+        raise measure.MeasureError(f"the run ended before bit {bit} was captured")
+    code = 0
+    for line in range(bit, 8):
+        level = table[f"v(xdut.dacp{line})"][-1]
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise measure.MeasureError(f"DACP{line} at {level:.3f} V, no clean bit")
+        code |= (level > 0.5 * vdd) << line
+    return code
 
 
 def msb_deck(conversion, vdd, includes):
@@ -234,6 +275,25 @@ def msb(table, vdd):
     if 0.1 * vdd < level < 0.9 * vdd:
         raise measure.MeasureError(f"DACP7 at {level:.3f} V, no clean MSB")
     return level > 0.5 * vdd
+
+
+def offset_trim(folder, includes, vdd, raises_code):
+    """(TRIM code, [(code, high)]): the production offset trim on transistors, inputs shorted, one
+    conversion a step. With the inputs shorted only the MSB tells 128 and above from 127 and below,
+    so each conversion stops once the MSB is captured."""
+    steps = []
+
+    def convert(code):
+        conversion = Conversion(f"trim{len(steps)}", 0.0, 0.0, code)
+        place = Path(folder) / conversion.name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "deck.sp").write_text(msb_deck(conversion, vdd, includes))
+        ngspice.run(place / "deck.sp")
+        high = msb(measure.read_table(place / "wave.txt", [f"v({name})" for name in MSB_PROBES]), vdd)
+        steps.append((code, high))
+        return trim.MID_CODE if high else trim.MID_CODE - 1
+
+    return trim.search(convert, votes=1, raises_code=raises_code), steps
 
 
 # transition search: bisected to 1 uV, bracketed from the ideal transition in quarter-LSB steps
