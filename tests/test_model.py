@@ -60,13 +60,14 @@ def test_each_unit_draws_once_on_each_side():
 
 def test_a_die_seed_repeats_its_draw():
     first, second = model.Converter(nominal(), die=7), model.Converter(nominal(), die=7)
-    assert np.array_equal(first.bits["p"], second.bits["p"]) and first.cs == second.cs
+    assert np.array_equal(first.bits["p"], second.bits["p"]) and first.cs("n", 5) == second.cs("n", 5)
+    assert np.array_equal(first.groups["n"], second.groups["n"])
     assert not np.array_equal(first.bits["p"], model.Converter(nominal(), die=8).bits["p"])
 
 
 def test_without_mismatch_cs_is_the_sum_of_units_and_parasitic():
     die = model.Converter(nominal(top_parasitic_ff=100.0), mismatch=False)
-    assert die.cs["p"] == pytest.approx(750 * 5.0 + 100.0)
+    assert die.cs("p") == pytest.approx(750 * 5.0 + 100.0)
     assert list(die.bits["n"]) == pytest.approx([5.0 * 2 ** bit for bit in range(8)])
 
 
@@ -92,6 +93,62 @@ def test_nominal_converter_is_the_ideal_transfer():
 
 # ch ratio, top-plate parasitic and sampled gain
 
+@pytest.mark.parametrize("gtrim, units", [(0, 752), (1, 753), (2, 754), (4, 756), (8, 760), (16, 768), (17, 769),
+                                          (24, 776), (31, 783)])
+def test_gtrim_switches_its_groups_into_cs(gtrim, units):
+    # each bit alone, so a group of the wrong size or on the wrong bit moves one of these
+    die = model.Converter(nominal(), mismatch=False)
+    assert die.cs("p", gtrim) == pytest.approx(units * 5.0)
+    assert die.cs("n", gtrim) == pytest.approx(units * 5.0)
+
+
+@pytest.mark.parametrize("gtrim, code", [(16, 234), (0, 232), (31, 236), (2, 232), (8, 233), (24, 235)])
+def test_gtrim_sets_the_lsb(gtrim, code):
+    # 0.5 V is 106.67 LSB of Cs = 768 units and reads floor(106.67 * Cs / 768) + 128
+    die = model.Converter(nominal(), mismatch=False)
+    assert int(die.convert(0.5, 16, gtrim=gtrim)[0]) == code
+    assert code == math.floor(0.5 / LSB * (752 + gtrim) / 768) + 128
+
+
+@pytest.mark.parametrize("gtrim", [-1, 32, 16.0, True, None])
+def test_a_bad_gtrim_code_fails(gtrim):
+    with pytest.raises(ValueError):
+        model.Converter(nominal(), mismatch=False).convert(0.1, 16, gtrim=gtrim)
+
+
+def test_each_group_unit_draws_its_own_mismatch():
+    groups = np.array([model.Converter(nominal(), die=seed).groups["p"] for seed in range(3000)])
+    sigma = model.unit_sigma(1.5, 1.5)
+    assert np.std(groups[:, 0]) / 5.0 == pytest.approx(sigma, rel=0.06)
+    assert np.std(groups[:, 4]) / (16 * 5.0) == pytest.approx(sigma / 4, rel=0.06)
+    assert np.mean(groups, axis=0) == pytest.approx([5.0, 10.0, 20.0, 40.0, 80.0], rel=1e-3)
+
+
+@pytest.mark.parametrize("gtrim, gain", [(16, 0.0), (0, 752 / 768 - 1), (31, 783 / 768 - 1)])
+def test_gain_over_the_trimmed_span(gtrim, gain):
+    # the gain follows Cs / 768 units times 1 + g, and the offset leaves it alone
+    die = model.Converter(nominal(offset_lsb=0.7), mismatch=False)
+    assert die.gain(gtrim) == pytest.approx(gain, abs=1e-12)
+    shifted = model.Converter(nominal(offset_lsb=0.7, injection_gain=0.01), mismatch=False)
+    assert shifted.gain(gtrim) == pytest.approx((1 + gain) * 1.01 - 1, abs=1e-12)
+
+
+@pytest.mark.parametrize("code", [1, 128, 129, 200, 248, 255])
+def test_transition_is_where_the_code_changes(code):
+    die = model.Converter(nominal(offset_lsb=0.3, injection_gain=-0.008), die=4)
+    edge = die.transition(code, 14, 21)
+    assert int(die.convert(edge + 1e-9, 14, gtrim=21)[0]) == code
+    assert int(die.convert(edge - 1e-9, 14, gtrim=21)[0]) == code - 1
+
+
+def test_drift_is_the_corner_against_the_trim_point():
+    # one die trimmed where its injection gain is 0.7 % and converted where it is 1.2 %
+    trim_point = model.Converter(nominal(injection_gain=0.007), die=9)
+    corner = model.Converter(nominal(injection_gain=0.012), die=9)
+    for gtrim in (3, 16, 30):
+        assert corner.gain(gtrim) - trim_point.gain(gtrim) == pytest.approx(
+            0.005 * (1 + trim_point.gain(gtrim)) / 1.007, rel=1e-9)
+
 @pytest.mark.parametrize("cs_units, code", [(768 * 1.01, 229), (768 * 0.99, 227)])
 def test_cs_sets_the_lsb(cs_units, code):
     # 100.5 LSB reads floor(100.5 * Cs / 768 Cu) + 128
@@ -100,7 +157,7 @@ def test_cs_sets_the_lsb(cs_units, code):
 
 
 def test_short_hold_capacitor_widens_the_steps():
-    die = model.Converter(nominal(hold_units=459), mismatch=False)
+    die = model.Converter(nominal(hold_units=443), mismatch=False)
     # Cs is 732 units, so each step is 768/732 LSB and 100.5 LSB reads floor(100.5 * 732 / 768) + 128
     assert int(die.convert(100.5 * LSB, 16)[0]) == 128 + math.floor(100.5 * 732 / 768)
 
@@ -167,6 +224,9 @@ def test_missing_parameter_file_fails(tmp_path):
     {"unit_ff": None}, {"offset_lsb": "0.1"}, {"vdd": float("nan")}, {"bit_units": [1, 2, 4]},
     {"bit_units": [1, 2, 4, 8, 16, 32, 64, 128.0]}, {"hold_units": -1}, {"trim_reference": 32},
     {"unit_ff": 0}, {"comparator_noise_lsb": -0.1}, {"unit_ff": True},
+    {"group_units": [1, 2, 4, 8]}, {"group_units": [1, 2, 4, 8, 16.0]}, {"group_units": [1, 2, 0, 8, 16]},
+    {"group_units": "1 2 4 8 16"}, {"gtrim_reference": 32}, {"gtrim_reference": -1}, {"gtrim_reference": 16.0},
+    {"gtrim_reference": True},
     {"switch_volts": [0.0, 1.8, 1.0], "switch_ohms": [1.0, 1.0, 1.0]},
     {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0]},
     {"switch_volts": [0.0, 1.8], "switch_ohms": [1.0, -1.0]},

@@ -3,6 +3,11 @@
 Voltages are in volts, capacitances in fF and resistances in ohms. A conversion takes the
 differential input at the macro's pins (INP - INN) and returns the offset-binary code; tracked
 gives that input as the top plates hold it when the switches open on a moving input.
+
+A die is trimmed on one Converter built from its trim point's parameters and converts on another
+built from the corner's with the same die seed, so both share every unit's draw. The gain's drift
+with supply and temperature is then the corner's injection gain and top-plate parasitic against
+the trim point's.
 """
 
 import json
@@ -14,7 +19,12 @@ import numpy as np
 
 BITS = 8
 TRACK_CODE = 0b1000_0000
+MID_CODE = 0b1000_0000
 FULL_CODE = 2 ** BITS - 1
+
+# gain trim: groups of Ch switched into Cs by GTRIM[4:0]; code 16 is the untrimmed design
+GTRIM_BITS = 5
+GTRIM_UNTRIMMED = 16
 
 # the kit's mim mismatch, sigma(C)/C = 0.47 % / sqrt(area in um2), on the drawn size grown 0.15 um
 MIM_MISMATCH = 0.0047
@@ -40,6 +50,8 @@ class Parameters:
     unit_ff: float
     bit_units: tuple
     hold_units: int
+    group_units: tuple
+    gtrim_reference: int
     top_parasitic_ff: float
     injection_gain: float
     offset_lsb: float
@@ -54,7 +66,8 @@ class Parameters:
         if not isinstance(self.corner, str) or not self.corner:
             raise ParameterError("corner must be a name")
         for item in fields(self):
-            if item.name in ("corner", "bit_units", "hold_units", "trim_reference", "switch_volts", "switch_ohms"):
+            if item.name in ("corner", "bit_units", "hold_units", "group_units", "gtrim_reference", "trim_reference",
+                             "switch_volts", "switch_ohms"):
                 continue
             value = getattr(self, item.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -70,6 +83,13 @@ class Parameters:
                                                             for n in counts):
             raise ParameterError(f"bit_units must be {BITS} positive unit counts, LSB first")
         object.__setattr__(self, "bit_units", tuple(counts))
+        groups = list(self.group_units) if isinstance(self.group_units, (list, tuple)) else None
+        if groups is None or len(groups) != GTRIM_BITS or not all(isinstance(n, int) and not isinstance(n, bool) and n > 0
+                                                                  for n in groups):
+            raise ParameterError(f"group_units must be {GTRIM_BITS} positive unit counts, GTRIM LSB first")
+        object.__setattr__(self, "group_units", tuple(groups))
+        if not is_gtrim(self.gtrim_reference):
+            raise ParameterError("gtrim_reference must be a GTRIM code, 0 to 31")
         if isinstance(self.hold_units, bool) or not isinstance(self.hold_units, int) or self.hold_units < 0:
             raise ParameterError("hold_units must be a count")
         if isinstance(self.trim_reference, bool) or not isinstance(self.trim_reference, int) \
@@ -92,6 +112,7 @@ class Parameters:
     def write(self, path):
         values = {item.name: getattr(self, item.name) for item in fields(self)}
         values["bit_units"] = list(self.bit_units)
+        values["group_units"] = list(self.group_units)
         values["switch_volts"] = list(self.switch_volts)
         values["switch_ohms"] = list(self.switch_ohms)
         Path(path).write_text(json.dumps(values, indent=1) + "\n")
@@ -123,23 +144,45 @@ def unit_sigma(width_um, length_um):
     return MIM_MISMATCH / math.sqrt((width_um + MIM_GROWTH_UM) * (length_um + MIM_GROWTH_UM))
 
 
+def is_gtrim(code):
+    return isinstance(code, (int, np.integer)) and not isinstance(code, bool) and 0 <= code < 2 ** GTRIM_BITS
+
+
+def gtrim_bits(code):
+    """GTRIM[4:0] as 0 or 1, LSB first; anything but a code from 0 to 31 raises."""
+    if not is_gtrim(code):
+        raise ValueError(f"GTRIM must be a code from 0 to {2 ** GTRIM_BITS - 1}, not {code!r}")
+    return np.array([(code >> bit) & 1 for bit in range(GTRIM_BITS)])
+
+
 class Converter:
-    """One die: both arrays' units drawn once, then any number of conversions."""
+    """One die: every unit of both arrays drawn once, then any number of conversions.
+
+    Cs(GTRIM) = sum of the bits + Ch + sum of GTRIM[k] * group k + top-plate parasitic. The
+    parasitic was measured at gtrim_reference and holds the gates' own capacitance there.
+    """
 
     def __init__(self, parameters, die=None, mismatch=True):
         self.parameters = parameters
         draw = np.random.default_rng(die)
         sigma = unit_sigma(parameters.unit_width_um, parameters.unit_length_um) if mismatch else 0.0
 
-        # binary units and ch, one draw each, per side
+        def units(count):
+            return parameters.unit_ff * (1 + sigma * draw.standard_normal(count)).sum()
+
+        # binary units, ch and the gain-trim groups, one draw each, per side
         self.bits = {}
-        self.cs = {}
-        unit = parameters.unit_ff
+        self.hold = {}
+        self.groups = {}
         for side in ("p", "n"):
-            weights = [unit * (1 + sigma * draw.standard_normal(count)).sum() for count in parameters.bit_units]
-            hold = unit * (1 + sigma * draw.standard_normal(parameters.hold_units)).sum()
-            self.bits[side] = np.array(weights)
-            self.cs[side] = sum(weights) + hold + parameters.top_parasitic_ff
+            self.bits[side] = np.array([units(count) for count in parameters.bit_units])
+            self.hold[side] = units(parameters.hold_units)
+            self.groups[side] = np.array([units(count) for count in parameters.group_units])
+
+    def cs(self, side, gtrim=GTRIM_UNTRIMMED):
+        """Top-plate capacitance of one side with the groups GTRIM switches in, in fF."""
+        return (self.bits[side].sum() + self.hold[side] + gtrim_bits(gtrim) @ self.groups[side]
+                + self.parameters.top_parasitic_ff)
 
     def offset(self, trim):
         """Comparator offset at a trim code, in volts; OUTP rises for inputs above it."""
@@ -147,7 +190,7 @@ class Converter:
         steps = trim - parameters.trim_reference
         return (parameters.offset_lsb + parameters.trim_gain_lsb * steps) * parameters.lsb
 
-    def top_shift(self, side, code):
+    def top_shift(self, side, code, gtrim=GTRIM_UNTRIMMED):
         """Top-plate move of one side from the tracking code, for the code on its DACP lines.
 
         The drivers invert, so a DAC line that rises pulls its bottom plate from VDD to ground.
@@ -156,21 +199,34 @@ class Converter:
         codes = np.asarray(code)
         lines = codes if side == "p" else FULL_CODE - codes
         track = TRACK_CODE if side == "p" else FULL_CODE - TRACK_CODE
+        cs = self.cs(side, gtrim)
         moved = np.zeros(codes.shape)
         for bit in range(BITS):
             change = ((lines >> bit) & 1) - ((track >> bit) & 1)
-            moved = moved - parameters.vdd * change * self.bits[side][bit] / self.cs[side]
+            moved = moved - parameters.vdd * change * self.bits[side][bit] / cs
         return moved
+
+    def transition(self, code, trim, gtrim=GTRIM_UNTRIMMED):
+        """Noiseless input at which the code turns from code - 1 to code, in volts:
+        ((1 + g) Vdiff = offset + top shift of N - top shift of P), for a DAC whose steps all rise."""
+        shift = self.top_shift("n", code, gtrim) - self.top_shift("p", code, gtrim)
+        return (self.offset(trim) + shift) / (1 + self.parameters.injection_gain)
+
+    def gain(self, gtrim=GTRIM_UNTRIMMED):
+        """Gain error over the 120 LSB from the 127/128 to the 247/248 transition, as the gain trim
+        measures it; positive for more codes a volt than ideal."""
+        span = self.transition(248, 0, gtrim) - self.transition(MID_CODE, 0, gtrim)
+        return 120 * self.parameters.lsb / span - 1
 
     def switch_ohms(self, volts):
         """On-resistance of the sampling switch at an input voltage, from the switch simulation."""
         parameters = self.parameters
         return np.interp(volts, parameters.switch_volts, parameters.switch_ohms)
 
-    def top_plate(self, side, source, instants):
+    def top_plate(self, side, source, instants, gtrim=GTRIM_UNTRIMMED):
         """Top plate of one side at each sample instant while tracking source(t), in volts:
         dv/dt = (source(t) - v) / ((Rs + Ron(v)) Cs), from v = source(t) TRACK_SPAN_S before."""
-        cs = self.cs[side] * 1e-15
+        cs = self.cs(side, gtrim) * 1e-15
         instants = np.asarray(instants, dtype=float)
         steps = int(round(TRACK_SPAN_S / TRACK_STEP_S))
         h = TRACK_STEP_S
@@ -189,13 +245,13 @@ class Converter:
             time = time + h
         return v
 
-    def tracked(self, source_p, source_n, instants):
+    def tracked(self, source_p, source_n, instants, gtrim=GTRIM_UNTRIMMED):
         """Differential input held at each sample instant, INP and INN given as functions of time."""
-        return self.top_plate("p", source_p, instants) - self.top_plate("n", source_n, instants)
+        return self.top_plate("p", source_p, instants, gtrim) - self.top_plate("n", source_n, instants, gtrim)
 
-    def convert(self, vdiff, trim, noise=None):
-        """Codes for differential inputs. noise: a numpy Generator for kT/C and comparator noise,
-        or None for a noiseless conversion."""
+    def convert(self, vdiff, trim, noise=None, gtrim=GTRIM_UNTRIMMED):
+        """Codes for differential inputs at TRIM and GTRIM codes. noise: a numpy Generator for kT/C
+        and comparator noise, or None for a noiseless conversion."""
         parameters = self.parameters
         lsb = parameters.lsb
         vdiff = np.atleast_1d(np.asarray(vdiff, dtype=float))
@@ -210,7 +266,7 @@ class Converter:
         threshold = self.offset(trim)
         for bit in reversed(range(BITS)):
             trial = code | (1 << bit)
-            compared = sampled + self.top_shift("p", trial) - self.top_shift("n", trial)
+            compared = sampled + self.top_shift("p", trial, gtrim) - self.top_shift("n", trial, gtrim)
             if noise is not None:
                 compared = compared + parameters.comparator_noise_lsb * lsb * noise.standard_normal(vdiff.shape)
             code = np.where(compared > threshold, trial, code)
