@@ -258,50 +258,57 @@ def test_incomplete_or_extra_parameter_fails(tmp_path, edit):
 # block figures
 
 def test_dac_array_units_from_the_netlist():
-    bits, hold, width, length = blocks.array_units()
+    bits, hold, groups, width, length = blocks.array_units()
     assert bits == [2 ** bit for bit in range(8)]
+    assert groups == [1, 2, 4, 8, 16]
     assert (width, length) == (1.5, 1.5)
     assert hold > 0
 
 
-def test_dac_array_with_a_stray_unit_fails():
+def test_dac_array_units_of_a_small_array():
+    assert blocks.array_units(CASES / "dac_array_gtrim.spice") == ([1] * 8, 3, [1, 2, 4, 8, 16], 1.5, 1.5)
+
+
+def array_variant(tmp_path, old, new):
+    text = (CASES / "dac_array_gtrim.spice").read_text()
+    assert old in text
+    path = tmp_path / "array.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_groups_follow_the_bit_that_drives_their_gate(tmp_path):
+    path = array_variant(tmp_path, "xgate0 TOP GT0 GTRIM0", "xgate0 TOP GT0 GTRIM1")
+    path.write_text(path.read_text().replace("xgate1 TOP GT1 GTRIM1", "xgate1 TOP GT1 GTRIM0"))
+    assert blocks.array_units(path)[2] == [2, 1, 4, 8, 16]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xhu0 TOP VSS", "xhu0 TOP BX"),
+    ("xg3u0 GT3 VSS", "xg3u0 GT3 B2"),
+    ("xg2u0 GT2 VSS", "xg2u0 GT5 VSS"),
+    ("xgate2 TOP GT2 GTRIM2", "xgate2 TOP GT2 GTRIM5"),
+    ("xgate2 TOP GT2 GTRIM2", "xgate2 TOP GT2 GTRIM3"),
+    ("xgate2 TOP GT2 GTRIM2", "xgate2 TOP GT1 GTRIM2"),
+    ("xgate4 TOP GT4 GTRIM4 VDD VSS", "xgate4 GT4 TOP GTRIM4 VDD VSS"),
+    ("xgate4 TOP GT4 GTRIM4 VDD VSS", "xgate4 TOP GT4 GTRIM4 VSS VSS"),
+    ("xgate1 TOP GT1 GTRIM1 VDD VSS vetsar_gtrim_gate\n", ""),
+    ("xg0u0 GT0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5", "xg0u0 GT0 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.5"),
+    ("xb0u0 TOP B0 sky130_fd_pr__cap_mim_m3_1", "xb0u0 TOP B0 vetsar_unit"),
+    ("GTRIM4 VDD VSS\n", "VDD VSS\n"),
+])
+def test_dac_array_of_another_form_fails(tmp_path, old, new):
     with pytest.raises(measure.MeasureError):
-        blocks.array_units(CASES / "dac_array_stray.spice")
+        blocks.array_units(array_variant(tmp_path, old, new))
 
 
-def dac_values(cs_ff, unit_ff, gain, bits=(1, 2, 4, 8, 16, 32, 64, 128)):
-    """DAC deck readings of an array with Cs a side, unit and sampled gain, residues as they come."""
-    charge = blocks.CHARGE * 1e15
-    high = gain * 127 * LSB - 2 * VDD * unit_ff * sum(bits[:7]) / cs_ff + 127 * LSB
-    low = -gain * 128 * LSB + 2 * VDD * unit_ff * bits[7] / cs_ff - 128 * LSB
-    return {"v_decide_before": 1e-5, "v_decide_after": 1e-5 + 2 * charge / (1.02 * cs_ff),
-            "v_reset_before": 2e-5, "v_reset_after": 2e-5 + 2 * charge / cs_ff,
-            "v_msb_before": 0.03, "v_msb_after": 0.03 + 2 * VDD * bits[7] * unit_ff / cs_ff,
-            "residue_high": high, "residue_low": low}
-
-
-@pytest.mark.parametrize("gain", [0.006, -0.004])
-def test_dac_figures_recover_a_known_array(gain):
-    figures = blocks.dac_figures(dac_values(4100.0, 5.3, gain), VDD, [2 ** bit for bit in range(8)], 495)
-    assert figures["top_ff"] == pytest.approx(4100.0)
-    assert figures["unit_ff"] == pytest.approx(5.3)
-    assert figures["top_parasitic_ff"] == pytest.approx(4100.0 - 750 * 5.3)
-    assert figures["injection_gain"] == pytest.approx(gain, abs=1e-9)
-    assert figures["top_decide_ff"] == pytest.approx(4100.0 * 1.02)
-
-
-def test_dac_figures_with_a_missing_reading_fail():
-    values = dac_values(4100.0, 5.3, 0.0)
-    del values["residue_low"]
-    with pytest.raises(measure.MeasureError):
-        blocks.dac_figures(values, VDD, [2 ** bit for bit in range(8)], 495)
-
-
-def test_dac_figures_with_a_reversed_step_fail():
-    values = dac_values(4100.0, 5.3, 0.0)
-    values["v_msb_before"], values["v_msb_after"] = values["v_msb_after"], values["v_msb_before"]
-    with pytest.raises(measure.MeasureError):
-        blocks.dac_figures(values, VDD, [2 ** bit for bit in range(8)], 495)
+def test_dac_deck_holds_gtrim_on_the_new_pins():
+    deck = blocks.dac_deck(['.include "header.spice"'], 1.8, 5).splitlines()
+    assert [line for line in deck if line.startswith("vgtrim")] == [
+        "vgtrim0 gtrim0 0 1.8", "vgtrim1 gtrim1 0 0", "vgtrim2 gtrim2 0 1.8", "vgtrim3 gtrim3 0 0", "vgtrim4 gtrim4 0 0"]
+    assert "xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 vdd 0 vetsar_dac_array" in deck
+    assert "xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4 vdd 0 vetsar_dac_array" in deck
+    assert "vgtrim4 gtrim4 0 1.62" in blocks.dac_deck([], 1.62).splitlines()
 
 
 def test_noise_deck_takes_the_run_header_and_absolute_paths():
@@ -311,6 +318,58 @@ def test_noise_deck_takes_the_run_header_and_absolute_paths():
     assert lines[1:3] == ['.include "header.spice"', '.include "cells.spice"']
     assert f'.include "{blocks.ROOT / "spice/vetsar_dac_array.spice"}"' in lines
     assert not any(line.startswith(".include spice/") for line in lines)
+
+
+RUN_HEADER = """* ss_1v62_m20C
+.include /kit/combined/continuous/parameters_fet_ss.spice
+.include /kit/combined/continuous/parameters_res_high.spice
+.include /kit/combined/continuous/parameters_cap_low.spice
+.include /kit/combined/rescap/res_high__cap_low.spice
+.include /kit/combined/rescap/res_high__cap_low__lin.spice
+.temp -20
+"""
+
+
+def run_header(tmp_path, monkeypatch, text, seed):
+    (tmp_path / "header.spice").write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(blocks, "LIBRARY", CASES / "passive_library.spice")
+
+
+@pytest.mark.parametrize("seed, switch", [("4", "MC_MM_SWITCH=1"), ("", "MC_MM_SWITCH=0")])
+def test_trim_point_takes_the_run_process_and_passives(tmp_path, monkeypatch, seed, switch):
+    run_header(tmp_path, monkeypatch, RUN_HEADER, seed)
+    includes = blocks.trim_point_includes(tmp_path)
+    assert includes == [f'.include "{tmp_path / "trim_point_header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
+    text = (tmp_path / "trim_point_header.spice").read_text()
+    assert switch in text and f".option seed={seed or 1}" in text
+    assert ".temp 27" in text and ".param vdd=1.8" in text and ".temp -20" not in text
+    for name in ("continuous/parameters_fet_ss.spice", "continuous/parameters_res_high.spice",
+                 "continuous/parameters_cap_low.spice", "rescap/res_high__cap_low.spice",
+                 "rescap/res_high__cap_low__lin.spice"):
+        assert f".include {CASES / name}" in text
+    assert "nom" not in text and "typical" not in text
+
+
+@pytest.mark.parametrize("edit", ["rescap", "process", "twice"])
+def test_trim_point_without_a_clear_run_header_fails(tmp_path, monkeypatch, edit):
+    text = {"rescap": "\n".join(line for line in RUN_HEADER.splitlines() if "rescap" not in line),
+            "process": RUN_HEADER.replace("parameters_fet_ss", "parameters_fet"),
+            "twice": RUN_HEADER + ".include /kit/combined/rescap/res_low__cap_low.spice\n"}[edit]
+    run_header(tmp_path, monkeypatch, text, "")
+    with pytest.raises(measure.MeasureError):
+        blocks.trim_point_includes(tmp_path)
+
+
+def test_passives_in_a_section_without_them_fail(tmp_path):
+    from vetsar import ngspice
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.library_section(CASES / "passive_library.spice", "ff", ("high", "high"))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.library_section(CASES / "passive_library.spice", "ss", ("hot", "high"))
+    assert any("parameters_cap_nom" in line for line in ngspice.library_section(CASES / "passive_library.spice", "ss"))
 
 
 def test_block_simulations_outside_signoff_fail(tmp_path, monkeypatch):

@@ -19,9 +19,11 @@ OFFSET_BENCH = ROOT / "benches/offset.py"
 # trim code of the converter bench's conversions
 TRIM_REFERENCE = 16
 
-# production trim
+# production trim: offset at typical, gain at the die's own process
 TYPICAL_CORNER = "tt_1v80_27C"
 TYPICAL_VDD = 1.8
+TRIM_POINT_VDD = 1.8
+TRIM_POINT_TEMP = 27
 
 # differential charge for the top-plate capacitance, about 5 LSB on 4.2 pF a side
 CHARGE = 50e-15
@@ -33,39 +35,79 @@ DAC_FIGURES = ("v_decide_before", "v_reset_before", "v_reset_after", "v_decide_a
                "v_msb_before", "v_msb_after", "residue_high", "residue_low")
 
 
+ARRAY_PORTS = ["TOP", *(f"B{bit}" for bit in range(model.BITS)), *(f"GTRIM{bit}" for bit in range(model.GTRIM_BITS)),
+               "VDD", "VSS"]
+UNIT_CELL = "sky130_fd_pr__cap_mim_m3_1"
+GATE_CELL = "vetsar_gtrim_gate"
+
+
 def array_units(path=DAC_ARRAY):
-    """(units of each bit LSB first, units of Ch, unit W, unit L) from the DAC array netlist."""
+    """(units of each bit LSB first, units of Ch, units of each GTRIM bit LSB first, unit W, unit L)
+    from the DAC array netlist.
+
+    A gain-trim group is the units on one top plate of its own with their bottoms on VSS, and its
+    GTRIM bit is the one that drives the gate between that plate and TOP.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise measure.MeasureError(f"no DAC array netlist: {error}") from None
+    text = re.sub(r"\n\+", " ", text)
+    header = re.search(r"(?mi)^\.subckt\s+vetsar_dac_array\s+(.*)$", text)
+    if not header or header[1].upper().split() != ARRAY_PORTS:
+        found = header[1].split() if header else "no vetsar_dac_array"
+        raise measure.MeasureError(f"{path}: ports {found}, not {' '.join(ARRAY_PORTS)}")
+
     bits = [0] * model.BITS
     hold = 0
+    plates = {}
+    gates = {}
     sizes = set()
     for line in text.splitlines():
         fields = line.split()
-        if not fields or not fields[0].lower().startswith("x") or "sky130_fd_pr__cap_mim_m3_1" not in fields:
+        if not fields or not fields[0].lower().startswith("x"):
             continue
-        size = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-        sizes.add((float(size["w"]), float(size["l"])))
-        top, bottom = fields[1].upper(), fields[2].upper()
-        if top != "TOP":
-            raise measure.MeasureError(f"{fields[0]} does not sit on TOP")
-        found = re.fullmatch(r"B(\d)", bottom)
-        if found and int(found[1]) < model.BITS:
-            bits[int(found[1])] += 1
-        elif bottom == "VSS":
-            hold += 1
+        nets = [field.upper() for field in fields[1:] if "=" not in field]
+        cell = nets.pop().lower()
+        if cell == UNIT_CELL:
+            size = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            sizes.add((float(size["w"]), float(size["l"])))
+            top, bottom = nets
+            bit = re.fullmatch(r"B(\d)", bottom)
+            if top == "TOP" and bit and int(bit[1]) < model.BITS:
+                bits[int(bit[1])] += 1
+            elif top == "TOP" and bottom == "VSS":
+                hold += 1
+            elif re.fullmatch(r"GT\d+", top) and bottom == "VSS":
+                plates[top] = plates.get(top, 0) + 1
+            else:
+                raise measure.MeasureError(f"{fields[0]}: unit between {top} and {bottom}")
+        elif cell == GATE_CELL:
+            code = re.fullmatch(r"GTRIM(\d)", nets[2]) if len(nets) == 5 else None
+            if not code or nets[0] != "TOP" or nets[3:] != ["VDD", "VSS"] or int(code[1]) >= model.GTRIM_BITS:
+                raise measure.MeasureError(f"{fields[0]}: gain-trim gate on {' '.join(nets)}")
+            if int(code[1]) in gates or nets[1] in gates.values():
+                raise measure.MeasureError(f"{fields[0]}: a second gate on {nets[1]} or {nets[2]}")
+            gates[int(code[1])] = nets[1]
         else:
-            raise measure.MeasureError(f"{fields[0]}: bottom plate on {bottom}")
-    if len(sizes) != 1 or not all(bits):
-        raise measure.MeasureError(f"{path}: units of {len(sizes)} sizes, bit counts {bits}")
+            raise measure.MeasureError(f"{fields[0]}: {cell} has no place in the DAC array")
+
+    if len(sizes) != 1 or not all(bits) or not hold:
+        raise measure.MeasureError(f"{path}: units of {len(sizes)} sizes, bit counts {bits}, Ch {hold}")
+    if sorted(gates) != list(range(model.GTRIM_BITS)) or sorted(gates.values()) != sorted(plates):
+        raise measure.MeasureError(f"{path}: gates on {gates}, group plates {sorted(plates)}")
+    groups = [plates[gates[bit]] for bit in range(model.GTRIM_BITS)]
     width, length = sizes.pop()
-    return bits, hold, width, length
+    return bits, hold, groups, width, length
 
 
-def dac_deck(includes, vdd):
-    """Top plates of both arrays with switches, drivers and the comparator core.
+def selected_units(groups, gtrim):
+    """Units of the groups that a GTRIM code switches in."""
+    return int(model.gtrim_bits(gtrim) @ groups)
+
+
+def dac_deck(includes, vdd, gtrim=model.GTRIM_UNTRIMMED):
+    """Top plates of both arrays with switches, drivers and the comparator core, GTRIM held.
 
     The first sample holds zero: a known charge is put on the top plates and read with the
     comparator in reset and 1 ns into a decision, then the MSB is stepped. The second and third
@@ -122,8 +164,11 @@ def dac_deck(includes, vdd):
             source = f"msb{side}_source" if bit == 7 else f"low{side}_source"
             lines.append(f"xbuf{side}{bit} {source} 0 0 vbench vbench dac{side}{bit} sky130_fd_sc_hd__buf_2")
             lines.append(f"xdrv{side}{bit} dac{side}{bit} b{side}{bit} vdd 0 vetsar_drv_{drivers[bit]}")
-    lines += ["xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 0 vetsar_dac_array",
-              "xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 0 vetsar_dac_array", "",
+    selects = " ".join(f"gtrim{bit}" for bit in range(model.GTRIM_BITS))
+    lines += ["", f"* gain trim held at GTRIM = {gtrim}",
+              *(f"vgtrim{bit} gtrim{bit} 0 {vdd if level else 0}" for bit, level in enumerate(model.gtrim_bits(gtrim))),
+              f"xdacp topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 {selects} vdd 0 vetsar_dac_array",
+              f"xdacn topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 {selects} vdd 0 vetsar_dac_array", "",
               "* comparator core, one decision at 30, 60, 240 and 390 ns",
               f"vclkc clkc_source 0 pwl({pwl(clkc + [(400, 0)])})",
               "xclkcbuffer clkc_source 0 0 vbench vbench clkc sky130_fd_sc_hd__clkbuf_4",
@@ -141,8 +186,8 @@ def dac_deck(includes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def dac_figures(values, vdd, bits, hold):
-    """Unit, Cs, parasitic and sampled gain from the DAC deck.
+def dac_figures(values, vdd, bits, hold, groups, gtrim):
+    """Unit, Cs, parasitic and sampled gain from the DAC deck run at a GTRIM code.
 
     Cs comes from the known charge's step with the comparator in reset, which is the capacitance
     that holds the sampled charge and divides the DAC steps, and the unit from the MSB step against
@@ -165,7 +210,8 @@ def dac_figures(values, vdd, bits, hold):
     switched = 2 * vdd * unit_ff * sum(bits) / cs_ff
     gain = (values["residue_high"] - values["residue_low"] + switched) / (255 * lsb)
     return {"unit_ff": unit_ff, "top_ff": cs_ff, "top_decide_ff": 2 * CHARGE / decide_step * 1e15,
-            "top_parasitic_ff": cs_ff - (sum(bits) + hold) * unit_ff, "injection_gain": gain - 1}
+            "top_parasitic_ff": cs_ff - (sum(bits) + hold + selected_units(groups, gtrim)) * unit_ff,
+            "injection_gain": gain - 1}
 
 
 # on-resistance sweep of the sampling switch, 1 mV across it, rail to rail less this margin
@@ -240,11 +286,11 @@ def parameters(folder):
     includes = ngspice.header_lines()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcm = vdd / 2 + float(os.environ.get("SIGNOFF_VCM_SHIFT") or 0)
-    bits, hold, width, length = array_units()
+    bits, hold, groups, width, length = array_units()
 
     dac = folder / "model_dac.sp"
-    dac.write_text(dac_deck(includes, vdd))
-    figures = dac_figures(ngspice.measures(ngspice.run(dac)), vdd, bits, hold)
+    dac.write_text(dac_deck(includes, vdd, model.GTRIM_UNTRIMMED))
+    figures = dac_figures(ngspice.measures(ngspice.run(dac)), vdd, bits, hold, groups, model.GTRIM_UNTRIMMED)
 
     noise = folder / "model_noise.sp"
     noise.write_text(noise_deck(includes))
@@ -258,7 +304,8 @@ def parameters(folder):
     volts, ohms = switch_figures(folder, includes, vdd)
     result = model.Parameters(
         corner=os.environ.get("SIGNOFF_CORNER", "corner"), vdd=vdd, unit_width_um=width, unit_length_um=length,
-        unit_ff=figures["unit_ff"], bit_units=tuple(bits), hold_units=hold,
+        unit_ff=figures["unit_ff"], bit_units=tuple(bits), hold_units=hold, group_units=tuple(groups),
+        gtrim_reference=model.GTRIM_UNTRIMMED,
         top_parasitic_ff=figures["top_parasitic_ff"], injection_gain=figures["injection_gain"],
         offset_lsb=figures["offset_lsb"], trim_reference=TRIM_REFERENCE, trim_gain_lsb=figures["trim_gain_lsb"],
         comparator_noise_lsb=figures["comparator_noise_lsb"], sampling_noise_lsb=figures["sampling_noise_lsb"],
@@ -280,3 +327,50 @@ def typical(parameters, folder):
     figures = comparator_figures(folder, includes, TYPICAL_VDD, TYPICAL_VDD / 2)
     return dataclasses.replace(parameters, corner=TYPICAL_CORNER, vdd=TYPICAL_VDD, offset_lsb=figures["offset_lsb"],
                                trim_gain_lsb=figures["trim_gain_lsb"])
+
+
+def trim_point_corner():
+    """(process, res, cap) of this run, from the kit includes of its own header."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path:
+        raise measure.MeasureError("run under signoff: SIGNOFF_HEADER not set")
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"no run header: {error}") from None
+    process = re.findall(r"(?m)^\.include\s+\S*/parameters_fet_(\w+)\.spice\s*$", text)
+    passives = re.findall(r"(?m)^\.include\s+\S*rescap/res_([a-z]+)__cap_([a-z]+)\.spice\s*$", text)
+    if len(set(process)) != 1 or len(set(passives)) != 1:
+        raise measure.MeasureError(f"{path}: no single process ({process}) and rescap include ({passives})")
+    return process[0], *passives[0]
+
+
+def trim_point_includes(folder):
+    """Include lines (header, then the cell netlist) of this run's process and passives at 1.8 V
+    and 27 C with this run's mismatch seed, where the die's gain is trimmed."""
+    process, res, cap = trim_point_corner()
+    header = offset.corner_header(LIBRARY, process, os.environ.get("SIGNOFF_SEED", ""),
+                                  Path(folder) / "trim_point_header.spice", (res, cap), TRIM_POINT_VDD, TRIM_POINT_TEMP)
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        raise measure.MeasureError("run under signoff: SIGNOFF_NETLIST not set")
+    return [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
+def trim_point(parameters, folder):
+    """The die at its trim point: unit, parasitic and injection gain from the DAC deck on this
+    run's process and passives at 1.8 V and 27 C, with this run's mismatch seed.
+
+    The comparator's figures stay the corner's, because the gain trim first finds the 127/128
+    transition and so cancels the offset.
+    """
+    folder = Path(folder) / "trim_point"
+    folder.mkdir(exist_ok=True)
+    includes = trim_point_includes(folder)
+    deck = folder / "model_dac.sp"
+    deck.write_text(dac_deck(includes, TRIM_POINT_VDD, parameters.gtrim_reference))
+    figures = dac_figures(ngspice.measures(ngspice.run(deck)), TRIM_POINT_VDD, parameters.bit_units,
+                          parameters.hold_units, parameters.group_units, parameters.gtrim_reference)
+    process, _, _ = trim_point_corner()
+    return dataclasses.replace(parameters, corner=offset.corner_name(process, TRIM_POINT_VDD, TRIM_POINT_TEMP),
+                               vdd=TRIM_POINT_VDD, unit_ff=figures["unit_ff"],
+                               top_parasitic_ff=figures["top_parasitic_ff"], injection_gain=figures["injection_gain"])

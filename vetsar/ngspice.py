@@ -14,6 +14,10 @@ class SimulationError(Exception):
     pass
 
 
+# passive sides as the rescap files name them, against the continuous parameter files
+PASSIVE_SIDES = {"low": "low", "typical": "nom", "high": "high"}
+
+
 def environment():
     """signoff's own .spiceinit (one thread, the kit's compatibility mode) where it is set."""
     return dict(os.environ, OPENBLAS_NUM_THREADS="1")
@@ -61,21 +65,37 @@ def header_lines():
 def library_section(library, section, passives=None):
     """Lines of one section of the kit's combined library, with its includes as full paths.
 
-    passives: (res, cap) sides that replace the typical passives in the include paths, or None.
+    passives: (res, cap) sides as the kit's rescap files name them (low, typical, high), which
+    replace the typical passives in the include paths, or None. Both the rescap files and the
+    continuous parameters (where typical is nom) are replaced, since the MIM capacitance's corner
+    is in the latter; a section that lacks either fails.
     Writing the includes out saves the several seconds that a .lib call spends parsing.
     """
     library = Path(library)
     found = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", library.read_text())
     if not found:
         raise SimulationError(f"{library} has no section {section}")
+    swaps = {}
+    if passives:
+        res, cap = passives
+        if res not in PASSIVE_SIDES or cap not in PASSIVE_SIDES:
+            raise SimulationError(f"passives {passives} are not among {PASSIVE_SIDES}")
+        swaps = {"res_typical__cap_typical": f"res_{res}__cap_{cap}",
+                 "parameters_res_nom.": f"parameters_res_{PASSIVE_SIDES[res]}.",
+                 "parameters_cap_nom.": f"parameters_cap_{PASSIVE_SIDES[cap]}."}
+    swapped = set()
     lines = []
     for line in found[1].splitlines():
         if line.lower().startswith(".include"):
             path = line.split()[1]
-            if passives:
-                path = path.replace("res_typical__cap_typical", f"res_{passives[0]}__cap_{passives[1]}")
+            for typical, side in swaps.items():
+                if typical in path:
+                    path = path.replace(typical, side)
+                    swapped.add(typical)
             line = f".include {library.parent / path}"
         lines.append(line)
+    if swapped != set(swaps):
+        raise SimulationError(f"section {section} of {library} has no {', '.join(sorted(set(swaps) - swapped))}")
     return lines
 
 

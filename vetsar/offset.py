@@ -211,17 +211,33 @@ def untrimmed(offsets):
     return (first + second) / 2
 
 
-def typical_header(library, seed, path):
-    """tt at 1.8 V and 27 C from the kit's combined library, with this run's mismatch seed."""
-    section = "tt_mm" if seed else "tt"
+def corner_name(process, vdd, temp):
+    """Corner name in signoff's form, tt_1v80_27C or ss_1v62_m20C."""
+    return f"{process}_{vdd:.2f}".replace(".", "v") + f"_{'m' if temp < 0 else ''}{abs(temp):g}C"
+
+
+def corner_header(library, process, seed, path, passives=None, vdd=1.8, temp=27):
+    """One process of the kit's combined library at a supply and temperature, with this run's
+    mismatch seed; passives: (res, cap) sides as the kit's rescap files name them, or None for
+    typical."""
+    section = f"{process}_mm" if seed else process
     try:
-        body = ngspice.library_section(library, section)
+        body = ngspice.library_section(library, section, passives)
     except ngspice.SimulationError as error:
         raise measure.MeasureError(str(error)) from None
-    lines = [f"* tt_1v80_27C{f' sample seed {seed}' if seed else ''}", *body]
-    lines += [f".option seed={seed or 1}", ".temp 27", ".param vdd=1.8"]
+    title = corner_name(process, vdd, temp)
+    if passives:
+        title += f", res {passives[0]}, cap {passives[1]}"
+    if seed:
+        title += f", sample seed {seed}"
+    lines = [f"* {title}", *body, f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={vdd:g}"]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def typical_header(library, seed, path):
+    """tt at 1.8 V and 27 C from the kit's combined library, with this run's mismatch seed."""
+    return corner_header(library, "tt", seed, path)
 
 
 def cell_ports(kit_text, cells):
