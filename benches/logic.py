@@ -45,7 +45,8 @@ def verilog_parameters(parameters):
     The converter model compares (1 + g) Vdiff - VDD * shift / Cs against its offset at the trim
     code, offset + gain * (TRIM - reference). The behavioural model compares Vdiff - VDD * shift /
     cs + (offset + step * (TRIM - 15.5)) * LSB against zero, so the sampled gain g goes into its
-    Cs and both offset terms are divided by 1 + g and change sign.
+    Cs (every gain-trim group out) and its groups, and both offset terms are divided by 1 + g and
+    change sign.
     """
     gain = 1 + parameters.injection_gain
     units = sum(parameters.bit_units) + parameters.hold_units + parameters.top_parasitic_ff / parameters.unit_ff
@@ -58,6 +59,7 @@ def verilog_parameters(parameters):
         "offset_lsb": offset,
         "trim_step_lsb": step,
         **DELAYS,
+        **{f"group{bit}": count * gain for bit, count in enumerate(parameters.group_units)},
     }
 
 
@@ -95,10 +97,13 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "logic_bench"
     work.mkdir(parents=True, exist_ok=True)
 
-    # the converter model at this corner from its block simulations, trimmed on the model
+    # the converter model at this corner from its block simulations, trimmed on the model as in
+    # production, offset and then gain; the bench's one corner is typical, where both are trimmed
     parameters, _ = blocks.parameters(work)
     die = model.Converter(parameters, mismatch=False)
-    held = trim.on_model(die, np.random.default_rng(TRIM_SEED), raises_code=offset.TRIM_RAISES_CODE)
+    noise = np.random.default_rng(TRIM_SEED)
+    held = trim.on_model(die, noise, raises_code=offset.TRIM_RAISES_CODE)
+    gain_held, _ = trim.on_model_gain(die, noise, held)
     values = verilog_parameters(parameters)
     (work / "vetsar_model.par").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
 
@@ -112,7 +117,7 @@ def main():
          str(ROOT / "benches" / "logic_tb.sv"), str(ROOT / "verilog" / "vetsar.sv"),
          str(ROOT / "rtl" / "vetsar_sar.sv"), *map(str, KIT_MODELS)], work / "logic_tb_compile.log", work)
     bench = run(["vvp", "-n", "logic_tb.vvp", "+vetsar_parameters=vetsar_model.par", "+vetsar_sdf=vetsar_sar.sdf",
-                 f"+vetsar_trim={held}"],
+                 f"+vetsar_trim={held}", f"+vetsar_gtrim={gain_held}"],
                 work / "logic_tb.log", work)
     if "SDF ERROR" in bench or "FATAL" in bench:
         raise RuntimeError(f"the model did not load its parameters or delays, {work / 'logic_tb.log'}")
@@ -134,9 +139,10 @@ def main():
     for line in reset.splitlines():
         if line.startswith("unknown "):
             print(line)
-    print(f"model at {parameters.corner}: Cs {values['cs_units']:.1f} units with the sampled gain, "
-          f"offset {values['offset_lsb']:+.3f} LSB and trim step {values['trim_step_lsb']:.4f} LSB in the "
-          f"behavioural model's terms; production trim on the model: TRIM={held}")
+    print(f"model at {parameters.corner}: Cs {values['cs_units']:.1f} units with the sampled gain and every "
+          f"gain-trim group out, offset {values['offset_lsb']:+.3f} LSB and trim step {values['trim_step_lsb']:.4f} LSB "
+          f"in the behavioural model's terms; production trim on the model: TRIM={held}, GTRIM={gain_held}, gain "
+          f"{100 * die.gain(model.GTRIM_UNTRIMMED):+.3f} % untrimmed, {100 * die.gain(gain_held):+.3f} % trimmed")
     print(f"cases = {cases}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

@@ -6,10 +6,11 @@ module logic_tb;
   logic       clk = 1'b0;
   logic       rst_n;
   logic [4:0] trim;
+  logic [4:0] gtrim;
   wire [7:0]  data;
   wire        done;
 
-  vetsar dut (.INP(inp), .INN(inn), .CLK(clk), .RST_N(rst_n), .TRIM(trim), .DATA(data), .DONE(done));
+  vetsar dut (.INP(inp), .INN(inn), .CLK(clk), .RST_N(rst_n), .TRIM(trim), .GTRIM(gtrim), .DATA(data), .DONE(done));
 
   // case bookkeeping
   string  case_name;
@@ -61,13 +62,13 @@ module logic_tb;
   int seed = 20240611;
 
   // ideal transfer of the trimmed converter
-  // The converter model's Cs is not exactly 768 units, so its gain is kept here too: a random
-  // level a few microvolts from a transition would otherwise read one code off.
+  // The trimmed Cs is not exactly 768 units, so its gain is kept here too: a random level a few
+  // microvolts from a transition would otherwise read one code off.
   function automatic int ideal(input real vdiff);
     real lsb, residual, code;
     lsb = dut.vdd / 384.0;
     residual = dut.offset_lsb + dut.trim_step_lsb * (real'(trim) - 15.5);
-    code = $floor((vdiff / lsb + residual) * dut.cs_units / 768.0) + 128.0;
+    code = $floor((vdiff / lsb + residual) * dut.top_units() / 768.0) + 128.0;
     if (code < 0.0) return 0;
     if (code > 255.0) return 255;
     return int'(code);
@@ -77,7 +78,7 @@ module logic_tb;
   function automatic real centre(input int code);
     real residual;
     residual = dut.offset_lsb + dut.trim_step_lsb * (real'(trim) - 15.5);
-    return ((real'(code) - 128.0 + 0.5) * 768.0 / dut.cs_units - residual) * dut.vdd / 384.0;
+    return ((real'(code) - 128.0 + 0.5) * 768.0 / dut.top_units() - residual) * dut.vdd / 384.0;
   endfunction
 
   task automatic drive(input real vdiff);
@@ -159,7 +160,7 @@ module logic_tb;
   endfunction
 
   initial begin
-    int rises, old_word, new_word, trim_code;
+    int rises, old_word, new_word, trim_code, gtrim_code;
     real vdiff, old_level, new_level, end_time, offset, rise_time;
     string text;
 
@@ -167,7 +168,12 @@ module logic_tb;
       $display("FATAL: no +vetsar_trim");
       $finish;
     end
+    if (!$value$plusargs("vetsar_gtrim=%d", gtrim_code)) begin
+      $display("FATAL: no +vetsar_gtrim");
+      $finish;
+    end
     trim = 5'(trim_code);
+    gtrim = 5'(gtrim_code);
     rst_n = 1'b0;
     #1;
 

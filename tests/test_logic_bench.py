@@ -92,19 +92,19 @@ def test_reset_test_passes_the_synthesised_logic(tmp_path):
     assert reset_test(netlist, tmp_path) == 0
 
 
-def model_run(tmp_path, parameters):
+def model_run(tmp_path, parameters, *options):
     logic = load("logic")
     (tmp_path / "model.par").write_text(parameters)
     subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUNIT_DELAY=#1", "-s", "model_tb", "-o",
                     str(tmp_path / "model.vvp"), str(CASES / "model_tb.sv"), str(ROOT / "verilog" / "vetsar.sv"),
                     str(ROOT / "rtl" / "vetsar_sar.sv"), *map(str, logic.KIT_MODELS)], check=True, capture_output=True)
-    return subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"), f"+vetsar_parameters={tmp_path / 'model.par'}"],
-                          capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"), f"+vetsar_parameters={tmp_path / 'model.par'}",
+                           *options], capture_output=True, text=True)
 
 
 # an offset of 0.36 LSB that trim code 14 cancels, with the delays of the bench
-NOMINAL = {"vdd": 1.8, "cs_units": 768, **{f"weight{bit}": 2 ** bit for bit in range(8)}, "offset_lsb": 0.36,
-           "trim_step_lsb": 0.24}
+NOMINAL = {"vdd": 1.8, "cs_units": 752, **{f"weight{bit}": 2 ** bit for bit in range(8)}, "offset_lsb": 0.36,
+           "trim_step_lsb": 0.24, **{f"group{bit}": 2 ** bit for bit in range(5)}}
 
 
 def nominal():
@@ -119,10 +119,12 @@ def model_parameters(**changes):
 
 
 def test_parameters_from_the_converter_model():
-    # the case's units make Cs 768 units; trim gain -0.25 LSB a code about TRIM = 16
+    # the case's units make Cs 768 units at GTRIM = 16, 752 with every group out; trim gain
+    # -0.25 LSB a code about TRIM = 16
     values = load("logic").verilog_parameters(model_parameters())
-    assert values["cs_units"] == pytest.approx(768.0)
+    assert values["cs_units"] == pytest.approx(752.0)
     assert [values[f"weight{bit}"] for bit in range(8)] == [1, 2, 4, 8, 16, 32, 64, 128]
+    assert [values[f"group{bit}"] for bit in range(5)] == [1, 2, 4, 8, 16]
     assert values["trim_step_lsb"] == pytest.approx(0.25)
     assert values["offset_lsb"] == pytest.approx(-0.125)
 
@@ -131,7 +133,8 @@ def test_parameters_carry_offset_and_gain_with_their_signs():
     # +1 LSB of converter offset needs 1 LSB more input, a negative offset in the behavioural model;
     # +1 % of sampled gain is 1 % more Cs there and divides the offsets
     values = load("logic").verilog_parameters(model_parameters(offset_lsb=1.0, injection_gain=0.01))
-    assert values["cs_units"] == pytest.approx(768.0 * 1.01)
+    assert values["cs_units"] == pytest.approx(752.0 * 1.01)
+    assert values["group4"] == pytest.approx(16 * 1.01)
     assert values["offset_lsb"] == pytest.approx(-(1.0 + 0.125) / 1.01)
     assert values["trim_step_lsb"] == pytest.approx(0.25 / 1.01)
 
@@ -141,6 +144,16 @@ def test_model_converts_both_signs(tmp_path):
     out = model_run(tmp_path, nominal())
     assert out.returncode == 0
     assert out.stdout.splitlines()[:2] == ["code 170 done 1", "code 85 done 1"]
+
+
+@pytest.mark.parametrize("gtrim, codes", [(0, ["code 169 done 1", "code 86 done 1"]),
+                                          (1, ["code 169 done 1", "code 86 done 1"]),
+                                          (31, ["code 171 done 1", "code 84 done 1"])])
+def test_model_gtrim_switches_its_groups(tmp_path, gtrim, codes):
+    # 42.67 LSB reads floor(42.67 * Cs / 768) + 128 with Cs 752 + GTRIM units: a group on the wrong
+    # bit or of twice its size moves GTRIM = 1 or 31 off these codes
+    out = model_run(tmp_path, nominal(), f"+gtrim={gtrim}")
+    assert out.stdout.splitlines()[:2] == codes
 
 
 def test_model_follows_vdd(tmp_path):

@@ -8,6 +8,7 @@ module vetsar #(
   input  logic       CLK,
   input  logic       RST_N,
   input  logic [4:0] TRIM,
+  input  logic [4:0] GTRIM,
   output logic [7:0] DATA,
   output logic       DONE
 );
@@ -15,6 +16,7 @@ module vetsar #(
   real vdd;
   real cs_units;
   real weight [8];
+  real group [5];
   real offset_lsb;
   real trim_step_lsb;
   real decision_ns;
@@ -55,11 +57,12 @@ module vetsar #(
 
   // parameters, one "name value" pair a line
   // Every name must be given once, so that a file written for another model fails here.
-  localparam int COUNT = 18;
+  localparam int COUNT = 23;
   string names [COUNT] = '{"vdd", "cs_units", "weight0", "weight1", "weight2", "weight3",
                            "weight4", "weight5", "weight6", "weight7", "offset_lsb",
                            "trim_step_lsb", "decision_ns", "regeneration_ns", "ready_ns",
-                           "reset_ns", "dac_settle_ns", "dac_ready_ns"};
+                           "reset_ns", "dac_settle_ns", "dac_ready_ns", "group0", "group1",
+                           "group2", "group3", "group4"};
   real values [COUNT];
 
   initial begin : load
@@ -104,7 +107,18 @@ module vetsar #(
     reset_ns = values[15];
     dac_settle_ns = values[16];
     dac_ready_ns = values[17];
+    for (int k = 0; k < 5; k++)
+      group[k] = values[18 + k];
   end
+
+  // top-plate capacitance in units: every group out in cs_units, and the groups GTRIM switches in
+  function automatic real top_units();
+    real units;
+    units = cs_units;
+    for (int k = 0; k < 5; k++)
+      units += real'(GTRIM[k]) * group[k];
+    return units;
+  endfunction
 
   // sampling switch, opened by SAMPLE
   // The top plates hold the input and the DAC code of the moment the switch opens.
@@ -132,7 +146,7 @@ module vetsar #(
                           - (real'(dacn_settled[k]) - real'(held_dacn[k])));
     if (sample)
       return INP - INN;
-    return held_p - held_n - shift * vdd / cs_units;
+    return held_p - held_n - shift * vdd / top_units();
   endfunction
 
   // comparator
