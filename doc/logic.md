@@ -14,13 +14,14 @@ and puts behavioural analog blocks around it:
 | Block | Behaviour |
 |---|---|
 | sampling switch | the top plates follow INP and INN while SAMPLE is high and hold them, with the DAC code of the moment, when SAMPLE falls |
-| DAC | each top plate moves by weight × VDD / Cs for every bottom plate that its driver switches, `dac_settle_ns` after DACP or DACN changes |
+| DAC | each top plate moves by weight × VDD / Cs for every bottom plate that its driver switches, `dac_settle_ns` after DACP or DACN changes; Cs is cs_units plus the gain-trim groups that GTRIM[4:0] switches in |
 | comparator | decides at the rise of CLKC from the top-plate difference plus offset plus trim step × (TRIM − 15.5), in LSB of VDD/384; OUTP or OUTN rises `decision_ns` later (longer below 0.5 LSB of overdrive by `regeneration_ns` per e-fold), READY_N falls `ready_ns` after that, and all three return `reset_ns` after CLKC falls |
 | DAC-ready delay | SETTLE_END follows SETTLE_START after `dac_ready_ns` |
 
 The parameters are read at time zero from a text file of `name value` lines (`+vetsar_parameters=FILE`,
-default `vetsar_model.par`): vdd, cs_units, weight0 to weight7 (in units), offset_lsb,
-trim_step_lsb, decision_ns, regeneration_ns, ready_ns, reset_ns, dac_settle_ns and dac_ready_ns.
+default `vetsar_model.par`): vdd, cs_units (Cs with every gain-trim group out), weight0 to weight7
+and group0 to group4 (in units, group k switched in by GTRIM[k]), offset_lsb, trim_step_lsb,
+decision_ns, regeneration_ns, ready_ns, reset_ns, dac_settle_ns and dac_ready_ns.
 A missing, repeated, unknown or unreadable entry stops the simulation. The kit's Verilog models of
 the cells that the rtl instantiates have no delays, so the model also takes an SDF of those cells
 (`+vetsar_sdf=FILE`). Without it DONE rises together with DATA, and the logic bench fails. Compile with Icarus:
@@ -31,10 +32,11 @@ the cells that the rtl instantiates have no delays, so the model also takes an S
 
 The logic bench (`benches/logic.py`) writes the parameter file and the SDF into its run folder.
 It takes the static parameters from the converter model at tt_1v80_27C, built from the same block
-simulations as the model bench (`vetsar/blocks.py`, nominal units): the bit weights and Cs with the
-sampled gain folded in, the offset and the trim step, turned into the behavioural model's sign
-convention. The production trim then runs on that model (15 conversions a step, noise on, fixed
-seed), and the bench holds the code it finds. The converter model has no timing, so the delays are
+simulations as the model bench (`vetsar/blocks.py`, nominal units): the bit weights, Cs and the
+gain-trim groups with the sampled gain folded in, the offset and the trim step, turned into the
+behavioural model's sign convention. The production trim then runs on that model (15 conversions a
+step, noise on, fixed seed), offset first and then gain, and the bench holds both codes. At
+tt_1v80_27C the gain's trim point is the bench's own corner. The converter model has no timing, so the delays are
 round figures of the transistor runs: the offset bench's decision at 0.5 LSB overdrive (3.0 ns),
 ready 0.2 ns, reset 0.3 ns, DAC settling 2.0 ns and the DAC-ready delay 3.0 ns. The regeneration
 constant is 1.55 ns per e-fold, the offset bench's fit at the flip point at ss_1v62_m20C (nominal
@@ -52,7 +54,7 @@ on transistors at tt_1v80_27C.
 prints `failures` and `unknown_outputs`. The self-checking bench (`benches/logic_tb.sv`) drives
 the model and checks DATA and DONE against the ideal transfer of the trimmed converter,
 floor((Vdiff / LSB + residual offset) Cs / 768 Cu) + 128 clipped to 0 and 255, with the offset
-left by the trim code and the model's Cs. Each case that fails is printed by name.
+left by the trim code and the model's Cs at the held GTRIM code. Each case that fails is printed by name.
 
 | Cases | Count | Checks |
 |---|---:|---|

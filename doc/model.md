@@ -1,9 +1,16 @@
 # Converter model
 
 `vetsar/model.py` holds one die of the converter at one corner. Each side has its eight binary
-bits (1 to 128 units), Ch (486 units) and the top-plate parasitic. Every unit draws once from the
-kit's MIM mismatch, sigma(C)/C = 0.47 % / sqrt((W + 0.15 um)(L + 0.15 um)), which is 0.285 % for
-the 1.5 um unit, and Cs of a side is the sum of its units and its parasitic.
+bits (1 to 128 units), the fixed part of Ch, five gain-trim groups of 1, 2, 4, 8 and 16 units and
+the top-plate parasitic. Every unit draws once from the kit's MIM mismatch, sigma(C)/C = 0.47 % /
+sqrt((W + 0.15 um)(L + 0.15 um)), which is 0.285 % for the 1.5 um unit. Cs of a side is
+
+    Cs(GTRIM) = sum of the bits + Ch + sum_k GTRIM[k] G_k + C_par
+
+where G_k is group k and C_par the parasitic, taken at GTRIM = 16 with the gates' own capacitance
+in it. A group switched out adds nothing, so a higher GTRIM code adds to Cs, shrinks the DAC's
+steps on the top plate and raises the gain (more codes a volt), by about 0.13 % a code from
+-2.1 % at GTRIM = 0 to +2.0 % at 31.
 
 While CLK is high each top plate tracks its pin through the 1 kohm source and the switch,
 
@@ -29,9 +36,9 @@ read back before use. A missing, unknown or malformed entry stops the bench.
 
 | Parameter | Source |
 |---|---|
-| units of each bit and of Ch, unit size | the DAC array netlist |
+| units of each bit, of Ch and of each GTRIM bit's group, unit size | the DAC array netlist; a group is the units on one plate of its own, and its GTRIM bit is the one driving the gate between that plate and the top plate |
 | unit capacitance | MSB step of the DAC deck against a known charge on the top plates |
-| Cs, top-plate parasitic | the known charge's step with the comparator in reset, less the units |
+| Cs, top-plate parasitic | the known charge's step with the comparator in reset at GTRIM = 16, less the units switched in |
 | sampled gain g | residues of +127 LSB at code 255 and -128 LSB at code 0, read 1 ns into a decision |
 | offset at TRIM = 16, trim gain | flip-point searches at TRIM = 16, 0 and 31 with the offset bench's deck and session, at the corner and, for the production trim, at tt_1v80_27C with the run's seed |
 | comparator noise a decision, kT/C a sample | the noise bench's deck, .noise estimates |
@@ -43,6 +50,54 @@ tt_1v80_27C (4269 fF against 4162 fF), because the integrating input pair pulls 
 plates together. That scales the comparator's input exactly as the offset bench sees it, so it
 moves no threshold, and the model does not use it. The sampled gain is read in the deciding
 state and carries the switch's channel charge.
+
+## Production trim
+
+The production trim (`vetsar/trim.py`) is one code with two back ends: the model, with a majority
+of 15 conversions a step and noise on, and the transistors, with one conversion a step because a
+transient is noiseless. A conversion outside 0 to 255, a result that is not a whole code (None,
+NaN, a float) or a first decision that is not True or False stops the trim.
+
+The offset is trimmed first, at tt_1v80_27C with the inputs shorted. TRIM[4:0] is searched from
+the MSB for the 127/128 transition in five steps and held.
+
+The gain follows with TRIM held, at the die's trim point: its own process and passive corner at
+1.8 V and 27 C, with the run's mismatch seed. The 127/128 transition is first found with the gain
+source, so the offset that TRIM leaves and the source's own cancel. From zero the search steps
+outward by 0.5, 1, 2, 4 and 8 LSB until the first decision changes, bisects to a bracket of
+1/32 LSB and takes its midpoint. That input plus 119.92 LSB is applied, and GTRIM[4:0] is searched
+from the MSB: each bit is set in turn and kept while the code still reads 247 or below. The search
+ends on a code that reads 247 next to one that reads 248, and the input's 0.08 LSB below 120 LSB
+(half a gain step) centres the gain left within ±0.066 %.
+
+| Transition from zero | First decisions | Conversions | Transistor runs |
+|---|---:|---:|---:|
+| within 0.5 LSB | 6 | 5 | 11 |
+| 0.5 to 1 LSB | 7 | 5 | 12 |
+| 1 to 2 LSB | 9 | 5 | 14 |
+| 2 to 4 LSB | 11 | 5 | 16 |
+| 4 to 8 LSB | 13 | 5 | 18 |
+
+A transition further than 8 LSB from zero fails the trim. On the model every entry is 15
+conversions.
+
+The midpoint of a 1/32 LSB bracket lies within 1/64 LSB of the transition, which is 0.013 % of gain
+over 120 LSB. The after-trim budget of ±0.4 % holds half a gain step (0.066 %), the source's
+calibration (0.03 %) and the drift to the corner (up to 0.27 % on the dac_gain bench) and leaves
+0.034 %. A 1/16 LSB bracket would take 0.026 % of that to save one transistor run.
+
+## Gain drift
+
+A die is trimmed on a model built from its trim point's parameters and converts on one built from
+the corner's with the same die seed, so every unit keeps its draw. `blocks.trim_point` runs the DAC
+deck at the trim point for the unit, the parasitic and the sampled gain there. The comparator's
+figures stay the corner's, because the transition search cancels the offset. The gain's drift from
+the trim point to the corner is then the corner's sampled gain and parasitic against the trim
+point's. Most of it is the switch's channel charge, which follows supply and temperature and which
+no one-time trim removes. The model measures gain over the 120 LSB from the 127/128 to the 247/248
+transition, as the trim sees it.
+
+## Figures
 
 Parameters from the model bench in the idle CI run of commit 808d192 (extracted comparator core,
 other blocks schematic):
@@ -59,9 +114,9 @@ other blocks schematic):
 | kT/C, LSB rms (.noise estimate) | 0.011 | 0.010 | 0.012 |
 | switch on-resistance over the input range, ohm | 62 to 326 | 68 to 740 | 59 to 240 |
 
-The model bench draws one die (seed 1) and its noise (seed 2), trims it with the production
-search on the model at tt_1v80_27C (a majority of 15 conversions a step, noise on) and holds the
-code. At the corner it then converts a coherent record of 16384 samples at 2 MS/s with the tone in
+The model bench draws one die (seed 1) and its noise (seed 2). It trims the offset on the model at
+tt_1v80_27C and the gain at the die's trim point (noise seed 3), holds both codes, and at the
+corner converts a coherent record of 16384 samples at 2 MS/s with the tone in
 bin 8167 at -0.5 dBFS, tracked through the source and the switch, a ramp of 57600 samples over
 +-144 LSB for the histogram, and the 256 code centres. Every figure below is from the model, in
 the same runs:
