@@ -277,6 +277,12 @@ def array_variant(tmp_path, old, new):
     return path
 
 
+def test_units_of_other_subcircuits_are_not_counted(tmp_path):
+    path = array_variant(tmp_path, ".ends vetsar_dac_array", ".ends vetsar_dac_array\n.subckt other TOP VSS\n"
+                         "xo TOP VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5\nxp TOP VSS nfet\n.ends other")
+    assert blocks.array_units(path) == ([1] * 8, 3, [1, 2, 4, 8, 16], 1.5, 1.5)
+
+
 def test_groups_follow_the_bit_that_drives_their_gate(tmp_path):
     path = array_variant(tmp_path, "xgate0 TOP GT0 GTRIM0", "xgate0 TOP GT0 GTRIM1")
     path.write_text(path.read_text().replace("xgate1 TOP GT1 GTRIM1", "xgate1 TOP GT1 GTRIM0"))

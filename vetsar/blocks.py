@@ -53,17 +53,17 @@ def array_units(path=DAC_ARRAY):
     except OSError as error:
         raise measure.MeasureError(f"no DAC array netlist: {error}") from None
     text = re.sub(r"\n\+", " ", text)
-    header = re.search(r"(?mi)^\.subckt\s+vetsar_dac_array\s+(.*)$", text)
-    if not header or header[1].upper().split() != ARRAY_PORTS:
-        found = header[1].split() if header else "no vetsar_dac_array"
-        raise measure.MeasureError(f"{path}: ports {found}, not {' '.join(ARRAY_PORTS)}")
+    found = re.search(r"(?msi)^\.subckt\s+vetsar_dac_array\s+([^\n]*)$(.*?)^\.ends\b", text)
+    if not found or found[1].upper().split() != ARRAY_PORTS:
+        ports = found[1].split() if found else "no vetsar_dac_array"
+        raise measure.MeasureError(f"{path}: ports {ports}, not {' '.join(ARRAY_PORTS)}")
 
     bits = [0] * model.BITS
     hold = 0
     plates = {}
     gates = {}
     sizes = set()
-    for line in text.splitlines():
+    for line in found[2].splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
