@@ -35,9 +35,9 @@ GAIN_CODE = 248
 # after-trim gain budget of 0.4 % holds half a gain step (0.066 %), the source's calibration
 # (0.03 %) and the drift to the corner (up to 0.27 %), which leaves 0.034 %. A bracket of 1/16 LSB
 # would use 0.026 % of it, so it takes one step more.
-TRANSITION_STEP = 16
+TRANSITION_STEP = 16  # 0.5 LSB, in resolutions
 TRANSITION_RESOLUTION_LSB = 1 / 32
-TRANSITION_SPAN = 256
+TRANSITION_SPAN = 256  # 8 LSB
 
 
 class TrimError(ValueError):
