@@ -49,9 +49,22 @@ COLUMNS = [
     ("done_after_data_ns", "DONE after DATA, ns", 2),
 ]
 
+# the gain bench's figures: the trim code found at the process's trim point, and the gain at the
+# crossing before and after trim
+GAIN_COLUMNS = [
+    ("gtrim_code", "GTRIM", 0),
+    ("untrimmed_gain_error_pct", "gain at GTRIM = 16, %", 2),
+    ("trimmed_gain_error_pct", "gain after trim, %", 2),
+    ("code_difference_lsb", "model against transistors, LSB", 0),
+]
 
-def limits(config=ROOT / "signoff/vetsar.toml"):
-    """{figure: (min, max)} of the converter rows of the configuration and the files it includes."""
+# reported, not judged: the code error's row holds at the typical corner alone, and the untrimmed
+# gain is the trim's input
+REPORTED = ("code_error_lsb", "gtrim_code", "untrimmed_gain_error_pct")
+
+
+def limits(config=ROOT / "signoff/vetsar.toml", bench="converter"):
+    """{figure: (min, max)} of one bench's rows of the configuration and the files it includes."""
     found = {}
     pending = [Path(config)]
     while pending:
@@ -61,29 +74,28 @@ def limits(config=ROOT / "signoff/vetsar.toml"):
         if "include" in data:
             pending.append(ROOT / data["include"])
         for spec in data.get("spec", []):
-            bench, _, figure = spec["figure"].partition(".")
-            if bench == "converter" and ("min" in spec or "max" in spec):
+            name, _, figure = spec["figure"].partition(".")
+            if name == bench and ("min" in spec or "max" in spec):
                 low, high = found.get(figure, (-math.inf, math.inf))
                 found[figure] = (max(low, spec.get("min", -math.inf)), min(high, spec.get("max", math.inf)))
     return found
 
 
-def figures(text):
-    """The table's figures from a converter bench log; a missing or unreadable one is an error."""
+def figures(text, columns=COLUMNS):
+    """The table's figures from a bench log; a missing or unreadable one is an error."""
     found = ngspice.measures(text)
-    missing = [name for name, _, _ in COLUMNS if name not in found]
+    missing = [name for name, _, _ in columns if name not in found]
     if missing:
-        raise CrossingError(f"the converter log lacks {', '.join(missing)}")
-    return {name: found[name] for name, _, _ in COLUMNS}
+        raise CrossingError(f"the bench log lacks {', '.join(missing)}")
+    return {name: found[name] for name, _, _ in columns}
 
 
-def misses(found, bounds=None):
-    """Names of the figures outside their rows' bounds; the code error is only reported, because
-    its row holds at the typical corner alone."""
+def misses(found, bounds=None, columns=COLUMNS):
+    """Names of the figures outside their rows' bounds, but for those REPORTED alone."""
     bounds = limits() if bounds is None else bounds
     missed = []
-    for name, _, _ in COLUMNS:
-        if name == "code_error_lsb" or name not in bounds:
+    for name, _, _ in columns:
+        if name in REPORTED or name not in bounds:
             continue
         low, high = bounds[name]
         value = found[name]
@@ -92,9 +104,10 @@ def misses(found, bounds=None):
     return missed
 
 
-def row(crossing, found, bounds=None):
-    cells = [f"{found[name]:.{digits}f}" for name, _, digits in COLUMNS]
-    missed = misses(found, bounds)
+def row(crossing, found, bounds=None, columns=COLUMNS):
+    cells = [f"{found[name]:+.{digits}f}" if name.endswith("gain_error_pct") else f"{found[name]:.{digits}f}"
+             for name, _, digits in columns]
+    missed = misses(found, bounds, columns)
     verdict = "met" if not missed else "missed: " + ", ".join(missed)
     return f"| {crossing.process} | {crossing.vdd:.2f} | {crossing.temp} | " + " | ".join(cells) + f" | {verdict} |"
 
@@ -120,4 +133,30 @@ def document(rows, commit, bounds=None):
         f"|---|---:|---:| {rules} |---|",
     ]
     lines += [row(crossing, found, bounds) for crossing, found in rows]
+    return "\n".join(lines) + "\n"
+
+
+def gain_document(rows, commit, bounds=None):
+    bounds = limits(bench="gain") if bounds is None else bounds
+    heads = " | ".join(heading for _, heading, _ in GAIN_COLUMNS)
+    rules = " | ".join("---:" for _ in GAIN_COLUMNS)
+    low, high = bounds["trimmed_gain_error_pct"]
+    lines = [
+        "# Gain trim at the crossings",
+        "",
+        "The gain bench was run at the eight crossings of the supply and temperature ranges, with nominal",
+        "devices, the comparator core extracted, the logic with its routed wiring and the other blocks from",
+        "their schematics, and the passives at the side of their process. At each crossing the die is",
+        "trimmed as in production at its own process, 1.8 V and 27 C (offset at typical first, then the",
+        "127/128 transition and GTRIM at 119.92 LSB above it, one conversion a step), so both crossings of",
+        "a process start from the same code, and the gain is then read at the crossing with both trims",
+        "held. The gain is the DAC gain as the comparator decides (sampled end levels against codes 255",
+        "and 0). The model column compares the model with the transistors at codes 8 and 248 with GTRIM",
+        f"held. The figures come from `make crossings` at commit {commit}. The trimmed gain must stay",
+        f"within {low:g} % to {high:g} %, and the model within {bounds['code_difference_lsb'][1]:g} LSB.",
+        "",
+        f"| process | VDD, V | temp, C | {heads} | rows |",
+        f"|---|---:|---:| {rules} |---|",
+    ]
+    lines += [row(crossing, found, bounds, GAIN_COLUMNS) for crossing, found in rows]
     return "\n".join(lines) + "\n"
