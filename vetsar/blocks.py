@@ -38,7 +38,7 @@ DAC_FIGURES = ("v_decide_before", "v_reset_before", "v_reset_after", "v_decide_a
 ARRAY_PORTS = ["TOP", *(f"B{bit}" for bit in range(model.BITS)), *(f"GTRIM{bit}" for bit in range(model.GTRIM_BITS)),
                "VDD", "VSS"]
 UNIT_CELL = "sky130_fd_pr__cap_mim_m3_1"
-GATE_CELL = "vetsar_gtrim_gate"
+GATE_CELL = re.compile(r"vetsar_gtrim_\w+")
 
 
 def array_units(path=DAC_ARRAY):
@@ -82,7 +82,7 @@ def array_units(path=DAC_ARRAY):
                 plates[top] = plates.get(top, 0) + 1
             else:
                 raise measure.MeasureError(f"{fields[0]}: unit between {top} and {bottom}")
-        elif cell == GATE_CELL:
+        elif GATE_CELL.fullmatch(cell):
             code = re.fullmatch(r"GTRIM(\d)", nets[2]) if len(nets) == 5 else None
             if not code or nets[0] != "TOP" or nets[3:] != ["VDD", "VSS"] or int(code[1]) >= model.GTRIM_BITS:
                 raise measure.MeasureError(f"{fields[0]}: gain-trim gate on {' '.join(nets)}")
