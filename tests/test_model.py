@@ -124,13 +124,13 @@ def test_each_group_unit_draws_its_own_mismatch():
     assert np.mean(groups, axis=0) == pytest.approx([5.0, 10.0, 20.0, 40.0, 80.0], rel=1e-3)
 
 
-@pytest.mark.parametrize("gtrim, gain", [(16, 0.0), (0, 752 / 768 - 1), (31, 783 / 768 - 1)])
+@pytest.mark.parametrize("gtrim, gain", [(16, 0.0), (0, 768 / 752 - 1), (31, 768 / 783 - 1)])
 def test_gain_over_the_trimmed_span(gtrim, gain):
-    # the gain follows Cs / 768 units times 1 + g, and the offset leaves it alone
+    # a code is 768 units / Cs wide, divided by 1 + g, and the offset leaves it alone
     die = model.Converter(nominal(offset_lsb=0.7), mismatch=False)
     assert die.gain(gtrim) == pytest.approx(gain, abs=1e-12)
     shifted = model.Converter(nominal(offset_lsb=0.7, injection_gain=0.01), mismatch=False)
-    assert shifted.gain(gtrim) == pytest.approx((1 + gain) * 1.01 - 1, abs=1e-12)
+    assert shifted.gain(gtrim) == pytest.approx((1 + gain) / 1.01 - 1, abs=1e-12)
 
 
 @pytest.mark.parametrize("code", [1, 128, 129, 200, 248, 255])
@@ -147,7 +147,7 @@ def test_drift_is_the_corner_against_the_trim_point():
     corner = model.Converter(nominal(injection_gain=0.012), die=9)
     for gtrim in (3, 16, 30):
         assert corner.gain(gtrim) - trim_point.gain(gtrim) == pytest.approx(
-            0.005 * (1 + trim_point.gain(gtrim)) / 1.007, rel=1e-9)
+            (1 + trim_point.gain(gtrim)) * (1.007 / 1.012 - 1), rel=1e-9)
 
 @pytest.mark.parametrize("cs_units, code", [(768 * 1.01, 229), (768 * 0.99, 227)])
 def test_cs_sets_the_lsb(cs_units, code):

@@ -214,9 +214,10 @@ class Converter:
 
     def gain(self, gtrim=GTRIM_UNTRIMMED):
         """Gain error over the 120 LSB from the 127/128 to the 247/248 transition, as the gain trim
-        measures it; positive for more codes a volt than ideal."""
+        measures it: positive for codes wider than ideal (fewer codes a volt), as the dac_gain
+        bench reports it."""
         span = self.transition(248, 0, gtrim) - self.transition(MID_CODE, 0, gtrim)
-        return 120 * self.parameters.lsb / span - 1
+        return span / (120 * self.parameters.lsb) - 1
 
     def switch_ohms(self, volts):
         """On-resistance of the sampling switch at an input voltage, from the switch simulation."""

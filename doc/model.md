@@ -8,9 +8,10 @@ sqrt((W + 0.15 um)(L + 0.15 um)), which is 0.285 % for the 1.5 um unit. Cs of a 
     Cs(GTRIM) = sum of the bits + Ch + sum_k GTRIM[k] G_k + C_par
 
 where G_k is group k and C_par the parasitic, taken at GTRIM = 16 with the gates' own capacitance
-in it. A group switched out adds nothing, so a higher GTRIM code adds to Cs, shrinks the DAC's
-steps on the top plate and raises the gain (more codes a volt), by about 0.13 % a code from
--2.1 % at GTRIM = 0 to +2.0 % at 31.
+in it. A group switched out adds nothing, so a higher GTRIM code adds to Cs and shrinks the DAC's
+steps on the top plate. The code at a fixed input then rises, and the gain error, which is the
+width of a code against ideal as the dac_gain bench reports it, falls by about 0.13 % a code, from
++2.1 % at GTRIM = 0 to -1.9 % at 31.
 
 While CLK is high each top plate tracks its pin through the 1 kohm source and the switch,
 
