@@ -298,7 +298,7 @@ def test_groups_follow_the_bit_that_drives_their_gate(tmp_path):
     ("xgate2 TOP GT2 GTRIM2", "xgate2 TOP GT1 GTRIM2"),
     ("xgate4 TOP GT4 GTRIM4 VDD VSS", "xgate4 GT4 TOP GTRIM4 VDD VSS"),
     ("xgate4 TOP GT4 GTRIM4 VDD VSS", "xgate4 TOP GT4 GTRIM4 VSS VSS"),
-    ("xgate1 TOP GT1 GTRIM1 VDD VSS vetsar_gtrim_gate\n", ""),
+    ("xgate1 TOP GT1 GTRIM1 VDD VSS vetsar_gtrim_x1\n", ""),
     ("xg0u0 GT0 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5", "xg0u0 GT0 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=1.5"),
     ("xb0u0 TOP B0 sky130_fd_pr__cap_mim_m3_1", "xb0u0 TOP B0 vetsar_unit"),
     ("GTRIM4 VDD VSS\n", "VDD VSS\n"),

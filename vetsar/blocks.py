@@ -38,7 +38,8 @@ DAC_FIGURES = ("v_decide_before", "v_reset_before", "v_reset_after", "v_decide_a
 ARRAY_PORTS = ["TOP", *(f"B{bit}" for bit in range(model.BITS)), *(f"GTRIM{bit}" for bit in range(model.GTRIM_BITS)),
                "VDD", "VSS"]
 UNIT_CELL = "sky130_fd_pr__cap_mim_m3_1"
-GATE_CELL = re.compile(r"vetsar_gtrim_\w+")
+# the gain-trim gates, whose width scales with their group
+GATE_CELLS = ("vetsar_gtrim_x1", "vetsar_gtrim_x2", "vetsar_gtrim_x4", "vetsar_gtrim_x8")
 
 
 def array_units(path=DAC_ARRAY):
@@ -82,7 +83,7 @@ def array_units(path=DAC_ARRAY):
                 plates[top] = plates.get(top, 0) + 1
             else:
                 raise measure.MeasureError(f"{fields[0]}: unit between {top} and {bottom}")
-        elif GATE_CELL.fullmatch(cell):
+        elif cell in GATE_CELLS:
             code = re.fullmatch(r"GTRIM(\d)", nets[2]) if len(nets) == 5 else None
             if not code or nets[0] != "TOP" or nets[3:] != ["VDD", "VSS"] or int(code[1]) >= model.GTRIM_BITS:
                 raise measure.MeasureError(f"{fields[0]}: gain-trim gate on {' '.join(nets)}")

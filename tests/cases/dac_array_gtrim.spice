@@ -42,10 +42,10 @@ xg4u12 GT4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 xg4u13 GT4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 xg4u14 GT4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 xg4u15 GT4 VSS sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
-xgate0 TOP GT0 GTRIM0 VDD VSS vetsar_gtrim_gate
-xgate1 TOP GT1 GTRIM1 VDD VSS vetsar_gtrim_gate
-xgate2 TOP GT2 GTRIM2 VDD VSS vetsar_gtrim_gate
-xgate3 TOP GT3 GTRIM3 VDD VSS vetsar_gtrim_gate
-xgate4 TOP GT4 GTRIM4 VDD VSS vetsar_gtrim_gate
+xgate0 TOP GT0 GTRIM0 VDD VSS vetsar_gtrim_x1
+xgate1 TOP GT1 GTRIM1 VDD VSS vetsar_gtrim_x1
+xgate2 TOP GT2 GTRIM2 VDD VSS vetsar_gtrim_x2
+xgate3 TOP GT3 GTRIM3 VDD VSS vetsar_gtrim_x4
+xgate4 TOP GT4 GTRIM4 VDD VSS vetsar_gtrim_x8
 cwire_top TOP VSS 25f
 .ends vetsar_dac_array
