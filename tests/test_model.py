@@ -149,6 +149,7 @@ def test_drift_is_the_corner_against_the_trim_point():
         assert corner.gain(gtrim) - trim_point.gain(gtrim) == pytest.approx(
             (1 + trim_point.gain(gtrim)) * (1.007 / 1.012 - 1), rel=1e-9)
 
+
 @pytest.mark.parametrize("cs_units, code", [(768 * 1.01, 229), (768 * 0.99, 227)])
 def test_cs_sets_the_lsb(cs_units, code):
     # 100.5 LSB reads floor(100.5 * Cs / 768 Cu) + 128

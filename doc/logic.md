@@ -45,7 +45,8 @@ they can on transistors. The SDF is
 OpenSTA's, from the tt_025C_1v80 library and the gate netlist, for the cells that the rtl names at
 its top level. The bench's expected code is the ideal transfer with the trim residue and the
 model's Cs, so a random level a few microvolts from a transition is judged as the model converts
-it. With these a conversion takes at most 70.7 ns from the sample edge to DONE, against 64.3 ns
+it. With these a conversion takes at most 68.7 ns from the sample edge to DONE (logic bench, commit
+dfc797a), against 64.3 ns
 on transistors at tt_1v80_27C.
 
 ## Logic bench and reset test
@@ -70,13 +71,16 @@ models (`-DFUNCTIONAL -DUNIT_DELAY=#1`), in which every flop powers up unknown. 
 output bits in reset with CLK low and high, and after releases with CLK low and high, and counts
 every X or Z.
 
-In the idle CI run of commit 808d192 (model and gate netlist), all 4240 cases passed and no
-output was unknown. The converter model at tt_1v80_27C gave Cs of 769.5 units with the sampled
-gain, an offset of -0.038 LSB and a trim step of 0.214 LSB in the behavioural model's terms, and
-the production trim on the model held TRIM = 15. Of the 91 late rises, 64
-left the old word and 27 loaded the new one, and the narrowest DONE was 1.86 ns. A power-up
-state made at most 8 comparator clocks. With the planted fault (`tests/faults/capture_edge.patch`,
-the capture driver a buffer, so the registers capture at the rise of READY_N) 4238 cases failed.
+In `signoff sim signoff/vetsar.toml logic --corner tt_1v80_27C` on commit dfc797a (model and
+gate netlist), all 4240 cases passed and no output was unknown. The converter model at
+tt_1v80_27C gave Cs of 753.4 units with the sampled gain and every gain-trim group out, an offset
+of -0.038 LSB and a trim step of 0.214 LSB in the behavioural model's terms. The production trim on
+the model held TRIM = 15 and GTRIM = 14, which took the gain error from -0.213 % to +0.051 %. Of
+the 91 late rises, 64 left the old word and 27 loaded the new one, and the narrowest DONE was
+1.86 ns. A power-up state made at most 8 comparator clocks, and the longest conversion took
+68.7 ns. In the idle CI run of commit 808d192, with the planted fault
+(`tests/faults/capture_edge.patch`, the capture driver a buffer, so the registers capture at the
+rise of READY_N), 4238 cases failed.
 
 ## Place and route
 

@@ -100,37 +100,50 @@ transition, as the trim sees it.
 
 ## Figures
 
-Parameters from the model bench in the idle CI run of commit 808d192 (extracted comparator core,
-other blocks schematic):
+Parameters from `signoff sim signoff/vetsar.toml model` at each corner on commit dfc797a
+(extracted comparator core, other blocks schematic, nominal devices):
 
 | Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
-| unit, fF | 5.446 | 6.795 | 4.306 |
-| Cs a side, fF | 4125.0 | 5125.1 | 3279.6 |
-| top-plate parasitic, fF | 89.3 | 90.1 | 88.6 |
-| sampled gain g | +1.59 % | +0.87 % | +2.03 % |
+| units of Ch, of the groups | 466, 1 to 16 | 466, 1 to 16 | 466, 1 to 16 |
+| unit, fF | 5.448 | 6.796 | 4.307 |
+| Cs a side at GTRIM = 16, fF | 4127.0 | 5117.8 | 3286.1 |
+| top-plate parasitic, fF | 111.9 | 109.5 | 112.1 |
+| sampled gain g | +1.60 % | +0.88 % | +2.02 % |
 | offset at TRIM = 16, LSB | -0.070 | -0.070 | -0.086 |
 | trim gain, LSB a code | -0.218 | -0.201 | -0.237 |
 | comparator noise, LSB rms (.noise estimate) | 0.023 | 0.021 | 0.023 |
-| kT/C, LSB rms (.noise estimate) | 0.011 | 0.010 | 0.012 |
+| kT/C, LSB rms (.noise estimate) | 0.011 | 0.010 | 0.013 |
 | switch on-resistance over the input range, ohm | 62 to 326 | 68 to 740 | 59 to 240 |
+| at the trim point (1.8 V, 27 C): unit, parasitic, g | as above | 6.796 fF, 111.4 fF, +1.15 % | 4.306 fF, 112.0 fF, +2.00 % |
 
 The model bench draws one die (seed 1) and its noise (seed 2). It trims the offset on the model at
 tt_1v80_27C and the gain at the die's trim point (noise seed 3), holds both codes, and at the
-corner converts a coherent record of 16384 samples at 2 MS/s with the tone in
-bin 8167 at -0.5 dBFS, tracked through the source and the switch, a ramp of 57600 samples over
-+-144 LSB for the histogram, and the 256 code centres. Every figure below is from the model, in
-the same runs:
+corner converts a coherent record of 16384 samples at 2 MS/s with the tone in bin 8167 at
+-0.5 dBFS, tracked through the source and the switch, a ramp of 57600 samples over +-144 LSB for
+the histogram, and the 256 code centres. Every figure below is from the model, in the same runs:
 
 | Figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
-| trim code, offset left after trim (LSB) | 15, +0.147 | 15, +0.130 | 15, +0.152 |
-| SNDR, dB | 49.20 | 48.67 | 49.38 |
-| SFDR, dB | 64.6 | 58.4 | 69.4 |
-| ENOB, bits | 7.88 | 7.79 | 7.91 |
-| worst DNL, LSB | +0.042 | +0.045 | -0.039 |
-| worst INL, LSB | -0.043 | +0.039 | -0.046 |
-| worst code at the code centres, LSB | 0 | 1 | 2 |
+| TRIM, offset left after trim (LSB) | 15, +0.147 | 15, +0.130 | 15, +0.152 |
+| 127/128 transition found, noiseless (LSB) | +0.141, +0.145 | +0.109, +0.129 | +0.141, +0.149 |
+| GTRIM | 14 | 22 | 6 |
+| gain error at the trim point, GTRIM = 16 and trimmed | -0.219 %, +0.045 % | +0.771 %, -0.024 % | -1.329 %, -0.018 % |
+| gain error at the corner, GTRIM = 16 and trimmed | -0.219 %, +0.045 % | +1.076 %, +0.278 % | -1.349 %, -0.038 % |
+| drift from the trim point, trimmed | 0 | +0.303 % | -0.020 % |
+| SNDR, dB | 49.30 | 48.63 | 49.35 |
+| SFDR, dB | 64.4 | 58.4 | 69.7 |
+| ENOB, bits | 7.90 | 7.79 | 7.91 |
+| worst DNL, LSB | +0.045 | +0.047 | +0.040 |
+| worst INL, LSB | +0.037 | -0.041 | +0.044 |
+| worst code at the code centres, LSB | 0 | 1 | 0 |
+
+The transition found at ss lies 0.019 LSB from the noiseless one, more than the 1/64 LSB of the
+search, because the model decides with noise on and a majority of 15 leaves part of it. The drift
+at ss_1v62_m20C (+0.30 %) is above the 0.27 % that the dac_gain bench gave over the grid of
+supply and temperature, and the trimmed gain there is +0.28 %, inside ±0.4 %. In the run of
+commit 808d192, before the gain trim, the worst code at ff_1v98_85C was 2 LSB off. The model was
+not run at the crossings.
 
 Tracking costs 0.1 bit at ss_1v62_m20C, where the model gave 7.89 bits without it on the earlier
 switch. On the 64-point sine of `make sine` the model's codes match the transistors' within 1 LSB
