@@ -28,19 +28,24 @@ from vetsar import linearity, model, trim  # noqa: E402
 def main(folder, output):
     folder, output = Path(folder), Path(output)
     parameters = model.load(folder / "model_parameters.json")
-    found = re.search(r"(?m)^trim_code = (\d+)$", (folder / "command.log").read_text())
-    if not found:
-        sys.exit(f"{folder / 'command.log'} prints no trim_code")
-    held = int(found[1])
+    log = (folder / "command.log").read_text()
+    codes = {}
+    for name in ("trim_code", "gtrim_code"):
+        found = re.search(rf"(?m)^{name} = (\d+)$", log)
+        if not found:
+            sys.exit(f"{folder / 'command.log'} prints no {name}")
+        codes[name] = int(found[1])
+    held, gain_held = codes["trim_code"], codes["gtrim_code"]
     lsb = parameters.lsb
 
     # the bench's draws in the bench's order: trim, record, ramp
     # The trim's noise draws do not depend on the die's parameters, so the trim is run again on this
-    # corner's die to advance the generator, and the code held is the one that the bench printed.
+    # corner's die to advance the generator, and the codes held are those that the bench printed. The
+    # gain trim draws from a generator of its own.
     die = model.Converter(parameters, die=bench.DIE_SEED)
     noise = np.random.default_rng(bench.NOISE_SEED)
     trim.on_model(die, noise)
-    record, inputs, ramp = bench.records(die, held, noise)
+    record, inputs, ramp = bench.records(die, held, gain_held, noise)
     dnl, inl = linearity.histogram(ramp)
     sndr, sfdr = linearity.spectrum(record, bench.CYCLES)
 
@@ -64,7 +69,7 @@ def main(folder, output):
         axis.set_ylim(-0.25, 0.25)
         axis.axhline(0, color="gray", linewidth=0.5)
         axis.grid(alpha=0.3)
-    transfer.set_title(f"model, {parameters.corner}, die {bench.DIE_SEED}, TRIM={held}, noise on: "
+    transfer.set_title(f"model, {parameters.corner}, die {bench.DIE_SEED}, TRIM={held}, GTRIM={gain_held}, noise on: "
                        f"DNL {linearity.worst(dnl):+.3f}, INL {linearity.worst(inl):+.3f} LSB", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "linearity.png", dpi=90)
