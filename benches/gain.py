@@ -78,7 +78,8 @@ def main():
 
     gtrim, transition = trim.gain_trim(first_high, convert, point_lsb)
     print("gain trim at the trim point (1.8 V, 27 C, this run's process): " + "; ".join(runs))
-    print(f"127/128 transition {transition / point_lsb:+.4f} LSB, GTRIM={gtrim}")
+    print(f"127/128 transition {transition / point_lsb:+.4f} LSB")
+    print(f"gtrim_code = {gtrim}")
 
     # gain at the corner with both trims held, and untrimmed for comparison
     gains = {}

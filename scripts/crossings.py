@@ -11,38 +11,47 @@ from vetsar import crossings, revision  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run(crossing, out):
-    """Converter bench at one crossing; returns the bench's log text."""
-    command = ["signoff", "sim", "signoff/vetsar.toml", "converter", "--corner", crossing.base,
+# bench: (columns, table writer, document written)
+TABLES = {"converter": (crossings.COLUMNS, crossings.document, "doc/crossings.md"),
+          "gain": (crossings.GAIN_COLUMNS, crossings.gain_document, "doc/crossings_gain.md")}
+
+
+def run(crossing, out, bench):
+    """One bench at one crossing; returns the bench's log text."""
+    command = ["signoff", "sim", "signoff/vetsar.toml", bench, "--corner", crossing.base,
                "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}", "-j", "1", "--out", str(out)]
     print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, env=dict(os.environ, VETSAR_JOBS=os.environ.get("VETSAR_JOBS", "2")))
-    logs = sorted(out.glob("spec/converter/**/command.log"))
+    logs = sorted(out.glob(f"spec/{bench}/**/command.log"))
     if len(logs) != 1:
-        raise crossings.CrossingError(f"{crossing.name}: {len(logs)} converter logs under {out}")
+        raise crossings.CrossingError(f"{crossing.name}: {len(logs)} {bench} logs under {out}")
     return logs[0].read_text(errors="replace")
 
 
 
-def main():
-    build = ROOT / "build/crossings"
+def main(bench):
+    if bench not in TABLES:
+        raise crossings.CrossingError(f"no crossings table for a bench named {bench!r}")
+    columns, writer, path = TABLES[bench]
+    bounds = crossings.limits(bench=bench)
+    build = ROOT / "build/crossings" / bench
     made_at = revision.describe()
     rows = []
     for crossing in crossings.CROSSINGS:
-        text = run(crossing, build / crossing.name)
-        rows.append((crossing, crossings.figures(text)))
-        print(crossings.row(crossing, rows[-1][1]), flush=True)
-    (ROOT / "doc/crossings.md").write_text(crossings.document(rows, made_at))
-    failed = [crossing.name for crossing, found in rows if crossings.misses(found)]
+        text = run(crossing, build / crossing.name, bench)
+        rows.append((crossing, crossings.figures(text, columns)))
+        print(crossings.row(crossing, rows[-1][1], bounds, columns), flush=True)
+    (ROOT / path).write_text(writer(rows, made_at, bounds))
+    failed = [crossing.name for crossing, found in rows if crossings.misses(found, bounds, columns)]
     if failed:
-        print("margins missed at " + ", ".join(failed))
+        print(f"{bench} rows missed at " + ", ".join(failed))
         return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "converter"))
     except (crossings.CrossingError, subprocess.CalledProcessError) as error:
         print(f"crossings failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -62,3 +62,34 @@ def test_limits_come_from_the_configuration():
     assert bounds["setup_margin_ns"][0] == pytest.approx(0.1)
     assert bounds["settle_margin_pct"][0] == pytest.approx(30)
     assert bounds["conversion_ns"][1] == pytest.approx(250)
+
+
+GAIN_LOG = """127/128 transition +0.0781 LSB, GTRIM=21
+gtrim_code = 21
+untrimmed_gain_error_pct = 1.0968
+trimmed_gain_error_pct = 0.3160
+code_difference_lsb = 1
+"""
+
+GAIN_BOUNDS = {"trimmed_gain_error_pct": (-0.4, 0.4), "code_difference_lsb": (-math.inf, 1)}
+
+
+def test_gain_figures_and_misses():
+    found = crossings.figures(GAIN_LOG, crossings.GAIN_COLUMNS)
+    assert found["gtrim_code"] == 21 and found["trimmed_gain_error_pct"] == pytest.approx(0.316)
+    assert crossings.misses(found, GAIN_BOUNDS, crossings.GAIN_COLUMNS) == []
+    assert crossings.misses(dict(found, trimmed_gain_error_pct=-0.41), GAIN_BOUNDS, crossings.GAIN_COLUMNS) == \
+        ["trimmed_gain_error_pct"]
+    assert crossings.misses(dict(found, code_difference_lsb=2.0), GAIN_BOUNDS, crossings.GAIN_COLUMNS) == \
+        ["code_difference_lsb"]
+    # the untrimmed gain is the trim's input and is reported, not judged
+    assert crossings.misses(dict(found, untrimmed_gain_error_pct=-5.0), GAIN_BOUNDS, crossings.GAIN_COLUMNS) == []
+    with pytest.raises(crossings.CrossingError):
+        crossings.figures(GAIN_LOG.replace("gtrim_code = 21\n", ""), crossings.GAIN_COLUMNS)
+
+
+def test_gain_document_signs_the_gain():
+    found = crossings.figures(GAIN_LOG, crossings.GAIN_COLUMNS)
+    text = crossings.gain_document([(c, found) for c in crossings.CROSSINGS], "abc1234", GAIN_BOUNDS)
+    assert "commit abc1234" in text and "-0.4 % to 0.4 %" in text
+    assert text.count("| 21 | +1.10 | +0.32 | 1 | met |") == 8
