@@ -25,7 +25,7 @@ BLOCKS = [
     ("xlogic", "logic"), ("xoutnload", "logic"),
     ("xdacready", "dacready"),
     ("xswitch", "switch"),
-    ("xdrv", "drivers"),
+    ("xdrv", "drivers"), ("xdacp", "drivers"), ("xdacn", "drivers"),
     ("xcore", "core"),
 ]
 NAMES = {"logic": "SAR logic and standby control (kit cells)", "drivers": "DAC drivers and arrays",
