@@ -35,7 +35,9 @@ units, and kit standard cells in place of dynamic logic.
         ┌─────────────────▼─▼─┴──┐   ┌─────────────────┐    │   │ delay       │
         │ DAC arrays P and N:    │◄──┤ DAC drivers     │◄───┘   │ (replica)   │
         │ 255 Cu binary + Ch     │   │ inverters x1-x8 │        └─────────────┘
-        └────────────────────────┘   └─────────────────┘
+        │ with 5 gain-trim groups│   └─────────────────┘
+        └───────────▲────────────┘
+                    │ GTRIM[4:0]
 ```
 
 | Block | Form | Source |
@@ -46,7 +48,8 @@ units, and kit standard cells in place of dynamic logic.
 | offset trim array | xschem leaf, drawn in Magic | `xschem/vetsar_trim.sch`, layout from `scripts/layout.tcl` |
 | ready detector | xschem leaf, drawn in Magic | `xschem/vetsar_ready.sch`, layout from `scripts/layout.tcl` |
 | DAC-ready delay (replica of the driver and precharge devices) | xschem leaf | `xschem/vetsar_dacready.sch` |
-| DAC array with Ch | SPICE, generated | `spice/vetsar_dac_array.spice` from `scripts/gen_dac_array.py` |
+| DAC array with Ch and its gain-trim groups | SPICE, generated | `spice/vetsar_dac_array.spice` from `scripts/gen_dac_array.py` |
+| gain-trim gates x1 to x8 | xschem leaves | `xschem/vetsar_gtrim_x*.sch` |
 | comparator core, macro top | hand-written SPICE | `spice/vetsar_core.spice`, `spice/vetsar.spice` |
 | SAR register, sequencer, standby control | SystemVerilog, synthesised by Yosys into sky130_fd_sc_hd, placed and routed by the stock OpenROAD flow, and written as a SPICE netlist of kit cells with each net's extracted capacitance | `rtl/vetsar_sar.sv` |
 
@@ -59,6 +62,7 @@ units, and kit standard cells in place of dynamic logic.
 | CLK | in | high tracks (at least 120 ns); the falling edge samples and starts a conversion |
 | RST_N | in | asynchronous reset to standby; clears DATA and DONE. After the release, a conversion starts only at a CLK falling edge, so a release with CLK low starts nothing. Hold RST_N low while the supply comes up |
 | TRIM[4:0] | in | comparator offset trim, static |
+| GTRIM[4:0] | in | gain trim on Ch, static, set after TRIM by the production procedure; 16 is the untrimmed design |
 | DATA[7:0] | out | offset-binary result, loaded from the eighth decision and held until the next conversion completes |
 | DONE | out | rises at least 0.5 ns after DATA is loaded; cleared by CLK rising. A CLK rise during the last capture leaves DATA wholly the old or the new word, and a DONE that starts is at least 1 ns wide |
 

@@ -29,7 +29,8 @@ Radios" (IEEE Journal of Solid-State Circuits, 2011), Sections II and III.
         │                     │        └─────┬──┘       └──┬─────┘
         │                     │ DACP/N ┌─────┴─────────────┴─────┐
         │                     ├───────►│ drivers, DAC arrays     │
-        │                     │        │ 255 Cu + Ch each side   │
+        │                     │        │ 255 Cu + Ch each side,  │
+        │                     │        │ 5 gain-trim groups in Ch│◄── GTRIM[4:0]
         │                     │◄──┐    └─────────────────────────┘
         └──┬──────────┬───────┘   │    ┌─────────────────────────┐
            │          │           └────┤ DAC-ready delay         │
@@ -39,7 +40,8 @@ Radios" (IEEE Journal of Solid-State Circuits, 2011), Sections II and III.
 | Block | Contents |
 |---|---|
 | sampling switch | complementary transmission gate on each top plate, no bootstrapping |
-| DAC | two arrays of cap_mim_m3_1 units of 1.5 um x 1.5 um, 255 binary units and an attenuation capacitor Ch of 495 units on each side, bottom plates driven between VSS and VDD by inverters |
+| DAC | two arrays of cap_mim_m3_1 units of 1.5 um x 1.5 um, 255 binary units and an attenuation capacitor Ch on each side, bottom plates driven between VSS and VDD by inverters; Ch is 466 fixed units and five gain-trim groups of 1, 2, 4, 8 and 16 units (482 units at GTRIM = 16) |
+| gain trim | each group on its own top plate, switched onto the array's top plate by an lvt transmission gate whose width scales with the group (x1 for 1 and 2 units, x2, x4 and x8 for 4, 8 and 16) and tied to VSS by a long NMOS when switched out; the gates' inverters use pfet_01v8_hvt and 0.5 um NMOS |
 | comparator core | double-tail dynamic comparator with Di+/Di- precharged high and outputs precharged low, a 5-bit binary MOS-capacitor trim on Di+ and Di-, and a skewed NOR of the outputs (READY_N) |
 | DAC-ready delay | replica of a driver and the Di precharge devices charging a MIM capacitor, so the re-arm delay tracks the DAC settling over corners |
 | SAR logic | sequencer, successive-approximation and result registers, and standby control in sky130_fd_sc_hd cells, clocked by READY_N |
@@ -53,6 +55,7 @@ Radios" (IEEE Journal of Solid-State Circuits, 2011), Sections II and III.
 | CLK | digital input | sample clock; high tracks the input, the falling edge samples and starts a conversion |
 | RST_N | digital input | asynchronous reset to standby, active low; clears DATA and DONE |
 | TRIM[4:0] | digital input | comparator offset trim, static, from the production trim |
+| GTRIM[4:0] | digital input | gain trim, static, from the production trim after TRIM; 16 is the untrimmed design |
 | DATA[7:0] | digital output | offset-binary result, held until the next conversion completes |
 | DONE | digital output | result valid; rises after DATA is loaded, cleared by CLK rising |
 
