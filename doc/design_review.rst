@@ -88,8 +88,8 @@ covering run exists but its row is still on the open list in ``signoff/pending``
      - serious
      - The trimmed bench converts its eight levels back to back in one transient, with CLK high
        for 120 ns and full-scale and end-to-middle steps in the order.
-     - Trimmed bench: ``function_sequence`` (nominal devices, every corner) and
-       ``function_corners`` (mismatch samples at every corner).
+     - Trimmed bench: ``function_corners`` (mismatch samples at every corner). The nominal row
+       ``function_sequence`` on the same deck was dropped to save CI time (finding 31).
    * - S2
      - Conversion time was measured only at a mid-supply common mode.
      - serious
@@ -274,9 +274,9 @@ at levels that are not code centres and through mode changes. The numbers follow
    * - 29
      - The gain-trim budget did not close with the offset that TRIM leaves.
      - serious
-     - The tester finds the 127/128 transition first and adds 119.92 LSB. The gain trim is built
-       later, so this finding is not covered yet.
-     - Trimmed-gain row of the gain trim (not built).
+     - The tester finds the 127/128 transition first and adds 119.92 LSB, on both back ends of
+       ``vetsar/trim.py``.
+     - Gain bench, ``trimmed_gain`` at every corner; ``make crossings`` (gain table).
    * - 30
      - A CLK low minimum taken at 1 uV is not a bound, and levels typed from an ideal transition
        miss the transistors' own.
@@ -296,12 +296,61 @@ at levels that are not code centres and through mode changes. The numbers follow
      - The planted faults planned for the DAC layout and the gain trim were aimed at rows that
        cannot catch them.
      - serious
-     - Aimed at the dac bench's step of each bit and at the gain steps of GTRIM. Both parts are
-       built later, so this finding is not covered yet.
-     - Not built.
+     - Aimed at the dac bench's step of each bit and at the gain steps of GTRIM. The gain-trim
+       fault (two groups swapped in the array's generator) is built and aimed at ``gain_steps``;
+       the DAC layout and its fault come with the drawn DAC.
+     - Fault ``gtrim_swap`` against ``gain_steps`` (dac_gain bench); the layout fault is not built.
    * - 33
      - The top plate's budget, the trim gate's speed, metal4 bridges over bit lines and the
        trimmed gain at the die's process.
      - minor
-     - Carried into the plan for the drawn DAC and the gain trim, both built later.
-     - Not built.
+     - The 16-unit and 8-unit gates are held to 8 and 20 kohm at every corner, the gates' droop to
+       0.05 LSB, and the gain after trim at the die's own process by a row of its own. The top
+       plate's wiring budget and the metal4 bridges come with the drawn DAC.
+     - Switch bench, ``gain_gate_16``, ``gain_gate_8`` and ``gain_gate_droop``; gain bench,
+       ``trimmed_gain``; the drawn DAC's parts are not built.
+   * - 34
+     - A one-time gain trim cannot hold ±0.25 % at ss_1v62_m20C, because every process drifts by
+       -0.20 to +0.27 % from its trim point over supply and temperature (the switch's channel
+       charge).
+     - serious
+     - After-trim budget of ±0.4 %. The model carries the drift, since it takes the injection gain
+       at the corner and at the trim point. ±0.25 % would need a sampling scheme whose held charge
+       does not follow supply and temperature.
+     - Gain bench, ``trimmed_gain`` at every corner; ``make crossings`` (gain table); model bench.
+   * - 35
+     - A four-bit gain trim (-1.06 % to +0.92 %) cannot reach the ff die at its trim point, which
+       needs +1.18 %.
+     - serious
+     - GTRIM[4:0], groups of 1 to 16 units, code 16 untrimmed. The gates' own capacitance is paid
+       for by 4 units less in the fixed part of Ch (design failure note on the gain-trim gates).
+     - dac_gain bench, ``gain_steps`` and the printed trim-point gain; gain bench.
+   * - 36
+     - Standby at ff_1v98_85C was the switch's gate inverters: 191 nA of 207 nA with CLK stopped
+       low and 538 nA of 555 nA with CLK stopped high.
+     - moderate
+     - All four inverter devices moved to pfet_01v8_hvt and 0.25 um NMOS, widened to keep the
+       gate edges at ss_1v62_m20C.
+     - Standby bench, ``standby_fast_corner`` (at most 50 nA at ff_1v98_85C, CLK low and high).
+   * - 37
+     - Random levels at ff, 1.98 V, -20 C read 2 LSB off on 5 of 16 levels, and function_corners and
+       model_transfer sat on their 2 LSB limits at ff_1v98_85C, from the tracking switch's gain.
+     - moderate
+     - The gain trim of findings 34 and 35.
+     - Gain bench, ``trimmed_gain``; ``function_corners`` (trimmed bench, which holds GTRIM at 16
+       and so still carries the untrimmed gain).
+   * - 38
+     - Stale or understated statements: case S1 named a dropped row, the datasheet gave Ch as 495
+       units and -1.07 % as the worst untrimmed gain, the block crossings table predated the
+       tracking switch, and the CLK-low minimum rested on one side of the transition.
+     - minor
+     - Each corrected. The CLK-low minimum takes the larger conversion time and regeneration time
+       constant over both sides of the transition, and names the span of the fit.
+     - Reading; converter bench (1 uV above and below the transition); offset bench's tau.
+   * - 39
+     - CI on a loaded two-core machine ended SIGNOFF FAIL after 112.6 minutes, the converter bench
+       at ss_1v62_m20C stopped at its 40-minute limit.
+     - serious
+     - Every bench's limit at least three times its wall time in a two-core run; the new rows paid
+       for by cheaper transients and searches (``doc/simulation_time.md``).
+     - ``.ci/run`` under ``taskset -c 0,1`` with other work on the machine, recorded in the README.
