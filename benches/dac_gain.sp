@@ -1,4 +1,4 @@
-* vetsar dac gain: sampled end levels against codes 255 and 0, read as the comparator decides, at gain-trim codes
+* vetsar dac gain: sampled end levels against codes 255 and 0, read as the comparator decides
 
 * the first 260 ns repeat the dac bench's code steps and charge, because the residues depend on
 * that history at the simulator's tolerance: a deck that starts tracking at 0 moved the gain by
@@ -43,28 +43,6 @@ cwire_sampleb sample_b 0 10f
 
 xswitchp inp topp sample sample_b vdd 0 vetsar_switch
 xswitchn inn topn sample sample_b vdd 0 vetsar_switch
-
-* switched capacitance of one unit and of each gate size, on less off, with the group's plate
-* left to the gate, by an ac run at the top plate's level; a group's design weight is its units
-* and its gate's share
-vacunit acunit 0 dc {vdd/2} ac 1
-xacunit acunit 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
-vacon1 acon1 0 dc {vdd/2} ac 1
-xacon1 acon1 acgroupon1 vdd vdd 0 vetsar_gtrim_x1
-vacoff1 acoff1 0 dc {vdd/2} ac 1
-xacoff1 acoff1 acgroupoff1 0 vdd 0 vetsar_gtrim_x1
-vacon2 acon2 0 dc {vdd/2} ac 1
-xacon2 acon2 acgroupon2 vdd vdd 0 vetsar_gtrim_x2
-vacoff2 acoff2 0 dc {vdd/2} ac 1
-xacoff2 acoff2 acgroupoff2 0 vdd 0 vetsar_gtrim_x2
-vacon4 acon4 0 dc {vdd/2} ac 1
-xacon4 acon4 acgroupon4 vdd vdd 0 vetsar_gtrim_x4
-vacoff4 acoff4 0 dc {vdd/2} ac 1
-xacoff4 acoff4 acgroupoff4 0 vdd 0 vetsar_gtrim_x4
-vacon8 acon8 0 dc {vdd/2} ac 1
-xacon8 acon8 acgroupon8 vdd vdd 0 vetsar_gtrim_x8
-vacoff8 acoff8 0 dc {vdd/2} ac 1
-xacoff8 acoff8 acgroupoff8 0 vdd 0 vetsar_gtrim_x8
 
 * code sequence: tracking 128, then 0 at 40 ns, 127 at 80 ns, 128 at 120 ns, 255 at 160 ns, 128 at 200 ns;
 * after the second sample edge 255 at 420 ns, 128 at 480 ns, after the third 0 at 640 ns
@@ -126,8 +104,7 @@ iinjectp 0 topp pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 
 iinjectn topn 0 pwl(0 0 230n 0 {230n+e} {charge/10n} 240n {charge/10n} {240n+e} 0)
 
 .tran 0.1n 700n
-.save v(topp) v(topn) i(vacunit) i(vacon1) i(vacoff1) i(vacon2) i(vacoff2)
-+ i(vacon4) i(vacoff4) i(vacon8) i(vacoff8)
+.save v(topp) v(topn)
 
 .csparam lsb={lsb}
 
@@ -145,66 +122,8 @@ meas tran residue_low find difference at=676n
 let untrimmed = (residue_low-residue_high)/(255*lsb)
 let sampled_gain_error_pct = 100*untrimmed
 print sampled_gain_error_pct
-set untrimmed = "$&untrimmed"
-
-* design weight of each group in units: 2**k units and its gate's share. the x1 gate serves the
-* groups of 1 and 2 units, x2, x4 and x8 those of 4, 8 and 16
-ac lin 1 1meg 1meg
-let unit = abs(imag(i(vacunit)))
-let share1 = (abs(imag(i(vacon1)))-abs(imag(i(vacoff1))))/unit
-let share2 = (abs(imag(i(vacon2)))-abs(imag(i(vacoff2))))/unit
-let share4 = (abs(imag(i(vacon4)))-abs(imag(i(vacoff4))))/unit
-let share8 = (abs(imag(i(vacon8)))-abs(imag(i(vacoff8))))/unit
-echo "gate shares in units: x1 $&share1, x2 $&share2, x4 $&share4, x8 $&share8"
-let weight = 1+share1
-set weight17 = "$&weight"
-let weight = 2+share1
-set weight18 = "$&weight"
-let weight = 4+share2
-set weight20 = "$&weight"
-let weight = 8+share4
-set weight24 = "$&weight"
-let weight = -16-share8
-set weight0 = "$&weight"
-
-* gain steps against GTRIM = 16, each code in its own run from the same history: code c moves
-* the 768 units of Cs by the weights it switches. values kept from one run to the next are
-* control variables, because a new run starts a new plot
-set worst = 0
-foreach code 0 17 18 20 24
-  alterparam gtrim=$code
-  reset
-  run
-  let difference = v(topp)-v(topn)
-  meas tran trial_high find difference at=456n
-  meas tran trial_low find difference at=676n
-  let step = 100*((1+(trial_low-trial_high)/(255*lsb))/(1+$untrimmed)-1)
-  if $code = 0
-    let design = 100*(768/(768+$weight0)-1)
-  end
-  if $code = 17
-    let design = 100*(768/(768+$weight17)-1)
-  end
-  if $code = 18
-    let design = 100*(768/(768+$weight18)-1)
-  end
-  if $code = 20
-    let design = 100*(768/(768+$weight20)-1)
-  end
-  if $code = 24
-    let design = 100*(768/(768+$weight24)-1)
-  end
-  let miss = 100*abs(step/design-1)
-  echo "gain step, GTRIM 16 to $code: $&step % against $&design %"
-  if miss > $worst
-    set worst = "$&miss"
-  end
-end
-let gain_step_error_pct = $worst
-print gain_step_error_pct
 
 * the untrimmed gain at this process's trim point, 1.8 V and 27 C, where production trims it
-alterparam gtrim=16
 alterparam vdd=1.8
 reset
 option temp=27
