@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import measure, ngspice, offset, trim  # noqa: E402
-from vetsar.converter import (MSB_PROBES, Conversion, columns, corner_setup, msb, msb_deck, sequence_codes,  # noqa: E402
+from vetsar.converter import (Conversion, MsbSession, columns, corner_setup, msb, sequence_codes,  # noqa: E402
                               sequence_conversions, sequence_deck)
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
@@ -26,22 +26,22 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
     corner_includes = ngspice.header_lines()
-    typical_includes = typical_header(folder)
     steps = []
 
     # with the inputs shorted only the MSB tells 128 and above from 127 and below, so each
-    # conversion of the search stops once the MSB is captured
+    # conversion of the search stops once the MSB is captured, all in one session
+    session = MsbSession(folder / "trim", TYPICAL_VDD, typical_header(folder), "trim search at tt_1v80_27C")
+
     def convert_typical(code):
-        conversion = Conversion(f"trim{len(steps)}", 0.0, 0.0, code)
-        place = folder / conversion.name
-        place.mkdir(exist_ok=True)
-        (place / "deck.sp").write_text(msb_deck(conversion, TYPICAL_VDD, typical_includes))
-        ngspice.run(place / "deck.sp")
-        high = msb(measure.read_table(place / "wave.txt", [f"v({name})" for name in MSB_PROBES]), TYPICAL_VDD)
+        table, _, _ = session.run(Conversion(f"trim{len(steps)}", 0.0, 0.0, code))
+        high = msb(table, TYPICAL_VDD)
         steps.append((code, high))
         return trim.MID_CODE if high else trim.MID_CODE - 1
 
-    held = trim.search(convert_typical, votes=1, raises_code=offset.TRIM_RAISES_CODE)
+    try:
+        held = trim.search(convert_typical, votes=1, raises_code=offset.TRIM_RAISES_CODE)
+    finally:
+        session.close()
     for code, high in steps:
         print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
 

@@ -83,3 +83,18 @@ def test_msb_deck_stops_after_the_first_capture():
     assert lines.index("stop when time > $&read_at") > lines.index("run")
     assert "wrdata wave.txt v(clk) v(xdut.ready_n) v(xdut.dacp6) v(xdut.dacp7)" in lines
     assert "vtrim4 trim4 0 1.8" in lines and "vtrim0 trim0 0 0.0" in lines
+
+
+def test_session_deck_has_dc_inputs_and_no_control_block():
+    text, tran = converter.session_deck(1.8, [], "trim search")
+    lines = text.splitlines()
+    assert "vinp inp_source 0 dc 0.900000000" in lines and "vinn inn_source 0 dc 0.900000000" in lines
+    assert not any(line.startswith((".control", ".tran", "stop", "wrdata")) for line in lines)
+    assert lines[-1] == ".end"
+    assert tran == "tran 0.05n 400.0n 0 0.05n"
+
+
+def test_session_deck_tracks_for_its_own_time():
+    text, _ = converter.session_deck(1.8, [], "search", track_ns=converter.MSB_TRACK_NS)
+    clock = next(line for line in text.splitlines() if line.startswith("vclock"))
+    assert f"{converter.MSB_TRACK_NS}n 1.800000000 {converter.MSB_TRACK_NS + 1}n 0.000000000" in clock

@@ -28,6 +28,11 @@ PACE_RAMP_NS = 2.0
 # saved by a run that stops at the MSB
 MSB_PROBES = ("clk", "xdut.ready_n", "xdut.dacp6", "xdut.dacp7")
 
+# A run stopped at the MSB starts from the operating point with CLK high, where the top plates
+# already hold the input, so it tracks for 3 ns where a conversion tracks for 10 ns; the searches
+# found the transitions to within 1.2 uV both ways (simulation-time page, MSB searches)
+MSB_TRACK_NS = 3.0
+
 # probed nets inside the macro
 CAPTURE_CLOCK = "xdut.xlogic.cap_clk"
 FIRST_STAGE = ("xdut.xcore.dip", "xdut.xcore.din")
@@ -236,35 +241,88 @@ def msb(table, vdd):
     return level > 0.5 * vdd
 
 
+def session_deck(vdd, includes, title, track_ns=MSB_TRACK_NS):
+    """(deck text, tran command) of msb_deck for an MsbSession: DC inputs, and no control block."""
+    text = msb_deck(Conversion(title, 0.0, track_ns=track_ns), vdd, includes)
+    lines, tran = [], None
+    for line in text[:text.index(".control")].splitlines():
+        name = " ".join(line.split()[:2])
+        if name in ("vinp inp_source", "vinn inn_source"):
+            line = f"{name} 0 dc {vdd / 2:.9f}"
+        elif line.startswith(".tran "):
+            tran = line[1:]
+            continue
+        lines.append(line)
+    return "\n".join(lines + [".end"]) + "\n", tran
+
+
+class MsbSession:
+    """MSB-stopped runs of one circuit in one ngspice session, so that the netlist is read once.
+
+    The inputs become DC sources; each run alters them and the trim pins, and reruns the transient
+    from its own operating point, exactly as a deck of msb_deck would."""
+
+    def __init__(self, folder, vdd, includes, title, track_ns=MSB_TRACK_NS):
+        self.folder, self.vdd = Path(folder), vdd
+        self.runs = self.timepoints = self.iterations = 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text, self.tran = session_deck(vdd, includes, title, track_ns)
+        (self.folder / "msb.sp").write_text(text)
+        self.session = offset.Session(self.folder)
+        self.session.command("source msb.sp\nset wr_singlescale\nset wr_vecnames\noption numdgt=9")
+        self.saved = " ".join(f"v({name})" for name in MSB_PROBES)
+
+    def run(self, conversion):
+        """(table of MSB_PROBES, time points, Newton iterations) of one conversion stopped at the MSB."""
+        vp = self.vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
+        vn = self.vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
+        trims = "\n".join(f"alter vtrim{bit} dc = {self.vdd * ((conversion.trim >> bit) & 1)}" for bit in range(5))
+        wave = f"{conversion.name}.txt"
+        output = self.session.command(
+            f"alter vinp dc = {vp:.9f}\nalter vinn dc = {vn:.9f}\n{trims}\ndestroy all\ndelete all\n"
+            f"stop when v(xdut.dacp6) > {0.5 * self.vdd:.3f}\n{self.tran}\n"
+            "let read_at = time[length(time) - 1] + 1n\ndelete all\nstop when time > $&read_at\nresume\n"
+            f"wrdata {wave} {self.saved}\nrusage traniter tranpoints")
+        self.runs += 1
+        # rusage counts over the whole session
+        timepoints, iterations = ngspice.transient_cost(output)
+        spent = (timepoints - self.timepoints, iterations - self.iterations)
+        self.timepoints, self.iterations = timepoints, iterations
+        return measure.read_table(self.folder / wave, [f"v({name})" for name in MSB_PROBES]), *spent
+
+    def close(self):
+        self.session.close()
+
+
 # transition search: bisected to 1 uV, bracketed from the ideal transition in quarter-LSB steps
 TRANSITION_RESOLUTION_V = 1e-6
 TRANSITION_FIRST_STEP_LSB = 0.25
 TRANSITION_SPAN_LSB = 4.0
 
 
-def transition(name, vcm_shift, vdd, folder, includes, trim=16):
+def transition(name, vcm_shift, vdd, folder, includes, trim=16, track_ns=MSB_TRACK_NS):
     """(vdiff, steps): the differential input at which the first decision turns from 127 and below
     to 128 and above, to within TRANSITION_RESOLUTION_V, and the [(vdiff, high)] of every run.
 
-    Each run stops once the MSB is captured. Within about 1 uV of its trip point a noiseless
-    transient decides from numerical error, so the search ends there and the answer stands for the
-    transition, not for a decision time.
+    Each run stops once the MSB is captured, and all of them run in one ngspice session. Within
+    about 1 uV of its trip point a noiseless transient decides from numerical error, so the search
+    ends there and the answer stands for the transition, not for a decision time.
     """
     steps = []
+    session = MsbSession(Path(folder) / name, vdd, includes, name, track_ns)
 
     def decide(vdiff):
-        conversion = Conversion(f"{name}{len(steps):02d}", vdiff, vcm_shift, trim)
-        place = Path(folder) / conversion.name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "deck.sp").write_text(msb_deck(conversion, vdd, includes))
-        ngspice.run(place / "deck.sp")
-        high = msb(measure.read_table(place / "wave.txt", [f"v({probe})" for probe in MSB_PROBES]), vdd)
+        table, _, _ = session.run(Conversion(f"{name}{len(steps):02d}", vdiff, vcm_shift, trim))
+        high = msb(table, vdd)
         steps.append((vdiff, high))
         return high
 
     lsb = measure.lsb(vdd)
-    found = offset.find_flip(decide, 0.0, TRANSITION_FIRST_STEP_LSB * lsb, TRANSITION_RESOLUTION_V,
-                             TRANSITION_SPAN_LSB * lsb)
+    try:
+        found = offset.find_flip(decide, 0.0, TRANSITION_FIRST_STEP_LSB * lsb, TRANSITION_RESOLUTION_V,
+                                 TRANSITION_SPAN_LSB * lsb)
+    finally:
+        session.close()
     return found, steps
 
 

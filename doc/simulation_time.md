@@ -75,6 +75,33 @@ the converter bench at ss_1v62_m20C is the conversion 1 uV above the transition 
 101.5 ns conversion (3.7 iterations a point). The bench prints `conversion_timepoints` and
 `conversion_iterations` of its costliest run.
 
+## MSB searches
+
+The transition searches of the converter bench and the production trim of the trimmed bench run
+every conversion stopped at the MSB in one ngspice session a search. The netlist is read once,
+the DC inputs and trim pins are altered between runs, and each run starts again from its own
+operating point. A fresh ngspice spends about 3.5 s of each such run reading the kit's models and
+expanding the macro, about as long as the run itself. Five runs at ss_1v62_m20C (VDD/2 - 0.1 V,
+0 to 1 mV, schematic blocks, extracted core) gave the same decisions, time points and stop times in
+a session as in fresh decks, in 27.8 s of CPU against 39.6 s.
+
+These runs also track for 3 ns from the operating point, where a conversion of the converter
+bench tracks for 10 ns. With CLK high at the operating point the top plates already hold the
+input, so the longer start only adds points. A search of the 127/128 transition at VDD/2 - 0.1 V,
+in one session each way, gave:
+
+| Corner | Track | Transition | Runs | Time points | Newton iterations |
+|---|---|---|---:|---:|---:|
+| ss_1v62_m20C | 10 ns | -250.02 uV | 13 | 7,203 | 23,047 |
+| ss_1v62_m20C | 3 ns | -250.02 uV | 13 | 5,398 | 18,758 |
+| tt_1v80_27C | 10 ns | -332.16 uV | 13 | 5,092 | 16,668 |
+| tt_1v80_27C | 3 ns | -333.31 uV | 13 | 3,260 | 12,013 |
+
+At ss_1v62_m20C the 13 decisions are the same. At tt_1v80_27C they part at -333.0 uV, within the
+band of about 1 uV where a noiseless transient decides from numerical error, so the two searches
+end 1.15 uV apart (0.0002 LSB). The runs were made on the current design (commit f9e94c6) with the
+signoff run's netlists and headers, outside signoff.
+
 ## Time limits
 
 Every bench's `minutes` in the configurations is at least three times its longest run alone and
