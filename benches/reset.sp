@@ -99,12 +99,25 @@ cloademptydone done_empty 0 5f
 .ic v(xempty.topp)={vcm+0.1} v(xempty.topn)={vcm-0.1}
 .ic v(xempty.xdacready.r1)={vdd} v(xempty.settle_end)=0
 
+* Step pacing, isolated from both macros. The step is held under 0.5 ns through the emptied start
+* (to 40 ns), from 5 ns before the release to 50 ns after it, through the CLK rise, and from the
+* sample edge until DONE; elsewhere it may grow to 5 ns, and the supply ramp and the rests are
+* left to the truncation error. Two capacitors are driven in quadrature by a sine on a large offset,
+* so their own truncation error sets the step evenly through each cycle.
+.func fine(t) = 'min(max((42n-t)/2n,0),1) + min(max((t-393n)/2n,0),1)*min(max((452n-t)/2n,0),1) + min(max((t-1897n)/2n,0),1)*min(max((1914n-t)/2n,0),1)'
+.func converting(t) = 'min(max((t-2016n)/2n,0),1)'
+bpace0 pace0 0 v = '10 + (fine(time) + converting(time)*min(max(3-4*v(done)/vdd,0),1))*sin(2.26195e9*time)'
+cpace0 pace0 0 1p
+bpace1 pace1 0 v = '10 + (fine(time) + converting(time)*min(max(3-4*v(done)/vdd,0),1))*cos(2.26195e9*time)'
+cpace1 pace1 0 1p
+
 .option klu trtol=1
 .save v(rst_n) v(done) v(done_empty) v(vdd_empty) v(xdut.clkc) v(xempty.clkc) i(vsupply) i(vempty)
-.tran 1n 2200n 0 0.5n
+.tran 1n 2200n 0 5n
 
 .control
 run
+rusage traniter tranpoints
 
 * windows start 1 us after the release, so switching has died away
 let threshold = 0.5 * v(vdd_empty)[0]
@@ -127,9 +140,9 @@ let rises_empty = upper_empty and lower_empty
 let after_release = (later gt released + 1e-9) and (later lt 1900e-9)
 let in_conversion = later gt 2020e-9
 let before_clock = later lt 1900e-9
-let power_up_clocks = length(later) * mean(rises and after_release)
-let conversion_clocks = length(later) * mean(rises and in_conversion)
-let empty_start_clocks = length(later) * mean(rises_empty and before_clock)
+let power_up_clocks = floor(0.5 + length(later) * mean(rises and after_release))
+let conversion_clocks = floor(0.5 + length(later) * mean(rises and in_conversion))
+let empty_start_clocks = floor(0.5 + length(later) * mean(rises_empty and before_clock))
 print conversion_clocks
 print empty_start_clocks
 
