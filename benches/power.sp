@@ -47,14 +47,32 @@ cload6 data6 0 5f
 cload7 data7 0 5f
 cloaddone done 0 5f
 
+* Step pacing, isolated from the macro. The step is held under 0.5 ns from 2 ns before each
+* sample edge for 130 ns, and from 7 ns before each CLK rise, where the input steps, to 14 ns
+* after it; it may grow to 5 ns while the macro tracks a settled input or rests after DONE. Two
+* capacitors are driven in quadrature by a sine on a large offset, so their truncation error sets
+* the step evenly through each cycle.
+.func phase(t) = 't - 500n*floor(t/500n)'
+.func fine(t) = 'min(max((phase(t)-246n)/2n,0),1)*min(max((382n-phase(t))/2n,0),1) + min(max((phase(t)-491n)/2n,0),1) + min(max((16n-phase(t))/2n,0),1)'
+bpace0 pace0 0 v = '10 + fine(time)*sin(2.26195e9*time)'
+cpace0 pace0 0 1p
+bpace1 pace1 0 v = '10 + fine(time)*cos(2.26195e9*time)'
+cpace1 pace1 0 1p
+
 * the default trtol lets the self-timed loop run past eight decisions
 .option klu bypass=1 trtol=1
 .save i(vsupply) v(done) v(clk)
-.tran 0.1n 4250n 0 0.5n
+.tran 0.1n 4250n 0 5n
 
 * eight whole periods after the first edge
 .meas tran supply_current avg i(vsupply) from=250n to=4250n
 .meas tran supply_uw param='-supply_current*vdd*1e6'
 .meas tran last_done when v(done)='vdd/2' rise=8
+
+.control
+run
+rusage traniter tranpoints
+quit
+.endc
 
 .end
