@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import blocks, measure, model, ngspice  # noqa: E402
+from vetsar import blocks, measure, model, ngspice, trim  # noqa: E402
 from vetsar.converter import Conversion, corner_setup, simulate, transition  # noqa: E402
 
 # 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
@@ -19,6 +19,9 @@ CODES = [8 + 16 * step for step in range(16)]
 COMMON_MODE_CODES = [8, 248]
 COMMON_MODE_SHIFTS = [-0.1, 0.1]
 ABOVE_TRANSITION_V = 1e-6
+
+# end levels, where the gain trim moves the code most, converted again with GTRIM trimmed
+TRIMMED_AGREEMENT_CODES = [8, 248]
 
 
 def main():
@@ -43,6 +46,13 @@ def main():
         print(f"{names[offset]}: 127 to 128 at {vdiff * 1e6:+.1f} uV, first decisions at "
               + ", ".join(f"{level * 1e6:+.1f} uV {'high' if high else 'low'}" for level, high in steps))
         conversions.append(Conversion(f"{names[offset]}", vdiff + ABOVE_TRANSITION_V, shift + offset))
+
+    # the end levels again with GTRIM at the code that the model's own gain trim picks at its trim
+    # point, for the model's agreement with the gain trimmed
+    point = blocks.trim_point(parameters, os.environ["SIGNOFF_DIR"])
+    gain_held, _ = trim.on_model_gain(model.Converter(point, mismatch=False), None, parameters.trim_reference)
+    conversions += [Conversion(f"gtrim{gain_held:02d}_code{code:03d}", measure.code_centre(code, vdd), shift,
+                               parameters.trim_reference, gtrim=gain_held) for code in TRIMMED_AGREEMENT_CODES]
     done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs, setup)
 
     print(f"{'run':<16} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
@@ -79,6 +89,13 @@ def main():
     for conversion, code in zip(levels, predicted):
         print(f"{conversion.name:<16} {conversion.code:11d} {int(code):6d}")
     print(f"code_difference_lsb = {max(abs(c.code - int(code)) for c, code in zip(levels, predicted))}")
+
+    ends = [c for c in done if c.name.startswith("gtrim")]
+    predicted = die.convert([c.vdiff for c in ends], parameters.trim_reference, gtrim=gain_held)
+    print(f"model at GTRIM={gain_held}, its gain trim at {point.corner}")
+    for conversion, code in zip(ends, predicted):
+        print(f"{conversion.name:<16} {conversion.code:11d} {int(code):6d}")
+    print(f"code_difference_trimmed_lsb = {max(abs(c.code - int(code)) for c, code in zip(ends, predicted))}")
 
 
 if __name__ == "__main__":

@@ -5,9 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import measure, ngspice, offset  # noqa: E402
-from vetsar.converter import (columns, corner_setup, offset_trim, sequence_codes, sequence_conversions,  # noqa: E402
-                              sequence_deck)
+from vetsar import blocks, measure, ngspice, offset  # noqa: E402
+from vetsar.converter import (columns, corner_setup, gain_trim, offset_trim, sequence_codes,  # noqa: E402
+                              sequence_conversions, sequence_deck)
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
@@ -31,10 +31,15 @@ def main():
     for code, high in steps:
         print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
 
+    # gain trim with TRIM held, at this die's own process, 1.8 V and 27 C
+    gain_held, transition = gain_trim(folder, blocks.trim_point_includes(folder), TYPICAL_VDD, held,
+                                      lambda text: print(f"gain trim step: {text}"))
+    print(f"gain trim: 127/128 transition at {transition / measure.lsb(TYPICAL_VDD):+.4f} LSB, GTRIM={gain_held}")
+
     vdiffs = [measure.code_centre(code, vdd) for code in CODES]
     place = folder / "levels"
     place.mkdir(exist_ok=True)
-    (place / "deck.sp").write_text(sequence_deck(vdiffs, vdd, shift, held, corner_includes))
+    (place / "deck.sp").write_text(sequence_deck(vdiffs, vdd, shift, held, corner_includes, gtrim=gain_held))
     ngspice.run(place / "deck.sp")
     table = measure.read_table(place / "wave.txt", columns())
     results = sequence_codes(table, vdd, len(vdiffs))
@@ -50,6 +55,16 @@ def main():
         errors.append(abs(code - ideal))
         times.append(time)
     print(f"trim_code = {held}")
+    print(f"gtrim_code = {gain_held}")
+
+    # the gain at the corner with GTRIM held, as the dac_gain bench reads it
+    place = folder / "gain"
+    place.mkdir(exist_ok=True)
+    (place / "deck.sp").write_text(blocks.gain_deck(corner_includes, gain_held))
+    found = ngspice.measures(ngspice.run(place / "deck.sp"))
+    if "sampled_gain_error_pct" not in found:
+        raise measure.MeasureError("the gain deck printed no sampled_gain_error_pct")
+    print(f"trimmed_gain_error_pct = {found['sampled_gain_error_pct']:.4f}")
 
     setup, library = corner_setup()
     print(f"register setup {setup:.4f} ns, from {library}")

@@ -11,15 +11,18 @@ from vetsar import crossings, revision  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# bench: (columns, table writer, document written)
-TABLES = {"converter": (crossings.COLUMNS, crossings.document, "doc/crossings.md"),
-          "gain": (crossings.GAIN_COLUMNS, crossings.gain_document, "doc/crossings_gain.md")}
+# bench: (columns, those reported alone, table writer, document written)
+TABLES = {"converter": (crossings.COLUMNS, crossings.REPORTED, crossings.document, "doc/crossings.md"),
+          "trimmed": (crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED, crossings.gain_document, "doc/crossings_gain.md")}
 
 
 def run(crossing, out, bench):
     """One bench at one crossing; returns the bench's log text."""
     command = ["signoff", "sim", "signoff/vetsar.toml", bench, "--corner", crossing.base,
                "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}", "-j", "1", "--out", str(out)]
+    # the trimmed bench's rows carry mismatch samples, and a crossing takes the nominal die
+    if bench == "trimmed":
+        command += ["--samples", "0"]
     print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, env=dict(os.environ, VETSAR_JOBS=os.environ.get("VETSAR_JOBS", "2")))
     logs = sorted(out.glob(f"spec/{bench}/**/command.log"))
@@ -32,7 +35,7 @@ def run(crossing, out, bench):
 def main(bench):
     if bench not in TABLES:
         raise crossings.CrossingError(f"no crossings table for a bench named {bench!r}")
-    columns, writer, path = TABLES[bench]
+    columns, reported, writer, path = TABLES[bench]
     bounds = crossings.limits(bench=bench)
     build = ROOT / "build/crossings" / bench
     made_at = revision.describe()
@@ -40,9 +43,9 @@ def main(bench):
     for crossing in crossings.CROSSINGS:
         text = run(crossing, build / crossing.name, bench)
         rows.append((crossing, crossings.figures(text, columns)))
-        print(crossings.row(crossing, rows[-1][1], bounds, columns), flush=True)
+        print(crossings.row(crossing, rows[-1][1], bounds, columns, reported), flush=True)
     (ROOT / path).write_text(writer(rows, made_at, bounds))
-    failed = [crossing.name for crossing, found in rows if crossings.misses(found, bounds, columns)]
+    failed = [crossing.name for crossing, found in rows if crossings.misses(found, bounds, columns, reported)]
     if failed:
         print(f"{bench} rows missed at " + ", ".join(failed))
         return 1

@@ -31,6 +31,10 @@ GTRIM_UNTRIMMED = 16
 # saved by a run that stops at the MSB
 MSB_PROBES = ("clk", "xdut.ready_n", "xdut.dacp6", "xdut.dacp7")
 
+# A run stopped at the MSB starts from the operating point with CLK high, where the top plates
+# already hold the input, so it tracks for 3 ns where a conversion tracks for 10 ns; the searches
+# found the transitions to within 1.2 uV both ways (simulation-time page, MSB searches)
+MSB_TRACK_NS = 3.0
 
 
 def partial_probes(bit):
@@ -277,23 +281,117 @@ def msb(table, vdd):
     return level > 0.5 * vdd
 
 
+def session_deck(vdd, includes, title, track_ns=MSB_TRACK_NS, bit=7):
+    """(deck text, tran command) of partial_deck for an MsbSession: DC inputs, and no control block."""
+    text = partial_deck(Conversion(title, 0.0, track_ns=track_ns), vdd, includes, bit)
+    lines, tran = [], None
+    for line in text[:text.index(".control")].splitlines():
+        name = " ".join(line.split()[:2])
+        if name in ("vinp inp_source", "vinn inn_source"):
+            line = f"{name} 0 dc {vdd / 2:.9f}"
+        elif line.startswith(".tran "):
+            tran = line[1:]
+            continue
+        lines.append(line)
+    return "\n".join(lines + [".end"]) + "\n", tran
+
+
+class MsbSession:
+    """Runs of one circuit stopped at the MSB, or once the given bit is captured, in one ngspice
+    session, so that the netlist is read once.
+
+    The inputs become DC sources; each run alters them and the trim and gain-trim pins, and reruns
+    the transient from its own operating point, exactly as a deck of partial_deck would."""
+
+    def __init__(self, folder, vdd, includes, title, track_ns=MSB_TRACK_NS, bit=7):
+        self.folder, self.vdd, self.bit = Path(folder), vdd, bit
+        self.runs = self.timepoints = self.iterations = 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text, self.tran = session_deck(vdd, includes, title, track_ns, bit)
+        (self.folder / "msb.sp").write_text(text)
+        self.session = offset.Session(self.folder)
+        self.session.command("source msb.sp\nset wr_singlescale\nset wr_vecnames\noption numdgt=9")
+        self.probes = partial_probes(bit)
+        self.saved = " ".join(f"v({name})" for name in self.probes)
+
+    def run(self, conversion):
+        """(table of the saved probes, time points, Newton iterations) of one stopped conversion."""
+        vp = self.vdd / 2 + conversion.vcm_shift + conversion.vdiff / 2
+        vn = self.vdd / 2 + conversion.vcm_shift - conversion.vdiff / 2
+        pins = [f"alter vtrim{bit} dc = {self.vdd * ((conversion.trim >> bit) & 1)}" for bit in range(5)]
+        pins += [f"alter vgtrim{bit} dc = {self.vdd * ((conversion.gtrim >> bit) & 1)}" for bit in range(5)]
+        trims = "\n".join(pins)
+        wave = f"{conversion.name}.txt"
+        output = self.session.command(
+            f"alter vinp dc = {vp:.9f}\nalter vinn dc = {vn:.9f}\n{trims}\ndestroy all\ndelete all\n"
+            f"stop when v(xdut.dacp{self.bit - 1}) > {0.5 * self.vdd:.3f}\n{self.tran}\n"
+            "let read_at = time[length(time) - 1] + 1n\ndelete all\nstop when time > $&read_at\nresume\n"
+            f"wrdata {wave} {self.saved}\nrusage traniter tranpoints")
+        self.runs += 1
+        # rusage counts over the whole session
+        timepoints, iterations = ngspice.transient_cost(output)
+        spent = (timepoints - self.timepoints, iterations - self.iterations)
+        self.timepoints, self.iterations = timepoints, iterations
+        return measure.read_table(self.folder / wave, [f"v({name})" for name in self.probes]), *spent
+
+    def close(self):
+        self.session.close()
+
+
 def offset_trim(folder, includes, vdd, raises_code):
     """(TRIM code, [(code, high)]): the production offset trim on transistors, inputs shorted, one
     conversion a step. With the inputs shorted only the MSB tells 128 and above from 127 and below,
-    so each conversion stops once the MSB is captured."""
+    so each conversion stops once the MSB is captured, all in one session."""
     steps = []
+    session = MsbSession(Path(folder) / "trim", vdd, includes, "offset trim")
 
     def convert(code):
-        conversion = Conversion(f"trim{len(steps)}", 0.0, 0.0, code)
-        place = Path(folder) / conversion.name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "deck.sp").write_text(msb_deck(conversion, vdd, includes))
-        ngspice.run(place / "deck.sp")
-        high = msb(measure.read_table(place / "wave.txt", [f"v({name})" for name in MSB_PROBES]), vdd)
+        table, _, _ = session.run(Conversion(f"trim{len(steps)}", 0.0, 0.0, code))
+        high = msb(table, vdd)
         steps.append((code, high))
         return trim.MID_CODE if high else trim.MID_CODE - 1
 
-    return trim.search(convert, votes=1, raises_code=raises_code), steps
+    try:
+        return trim.search(convert, votes=1, raises_code=raises_code), steps
+    finally:
+        session.close()
+
+
+# the decision of bit 3 alone tells 247 from 248 once bits 7 to 4 are set, so the gain search's
+# conversions stop there
+GAIN_BIT = 3
+
+
+def gain_trim(folder, includes, vdd, held, log):
+    """(GTRIM code, transition input): the production gain trim on transistors with TRIM held, one
+    conversion a step, the first decisions in one session and the conversions to bit 3 in another.
+    log(text) takes a line for each run."""
+    lsb = measure.lsb(vdd)
+    first = MsbSession(Path(folder) / "gain_transition", vdd, includes, "gain trim, 127/128 transition")
+    search = MsbSession(Path(folder) / "gain_search", vdd, includes, "gain trim, GTRIM search", bit=GAIN_BIT)
+    runs = []
+
+    def note(text):
+        runs.append(text)
+        log(text)
+
+    def first_high(vdiff):
+        table, _, _ = first.run(Conversion(f"transition{len(runs):02d}", vdiff, 0.0, held, gtrim=trim.GTRIM_UNTRIMMED))
+        high = msb(table, vdd)
+        note(f"{vdiff / lsb:+.4f} LSB {'high' if high else 'low'}")
+        return high
+
+    def convert(vdiff, gtrim):
+        table, _, _ = search.run(Conversion(f"search{len(runs):02d}", vdiff, 0.0, held, gtrim=gtrim))
+        code = partial_code(table, vdd, GAIN_BIT)
+        note(f"GTRIM={gtrim} reads {code} to {code + 2 ** GAIN_BIT - 1}")
+        return code
+
+    try:
+        return trim.gain_trim(first_high, convert, lsb)
+    finally:
+        first.close()
+        search.close()
 
 
 # transition search: bisected to 1 uV, bracketed from the ideal transition in quarter-LSB steps
@@ -302,35 +400,36 @@ TRANSITION_FIRST_STEP_LSB = 0.25
 TRANSITION_SPAN_LSB = 4.0
 
 
-def transition(name, vcm_shift, vdd, folder, includes, trim=16):
+def transition(name, vcm_shift, vdd, folder, includes, trim=16, track_ns=MSB_TRACK_NS):
     """(vdiff, steps): the differential input at which the first decision turns from 127 and below
     to 128 and above, to within TRANSITION_RESOLUTION_V, and the [(vdiff, high)] of every run.
 
-    Each run stops once the MSB is captured. Within about 1 uV of its trip point a noiseless
-    transient decides from numerical error, so the search ends there and the answer stands for the
-    transition, not for a decision time.
+    Each run stops once the MSB is captured, and all of them run in one ngspice session. Within
+    about 1 uV of its trip point a noiseless transient decides from numerical error, so the search
+    ends there and the answer stands for the transition, not for a decision time.
     """
     steps = []
+    session = MsbSession(Path(folder) / name, vdd, includes, name, track_ns)
 
     def decide(vdiff):
-        conversion = Conversion(f"{name}{len(steps):02d}", vdiff, vcm_shift, trim)
-        place = Path(folder) / conversion.name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "deck.sp").write_text(msb_deck(conversion, vdd, includes))
-        ngspice.run(place / "deck.sp")
-        high = msb(measure.read_table(place / "wave.txt", [f"v({probe})" for probe in MSB_PROBES]), vdd)
+        table, _, _ = session.run(Conversion(f"{name}{len(steps):02d}", vdiff, vcm_shift, trim))
+        high = msb(table, vdd)
         steps.append((vdiff, high))
         return high
 
     lsb = measure.lsb(vdd)
-    found = offset.find_flip(decide, 0.0, TRANSITION_FIRST_STEP_LSB * lsb, TRANSITION_RESOLUTION_V,
-                             TRANSITION_SPAN_LSB * lsb)
+    try:
+        found = offset.find_flip(decide, 0.0, TRANSITION_FIRST_STEP_LSB * lsb, TRANSITION_RESOLUTION_V,
+                                 TRANSITION_SPAN_LSB * lsb)
+    finally:
+        session.close()
     return found, steps
 
 
 # a conversion window may take most of the 130 ns low phase: with mismatch at ss_1v62_m20C a
 # conversion reached 101.7 ns
-def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=125):
+def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns=120, window_ns=125,
+                  gtrim=GTRIM_UNTRIMMED):
     """Back-to-back conversions: each level steps in as its tracking phase starts. The step is fine
     from 2 ns before each sample edge until DONE, for window_ns after the edge at most, and for
     12 ns after each CLK rise."""
@@ -350,7 +449,7 @@ def sequence_deck(vdiffs, vdd, vcm_shift, trim, includes, period_ns=250, high_ns
     inputs.append((stop, vcm + vdiffs[-1] / 2, vcm - vdiffs[-1] / 2))
     clock.append((stop, 0.0))
     return stimulus(vdd, inputs, clock, trim, includes, f"converter, {len(vdiffs)} conversions back to back",
-                    fine_windows=windows, conversion_windows=conversions)
+                    fine_windows=windows, conversion_windows=conversions, gtrim=gtrim)
 
 
 def sequence_codes(table, vdd, count, period_ns=250, high_ns=120):

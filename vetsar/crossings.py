@@ -49,18 +49,18 @@ COLUMNS = [
     ("done_after_data_ns", "DONE after DATA, ns", 2),
 ]
 
-# the gain bench's figures: the trim code found at the process's trim point, and the gain at the
-# crossing before and after trim
+# the trimmed bench's figures, nominal devices: the gain-trim code found at the process's trim point,
+# the gain at the crossing with it held, and the worst of the 8 levels converted there
 GAIN_COLUMNS = [
     ("gtrim_code", "GTRIM", 0),
-    ("untrimmed_gain_error_pct", "gain at GTRIM = 16, %", 2),
     ("trimmed_gain_error_pct", "gain after trim, %", 2),
-    ("code_difference_lsb", "model against transistors, LSB", 0),
+    ("code_error_lsb", "worst code error, LSB", 0),
 ]
 
-# reported, not judged: the code error's row holds at the typical corner alone, and the untrimmed
-# gain is the trim's input
-REPORTED = ("code_error_lsb", "gtrim_code", "untrimmed_gain_error_pct")
+# reported, not judged: the converter's code error, whose row holds at the typical corner alone,
+# and the gain-trim code
+REPORTED = ("code_error_lsb",)
+GAIN_REPORTED = ("gtrim_code",)
 
 
 def limits(config=ROOT / "signoff/vetsar.toml", bench="converter"):
@@ -90,12 +90,12 @@ def figures(text, columns=COLUMNS):
     return {name: found[name] for name, _, _ in columns}
 
 
-def misses(found, bounds=None, columns=COLUMNS):
-    """Names of the figures outside their rows' bounds, but for those REPORTED alone."""
+def misses(found, bounds=None, columns=COLUMNS, reported=REPORTED):
+    """Names of the figures outside their rows' bounds, but for those reported alone."""
     bounds = limits() if bounds is None else bounds
     missed = []
     for name, _, _ in columns:
-        if name in REPORTED or name not in bounds:
+        if name in reported or name not in bounds:
             continue
         low, high = bounds[name]
         value = found[name]
@@ -104,10 +104,10 @@ def misses(found, bounds=None, columns=COLUMNS):
     return missed
 
 
-def row(crossing, found, bounds=None, columns=COLUMNS):
+def row(crossing, found, bounds=None, columns=COLUMNS, reported=REPORTED):
     cells = [f"{found[name]:+.{digits}f}" if name.endswith("gain_error_pct") else f"{found[name]:.{digits}f}"
              for name, _, digits in columns]
-    missed = misses(found, bounds, columns)
+    missed = misses(found, bounds, columns, reported)
     verdict = "met" if not missed else "missed: " + ", ".join(missed)
     return f"| {crossing.process} | {crossing.vdd:.2f} | {crossing.temp} | " + " | ".join(cells) + f" | {verdict} |"
 
@@ -137,26 +137,26 @@ def document(rows, commit, bounds=None):
 
 
 def gain_document(rows, commit, bounds=None):
-    bounds = limits(bench="gain") if bounds is None else bounds
+    bounds = limits(bench="trimmed") if bounds is None else bounds
     heads = " | ".join(heading for _, heading, _ in GAIN_COLUMNS)
     rules = " | ".join("---:" for _ in GAIN_COLUMNS)
     low, high = bounds["trimmed_gain_error_pct"]
     lines = [
         "# Gain trim at the crossings",
         "",
-        "The gain bench was run at the eight crossings of the supply and temperature ranges, with nominal",
-        "devices, the comparator core extracted, the logic with its routed wiring and the other blocks from",
-        "their schematics, and the passives at the side of their process. At each crossing the die is",
-        "trimmed as in production at its own process, 1.8 V and 27 C (offset at typical first, then the",
-        "127/128 transition and GTRIM at 119.92 LSB above it, one conversion a step), so both crossings of",
-        "a process start from the same code, and the gain is then read at the crossing with both trims",
-        "held. The gain is the DAC gain as the comparator decides (sampled end levels against codes 255",
-        "and 0). The model column compares the model with the transistors at codes 8 and 248 with GTRIM",
-        f"held. The figures come from `make crossings` at commit {commit}. The trimmed gain must stay",
-        f"within {low:g} % to {high:g} %, and the model within {bounds['code_difference_lsb'][1]:g} LSB.",
+        "The trimmed bench was run with nominal devices at the eight crossings of the supply and",
+        "temperature ranges, with the comparator core extracted, the logic with its routed wiring and",
+        "the other blocks from their schematics, and the passives at the side of their process. The die",
+        "is trimmed as in production: offset at tt_1v80_27C, then gain at its own process, 1.8 V and",
+        "27 C (the 127/128 transition, then GTRIM at 119.92 LSB above it, one conversion a step), so both",
+        "crossings of a process start from the same code. The gain is then read at the crossing with both",
+        "trims held, as the dac_gain bench reads it (sampled end levels against codes 255 and 0), and 8",
+        f"levels are converted back to back. The figures come from `make crossings` at commit {commit}.",
+        f"The trimmed gain must stay within {low:g} % to {high:g} %, and the code error within",
+        f"{bounds['code_error_lsb'][1]:g} LSB.",
         "",
         f"| process | VDD, V | temp, C | {heads} | rows |",
         f"|---|---:|---:| {rules} |---|",
     ]
-    lines += [row(crossing, found, bounds, GAIN_COLUMNS) for crossing, found in rows]
+    lines += [row(crossing, found, bounds, GAIN_COLUMNS, GAIN_REPORTED) for crossing, found in rows]
     return "\n".join(lines) + "\n"
