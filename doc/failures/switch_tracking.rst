@@ -115,7 +115,9 @@ The gate inverters are standard-threshold devices of 0.15 um, which leak at ff, 
 switch alone draws 97 nA from VDD with CLK low, and 0.05 nA with a pfet_01v8_hvt and 0.25 um
 NMOS in each inverter (a deck of one switch, outside CI). That change, checked for the gate edge
 at ss_1v62_m20C, is the next step; the further 350 nA that the macro draws with CLK high at ff
-has not been traced yet.
+has not been traced yet. Both were done later: the CLK-high current was M6, the standard
+pfet of the GATE_P inverter, and the inverters are now hvt PMOS and 0.25 um NMOS (design failure
+note on standby at the fast corner with the new switch).
 
 The model takes R_on(v) from a switch simulation at the corner and tracks each side through
 1 kohm + R_on(v) into its Cs for 100 ns before each sample edge. On 8 back-to-back samples of the
