@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import blocks, measure, ngspice, offset  # noqa: E402
 from vetsar.converter import (columns, corner_setup, gain_trim, offset_trim, sequence_codes,  # noqa: E402
-                              sequence_conversions, sequence_deck)
+                              sequence_conversions, sequence_deck, transfer_gain)
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
 CODES = [8, 248, 128, 24, 232, 120, 72, 184]
@@ -57,14 +57,9 @@ def main():
     print(f"trim_code = {held}")
     print(f"gtrim_code = {gain_held}")
 
-    # the gain at the corner with GTRIM held, as the dac_gain bench reads it
-    place = folder / "gain"
-    place.mkdir(exist_ok=True)
-    (place / "deck.sp").write_text(blocks.gain_deck(corner_includes, gain_held))
-    found = ngspice.measures(ngspice.run(place / "deck.sp"))
-    if "sampled_gain_error_pct" not in found:
-        raise measure.MeasureError("the gain deck printed no sampled_gain_error_pct")
-    print(f"trimmed_gain_error_pct = {found['sampled_gain_error_pct']:.4f}")
+    # the converter's own gain at the corner with both trims held, from its transitions
+    gain = transfer_gain(folder, corner_includes, vdd, held, gain_held, lambda text: print(f"transfer: {text}"))
+    print(f"trimmed_gain_error_pct = {gain:.4f}")
 
     setup, library = corner_setup()
     print(f"register setup {setup:.4f} ns, from {library}")

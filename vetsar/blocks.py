@@ -14,7 +14,6 @@ KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LIBRARY = KIT / "libs.tech/combined/sky130.lib.spice"
 DAC_ARRAY = ROOT / "spice/vetsar_dac_array.spice"
 NOISE_DECK = ROOT / "benches/noise.sp"
-DAC_GAIN_DECK = ROOT / "benches/dac_gain.sp"
 OFFSET_BENCH = ROOT / "benches/offset.py"
 
 # trim code of the converter bench's conversions
@@ -245,21 +244,6 @@ def switch_figures(folder, includes, vdd):
     if len(volts) < 2 or abs(volts[0] - SWITCH_MARGIN) > 1e-6 or abs(volts[-1] - (vdd - SWITCH_MARGIN)) > 1e-3:
         raise measure.MeasureError("switch sweep does not span the rails")
     return volts, ohms
-
-
-def gain_deck(includes, gtrim):
-    """The dac_gain bench's first run with GTRIM held at gtrim and this run's header: the sampled
-    gain as the comparator decides."""
-    text = DAC_GAIN_DECK.read_text()
-    text = re.sub(r"(?m)^\.include\s+(spice/\S+)", lambda found: f'.include "{ROOT / found[1]}"', text)
-    if not re.search(r"(?m)^\.param gtrim=16$", text):
-        raise measure.MeasureError(f"{DAC_GAIN_DECK} holds no '.param gtrim=16'")
-    text = re.sub(r"(?m)^\.param gtrim=16$", f".param gtrim={gtrim}", text)
-    head, found, _ = text.partition("print sampled_gain_error_pct\n")
-    if not found:
-        raise measure.MeasureError(f"{DAC_GAIN_DECK} prints no sampled_gain_error_pct")
-    title, _, body = (head + found).partition("\n")
-    return "\n".join([title, *includes, f'.include "{KIT_CELLS}"', body, ".endc", ".end"]) + "\n"
 
 
 def noise_deck(includes):

@@ -394,6 +394,40 @@ def gain_trim(folder, includes, vdd, held, log):
         search.close()
 
 
+# the 247/248 transition lies 120 LSB above the 127/128 one on an ideal transfer
+GAIN_SPAN_LSB = 120
+
+
+def transfer_gain(folder, includes, vdd, held, gain_held, log):
+    """Gain error in % (a code's width against ideal, the dac_gain bench's sign) from the converter's
+    own 127/128 and 247/248 transitions with TRIM and GTRIM held, each found as the production trim
+    finds the first, to 1/32 LSB; first decisions in one session and conversions to bit 3 in another."""
+    lsb = measure.lsb(vdd)
+    first = MsbSession(Path(folder) / "transfer_low", vdd, includes, "transfer, 127/128 transition")
+    upper = MsbSession(Path(folder) / "transfer_high", vdd, includes, "transfer, 247/248 transition", bit=GAIN_BIT)
+    runs = []
+
+    def low_high(vdiff):
+        table, _, _ = first.run(Conversion(f"low{len(runs):02d}", vdiff, 0.0, held, gtrim=gain_held))
+        runs.append(vdiff)
+        return msb(table, vdd)
+
+    def top_high(shift, base):
+        table, _, _ = upper.run(Conversion(f"high{len(runs):02d}", base + GAIN_SPAN_LSB * lsb + shift, 0.0, held,
+                                           gtrim=gain_held))
+        runs.append(shift)
+        return partial_code(table, vdd, GAIN_BIT) >= trim.GAIN_CODE
+
+    try:
+        low = trim.find_transition(low_high, lsb)
+        shift = trim.find_transition(lambda step: top_high(step, low), lsb)
+    finally:
+        first.close()
+        upper.close()
+    log(f"127/128 at {low / lsb:+.4f} LSB, 247/248 at {GAIN_SPAN_LSB + shift / lsb:+.4f} LSB above it, {len(runs)} runs")
+    return 100 * shift / (GAIN_SPAN_LSB * lsb)
+
+
 # transition search: bisected to 1 uV, bracketed from the ideal transition in quarter-LSB steps
 TRANSITION_RESOLUTION_V = 1e-6
 TRANSITION_FIRST_STEP_LSB = 0.25

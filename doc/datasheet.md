@@ -242,6 +242,27 @@ one for the model (15 conversions a step). With the inputs shorted only the firs
 128 and above from 127 and below, so the transistor back end stops each conversion once the MSB is
 in the code register and reads it there.
 
+### Gain trim
+
+The gain is trimmed after the offset, with TRIM held, on the die's own process at 1.8 V and 27 C,
+and then held by GTRIM[4:0]. Each GTRIM bit switches a group of 1, 2, 4, 8 or 16 MIM units of Ch
+onto the top plate, so a higher code adds to Cs and gives more codes per volt. Code 16 is the
+untrimmed design. The tester needs a differential source whose span and ratio to VDD are
+calibrated to 0.03 %.
+
+1. With the gain source, find the differential input at which the code turns from 127 to 128,
+   by bisection to 1/32 LSB from zero, stepping out by 0.5, 1, 2, 4 and 8 LSB until the code
+   changes. This cancels the offset TRIM leaves and the source's own.
+2. Apply that input plus 119.92 LSB (120 LSB less half a gain step).
+3. Start from GTRIM = 0. For each bit from GTRIM[4] down to GTRIM[0], set the bit and convert.
+   Keep the bit if the code is 247 or below, clear it if the code is 248 or above.
+4. With noise, take a majority of 15 conversions at each step of both searches.
+5. Store the five bits and drive them on GTRIM[4:0].
+
+Only the decision of bit 3 tells 247 from 248 once bits 7 to 4 are set, so the transistor back
+end of `vetsar/trim.py` stops each conversion of the GTRIM search there. The procedure takes 6 to
+13 conversions for the transition, depending on how far it lies from zero, and 5 for GTRIM.
+
 ## Mode changes
 
 | Event | Behaviour |
@@ -256,17 +277,16 @@ in the code register and reads it there.
 
 ## Known limitations
 
-- The sampled gain, as the comparator decides, is +0.95 % at ss_1v62_m20C and -1.07 % at
-  ff_1v98_85C against the design budget of ±0.55 %. The end codes read up to 2 codes off at
-  ff_1v98_85C, and trimmed levels reach the 2 LSB limit of the function rows at ss and ff. The
-  switch's channel charge and about 89 fF of top-plate capacitance that is not MIM make the
-  spread; the switch was widened for tracking near Nyquist, which moved the gain further out. A
-  gain trim on Ch is the planned remedy.
+- Untrimmed (GTRIM = 16), the gain as the comparator decides spreads from about +1.1 % at
+  ss_1v62_m20C to -1.3 % at ff_1v98_85C, against the design budget of ±0.55 %, because the switch's
+  channel charge and the top plate's non-MIM capacitance do not follow the MIM corners. The gain
+  trim takes it to within ±0.4 %. What a one-time trim leaves is half a gain step, the source's
+  calibration and the drift of the switch's charge with supply and temperature from the trim
+  point, which no one-time trim removes; a tighter gain needs a sampling scheme whose held charge
+  does not follow supply and temperature.
 - The switch's on-resistance still moves from 68 to 740 ohm over the input range at
   ss_1v62_m20C, 2.9 ns of track time constant against the plan's 0.5 ns. The sine near Nyquist
   that the budget stands for reaches 7.87 bits there on transistors.
-- At ff_1v98_85C the standby current is 207 nA with CLK stopped low, mostly the leakage of the
-  switches' standard-threshold gate inverters, and 555 nA with CLK stopped high.
 - Near its flip point the comparator's latch regenerates slowly at ss_1v62_m20C (tau up to
   3.3 ns), because the cross-coupled high-threshold PMOS devices have little more than their
   threshold across them. The CLK low minimum carries that.
