@@ -14,11 +14,12 @@ from vetsar.converter import Conversion, corner_setup, simulate, transition  # n
 CODES = [8 + 16 * step for step in range(16)]
 
 # conversion time also at the common-mode extremes, where the input pair is slowest, at both ends
-# of the range and 1 uV above the 127 to 128 transition that the transistors show there, where the
-# first decision is the slowest one the converter makes
+# of the range and 1 uV to either side of the 127 to 128 transition that the transistors show there,
+# where the first decision is the slowest one the converter makes
 COMMON_MODE_CODES = [8, 248]
 COMMON_MODE_SHIFTS = [-0.1, 0.1]
-ABOVE_TRANSITION_V = 1e-6
+FROM_TRANSITION_V = 1e-6
+SIDES = {"above": 1, "below": -1}
 
 
 def main():
@@ -42,13 +43,18 @@ def main():
     for offset, (vdiff, steps) in found.items():
         print(f"{names[offset]}: 127 to 128 at {vdiff * 1e6:+.1f} uV, first decisions at "
               + ", ".join(f"{level * 1e6:+.1f} uV {'high' if high else 'low'}" for level, high in steps))
-        conversions.append(Conversion(f"{names[offset]}", vdiff + ABOVE_TRANSITION_V, shift + offset))
+        conversions += [Conversion(f"{names[offset]}_{side}", vdiff + sign * FROM_TRANSITION_V, shift + offset)
+                        for side, sign in SIDES.items()]
     done = simulate(conversions, vdd, os.environ["SIGNOFF_DIR"], jobs, setup)
 
-    print(f"{'run':<16} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
+    print(f"{'run':<22} {'vdiff_mV':>9} {'ideal':>6} {'code':>5} {'time_ns':>8}")
     for conversion in done:
         ideal = measure.ideal_code(conversion.vdiff, vdd)
-        print(f"{conversion.name:<16} {conversion.vdiff * 1e3:9.3f} {ideal:6d} {conversion.code:5d} {conversion.conversion_ns:8.2f}")
+        print(f"{conversion.name:<22} {conversion.vdiff * 1e3:9.3f} {ideal:6d} {conversion.code:5d} {conversion.conversion_ns:8.2f}")
+    by_name = {conversion.name: conversion for conversion in done}
+    for name in names.values():
+        print(f"{name}: " + ", ".join(f"T {side} {by_name[f'{name}_{side}'].conversion_ns:.2f} ns "
+                                      f"(code {by_name[f'{name}_{side}'].code})" for side in SIDES))
 
     errors = [abs(c.code - measure.ideal_code(c.vdiff, vdd)) for c in done]
     times = [c.conversion_ns for c in done]
