@@ -27,8 +27,9 @@ WEIGHT_RESOLUTION = 0.005
 # the logic's threshold, which at ss_1v62_m20C with the drawn wiring is still 0.4 V short of the rail
 READ_AFTER = "1n"
 
-# regeneration: overdrives above the held code's flip point, in volts
+# regeneration: overdrives to either side of the held code's flip point, in volts
 REGENERATION_OVERDRIVES = (1e-3, 1e-4, 1e-5)
+SIDES = {"above": 1, "below": -1}
 
 # The flip is narrowed to 2 uV and no further, because a noiseless transient decides within about
 # 1 uV of its trip point from numerical error, so the decisions stop being monotonic there.
@@ -111,17 +112,21 @@ class Comparator:
         return self.timed(vdiff_lsb)[1]
 
     def regeneration(self, code, found, resolution):
-        """Decision times at REGENERATION_OVERDRIVES above the flip of a code found to resolution."""
+        """(flip, {side: decision times}) at REGENERATION_OVERDRIVES above and below the flip of a
+        code found to resolution."""
         self.set_trim(code)
         low, high = offset.narrow(lambda vdiff: self.decide(vdiff, REGENERATION_READ_AFTER),
                                   found - resolution / 2, found + resolution / 2, FLIP_WIDTH / self.lsb)
         flip = (low + high) / 2
-        times = []
-        for volts in REGENERATION_OVERDRIVES:
-            decided, ns = self.timed(flip + volts / self.lsb, REGENERATION_READ_AFTER)
-            if not decided:
-                raise measure.MeasureError(f"OUTN won {volts * 1e6:g} uV above the flip at code {code}")
-            times.append(ns)
+        times = {}
+        for side, sign in SIDES.items():
+            times[side] = []
+            for volts in REGENERATION_OVERDRIVES:
+                decided, ns = self.timed(flip + sign * volts / self.lsb, REGENERATION_READ_AFTER)
+                if decided != (sign > 0):
+                    raise measure.MeasureError(f"{'OUTN' if sign > 0 else 'OUTP'} won {volts * 1e6:g} uV "
+                                               f"{side} the flip at code {code}")
+                times[side].append(ns)
         return flip, times
 
 
@@ -143,6 +148,7 @@ def main():
     figures = {name: None for name in ("untrimmed_typical_lsb", "trimmed_typical_lsb", "untrimmed_lsb", "trim_code",
                                        "trimmed_lsb", "trim_step_lsb", "trim_gain", "trim_range_lsb", "decision_ns",
                                        "decision_1mv_ns", "decision_100uv_ns", "decision_10uv_ns",
+                                       "regeneration_tau_above_ns", "regeneration_tau_below_ns",
                                        "regeneration_tau_ns")}
     session = offset.Session(folder)
     try:
@@ -178,16 +184,21 @@ def main():
         # regeneration at the held code's flip, from the bracket its search left
         single = held & (held - 1) == 0
         flip, times = comparator.regeneration(held, offsets[held], WEIGHT_RESOLUTION if single else RESOLUTION)
-        for name, ns in zip(("decision_1mv_ns", "decision_100uv_ns", "decision_10uv_ns"), times):
+        for name, ns in zip(("decision_1mv_ns", "decision_100uv_ns", "decision_10uv_ns"), times["above"]):
             figures[name] = ns
-        figures["regeneration_tau_ns"] = offset.regeneration_tau(REGENERATION_OVERDRIVES, times)
+        (figures["regeneration_tau_above_ns"], figures["regeneration_tau_below_ns"],
+         figures["regeneration_tau_ns"]) = offset.slower_side(REGENERATION_OVERDRIVES, times["above"], times["below"])
         print(f"decisions: {typical.decisions} at tt_1v80_27C, {comparator.decisions} at {corner}")
         print(f"regeneration at trim code {held}, flip at {flip:+.6f} LSB to {FLIP_WIDTH * 1e6:g} uV")
-        print("overdrive (uV)   decision (ns)")
-        for volts, ns in zip(REGENERATION_OVERDRIVES, times):
-            print(f"{volts * 1e6:13g}   {ns:13.3f}")
-        steps = [offset.regeneration_tau(REGENERATION_OVERDRIVES[i:i + 2], times[i:i + 2]) for i in (0, 1)]
-        print(f"ns per e-fold: {steps[0]:.3f} from 1 mV to 100 uV, {steps[1]:.3f} from 100 uV to 10 uV")
+        print("overdrive (uV)   above (ns)   below (ns)")
+        for index, volts in enumerate(REGENERATION_OVERDRIVES):
+            print(f"{volts * 1e6:14g}   {times['above'][index]:10.3f}   {times['below'][index]:10.3f}")
+        span = f"{REGENERATION_OVERDRIVES[0] * 1e6:g} to {REGENERATION_OVERDRIVES[-1] * 1e6:g} uV"
+        for side in SIDES:
+            steps = [offset.regeneration_tau(REGENERATION_OVERDRIVES[i:i + 2], times[side][i:i + 2]) for i in (0, 1)]
+            print(f"tau {side}: {figures[f'regeneration_tau_{side}_ns']:.3f} ns fitted from {span}, "
+                  f"{steps[0]:.3f} ns per e-fold from 1000 to 100 uV, {steps[1]:.3f} from 100 to 10 uV")
+        print(f"regeneration_tau_ns is the larger side's, fitted from {span} of overdrive")
         print("untrimmed offset: mean of trim codes 15 and 16, the centre of the range")
         print("trim code   offset (LSB)")
         for code, value in enumerate(offsets):

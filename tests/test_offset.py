@@ -173,6 +173,25 @@ def test_garbled_regeneration_input_fails(overdrives, times):
         offset.regeneration_tau(overdrives, times)
 
 
+def test_each_side_is_fitted_on_its_own():
+    above, below = latch(4.2, 0.9, OVERDRIVES), latch(5.0, 2.6, OVERDRIVES)
+    assert offset.slower_side(OVERDRIVES, above, below) == pytest.approx((0.9, 2.6, 2.6))
+
+
+@pytest.mark.parametrize("above_tau, below_tau", [(1.1, 3.3), (3.3, 1.1)])
+def test_the_slower_side_sets_tau_either_way(above_tau, below_tau):
+    found = offset.slower_side(OVERDRIVES, latch(3.0, above_tau, OVERDRIVES), latch(3.0, below_tau, OVERDRIVES))
+    assert found == pytest.approx((above_tau, below_tau, 3.3))
+
+
+@pytest.mark.parametrize("below", [None, [], [3.1, 3.6], [3.1, float("nan"), 4.2], [4.2, 3.6, 3.1]])
+def test_a_missing_or_garbled_side_fails(below):
+    with pytest.raises(measure.MeasureError):
+        offset.slower_side(OVERDRIVES, latch(4.2, 1.5, OVERDRIVES), below)
+    with pytest.raises(measure.MeasureError):
+        offset.slower_side(OVERDRIVES, below, latch(4.2, 1.5, OVERDRIVES))
+
+
 # sweep of the trim codes
 
 def binary_trim(start, weights, interaction=0.0):

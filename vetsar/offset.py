@@ -106,7 +106,7 @@ def narrow(decide, low, high, width):
 
 
 def regeneration_tau(overdrives, times):
-    """Regeneration time constant from decision times at overdrives above the flip point.
+    """Regeneration time constant from decision times at overdrives on one side of the flip point.
 
     A latch decides in T = T0 + tau ln(V0 / overdrive), so tau is the least-squares slope of T
     against ln(1 / overdrive). Overdrives must be positive and distinct, and T must grow as the
@@ -130,6 +130,15 @@ def regeneration_tau(overdrives, times):
     if np.any(np.diff(times[order]) <= 0):
         raise measure.MeasureError("a smaller overdrive did not take longer to decide")
     return float(np.polyfit(-np.log(overdrives), times, 1)[0])
+
+
+def slower_side(overdrives, above, below):
+    """(tau above, tau below, the larger of the two) from decision times at the same overdrives on
+    each side of the flip point, each side fitted by regeneration_tau."""
+    if above is None or below is None:
+        raise measure.MeasureError("need decision times on both sides of the flip point")
+    sides = [regeneration_tau(overdrives, times) for times in (above, below)]
+    return sides[0], sides[1], max(sides)
 
 
 def predicted(offsets, code):
