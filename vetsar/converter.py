@@ -188,7 +188,10 @@ def stimulus(vdd, inputs, clock, trim, includes, title, stop_at_done=False, fine
               "* sample clock with 1 ns edges through a kit buffer",
               f"vclock clk_source 0 pwl({pwl(clock)})",
               "xclockbuffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-              f"vreset rst_n 0 {vdd}"]
+              # The operating point can leave a flop between the rails (DONE's flag at ss_1v62_m20C for
+              # code 72), and a CLK high does not clear DONE's flag, so RST_N is pulsed while CLK is high.
+              "* reset, released while CLK is high",
+              f"vreset rst_n 0 pwl(0n 0 2n 0 2.5n {vdd})"]
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * level}" for bit, level in enumerate(trims)]
     lines += [f"vgtrim{bit} gtrim{bit} 0 {vdd * level}" for bit, level in enumerate(gains)]
     lines += ["", "xdut inp inn clk rst_n trim0 trim1 trim2 trim3 trim4 gtrim0 gtrim1 gtrim2 gtrim3 gtrim4",
