@@ -126,22 +126,28 @@ its reason, are in `signoff/pending`, which CI prints.
 (user plus system). The idle run of commit 808d192 took 30 min 26 s on 8 cores and 191.3
 CPU-minutes; on two cores (`taskset -c 0,1`, the other six cores running `make crossings`, a standby run and
 `make plots` for part of the time) commit ab0ab93 took 92 min 8 s and 178.5 CPU-minutes, and
-ended green. By bench, from the
-idle run (ngspice's own CPU time of each run, `scripts/cpu_by_bench.py`; details in
-`doc/simulation_time.md`):
+ended green. The whole converter's configuration alone on two cores (`taskset -c 5,6 signoff run
+signoff/vetsar.toml`, commit 0caf3fa, the rest of the host busy) took 65 min 40 s and 123.5
+CPU-minutes, and CI as a whole is expected at about 165 CPU-minutes. By bench (ngspice's own CPU
+time of each run, `scripts/cpu_by_bench.py`; details in `doc/simulation_time.md`):
 
-| Bench (configuration) | Runs | CPU-minutes |
-|---|---:|---:|
-| trimmed (vetsar): 3 mismatch samples at 3 corners | 9 | 60.1 |
-| converter (vetsar): 22 conversions and 2 transition searches a corner | 3 | 51.9 |
-| offset (vetsar_core): 20 samples and the nominal run at 3 corners | 63 | 28.0 |
-| reset (vetsar) | 3 | 13.8 |
-| dac (vetsar_dac): 30 samples at 3 corners | 90 | 9.7 |
-| power (vetsar) | 1 | 7.0 |
-| sine (vetsar): 8 samples at ss_1v62_m20C | 1 | 6.8 |
-| standby, model, dac_gain, noise, logic (vetsar) | 14 | 5.7 |
-| planted faults: trim_unit_wide, ch_short, capture_edge | | 2.9 |
-| everything but ngspice (build, flow, drc, lvs, Python) | | 5.4 |
+| Bench (configuration) | Runs | CPU-minutes | Run and commit |
+|---|---:|---:|---|
+| trimmed (vetsar): 3 mismatch samples at 3 corners | 9 | 48.8 | two cores, 0caf3fa |
+| converter (vetsar): 22 conversions and 2 transition searches a corner | 3 | 44.5 | two cores, 0caf3fa |
+| offset (vetsar_core): 20 samples and the nominal run at 3 corners | 63 | 28.0 | idle, 808d192 |
+| reset (vetsar) | 3 | 8.2 | two cores, 0caf3fa |
+| dac (vetsar_dac): 30 samples at 3 corners | 90 | 9.7 | idle, 808d192 |
+| power (vetsar) | 1 | 4.7 | two cores, 0caf3fa |
+| sine (vetsar): 8 samples at ss_1v62_m20C | 1 | 7.2 | two cores, 0caf3fa |
+| standby, model, dac_gain, noise, logic (vetsar) | 14 | 5.2 | two cores, 0caf3fa |
+| planted faults of vetsar: ch_short, capture_edge | | 1.2 | two cores, 0caf3fa |
+| planted fault of vetsar_core: trim_unit_wide | | 1.4 | idle, 808d192 |
+| everything but ngspice (build, flow, drc, lvs, Python) | | 5.4 | idle, 808d192 |
+
+Two busy cores give somewhat lower CPU figures than eight idle ones (the trimmed bench took 51.3
+CPU-minutes in the two-core run of commit ab0ab93 against 60.1 idle), so figures of the two
+runs do not compare exactly.
 
 ## Use
 

@@ -12,9 +12,10 @@ CPU-minutes for the whole of `.ci/run`.
 | two cores (`taskset -c 0,1`) | cfc66a2 | 2 | 117 min 14 s | |
 | idle | 808d192 | 8 | 30 min 26 s | 191.3 |
 | two cores (`taskset -c 0,1`) | ab0ab93 | 2 | 92 min 8 s | 178.5 |
+| whole converter's configuration alone, two cores (`taskset -c 5,6`) | 0caf3fa | 2 | 65 min 40 s | 123.5 |
 
-Each run is `/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME and the lock
-beside it. Commit ab0ab93 differs from 808d192 only in the pending list, which gives the DAC
+Each run but the last is `/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME and
+the lock beside it; the last is `signoff run signoff/vetsar.toml` alone, in the working tree. Commit ab0ab93 differs from 808d192 only in the pending list, which gives the DAC
 configuration's row its entry. The run of 808d192 stopped after the DAC configuration, whose row
 had no entry yet, so its figures leave out `make test` (about 10 s). The two-core run ended green:
 SIGNOFF OPEN for the whole converter and the DAC, SIGNOFF PASS for the comparator core, 324 tests
@@ -56,6 +57,30 @@ whole run's CPU time less ngspice's.
 The trimmed bench's nine runs (three mismatch samples at three corners) cost 6.7 CPU-minutes each,
 most of it the eight back-to-back levels at the corner. The reset bench's three runs cost 4.6 each.
 
+The whole converter's configuration was run again alone on two cores of a busy host
+(`taskset -c 5,6 signoff run signoff/vetsar.toml`, commit 0caf3fa, with `scripts/cost/` first on
+PATH), after the changes below. A search's session counts as one ngspice run.
+
+| Configuration | Check | Bench | ngspice runs | CPU-minutes |
+|---|---|---|---:|---:|
+| vetsar | spec | trimmed | 18 | 48.8 |
+| vetsar | spec | converter | 84 | 44.5 |
+| vetsar | spec | reset | 3 | 8.2 |
+| vetsar | spec | sine | 5 | 7.2 |
+| vetsar | spec | power | 1 | 4.7 |
+| vetsar | spec | standby | 1 | 2.1 |
+| vetsar | spec | model | 15 | 1.4 |
+| vetsar | faults | ch_short | 10 | 0.9 |
+| vetsar | spec | dac_gain | 3 | 0.8 |
+| vetsar | spec | noise | 6 | 0.6 |
+| vetsar | spec | logic | 4 | 0.3 |
+| vetsar | faults | capture_edge | 4 | 0.3 |
+| all ngspice | | | 159 | 120.2 |
+
+With the comparator core's and the DAC's configurations and the build as in the idle run of
+commit 808d192 (39.1 and 5.4 CPU-minutes), the whole of `.ci/run` comes to about 165 CPU-minutes,
+against 178.5 in the two-core run of commit ab0ab93. That sum was not run as one.
+
 ## What changed against commit cfc66a2
 
 | Change | CPU-minutes | Coverage |
@@ -74,6 +99,46 @@ the converter bench at ss_1v62_m20C is the conversion 1 uV above the transition 
 119.3 ns, 2,621 time points and 9,818 Newton iterations, against the plan's 2,300 points for a
 101.5 ns conversion (3.7 iterations a point). The bench prints `conversion_timepoints` and
 `conversion_iterations` of its costliest run.
+
+## What changed against commit f9e94c6
+
+| Change | CPU-minutes | Coverage |
+|---|---|---|
+| MSB-stopped searches (both transition searches of each converter run, the trim search of each trimmed run) in one ngspice session a search, tracking 3 ns | converter 51.9 to 44.5, trimmed 60.1 to 48.8 (see below) | none lost: the same runs and decisions |
+| reset deck paced, 5 ns ceiling at rest | 13.8 to 8.2 | none lost |
+| power deck paced, 5 ns ceiling while tracking a settled input and after DONE | 7.0 to 4.7 | none lost |
+
+The figures before are from the idle 8-core run of commit 808d192 and those after from the two-core
+run of commit 0caf3fa; two busy cores give lower CPU figures than eight idle ones (the trimmed bench
+took 51.3 CPU-minutes in the two-core run of commit ab0ab93), so the trimmed bench's true saving is
+nearer 2.5 than 11 CPU-minutes, and the counts in the sections below are the measure. In the two-
+core run the converter bench's transitions, codes and margins at ss_1v62_m20C are those of the idle
+run of commit 808d192 to the last printed digit (capture 0.811 ns, setup 0.625 ns, settling 50.8 %,
+DONE after DATA 1.92 ns, 119.3 ns, 2,621 time points and 9,818 Newton iterations for the costliest
+conversion). At tt_1v80_27C the transition at VDD/2 - 0.1 V came out 1.15 uV lower (see MSB
+searches), and the conversion 1 uV above it, the slowest first decision, took 65.36 ns against 64.3
+ns; at ff_1v98_85C the settling margin read 42.6 % against 42.1 %. Every other figure of the bench
+agrees with the idle run to its printed digits. Each trimmed sample held the same trim code at all
+three corners (20, 16 and 23), as its typical search draws the same die.
+
+## Power deck
+
+The power deck converts eight levels in 4.25 us and reads the supply charge. It now holds the
+0.5 ns step only from 2 ns before each sample edge for 130 ns and from 7 ns before each CLK rise
+(where the input steps) to 14 ns after it, with a pacing network tuned for 0.5 ns (0.36 GHz).
+While the macro tracks a settled input or rests after DONE the step may grow to 5 ns. Most of the
+points stay in the conversions, where the loop's own events hold the step near 0.04 ns, so the
+saving is modest.
+
+| Corner | Step | Time points | Newton iterations | CPU | Supply power | Eighth DONE |
+|---|---|---:|---:|---:|---:|---:|
+| tt_1v80_27C | 0.5 ns ceiling (before, commit f9e94c6) | 22,486 | 92,774 | 300 s | 61.466 uW | 3805.63 ns |
+| tt_1v80_27C | paced, 5 ns ceiling (now, commit 0caf3fa) | 17,965 | 79,013 | 339 s | 61.437 uW | 3805.71 ns |
+| ss_1v62_m20C | 0.5 ns ceiling (before, commit f9e94c6) | 22,974 | 97,857 | 307 s | 50.722 uW | 3844.33 ns |
+| ss_1v62_m20C | paced, 5 ns ceiling (now, commit 0caf3fa) | 18,051 | 82,864 | 251 s | 50.734 uW | 3844.37 ns |
+
+The power moves by 0.05 % or less and every run has its eight DONE edges. The paced deck takes
+15 % fewer Newton iterations at both corners; the CPU times were taken on a shared host.
 
 ## MSB searches
 
@@ -102,10 +167,65 @@ band of about 1 uV where a noiseless transient decides from numerical error, so 
 end 1.15 uV apart (0.0002 LSB). The runs were made on the current design (commit f9e94c6) with the
 signoff run's netlists and headers, outside signoff.
 
+## Reset deck
+
+The reset deck runs two whole macros for 2.2 us, and most of that time both rest: the figures
+are an average current from 1.4 to 1.9 us and counts of CLKC edges. The step is held under 0.5 ns
+by a pacing network, as in the back-to-back deck, only through the emptied start (to 40 ns), from
+5 ns before the release of RST_N to 50 ns after it, through the CLK rise, and from the sample edge
+until DONE. Elsewhere, the supply ramp included, trtol=1 sets the step under a 5 ns ceiling.
+Device bypass was tried as well and dropped: at ss_1v62_m20C it moved the two idle currents from
+1.44 to 1.62 nA and from 2.32 to 3.22 nA.
+
+The clock counts are now rounded to whole edges. The count is the number of time points times a
+mean, and with other step control it came out a rounding error away from 8, so the deck left out
+reset_clocks and reset_current (both rows would have failed as not measured).
+
+Runs of the deck on the current design (commit f9e94c6 for the 0.5 ns and 0.25 ns ceilings,
+commit 98dd84e for the paced deck), schematic blocks with the extracted core:
+
+| Corner | Step | Time points | Newton iterations | CPU | Power-up clocks | Power-up current | Emptied-start current | First DONE |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| ss_1v62_m20C | 0.25 ns ceiling (reference) | 10,523 | 28,941 | 315 s | 0 | 1.4415 nA | 2.3172 nA | 2124.59 ns |
+| ss_1v62_m20C | 0.5 ns ceiling (before) | 6,356 | 20,130 | 215 s | 0 | 1.4419 nA | 2.3071 nA | 2122.39 ns |
+| ss_1v62_m20C | paced, 5 ns ceiling (now) | 3,008 | 13,322 | 153 s | 0 | 1.4417 nA | 2.3163 nA | 2123.79 ns |
+| tt_1v80_27C | 0.5 ns ceiling (before) | 6,350 | 19,774 | 260 s | 0 | 2.7299 nA | 3.8179 nA | 2081.33 ns |
+| tt_1v80_27C | paced, 5 ns ceiling (now) | 2,876 | 12,225 | 157 s | 0 | 2.7331 nA | 3.8176 nA | 2081.17 ns |
+
+Every run counted 8 CLKC edges in the conversion and one after the emptied start. Against the
+0.25 ns reference the paced deck moves the currents by at most 0.001 nA, less than the 0.5 ns deck
+did. The CPU times were taken on a shared host and move by a third from run to run; the counts
+do not. The paced deck takes about 35 % fewer Newton iterations at both corners.
+
 ## Time limits
 
-Every bench's `minutes` in the configurations is at least three times its longest run alone and
-at least 1.5 times its CPU-minutes a run. The converter bench's 40 minutes cover 17.4 CPU-minutes
-at ss_1v62_m20C (22 conversions and 26 first decisions, `VETSAR_JOBS=2`, 9 min 10 s alone, commit
-d8433e6). The sine bench's 30 minutes cover its 6.8 CPU-minutes, one process. The trimmed bench's
-30 minutes cover its 6.7 CPU-minutes a run.
+A bench's `minutes` is a time-out for each of its runs. On two cores signoff runs two runs of a
+configuration side by side, and a converter run starts two ngspice processes of its own, so a
+run's wall time there can be twice its CPU time. Every bench's limit is at least three times the
+longest wall time of its runs in the two-core run of the whole converter's configuration
+(`taskset -c 5,6 signoff run signoff/vetsar.toml`, commit 0caf3fa, the other six cores of the
+host busy with other work). The longest runs were the converter bench at ss_1v62_m20C, 18.5
+minutes beside the converter run at ff_1v98_85C, and the first trimmed run, 9.0 minutes beside
+the converter run at tt_1v80_27C.
+
+| Bench | Runs | Longest run on two cores | CPU-minutes a run | minutes |
+|---|---:|---:|---:|---:|
+| converter | 3 | 18.5 min (ss_1v62_m20C) | 14.8 | 60 (was 40) |
+| trimmed | 9 | 9.0 min (tt_1v80_27C, sample 1) | 5.4 | 30 |
+| sine | 1 | 7.2 min | 7.2 | 30 |
+| power | 1 | 5.7 min | 4.7 | 25 |
+| reset | 3 | 2.9 min (ff_1v98_85C) | 2.7 | 20 |
+| standby | 1 | 2.1 min | 2.1 | 10 |
+| flow | 1 | 1.0 min | | 10 |
+| model | 3 | 0.6 min | 0.5 | 3 |
+| logic | 1 | 0.4 min | 0.3 | 4 |
+| dac_gain | 3 | 0.4 min | 0.3 | 2 |
+| noise | 6 | 0.2 min | 0.1 | 2 |
+
+The whole configuration took 65 min 40 s and 123.5 CPU-minutes, 120.2 of them ngspice's, and
+ended SIGNOFF OPEN on sampled_gain alone, as before. The switch bench serves no row and did not
+run; its 2 minutes are unchanged.
+
+The comparator core's offset bench (20 minutes) and the DAC bench (2 minutes) were not rerun on two
+cores. Their runs cost 0.44 and 0.11 CPU-minutes each in the idle run of commit 808d192, so even
+at twice that on two busy cores they stay within a third of their limits.
