@@ -206,7 +206,8 @@ longest wall time of its runs in the two-core run of the whole converter's confi
 (`taskset -c 5,6 signoff run signoff/vetsar.toml`, commit 0caf3fa, the other six cores of the
 host busy with other work). The longest runs were the converter bench at ss_1v62_m20C, 18.5
 minutes beside the converter run at ff_1v98_85C, and the first trimmed run, 9.0 minutes beside
-the converter run at tt_1v80_27C.
+the converter run at tt_1v80_27C. For the run's first 5 minutes one more ngspice process (the
+power deck at ss_1v62_m20C) shared the two cores, which can only have lengthened those first runs.
 
 | Bench | Runs | Longest run on two cores | CPU-minutes a run | minutes |
 |---|---:|---:|---:|---:|
