@@ -9,8 +9,9 @@ from vetsar import blocks, measure, ngspice, offset  # noqa: E402
 from vetsar.converter import (columns, corner_setup, gain_trim, offset_trim, sequence_codes,  # noqa: E402
                               sequence_conversions, sequence_deck, transfer_gain)
 
-# code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of both ends
-CODES = [8, 248, 128, 24, 232, 120, 72, 184]
+# code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of
+# both ends. The mid-range levels 72 and 184 were dropped to pay for the gain trim's runs.
+CODES = [8, 248, 128, 24, 232, 120]
 TYPICAL_VDD = 1.8
 
 

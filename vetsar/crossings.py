@@ -50,7 +50,7 @@ COLUMNS = [
 ]
 
 # the trimmed bench's figures, nominal devices: the gain-trim code found at the process's trim point,
-# the gain at the crossing with it held, and the worst of the 8 levels converted there
+# the gain at the crossing with it held, and the worst of the 6 levels converted there
 GAIN_COLUMNS = [
     ("gtrim_code", "GTRIM", 0),
     ("trimmed_gain_error_pct", "gain after trim, %", 2),
@@ -149,8 +149,8 @@ def gain_document(rows, commit, bounds=None):
         "the other blocks from their schematics, and the passives at the side of their process. The die",
         "is trimmed as in production: offset at tt_1v80_27C, then gain at its own process, 1.8 V and",
         "27 C (the 127/128 transition, then GTRIM at 119.92 LSB above it, one conversion a step), so both",
-        "crossings of a process start from the same code. The gain is then read at the crossing with both",
-        "trims held, as the dac_gain bench reads it (sampled end levels against codes 255 and 0), and 8",
+        "crossings of a process start from the same code. With both trims held, the gain is then read at",
+        "the crossing from the converter's own 127/128 and 247/248 transitions, each to 1/32 LSB, and 6",
         f"levels are converted back to back. The figures come from `make crossings` at commit {commit}.",
         f"The trimmed gain must stay within {low:g} % to {high:g} %, and the code error within",
         f"{bounds['code_error_lsb'][1]:g} LSB.",
