@@ -80,11 +80,11 @@ convert: setup all
 clk_rise_sweep: setup all
 	$(PYTHON) benches/clk_rise_sweep.py --jobs 2 --out build/clk_rise_sweep --doc doc/clk_rise_sweep.md
 
-# the converter bench and the trimmed bench (nominal) at the eight crossings of supply and
-# temperature, one at a time; writes doc/crossings.md and doc/crossings_gain.md
+# the converter and gain benches at the eight crossings of supply and temperature, one at a time;
+# writes doc/crossings.md and doc/crossings_gain.md
 crossings: setup all
 	$(PYTHON) scripts/crossings.py converter
-	$(PYTHON) scripts/crossings.py trimmed
+	$(PYTHON) scripts/crossings.py gain
 
 # the offset_trimmed samples trimmed at VDD/2 and read at VDD/2 -+ 0.1 V at every corner, two
 # runs at a time; writes doc/offset_common_mode.md

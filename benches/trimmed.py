@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vetsar import blocks, measure, ngspice, offset  # noqa: E402
 from vetsar.converter import (columns, corner_setup, gain_trim, offset_trim, sequence_codes,  # noqa: E402
-                              sequence_conversions, sequence_deck, transfer_gain)
+                              sequence_conversions, sequence_deck)
 
 # code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of
 # both ends. The mid-range levels 72 and 184 were dropped to pay for the gain trim's runs.
@@ -15,20 +15,12 @@ CODES = [8, 248, 128, 24, 232, 120]
 TYPICAL_VDD = 1.8
 
 
-def typical_header(folder):
-    """tt, 1.8 V, 27 C with the same mismatch seed as this run, for the production trim."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    path = offset.typical_header(library, os.environ.get("SIGNOFF_SEED", ""), Path(folder) / "typical_header.spice")
-    return [f'.include "{path}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
     corner_includes = ngspice.header_lines()
-    typical_includes = typical_header(folder)
-    held, steps = offset_trim(folder, typical_includes, TYPICAL_VDD, offset.TRIM_RAISES_CODE)
+    held, steps = offset_trim(folder, blocks.typical_includes(folder), TYPICAL_VDD, offset.TRIM_RAISES_CODE)
     for code, high in steps:
         print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
 
@@ -57,10 +49,6 @@ def main():
         times.append(time)
     print(f"trim_code = {held}")
     print(f"gtrim_code = {gain_held}")
-
-    # the converter's own gain at the corner with both trims held, from its transitions
-    gain = transfer_gain(folder, corner_includes, vdd, held, gain_held, lambda text: print(f"transfer: {text}"))
-    print(f"trimmed_gain_error_pct = {gain:.4f}")
 
     setup, library = corner_setup()
     print(f"register setup {setup:.4f} ns, from {library}")

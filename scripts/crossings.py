@@ -13,16 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # bench: (columns, those reported alone, table writer, document written)
 TABLES = {"converter": (crossings.COLUMNS, crossings.REPORTED, crossings.document, "doc/crossings.md"),
-          "trimmed": (crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED, crossings.gain_document, "doc/crossings_gain.md")}
+          "gain": (crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED, crossings.gain_document, "doc/crossings_gain.md")}
 
 
 def run(crossing, out, bench):
     """One bench at one crossing; returns the bench's log text."""
     command = ["signoff", "sim", "signoff/vetsar.toml", bench, "--corner", crossing.base,
                "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}", "-j", "1", "--out", str(out)]
-    # the trimmed bench's rows carry mismatch samples, and a crossing takes the nominal die
-    if bench == "trimmed":
-        command += ["--samples", "0"]
     print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, env=dict(os.environ, VETSAR_JOBS=os.environ.get("VETSAR_JOBS", "2")))
     logs = sorted(out.glob(f"spec/{bench}/**/command.log"))

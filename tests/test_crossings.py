@@ -71,7 +71,7 @@ trimmed_gain_error_pct = 0.3160
 code_error_lsb = 1
 """
 
-GAIN_BOUNDS = {"trimmed_gain_error_pct": (-0.4, 0.4), "code_error_lsb": (-math.inf, 2)}
+GAIN_BOUNDS = {"trimmed_gain_error_pct": (-0.4, 0.4)}
 
 
 def test_gain_figures_and_misses():
@@ -80,8 +80,8 @@ def test_gain_figures_and_misses():
     assert crossings.misses(found, GAIN_BOUNDS, crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED) == []
     assert crossings.misses(dict(found, trimmed_gain_error_pct=-0.41), GAIN_BOUNDS, crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED) == \
         ["trimmed_gain_error_pct"]
-    assert crossings.misses(dict(found, code_error_lsb=3.0), GAIN_BOUNDS, crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED) == \
-        ["code_error_lsb"]
+    assert crossings.misses(dict(found, trimmed_gain_error_pct=0.45), GAIN_BOUNDS, crossings.GAIN_COLUMNS,
+                            crossings.GAIN_REPORTED) == ["trimmed_gain_error_pct"]
     # the code is reported, not judged
     assert crossings.misses(dict(found, gtrim_code=40.0), GAIN_BOUNDS, crossings.GAIN_COLUMNS, crossings.GAIN_REPORTED) == []
     with pytest.raises(crossings.CrossingError):
@@ -91,5 +91,5 @@ def test_gain_figures_and_misses():
 def test_gain_document_signs_the_gain():
     found = crossings.figures(GAIN_LOG, crossings.GAIN_COLUMNS)
     text = crossings.gain_document([(c, found) for c in crossings.CROSSINGS], "abc1234", GAIN_BOUNDS)
-    assert "commit abc1234" in text and "-0.4 % to 0.4 %" in text
-    assert text.count("| 21 | +0.32 | 1 | met |") == 8
+    assert "commit abc1234" in text and "within -0.4 % to 0.4 %" in text
+    assert text.count("| 21 | +0.32 | met |") == 8

@@ -315,6 +315,13 @@ def parameters(folder):
     return model.load(folder / "model_parameters.json"), figures
 
 
+def typical_includes(folder):
+    """Include lines (header, then the cell netlist) of tt at 1.8 V and 27 C with this run's
+    mismatch seed, where the offset is trimmed."""
+    header = offset.typical_header(LIBRARY, os.environ.get("SIGNOFF_SEED", ""), Path(folder) / "typical_header.spice")
+    return [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
 def typical(parameters, folder):
     """The die at tt, 1.8 V, 27 C for its production trim, with this run's mismatch seed.
 
@@ -323,9 +330,7 @@ def typical(parameters, folder):
     """
     folder = Path(folder) / "typical"
     folder.mkdir(exist_ok=True)
-    header = offset.typical_header(LIBRARY, os.environ.get("SIGNOFF_SEED", ""), folder / "typical_header.spice")
-    includes = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    figures = comparator_figures(folder, includes, TYPICAL_VDD, TYPICAL_VDD / 2)
+    figures = comparator_figures(folder, typical_includes(folder), TYPICAL_VDD, TYPICAL_VDD / 2)
     return dataclasses.replace(parameters, corner=TYPICAL_CORNER, vdd=TYPICAL_VDD, offset_lsb=figures["offset_lsb"],
                                trim_gain_lsb=figures["trim_gain_lsb"])
 

@@ -49,12 +49,11 @@ COLUMNS = [
     ("done_after_data_ns", "DONE after DATA, ns", 2),
 ]
 
-# the trimmed bench's figures, nominal devices: the gain-trim code found at the process's trim point,
-# the gain at the crossing with it held, and the worst of the 6 levels converted there
+# the gain bench's figures: the gain-trim code found at the process's trim point, and the gain at the
+# crossing with both trims held
 GAIN_COLUMNS = [
     ("gtrim_code", "GTRIM", 0),
     ("trimmed_gain_error_pct", "gain after trim, %", 2),
-    ("code_error_lsb", "worst code error, LSB", 0),
 ]
 
 # reported, not judged: the converter's code error, whose row holds at the typical corner alone,
@@ -137,25 +136,24 @@ def document(rows, commit, bounds=None):
 
 
 def gain_document(rows, commit, bounds=None):
-    bounds = limits(bench="trimmed") if bounds is None else bounds
+    bounds = limits(bench="gain") if bounds is None else bounds
     heads = " | ".join(heading for _, heading, _ in GAIN_COLUMNS)
     rules = " | ".join("---:" for _ in GAIN_COLUMNS)
     low, high = bounds["trimmed_gain_error_pct"]
     lines = [
         "# Gain trim at the crossings",
         "",
-        "The trimmed bench was run with nominal devices at the eight crossings of the supply and",
-        "temperature ranges, with the comparator core extracted, the logic with its routed wiring and",
-        "the other blocks from their schematics, and the passives at the side of their process. The die",
-        "is trimmed as in production: offset at tt_1v80_27C, then gain at its own process, 1.8 V and",
-        "27 C (the 127/128 transition, then GTRIM at 119.92 LSB above it, one conversion a step), so both",
-        "crossings of a process start from the same code. With both trims held, the gain is then read at",
-        "the crossing from the converter's own 127/128 and 247/248 transitions, each to 1/32 LSB, and 6",
-        f"levels are converted back to back. The figures come from `make crossings` at commit {commit}.",
-        f"The trimmed gain must stay within {low:g} % to {high:g} %, and the code error within",
-        f"{bounds['code_error_lsb'][1]:g} LSB.",
+        "The gain bench was run at the eight crossings of the supply and temperature ranges, with nominal",
+        "devices, the comparator core extracted, the logic with its routed wiring and the other blocks",
+        "from their schematics, and the passives at the side of their process. The die is trimmed as in",
+        "production: offset at tt_1v80_27C, then gain at its own process, 1.8 V and 27 C (the 127/128",
+        "transition, then GTRIM at 119.92 LSB above it, one conversion a step), so both crossings of a",
+        "process start from the same code. With both trims held, the gain is then read at the crossing",
+        "from the converter's own 127/128 and 247/248 transitions, each to 1/32 LSB, as the width of a",
+        f"code against ideal. The figures come from `make crossings` at commit {commit}. The trimmed gain",
+        f"must stay within {low:g} % to {high:g} %.",
         "",
-        f"| process | VDD, V | temp, C | {heads} | rows |",
+        f"| process | VDD, V | temp, C | {heads} | row |",
         f"|---|---:|---:| {rules} |---|",
     ]
     lines += [row(crossing, found, bounds, GAIN_COLUMNS, GAIN_REPORTED) for crossing, found in rows]
