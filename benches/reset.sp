@@ -52,7 +52,7 @@ rinnempty inn_empty_source inn_empty 1k
 xclockempty 0 0 0 vbench_empty vbench_empty clk_empty sky130_fd_sc_hd__clkbuf_4
 vresetempty rst_empty 0 {vdd}
 
-xempty inp_empty inn_empty clk_empty rst_empty 0 0 0 0 vdd_empty
+xempty inp_empty inn_empty clk_empty rst_empty 0 0 0 0 vdd_empty 0 0 0 0 vdd_empty
 + data_empty0 data_empty1 data_empty2 data_empty3 data_empty4 data_empty5 data_empty6 data_empty7 done_empty
 + vdd_empty 0 vetsar
 
