@@ -80,8 +80,8 @@ convert: setup all
 clk_rise_sweep: setup all
 	$(PYTHON) benches/clk_rise_sweep.py --jobs 2 --out build/clk_rise_sweep --doc doc/clk_rise_sweep.md
 
-# the converter and gain benches at the eight crossings of supply and temperature, one at a time;
-# writes doc/crossings.md and doc/crossings_gain.md
+# the converter and gain benches at the eight crossings of supply and temperature, CROSSING_JOBS
+# crossings at a time (one by default); writes doc/crossings.md and doc/crossings_gain.md
 crossings: setup all
 	$(PYTHON) scripts/crossings.py converter
 	$(PYTHON) scripts/crossings.py gain

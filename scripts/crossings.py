@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -29,18 +30,21 @@ def run(crossing, out, bench):
 
 
 
-def main(bench):
+def main(bench, jobs):
     if bench not in TABLES:
         raise crossings.CrossingError(f"no crossings table for a bench named {bench!r}")
     columns, reported, writer, path = TABLES[bench]
     bounds = crossings.limits(bench=bench)
     build = ROOT / "build/crossings" / bench
     made_at = revision.describe()
-    rows = []
-    for crossing in crossings.CROSSINGS:
-        text = run(crossing, build / crossing.name, bench)
-        rows.append((crossing, crossings.figures(text, columns)))
-        print(crossings.row(crossing, rows[-1][1], bounds, columns, reported), flush=True)
+
+    def one(crossing):
+        found = crossings.figures(run(crossing, build / crossing.name, bench), columns)
+        print(crossings.row(crossing, found, bounds, columns, reported), flush=True)
+        return crossing, found
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(one, crossings.CROSSINGS))
     (ROOT / path).write_text(writer(rows, made_at, bounds))
     failed = [crossing.name for crossing, found in rows if crossings.misses(found, bounds, columns, reported)]
     if failed:
@@ -51,7 +55,7 @@ def main(bench):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "converter"))
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "converter", int(os.environ.get("CROSSING_JOBS", "1"))))
     except (crossings.CrossingError, subprocess.CalledProcessError) as error:
         print(f"crossings failed: {error}", file=sys.stderr)
         sys.exit(1)
