@@ -86,6 +86,12 @@ crossings: setup all
 	$(PYTHON) scripts/crossings.py converter
 	$(PYTHON) scripts/crossings.py gain
 
+# the short block benches at the eight crossings, nominal devices, CROSSING_JOBS runs at a time;
+# writes doc/crossings_blocks.md
+.PHONY: crossings_blocks
+crossings_blocks: setup all
+	$(PYTHON) scripts/crossings_blocks.py
+
 # the offset_trimmed samples trimmed at VDD/2 and read at VDD/2 -+ 0.1 V at every corner, two
 # runs at a time; writes doc/offset_common_mode.md
 .PHONY: offset_common_mode
