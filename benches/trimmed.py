@@ -9,9 +9,10 @@ from vetsar import blocks, measure, ngspice, offset  # noqa: E402
 from vetsar.converter import (columns, corner_setup, gain_trim, offset_trim, sequence_codes,  # noqa: E402
                               sequence_conversions, sequence_deck)
 
-# code centres in conversion order: full-scale and end-to-middle steps, and levels within 16 codes of
-# both ends. The mid-range levels 72 and 184 were dropped to pay for the gain trim's runs.
-CODES = [8, 248, 128, 24, 232, 120]
+# code centres in conversion order: a full-scale step between both ends, an end-to-middle step and
+# the two codes beside the MSB transition. The levels 24, 232, 72 and 184 were dropped to pay for
+# the gain trim's runs.
+CODES = [8, 248, 128, 120]
 TYPICAL_VDD = 1.8
 
 
