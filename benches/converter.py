@@ -13,10 +13,10 @@ from vetsar.converter import Conversion, corner_setup, simulate, transition  # n
 # 16 code centres, spaced 16 codes, the outer ones 8 codes from each end
 CODES = [8 + 16 * step for step in range(16)]
 
-# conversion time also at the common-mode extremes, where the input pair is slowest, at both ends
-# of the range and 1 uV to either side of the 127 to 128 transition that the transistors show there,
-# where the first decision is the slowest one the converter makes
-COMMON_MODE_CODES = [8, 248]
+# conversion time also at the common-mode extremes, where the input pair is slowest, 1 uV to
+# either side of the 127 to 128 transition that the transistors show there, where the first
+# decision is the slowest one the converter makes. The end codes at those common modes were
+# dropped to pay for the gain trim's runs.
 COMMON_MODE_SHIFTS = [-0.1, 0.1]
 FROM_TRANSITION_V = 1e-6
 SIDES = {"above": 1, "below": -1}
@@ -30,8 +30,6 @@ def main():
     shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
     jobs = ngspice.workers()
     conversions = [Conversion(f"code{code:03d}", measure.code_centre(code, vdd), shift) for code in CODES]
-    conversions += [Conversion(f"code{code:03d}_cm{'low' if offset < 0 else 'high'}", measure.code_centre(code, vdd), shift + offset)
-                    for offset in COMMON_MODE_SHIFTS for code in COMMON_MODE_CODES]
     setup, library = corner_setup()
     print(f"register setup {setup:.4f} ns, from {library}")
     parameters, _ = blocks.parameters(os.environ["SIGNOFF_DIR"])

@@ -68,10 +68,11 @@ units, and kit standard cells in place of dynamic logic.
 
 ## Results
 
-Every figure comes from the idle CI run of commit 808d192 (`.ci/run` in a clean clone with an
-empty HOME, 8 cores, `signoff run` on each configuration), unless a line names another run. The
-comparator core (comparator, trim array, ready detector) is its **extracted** layout, C only, in
-every transistor bench. The switch, drivers, DAC array and DAC-ready delay are **schematics** with
+Every figure comes from the CI run of commit b92961e (`.ci/run` in a clean clone with an empty
+HOME, pinned to six cores while a two-core run of the same commit used the other two, `signoff
+run` on each configuration), unless a line names another run. The comparator core (comparator,
+trim array, ready detector) is its **extracted** layout, C only, in every transistor bench. The
+switch, drivers, DAC array with its gain-trim gates and DAC-ready delay are **schematics** with
 floorplan wire estimates, and the logic is kit cells carrying the **extracted** capacitance of its
 routed wiring. Model rows come from the converter **model**, whose parameters come from block
 simulations at the same corner. signoff labels the whole converter's rows "on the schematic",
@@ -79,50 +80,56 @@ because that configuration still holds schematic blocks.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
-| function_typical: worst code error, 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 2 on the 127/128 transition | ≤ 1 LSB | 1 | 1 (printed) | 2 (printed) | met; held at tt alone |
-| function_corners: trimmed at tt and held, 8 levels back to back, 3 mismatch samples | ≤ 2 LSB | 0 | 2 | 2 | met |
-| conversion_time: sample edge to DONE, longest of 22, transitions included | ≤ 250 ns | 64.3 | 119.3 | 49.3 | met |
-| dnl_mid_sigma: 30 mismatch samples (DAC configuration) | ≤ 0.17 LSB | 0.033 to 0.037 over the corners | | | met on the schematic; pending until the DAC is drawn |
+| function_typical: worst code error, 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 4 beside the 127/128 transition, 2 with GTRIM trimmed | ≤ 1 LSB | 1 | 1 (printed) | 2 (printed) | met; held at tt alone |
+| function_corners: trimmed as in production and held, levels back to back, 3 mismatch samples | ≤ 2 LSB | FC_TT | FC_SS | FC_FF | met (commit 82f6b2b, 4 levels) |
+| conversion_time: sample edge to DONE, longest of 26, both sides of the transition included | ≤ 250 ns | 65.0 | 119.7 | 50.1 | met |
+| dnl_mid_sigma: 30 mismatch samples (DAC configuration) | ≤ 0.17 LSB | 0.031 | 0.029 | 0.033 | met on the schematic; pending until the DAC is drawn |
 | offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | +0.023 to +0.225 | -0.031 to +0.585 | -0.192 to +0.455 | met |
 | trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.232 | 0.213 | 0.253 | met |
 | input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.026 | 0.023 | 0.026 | met |
-| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 61.5 | | | met |
-| standby_current: clock stopped low, then high | ≤ 500 nA (stretch 100) | 4.95 | | | met |
-| model_agreement: model against transistors, the 16 levels | ≤ 1 LSB | 0 | 0 | 1 | met |
-| enob_model: model with tracking, -0.5 dBFS near Nyquist | ≥ 7.7 bits (stretch) | 7.88 | 7.79 | 7.91 | met |
+| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 61.6 | | | met |
+| standby_current: clock stopped low, then high | ≤ 500 nA (stretch 100) | 3.80 | | | met |
+| model_agreement: model against transistors, the 16 levels | ≤ 1 LSB | 0 | 1 | 1 | met |
+| enob_model: model with tracking, trimmed as in production, -0.5 dBFS near Nyquist | ≥ 7.7 bits (stretch) | 7.90 | 7.79 | 7.90 | met |
 | logic_bench, logic_reset: failing cases of 4240, unknown outputs | 0 | 0, 0 | | | met |
 | flow_routed, flow_design_rules: routing, slew and capacitance violations | 0 | 0, 0 | | | met |
 | flow setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | slow 0.198 and 0.291, fast 0.181 and 0.065 | | | met |
-| capture_margin (project row) | ≥ 0.1 ns | 0.452 | 0.811 | 0.323 | met |
+| capture_margin (project row) | ≥ 0.1 ns | 0.452 | 0.810 | 0.323 | met |
 | setup_margin (project row) | ≥ 0.1 ns | 0.543 | 0.625 | 0.473 | met |
-| settle_margin (project row) | ≥ 30 % | 73.1 | 50.8 | 42.1 | met |
+| settle_margin (project row) | ≥ 30 % | 75.3 | 49.8 | 41.9 | met |
 | done_after_data (project row) | ≥ 0.5 ns | 1.18 | 1.92 | 0.89 | met |
 | input_noise_high_common_mode (project row), VDD/2 + 0.1 V | ≤ 0.3 LSB rms | 0.024 | 0.023 | 0.027 | met |
-| sampled_gain (project row): DAC gain as the comparator decides | ±0.55 % | -0.19 | +0.95 | -1.07 | **not met**, pending |
-| model_transfer (project row): model at the 256 code centres | ≤ 2 LSB | 0 | 1 | 2 | met |
+| sampled_gain (project row): DAC gain as the comparator decides, GTRIM = 16 | ±0.55 % | -0.22 | +1.05 | -1.10 | **not met**, pending as out of reach untrimmed |
+| trimmed_gain (project row): gain from the converter's transitions after the production trim, nominal die | ±0.4 % | -0.01 (GTRIM 14) | +0.30 (GTRIM 21) | -0.04 (GTRIM 6) | met |
+| gain_steps (project row): GTRIM = 16 against 0, 17, 18, 20, 24, worst miss against design | ≤ 20 % | 2.2 | 0.5 | 2.8 | met |
+| model_agreement_trimmed (project row): codes 8 and 248 at the model's own GTRIM | ≤ 1 LSB | 0 | 0 | 1 | met |
+| gain_gate_16, gain_gate_8 (project rows): gate R_on over 0.4 to 1.3 V | ≤ 8, ≤ 20 kohm | 2.5, 5.1 | 6.3, 13.1 | 1.5, 2.9 | met |
+| gain_gate_droop (project row): droop in 250 ns from the gates' leakage | ≤ 0.05 LSB | 0.0002 | 0.0001 | 0.018 | met |
+| model_transfer (project row): model at the 256 code centres, trimmed as in production | ≤ 2 LSB | 0 | 0 | 1 | met |
 | sine_model_agreement (project row): model against transistors, 8 samples of the 906 kHz sine | ≤ 1 LSB | | 1 | | met |
-| reset_clocks, reset_current, empty_select_current (project rows) | 0, ≤ 500 nA, ≤ 500 nA | 0, 2.7, 3.8 | 0, 1.4, 2.3 | 0, 206.5, 206.9 | met |
+| reset_clocks, reset_current, empty_select_current (project rows) | 0, ≤ 500 nA, ≤ 500 nA | 0, 1.9, 3.0 | 0, 1.5, 2.4 | 0, 15.9, 16.4 | met |
+| standby_fast_corner (project row): clock stopped low and high | ≤ 50 nA | | | 17.4 | met |
 | trim_step_nominal (project row): nominal devices | ≤ 0.5 LSB | 0.231 | 0.213 | 0.248 | met |
 
-The four planted faults were caught in the same run: the input-pair dummies tied to TAIL by lvs,
+The six planted faults were caught in the same run: the input-pair dummies tied to TAIL by lvs,
 the least significant trim unit four times wide by trim_step_nominal, Ch typed 36 units short by
-model_transfer, and the decision captured on the rise of READY_N by logic_bench. The idle run
-ended with SIGNOFF FAIL for the DAC configuration only because its pending row was not yet
-written; commit ab0ab93 adds that row and nothing else, and its 2-core run is in the page on
-simulation time.
+model_transfer, two gain-trim groups swapped by gain_steps, and the decision captured on the rise
+of READY_N by logic_bench. The whole converter and the DAC end SIGNOFF OPEN on their pending rows,
+and the comparator core SIGNOFF PASS.
 
-On transistors (`make sine`, extracted core, nominal devices) a 64-point coherent sine at
-906.25 kHz gave 7.86 bits at tt_1v80_27C and 7.87 bits at ss_1v62_m20C (`doc/sine.md`). Offset
-after trim at VDD/2 ± 0.1 V stays within -0.19 to +0.62 LSB at every corner
-(`doc/offset_common_mode.md`). At the eight crossings of supply and temperature
-(`make crossings`, commit ab0ab93) every margin row holds, the tightest being capture 0.305 ns
-and DONE after DATA 0.82 ns at ff, 1.98 V, -20 C (`doc/crossings.md`). The end levels read up to 2 codes off at ff_1v98_85C and the trimmed
-levels sit on the 2 LSB limit there, from gain: the wider switch that tracking needs moved the
-sampled gain to -1.07 % at ff, which the planned gain trim on Ch must absorb. At ff_1v98_85C the macro
-draws 207 nA with CLK stopped low, mostly the leakage of the switch's standard-threshold gate
-inverters, and 555 nA with CLK stopped high (own standby run, commit ab0ab93; the datasheet has
-the evidence). Open items, each with
-its reason, are in `signoff/pending`, which CI prints.
+The gain trim (GTRIM[4:0]) switches groups of 1 to 16 units of Ch into Cs. Production trims it on
+the die's own process at 1.8 V and 27 C, after the offset, and the gain then stays within
+-0.04 % to +0.30 % at the three corners; at the eight crossings it is in `doc/crossings_gain.md`.
+Untrimmed, the gain spreads from -1.10 % to +1.05 %, so sampled_gain stays pending as out of reach
+for a one-time design. On transistors (`make sine`, extracted core, nominal devices, commit
+afb7e21, the repaired switch without the gain-trim gates) a 64-point coherent sine at 906.25 kHz
+gave 7.87 bits at tt_1v80_27C and 7.88 bits at ss_1v62_m20C (`doc/sine.md`). Offset after trim
+at VDD/2 ± 0.1 V stays within -0.19 to +0.62 LSB at every corner (`doc/offset_common_mode.md`,
+commit before the gain trim; the core is unchanged). The block benches at the crossings are in
+`doc/crossings_blocks.md`. The converter bench at the crossings (`doc/crossings.md`) was last run
+at commit ab0ab93, before the gain trim, the switch's new gate inverters and the reset pulse of
+the converter decks, and was not rerun on this design. Open items, each with its reason, are in
+`signoff/pending`, which CI prints.
 
 ## CI cost
 

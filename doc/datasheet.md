@@ -85,8 +85,8 @@ DONE     _________________________________________________________/‾‾‾‾�
 | Parameter | Min | Max | Unit | Note |
 |---|---|---|---|---|
 | CLK high (tracking) | 120 | | ns | settles a full-scale step to 0.25 LSB through 1 kohm |
-| CLK low | 162 | | ns | at ss_1v62_m20C; 69 ns at tt_1v80_27C, 51 ns at ff_1v98_85C; see below |
-| conversion time, sample edge to DONE | | 250 | ns | 119.3 ns at ss_1v62_m20C, see the electrical characteristics |
+| CLK low | 164 | | ns | at ss_1v62_m20C; 70 ns at tt_1v80_27C, 52 ns at ff_1v98_85C; see below |
+| conversion time, sample edge to DONE | | 250 | ns | 119.7 ns at ss_1v62_m20C, see the electrical characteristics |
 | DATA valid to DONE rising | 0.5 | | ns | |
 | DONE width, if DONE starts | 1.0 | | ns | also when CLK rises near the end |
 | sample rate | | 2 | MS/s | 250 ns high, 250 ns low |
@@ -101,22 +101,26 @@ CLKC stays low and the DAC returns to the tracking code.
 A CLK rise during a conversion abandons it, so CLK must stay low until DONE. The conversion time
 is longest when a decision sits on a transition, where the comparator's latch starts from almost
 no imbalance. The converter bench bisects the 127 to 128 transition on transistors to 1 uV at
-both common-mode extremes and converts 1 uV above it: T(1 uV) is 64.3 ns at tt_1v80_27C, 119.3 ns
-at ss_1v62_m20C and 49.3 ns at ff_1v98_85C (idle CI run of commit 808d192, extracted core). A
-residue closer to a transition than 1 uV takes longer still, by the latch's regeneration time
-constant tau for every e-fold. The CLK low minimum is therefore
+both common-mode extremes and converts 1 uV above and 1 uV below it. T(1 uV), the longest of
+these four conversions, is 65.0 ns at tt_1v80_27C, 119.7 ns at ss_1v62_m20C and 50.1 ns at
+ff_1v98_85C (CI run of commit b92961e, extracted core). A residue closer to a transition than
+1 uV takes longer still, by the latch's regeneration time constant tau for every e-fold. The CLK
+low minimum is therefore
 
     T(1 uV) + tau ln(4.7e-4 / P)
 
 where 4.7e-4 is the share of conversions with a residue within 1 uV of some transition and P is
-the chance that a conversion is abandoned, 1e-9 here, so the second term is 13.1 tau. tau is the
-largest fitted in the offset bench at the extracted core's flip point (decisions 1 mV, 100 uV and
-10 uV above it): 0.31 ns at tt_1v80_27C and 0.12 ns at ff_1v98_85C over 20 mismatch samples
-(CI), and 3.27 ns at ss_1v62_m20C over the same samples with the common mode at VDD/2 + 0.1 V
-(`make offset_common_mode`), against 2.59 ns at VDD/2. A noiseless transient resolves a decision
-on its trip point from numerical error, so no simulation bounds a truly metastable decision: the
-figure rests on the fitted tau, and at ss_1v62_m20C the fit is not a single exponential (0.88 ns
-per e-fold from 1 mV to 100 uV, 2.21 ns from 100 uV to 10 uV, nominal devices).
+the chance that a conversion is abandoned, 1e-9 here, so the second term is 13.1 tau. The offset
+bench decides at 1 mV, 100 uV and 10 uV on each side of the extracted core's flip point and fits
+each side over that span, and tau is the slower side's fit. Over 20 mismatch samples it is
+0.32 ns at tt_1v80_27C, 2.59 ns at ss_1v62_m20C and 0.12 ns at ff_1v98_85C (CI run of commit
+b92961e), and 3.31 ns at ss_1v62_m20C with the common mode at VDD/2 + 0.1 V, below the flip
+(3.26 ns above; offset bench with `--at vcm_shift=0.1`, own run on commit 44b1b33, whose core is
+the same). The minimum takes that largest tau at ss. A noiseless transient resolves a decision on
+its trip point from numerical error, so no simulation bounds a truly metastable decision. The
+figure rests on the fitted tau, and the fit is not a single exponential: in the slowest sample at
+ss_1v62_m20C the slope is 1.31 ns per e-fold from 1 mV to 100 uV and 5.31 ns from 100 uV to
+10 uV, which would put the minimum near 190 ns, still inside a 2 MS/s low phase.
 
 ## Operating conditions
 
@@ -136,44 +140,51 @@ phase (tracking settles with 1 kohm and 4.2 pF in 120 ns).
 Every figure names the run that made it and what it simulated: **extracted** means the comparator
 core as extracted from its layout (C only) with the other analog blocks as schematics and the
 logic as kit cells with its routed wiring, and **model** the Python converter model with
-parameters from block simulations at the same corner. "CI" is the idle CI run of commit 808d192
-(`signoff run` on each configuration, nominal devices unless a row names mismatch samples).
+parameters from block simulations at the same corner. "CI" is the CI run of commit b92961e
+(`signoff run` on each configuration, nominal devices unless a row names mismatch samples), and
+"CI 82f6b2b" the run of the commit that cut the trimmed bench to four levels.
 
 | Parameter | Condition | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit | Source |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | 8 | 8 | | bits |
-| conversion time | sample edge to DONE, longest of 22 levels, 1 uV above the 127/128 transition included | 64.3 ns | 119.3 ns | 49.3 ns | ≤ 250 ns | CI, converter bench, extracted |
-| code error | 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 2 on the transition | 1 LSB | 1 LSB | 2 LSB | ≤ 1 LSB at tt | CI, converter bench, extracted |
-| code error, trimmed | 8 levels back to back, 3 mismatch samples, trimmed at tt and held | 0 LSB | 2 LSB | 2 LSB | ≤ 2 LSB | CI, trimmed bench, extracted |
-| model against transistors | the 16 levels | 0 LSB | 0 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
+| conversion time | sample edge to DONE, longest of 26 levels, 1 uV either side of the 127/128 transition included | 65.0 ns | 119.7 ns | 50.1 ns | ≤ 250 ns | CI, converter bench, extracted |
+| code error | 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 4 beside the transition, untrimmed gain | 1 LSB | 1 LSB | 2 LSB | ≤ 1 LSB at tt | CI, converter bench, extracted |
+| code error, trimmed | 4 levels back to back, 3 mismatch samples, offset and gain trimmed as in production and held | FC_TT LSB | FC_SS LSB | FC_FF LSB | ≤ 2 LSB | CI 82f6b2b, trimmed bench, extracted |
+| model against transistors | the 16 levels | 0 LSB | 1 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
+| model against transistors | codes 8 and 248 with GTRIM at the model's own trim (15, 22, 5) | 0 LSB | 0 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
 | model against transistors | 8 samples of a 906.25 kHz sine | | 1 LSB | | ≤ 1 LSB | CI, sine bench and model |
-| SNDR, ENOB on transistors | 64-point sine at 906.25 kHz, -0.5 dBFS, 1 kohm source | 49.1 dB, 7.86 bits | 49.2 dB, 7.87 bits | | | `make sine`, extracted |
-| mid-code DNL, sigma | 30 mismatch samples of the DAC | 0.033 to 0.037 LSB over the corners | | | ≤ 0.17 LSB | CI, dac bench, schematic DAC, extracted core as the load |
-| DNL, INL, worst | histogram of a ramp, one die, noise on | +0.042, -0.043 LSB | +0.045, +0.039 LSB | -0.039, -0.046 LSB | | CI, model bench, model |
-| SNDR, SFDR | 16384 samples, tone near Nyquist at -0.5 dBFS, tracked, noise on | 49.2, 64.6 dB | 48.7, 58.4 dB | 49.4, 69.4 dB | | CI, model bench, model |
-| ENOB | same record | 7.88 bits | 7.79 bits | 7.91 bits | ≥ 7.7 bits (stretch) | CI, model bench, model |
-| gain error | sampled +127 and -128 LSB against codes 255 and 0, as the comparator decides | -0.19 % | +0.95 % | -1.07 % | ±0.55 % (plan) | CI, dac_gain bench, extracted |
+| SNDR, ENOB on transistors | 64-point sine at 906.25 kHz, -0.5 dBFS, 1 kohm source | 49.2 dB, 7.87 bits | 49.2 dB, 7.88 bits | | | `make sine` at commit afb7e21 (repaired switch, before the gain-trim gates), extracted |
+| mid-code DNL, sigma | 30 mismatch samples of the DAC | 0.031 LSB | 0.029 LSB | 0.033 LSB | ≤ 0.17 LSB | CI, dac bench, schematic DAC, extracted core as the load |
+| DNL, INL, worst | histogram of a ramp, one die trimmed as in production, noise on | +0.044, -0.043 LSB | +0.043, +0.039 LSB | +0.041, -0.034 LSB | | CI, model bench, model |
+| SNDR, SFDR | 16384 samples, tone near Nyquist at -0.5 dBFS, tracked, noise on | 49.3, 64.5 dB | 48.7, 58.3 dB | 49.3, 69.2 dB | | CI, model bench, model |
+| ENOB | same record | 7.90 bits | 7.79 bits | 7.90 bits | ≥ 7.7 bits (stretch) | CI, model bench, model |
+| gain error, untrimmed | GTRIM = 16, sampled +127 and -128 LSB against codes 255 and 0, as the comparator decides | -0.22 % | +1.05 % | -1.10 % | ±0.55 % (plan) | CI, dac_gain bench, extracted |
+| gain error, untrimmed, at the trim point | same, the corner's process at 1.8 V and 27 C | -0.22 % | +0.79 % | -1.49 % | | CI, dac_gain bench, extracted |
+| gain error after trim | from the 127/128 and 247/248 transitions at the corner, trimmed as in production | -0.01 % (GTRIM 14) | +0.30 % (GTRIM 21) | -0.04 % (GTRIM 6) | ±0.4 % (plan) | CI, gain bench, extracted |
+| gain steps | GTRIM = 16 against 0, 17, 18, 20, 24, worst miss against each step's design weight | 2.2 % | 0.5 % | 2.8 % | ≤ 20 % | CI, gain_steps bench, extracted |
+| gain-trim gate R_on | 16-unit and 8-unit gates, 0.4 to 1.3 V | 2.5, 5.1 kohm | 6.3, 13.1 kohm | 1.5, 2.9 kohm | ≤ 8, ≤ 20 kohm | CI, switch bench, schematic |
+| top-plate droop from the gain-trim gates | 250 ns, GTRIM = 16, smallest Cs | 0.0002 LSB | 0.0001 LSB | 0.018 LSB | ≤ 0.05 LSB | CI, switch bench, schematic |
 | input-referred noise | kT/C plus comparator, .noise estimate | 0.026 LSB rms | 0.023 LSB rms | 0.026 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
 | input-referred noise | common mode VDD/2 + 0.1 V | 0.024 LSB rms | 0.023 LSB rms | 0.027 LSB rms | ≤ 0.3 LSB rms | CI, noise bench, extracted |
 | offset after trim, range | 20 samples, trimmed at tt and held | +0.023 to +0.225 LSB | -0.031 to +0.585 LSB | -0.192 to +0.455 LSB | ±1.5 LSB | CI, offset bench, extracted |
 | offset after trim, range | same, common mode VDD/2 ± 0.1 V | +0.011 to +0.246 LSB | -0.070 to +0.620 LSB | -0.191 to +0.458 LSB | ±1.5 LSB | `make offset_common_mode`, extracted |
 | trim step, largest | 20 samples | 0.232 LSB | 0.213 LSB | 0.253 LSB | ≤ 0.5 LSB | CI, offset bench, extracted |
 | comparator decision | 0.5 LSB overdrive, nominal | 3.01 ns | 4.36 ns | 2.59 ns | | CI, offset bench, extracted |
-| regeneration time constant | at the flip point, 20 samples | 0.18 to 0.31 ns | 1.09 to 2.59 ns | 0.09 to 0.12 ns | | CI, offset bench, extracted |
-| supply power | 2 MS/s, eight conversions | 61.5 uW | | | ≤ 100 uW | CI, power bench, extracted |
-| standby current | CLK stopped low, then high, worst | 4.95 nA | 2.5 nA | 554.5 nA | ≤ 500 nA at tt | CI at tt, own runs at ss and ff, standby bench, extracted |
-| standby current at 85 C | tt, 1.8 V, 85 C | 54.0 nA | | | | own run, standby bench, extracted |
-| supply current after release | RST_N released with CLK low after power-up | 2.7 nA | 1.4 nA | 206.5 nA | ≤ 500 nA | CI, reset bench, extracted |
+| regeneration time constant | at the flip point, slower side, 20 samples | 0.19 to 0.32 ns | 1.09 to 2.59 ns | 0.10 to 0.12 ns | | CI, offset bench, extracted |
+| supply power | 2 MS/s, eight conversions | 61.6 uW | | | ≤ 100 uW | CI, power bench, extracted |
+| standby current | CLK stopped low, then high, worst | 3.80 nA | SS_STANDBY nA | 17.4 nA | ≤ 500 nA at tt, ≤ 50 nA at ff (plan) | CI at tt and ff, own run at ss, standby bench, extracted |
+| standby current at 85 C | tt, 1.8 V, 85 C | TT85_STANDBY nA | | | | own run, standby bench, extracted |
+| supply current after release | RST_N released with CLK low after power-up | 1.9 nA | 1.5 nA | 15.9 nA | ≤ 500 nA | CI, reset bench, extracted |
 | comparator clocks after release | same | 0 | 0 | 0 | 0 | CI, reset bench, extracted |
 
-The own standby runs are `signoff sim signoff/vetsar.toml standby --corner C` at commit ab0ab93
-(at tt_1v80_27C with `--at temp=85`). At ff_1v98_85C the macro draws 206.7 nA with CLK stopped low
-and 554.5 nA with CLK stopped high. With CLK low nearly all of it is the leakage of the sampling
-switches' gate inverters, standard-threshold devices of 0.15 um length: one switch alone draws
-97 nA from VDD there, and 0.05 nA with high-threshold PMOS and 0.25 um NMOS in those inverters (a
-deck of one switch at ff, 1.98 V, 85 C, outside CI). The further 350 nA with CLK high has not been
-traced to its devices yet. The logic's delay cells no longer leak at ss (design failure note on
-standby at the slow corner).
+Standby is taken from a transient with CLK stopped low after a conversion and then stopped high.
+At ff_1v98_85C the macro draws 16.3 nA with CLK stopped low and 17.4 nA with CLK stopped high (CI).
+The sampling switches' gate inverters were the leakage there before (207 and 555 nA, commit
+ab0ab93): they are now pfet_01v8_hvt and 0.25 um NMOS, and the two switches draw 0.2 nA together
+(design failure note on the switch's standby). What remains at ff is mostly the logic's
+flip-flops. The own runs at ss_1v62_m20C and at tt_1v80_27C with `--at temp=85` are `signoff sim
+signoff/vetsar.toml standby` at commit 82f6b2b. The logic's delay cells no longer leak at ss
+(design failure note on standby at the slow corner).
 
 Timing margins of the self-timed loop and the logic (CI; the margins from the converter bench,
 extracted; the logic rows from the logic bench on the behavioural model and the gate netlist, and
@@ -181,16 +192,16 @@ from the flow bench on the routed logic with extracted wiring):
 
 | Parameter | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| capture margin: comparator reset after the capture edge plus hold | 0.452 ns | 0.811 ns | 0.323 ns | ≥ 0.1 ns |
+| capture margin: comparator reset after the capture edge plus hold | 0.452 ns | 0.810 ns | 0.323 ns | ≥ 0.1 ns |
 | setup margin: OUTP at the register before its capture edge, less setup | 0.543 ns | 0.625 ns | 0.473 ns | ≥ 0.1 ns |
-| settling margin: CLKC re-arm after DAC settling and Di recovery | 73.1 % | 50.8 % | 42.1 % | ≥ 30 % |
+| settling margin: CLKC re-arm after DAC settling and Di recovery | 75.3 % | 49.8 % | 41.9 % | ≥ 30 % |
 | DONE after the last DATA pin | 1.18 ns | 1.92 ns | 0.89 ns | ≥ 0.5 ns |
 | failing cases of the logic bench (4240 cases) | 0 | | | 0 |
 | unknown outputs after reset, gate netlist | 0 | | | 0 |
 | routed logic: routing violations, slew and capacitance violations | 0, 0 | | | 0 |
 | routed logic: setup and hold slack, ss_100C_1v60 with 5 % derate | 0.198 ns, 0.291 ns | | | ≥ 0 |
 | routed logic: setup and hold slack, ff_n40C_1v95 with 5 % derate | 0.181 ns, 0.065 ns | | | ≥ 0 |
-| worst code of the model at the 256 code centres, trimmed on the model | 0 LSB | 1 LSB | 2 LSB | ≤ 2 LSB |
+| worst code of the model at the 256 code centres, trimmed on the model as in production | 0 LSB | 0 LSB | 1 LSB | ≤ 2 LSB |
 
 Power by block at 2 MS/s, tt_1v80_27C, on the design before the switch and the logic's wiring
 changed (`make power_blocks`: the power bench's deck on a copy of the
@@ -263,6 +274,25 @@ Only the decision of bit 3 tells 247 from 248 once bits 7 to 4 are set, so the t
 end of `vetsar/trim.py` stops each conversion of the GTRIM search there. The procedure takes 6 to
 13 conversions for the transition, depending on how far it lies from zero, and 5 for GTRIM.
 
+The trim point is fixed by the die's process, while supply and temperature move afterwards. The
+sampling switch's channel charge, and with it the gain, follows them, so a one-time trim leaves
+the drift from 1.8 V and 27 C to the operating point. The dac_gain bench reads it as the change of
+the untrimmed gain from the trim point to the corner: 0 % at tt_1v80_27C, +0.26 % at ss_1v62_m20C
+and +0.39 % at ff_1v98_85C (CI), and the model carries the same drift (+0.27 % and +0.39 %). With
+half a gain step (0.07 to 0.11 %, the 1-unit group being the largest step) and the source's
+calibration (0.03 %), it sets the ±0.4 % that the trimmed gain is held to. Read from the
+converter's own transitions after trim, the gain is -0.01 %, +0.30 % and -0.04 % at the three
+corners (CI, gain bench) and stays within GAIN_CROSSINGS at the eight crossings
+(`doc/crossings_gain.md`).
+
+The trim costs no extra MIM: the 31 units of the groups come out of Ch. Each gate is an lvt
+transmission gate with its own inverter and a tie to VSS, 5 devices and 0.7 to 2.2 um² of gate
+area a group. A group switched in brings its gate's channel onto the top plate, 0.54, 0.93, 1.70
+and 3.24 units for the x1, x2, x4 and x8 gates at tt_1v80_27C (dac gain-steps bench), and the
+gates' top-side junctions, switched in or out, took about 4 units of Cs, which the fixed part of
+Ch gave back. Off, the gates leak at most 0.018 LSB of droop in 250 ns at ff_1v98_85C, and their
+static inverters add well under 1 nA to the standby current there.
+
 ## Mode changes
 
 | Event | Behaviour |
@@ -304,10 +334,10 @@ are 3,856 um² together, from the GDS bounding boxes that signoff reads (CI, drc
 | vetsar_trim (offset trim) | 81.45 x 30.72 | 2,502.1 |
 | vetsar_ready (ready detector) | 6.80 x 14.22 | 96.7 |
 
-The DAC arrays, switches, drivers, DAC-ready delay and logic are not drawn, so the area of the
-whole macro is not yet known. The DAC arrays hold 1,500 MIM units of 1.5 um x 1.5 um (2 x 750),
-which at the kit's 0.84 um spacing between MIM plates (capm.2a) need at least 1,500 x
-(1.5 + 0.84)² = 8,200 um², and more where the bottom plates of different bits must stand 1.2 um
+The DAC arrays with their gain-trim gates, switches, drivers, DAC-ready delay and logic are not
+drawn, so the area of the whole macro is not yet known. The DAC arrays hold 1,504 MIM units of
+1.5 um x 1.5 um (2 x 752, the gain-trim groups included), which at the kit's 0.84 um spacing
+between MIM plates (capm.2a) need at least 1,504 x (1.5 + 0.84)² = 8,200 um², and more where the bottom plates of different bits must stand 1.2 um
 apart (capm.2b). This is an estimate, not a layout. The logic is 94 cells of sky130_fd_sc_hd, 1,105 um² of cells, which the flow
 bench places at 30 % utilisation in a block of 3,929 um² (own run of the flow bench at commit 24bb7f2).
 

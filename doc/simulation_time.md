@@ -121,6 +121,24 @@ ns; at ff_1v98_85C the settling margin read 42.6 % against 42.1 %. Every other f
 agrees with the idle run to its printed digits. Each trimmed sample held the same trim code at all
 three corners (20, 16 and 23), as its typical search draws the same die.
 
+## What changed with the gain trim
+
+| Change | CPU-minutes | Coverage |
+|---|---|---|
+| trimmed bench: the production gain trim at the die's own process (6 first decisions and 5 conversions to bit 3, each search in one session) before its levels | about +2.5 a run, +22 in all | new: function_corners now holds the gain trim as production sets it |
+| trimmed bench: 4 levels back to back (8, 248, 128, 120) in place of 8 | about -1.5 a run, -14 in all | removed: the near-end levels 24 and 232 and the mid-range levels 72 and 184, and their back-to-back steps; the full-scale step, the end-to-middle step and both ends stay |
+| gain bench, nominal die at each corner: the production trim, then the 127/128 and 247/248 transitions at the corner to 1/32 LSB (about 25 first decisions and conversions to bit 3) | about +16 | new: trimmed_gain |
+| converter bench: 1 uV below each transition as well as above, and the end levels with GTRIM at the model's own trim; transition searches tracked 10 ns as the conversions are | about +3.5 a corner | new: both sides of the transition, model_agreement_trimmed |
+| converter bench: the end codes 8 and 248 at VDD/2 ± 0.1 V dropped | about -3 a corner | removed: the codes and margins of those four end levels at the common-mode extremes; the four conversions beside the transition still run at both extremes, and they are the slowest |
+| dac_gain bench: the trim point's run; gain_steps bench: six runs of 210 ns; the gain-trim fault on gain_steps | about +6 | new: the trim points, gain_steps and its fault |
+| model bench: the DAC deck at the trim point; switch bench: the gates' sweeps | about +1.5 | new |
+| offset bench: decisions on both sides of the flip | about +1 | wider: tau on both sides |
+
+The whole of `.ci/run` at commit b92961e, before the last two cuts, took 49 min 33 s and 251
+CPU-minutes pinned to six cores while a two-core run of the same commit used the other two; the
+CPU figures of a loaded run read higher than an idle one's. The two-core run of that commit is in
+the section on whole runs.
+
 ## Power deck
 
 The power deck converts eight levels in 4.25 us and reads the supply charge. It now holds the
