@@ -134,31 +134,29 @@ the converter decks, and was not rerun on this design. Open items, each with its
 ## CI cost
 
 `.ci/run` must finish within 100 minutes on two cores, so every bench is costed in CPU-minutes
-(user plus system). The idle run of commit 808d192 took 30 min 26 s on 8 cores and 191.3
-CPU-minutes; on two cores (`taskset -c 0,1`, the other six cores running `make crossings`, a standby run and
-`make plots` for part of the time) commit ab0ab93 took 92 min 8 s and 178.5 CPU-minutes, and
-ended green. The whole converter's configuration alone on two cores (`taskset -c 5,6 signoff run
-signoff/vetsar.toml`, commit 0caf3fa, the rest of the host busy) took 65 min 40 s and 123.5
-CPU-minutes, and CI as a whole is expected at about 165 CPU-minutes. By bench (ngspice's own CPU
-time of each run, `scripts/cpu_by_bench.py`; details in `doc/simulation_time.md`):
+(user plus system). Commit b92961e, with the gain trim's rows, took 49 min 33 s and 251
+CPU-minutes pinned to six cores, while a two-core run of the same commit (`taskset -c 0,1`) used
+the other two: TWO_CORE_RESULT. That misses the 100 minutes, so `ci_time` stays in the pending
+list. The commits after it cut the trimmed bench to 4 levels and drop the converter bench's end
+codes at the common-mode extremes, about 25 CPU-minutes, which no whole two-core run has measured
+yet. By bench, from the six-core run of commit b92961e (ngspice's own CPU time of each run,
+`scripts/cpu_by_bench.py`; a loaded host reads higher than an idle one; details and each change's
+cost in `doc/simulation_time.md`):
 
-| Bench (configuration) | Runs | CPU-minutes | Run and commit |
-|---|---:|---:|---|
-| trimmed (vetsar): 3 mismatch samples at 3 corners | 9 | 48.8 | two cores, 0caf3fa |
-| converter (vetsar): 22 conversions and 2 transition searches a corner | 3 | 44.5 | two cores, 0caf3fa |
-| offset (vetsar_core): 20 samples and the nominal run at 3 corners | 63 | 28.0 | idle, 808d192 |
-| reset (vetsar) | 3 | 8.2 | two cores, 0caf3fa |
-| dac (vetsar_dac): 30 samples at 3 corners | 90 | 9.7 | idle, 808d192 |
-| power (vetsar) | 1 | 4.7 | two cores, 0caf3fa |
-| sine (vetsar): 8 samples at ss_1v62_m20C | 1 | 7.2 | two cores, 0caf3fa |
-| standby, model, dac_gain, noise, logic (vetsar) | 14 | 5.2 | two cores, 0caf3fa |
-| planted faults of vetsar: ch_short, capture_edge | | 1.2 | two cores, 0caf3fa |
-| planted fault of vetsar_core: trim_unit_wide | | 1.4 | idle, 808d192 |
-| everything but ngspice (build, flow, drc, lvs, Python) | | 5.4 | idle, 808d192 |
-
-Two busy cores give somewhat lower CPU figures than eight idle ones (the trimmed bench took 51.3
-CPU-minutes in the two-core run of commit ab0ab93 against 60.1 idle), so figures of the two
-runs do not compare exactly.
+| Bench (configuration) | Runs | CPU-minutes |
+|---|---:|---:|
+| trimmed (vetsar): offset and gain trim, 6 levels, 3 mismatch samples at 3 corners | 36 | 73.0 |
+| converter (vetsar): 26 conversions and 2 transition searches a corner | 99 | 65.8 |
+| offset (vetsar_core): 20 samples and the nominal run at 3 corners | 63 | 32.0 |
+| gain (vetsar): production trim and the transfer at the corner, nominal die | 15 | 16.3 |
+| dac (vetsar_dac): 30 samples at 3 corners | 90 | 12.0 |
+| reset (vetsar) | 3 | 9.2 |
+| sine (vetsar): 8 samples at ss_1v62_m20C | 5 | 7.8 |
+| power (vetsar) | 1 | 5.8 |
+| standby (vetsar): tt_1v80_27C and ff_1v98_85C | 2 | 5.4 |
+| model, dac_gain, switch, gain_steps, noise, logic (vetsar) | 37 | 10.4 |
+| planted faults: ch_short, gtrim_swap, capture_edge (vetsar), trim_unit_wide (vetsar_core) | 28 | 6.8 |
+| everything but ngspice (build, flow, drc, lvs, Python) | | 6.8 |
 
 ## Use
 
