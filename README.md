@@ -81,7 +81,7 @@ because that configuration still holds schematic blocks.
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
 | function_typical: worst code error, 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 4 beside the 127/128 transition, 2 with GTRIM trimmed | ≤ 1 LSB | 1 | 1 (printed) | 2 (printed) | met; held at tt alone |
-| function_corners: trimmed as in production and held, levels back to back, 3 mismatch samples | ≤ 2 LSB | FC_TT | FC_SS | FC_FF | met (commit 82f6b2b, 4 levels) |
+| function_corners: offset and gain trimmed as in production and held, 4 levels back to back, 3 mismatch samples | ≤ 2 LSB | 0 | 1 | 1 | met (six-core run of commit 82f6b2b) |
 | conversion_time: sample edge to DONE, longest of 26, both sides of the transition included | ≤ 250 ns | 65.0 | 119.7 | 50.1 | met |
 | dnl_mid_sigma: 30 mismatch samples (DAC configuration) | ≤ 0.17 LSB | 0.031 | 0.029 | 0.033 | met on the schematic; pending until the DAC is drawn |
 | offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | +0.023 to +0.225 | -0.031 to +0.585 | -0.192 to +0.455 | met |

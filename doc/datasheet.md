@@ -149,7 +149,7 @@ parameters from block simulations at the same corner. "CI" is the CI run of comm
 | resolution | | 8 | 8 | 8 | | bits |
 | conversion time | sample edge to DONE, longest of 26 levels, 1 uV either side of the 127/128 transition included | 65.0 ns | 119.7 ns | 50.1 ns | ≤ 250 ns | CI, converter bench, extracted |
 | code error | 16 levels at code centres, 4 at VDD/2 ± 0.1 V, 4 beside the transition, untrimmed gain | 1 LSB | 1 LSB | 2 LSB | ≤ 1 LSB at tt | CI, converter bench, extracted |
-| code error, trimmed | 4 levels back to back, 3 mismatch samples, offset and gain trimmed as in production and held | FC_TT LSB | FC_SS LSB | FC_FF LSB | ≤ 2 LSB | CI 82f6b2b, trimmed bench, extracted |
+| code error, trimmed | 4 levels back to back, 3 mismatch samples, offset and gain trimmed as in production and held | 0 LSB | 1 LSB | 1 LSB | ≤ 2 LSB | CI 82f6b2b, trimmed bench, extracted |
 | model against transistors | the 16 levels | 0 LSB | 1 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
 | model against transistors | codes 8 and 248 with GTRIM at the model's own trim (15, 22, 5) | 0 LSB | 0 LSB | 1 LSB | ≤ 1 LSB | CI, converter bench and model |
 | model against transistors | 8 samples of a 906.25 kHz sine | | 1 LSB | | ≤ 1 LSB | CI, sine bench and model |
@@ -172,8 +172,8 @@ parameters from block simulations at the same corner. "CI" is the CI run of comm
 | comparator decision | 0.5 LSB overdrive, nominal | 3.01 ns | 4.36 ns | 2.59 ns | | CI, offset bench, extracted |
 | regeneration time constant | at the flip point, slower side, 20 samples | 0.19 to 0.32 ns | 1.09 to 2.59 ns | 0.10 to 0.12 ns | | CI, offset bench, extracted |
 | supply power | 2 MS/s, eight conversions | 61.6 uW | | | ≤ 100 uW | CI, power bench, extracted |
-| standby current | CLK stopped low, then high, worst | 3.80 nA | SS_STANDBY nA | 17.4 nA | ≤ 500 nA at tt, ≤ 50 nA at ff (plan) | CI at tt and ff, own run at ss, standby bench, extracted |
-| standby current at 85 C | tt, 1.8 V, 85 C | TT85_STANDBY nA | | | | own run, standby bench, extracted |
+| standby current | CLK stopped low, then high, worst | 3.80 nA | 3.49 nA | 17.4 nA | ≤ 500 nA at tt, ≤ 50 nA at ff (plan) | CI at tt and ff, own run at ss, standby bench, extracted |
+| standby current at 85 C | tt, 1.8 V, 85 C | 5.54 nA | | | | own run, standby bench, extracted |
 | supply current after release | RST_N released with CLK low after power-up | 1.9 nA | 1.5 nA | 15.9 nA | ≤ 500 nA | CI, reset bench, extracted |
 | comparator clocks after release | same | 0 | 0 | 0 | 0 | CI, reset bench, extracted |
 

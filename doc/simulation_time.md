@@ -13,9 +13,15 @@ CPU-minutes for the whole of `.ci/run`.
 | idle | 808d192 | 8 | 30 min 26 s | 191.3 |
 | two cores (`taskset -c 0,1`) | ab0ab93 | 2 | 92 min 8 s | 178.5 |
 | whole converter's configuration alone, two cores (`taskset -c 5,6`) | 0caf3fa | 2 | 65 min 40 s | 123.5 |
+| six cores (`taskset -c 2-7`), beside the two-core run below | b92961e | 6 | 49 min 33 s | 251.2 |
+| two cores (`taskset -c 0,1`), beside the six-core run above | b92961e | 2 | TWO_CORE_WALL | TWO_CORE_CPU |
+| six cores (`taskset -c 2-7`), beside crossing runs | 82f6b2b | 6 | SIX2_WALL | SIX2_CPU |
 
-Each run but the last is `/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME and
-the lock beside it; the last is `signoff run signoff/vetsar.toml` alone, in the working tree. Commit ab0ab93 differs from 808d192 only in the pending list, which gives the DAC
+The runs of commits b92961e and 82f6b2b carry the gain trim. The two-core run of b92961e shared the host with its six-core twin and, from its 50th minute, with `make crossings_blocks` and the gain bench at the crossings on the other six cores; its whole converter's configuration took 99 min 22 s of it. The six-core run of 82f6b2b shared its cores with those crossing runs.
+
+Each run is `/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME and the lock
+beside it, but that of commit 0caf3fa, which is `signoff run signoff/vetsar.toml` alone, in the
+working tree. Commit ab0ab93 differs from 808d192 only in the pending list, which gives the DAC
 configuration's row its entry. The run of 808d192 stopped after the DAC configuration, whose row
 had no entry yet, so its figures leave out `make test` (about 10 s). The two-core run ended green:
 SIGNOFF OPEN for the whole converter and the DAC, SIGNOFF PASS for the comparator core, 324 tests
@@ -220,30 +226,26 @@ do not. The paced deck takes about 35 % fewer Newton iterations at both corners.
 A bench's `minutes` is a time-out for each of its runs. On two cores signoff runs two runs of a
 configuration side by side, and a converter run starts two ngspice processes of its own, so a
 run's wall time there can be twice its CPU time. Every bench's limit is at least three times the
-longest wall time of its runs in the two-core run of the whole converter's configuration
-(`taskset -c 5,6 signoff run signoff/vetsar.toml`, commit 0caf3fa, the other six cores of the
-host busy with other work). The longest runs were the converter bench at ss_1v62_m20C, 18.5
-minutes beside the converter run at ff_1v98_85C, and the first trimmed run, 9.0 minutes beside
-the converter run at tt_1v80_27C. For the run's first 5 minutes one more ngspice process (the
-power deck at ss_1v62_m20C) shared the two cores, which can only have lengthened those first runs.
+longest wall time of its runs in the two-core run of commit b92961e (`taskset -c 0,1 bash
+.ci/run` in a clean clone, the other six cores running the six-core run of the same commit,
+`make crossings` and block benches at the crossings for most of the time). The walls are taken
+from each run folder's first and last files.
 
-| Bench | Runs | Longest run on two cores | CPU-minutes a run | minutes |
-|---|---:|---:|---:|---:|
-| converter | 3 | 18.5 min (ss_1v62_m20C) | 14.8 | 60 (was 40) |
-| trimmed | 9 | 9.0 min (tt_1v80_27C, sample 1) | 5.4 | 30 |
-| sine | 1 | 7.2 min | 7.2 | 30 |
-| power | 1 | 5.7 min | 4.7 | 25 |
-| reset | 3 | 2.9 min (ff_1v98_85C) | 2.7 | 20 |
-| standby | 1 | 2.1 min | 2.1 | 10 |
-| flow | 1 | 1.0 min | | 10 |
-| model | 3 | 0.6 min | 0.5 | 3 |
-| logic | 1 | 0.4 min | 0.3 | 4 |
-| dac_gain | 3 | 0.4 min | 0.3 | 2 |
-| noise | 6 | 0.2 min | 0.1 | 2 |
-
-The whole configuration took 65 min 40 s and 123.5 CPU-minutes, 120.2 of them ngspice's, and
-ended SIGNOFF OPEN on sampled_gain alone, as before. The switch bench serves no row and did not
-run; its 2 minutes are unchanged.
+| Bench | Runs | Longest run on two cores | minutes |
+|---|---:|---:|---:|
+| converter | 3 | 25.8 min | 80 (was 60) |
+| trimmed | 9 | 12.0 min (6 levels) | 45 (was 30) |
+| power | 1 | 8.0 min | 30 (was 25) |
+| gain | 3 | 6.9 min | 25 (new) |
+| reset | 3 | 3.1 min | 20 |
+| standby | 2 | 2.9 min | 12 (was 10) |
+| flow | 1 | 1.2 min | 10 |
+| switch | 3 | 1.0 min | 6 (was 2) |
+| model | 3 | 0.9 min | 6 (was 3) |
+| gain_steps | 3 | 0.8 min | 10 (new) |
+| dac_gain | 3 | 0.7 min | 6 (was 2) |
+| logic | 1 | 0.6 min | 4 |
+| noise | 6 | 0.3 min | 2 |
 
 The comparator core's offset bench (20 minutes) and the DAC bench (2 minutes) were not rerun on two
 cores. Their runs cost 0.44 and 0.11 CPU-minutes each in the idle run of commit 808d192, so even
