@@ -3,7 +3,7 @@ CI on two cores with the gain trim
 
 With the gain trim's rows, `.ci/run` of commit b92961e in a clean clone pinned to two cores
 (`taskset -c 0,1`, the other six cores busy with a six-core run of the same commit and with
-crossing runs) took TWO_CORE_WALL, against the 100 minutes that CI must hold on two cores and
+crossing runs) took 129 min 8 s and 249 CPU-minutes, and ended green, against the 100 minutes that CI must hold on two cores and
 CI's own 120. The whole converter's configuration alone took 99 min 22 s there (5,962 s of
 signoff's spec check), against 65 min 40 s before the gain trim (commit 0caf3fa).
 
@@ -17,7 +17,7 @@ cells, and each Newton iteration evaluates all of them.
 Fix, first part. The trimmed bench converts 4 levels back to back in place of 8, and the converter
 bench drops its end codes at the common-mode extremes, about 25 CPU-minutes together; the page on
 simulation time says what each cut removes. No whole two-core run of the commits with these cuts
-was made, so whether they bring CI within 100 minutes is not known; with the cuts the expected
-total is about 105 to 110 minutes on two cores. The next step is a cheaper iteration rather than
+was made, so whether they bring CI within 100 minutes is not known; at about 2 CPU-minutes a
+minute on two cores they take some 12 minutes off, which leaves the run above 100 minutes. The next step is a cheaper iteration rather than
 fewer runs: the counter in place of the one-hot select register (design failure note on run
 time, attempt 5), about 14 % a run, with its decode held after the eighth capture.

@@ -136,8 +136,9 @@ the converter decks, and was not rerun on this design. Open items, each with its
 `.ci/run` must finish within 100 minutes on two cores, so every bench is costed in CPU-minutes
 (user plus system). Commit b92961e, with the gain trim's rows, took 49 min 33 s and 251
 CPU-minutes pinned to six cores, while a two-core run of the same commit (`taskset -c 0,1`) used
-the other two: TWO_CORE_RESULT. That misses the 100 minutes, so `ci_time` stays in the pending
-list. The commits after it cut the trimmed bench to 4 levels and drop the converter bench's end
+the other two: it ended green after 129 min 8 s and 249 CPU-minutes, beyond CI's own 120
+minutes, with the host's other cores loaded throughout. That misses the 100 minutes, so `ci_time`
+stays in the pending list. The commits after it cut the trimmed bench to 4 levels and drop the converter bench's end
 codes at the common-mode extremes, about 25 CPU-minutes, which no whole two-core run has measured
 yet. By bench, from the six-core run of commit b92961e (ngspice's own CPU time of each run,
 `scripts/cpu_by_bench.py`; a loaded host reads higher than an idle one; details and each change's

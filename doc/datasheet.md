@@ -282,7 +282,7 @@ and +0.39 % at ff_1v98_85C (CI), and the model carries the same drift (+0.27 % a
 half a gain step (0.07 to 0.11 %, the 1-unit group being the largest step) and the source's
 calibration (0.03 %), it sets the ±0.4 % that the trimmed gain is held to. Read from the
 converter's own transitions after trim, the gain is -0.01 %, +0.30 % and -0.04 % at the three
-corners (CI, gain bench) and stays within GAIN_CROSSINGS at the eight crossings
+corners (CI, gain bench) and stays within -0.20 % to +0.30 % at the eight crossings
 (`doc/crossings_gain.md`).
 
 The trim costs no extra MIM: the 31 units of the groups come out of Ch. Each gate is an lvt

@@ -14,8 +14,8 @@ CPU-minutes for the whole of `.ci/run`.
 | two cores (`taskset -c 0,1`) | ab0ab93 | 2 | 92 min 8 s | 178.5 |
 | whole converter's configuration alone, two cores (`taskset -c 5,6`) | 0caf3fa | 2 | 65 min 40 s | 123.5 |
 | six cores (`taskset -c 2-7`), beside the two-core run below | b92961e | 6 | 49 min 33 s | 251.2 |
-| two cores (`taskset -c 0,1`), beside the six-core run above | b92961e | 2 | TWO_CORE_WALL | TWO_CORE_CPU |
-| six cores (`taskset -c 2-7`), beside crossing runs | 82f6b2b | 6 | SIX2_WALL | SIX2_CPU |
+| two cores (`taskset -c 0,1`), beside the six-core run above | b92961e | 2 | 129 min 8 s | 249.0 |
+| six cores (`taskset -c 2-7`), beside crossing runs | 82f6b2b | 6 | 62 min 30 s | 248.8 |
 
 The runs of commits b92961e and 82f6b2b carry the gain trim. The two-core run of b92961e shared the host with its six-core twin and, from its 50th minute, with `make crossings_blocks` and the gain bench at the crossings on the other six cores; its whole converter's configuration took 99 min 22 s of it. The six-core run of 82f6b2b shared its cores with those crossing runs.
 
