@@ -185,7 +185,8 @@ Runs too long for CI are make targets whose results are committed:
 |---|---|---|
 | `make sine` | the 906.25 kHz sine, 64 samples in chunks of 8, at tt_1v80_27C and ss_1v62_m20C, on transistors and on the model | `doc/sine.md` |
 | `make offset_common_mode` | the 20 offset samples trimmed at VDD/2 and read at VDD/2 ± 0.1 V at every corner | `doc/offset_common_mode.md` |
-| `make crossings` | the converter bench at the eight crossings of supply and temperature | `doc/crossings.md` |
+| `make crossings` | the converter and gain benches at the eight crossings of supply and temperature | `doc/crossings.md`, `doc/crossings_gain.md` |
+| `make crossings_blocks` | the short block benches at the eight crossings | `doc/crossings_blocks.md` |
 | `make clk_rise_sweep` | one conversion with CLK rising in 0.1 ns steps over its end | `doc/clk_rise_sweep.md` |
 | `make plots` | the model and converter benches at tt_1v80_27C, then the datasheet's plots | `doc/*.png` |
 | `make layout-image` | the picture of the comparator core's layout | `doc/core_layout.png` |
@@ -213,7 +214,7 @@ not signed off.
 | `doc/simulation_time.md` | CI's wall time and CPU-minutes by bench |
 | `doc/design_review.rst` | the review's findings, fixes and covering runs |
 | `doc/failures/` | one note per design failure met, with its cause and fix |
-| `doc/sine.md`, `doc/offset_common_mode.md`, `doc/crossings.md`, `doc/clk_rise_sweep.md` | tables written by the make targets above |
+| `doc/sine.md`, `doc/offset_common_mode.md`, `doc/crossings.md`, `doc/crossings_gain.md`, `doc/crossings_blocks.md`, `doc/clk_rise_sweep.md` | tables written by the make targets above |
 
 ## Layout of the tree
 
