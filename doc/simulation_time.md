@@ -236,6 +236,7 @@ from each run folder's first and last files.
 | converter | 3 | 25.8 min | 80 (was 60) |
 | trimmed | 9 | 12.0 min (6 levels) | 45 (was 30) |
 | power | 1 | 8.0 min | 30 (was 25) |
+| sine | 1 | 9.0 min | 30 |
 | gain | 3 | 6.9 min | 25 (new) |
 | reset | 3 | 3.1 min | 20 |
 | standby | 2 | 2.9 min | 12 (was 10) |
@@ -247,6 +248,5 @@ from each run folder's first and last files.
 | logic | 1 | 0.6 min | 4 |
 | noise | 6 | 0.3 min | 2 |
 
-The comparator core's offset bench (20 minutes) and the DAC bench (2 minutes) were not rerun on two
-cores. Their runs cost 0.44 and 0.11 CPU-minutes each in the idle run of commit 808d192, so even
-at twice that on two busy cores they stay within a third of their limits.
+In the same run the comparator core's offset bench took 62 s a run at most (limit 20 minutes) and
+the DAC bench 11 s (limit 2 minutes).
