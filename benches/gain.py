@@ -5,10 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import blocks, measure, ngspice, offset  # noqa: E402
-from vetsar.converter import gain_trim, offset_trim, transfer_gain  # noqa: E402
-
-TYPICAL_VDD = 1.8
+from vetsar import ngspice  # noqa: E402
+from vetsar.converter import production_trim, transfer_gain  # noqa: E402
 
 
 def main():
@@ -16,12 +14,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # production trim: offset at typical, then gain at this die's own process, 1.8 V and 27 C
-    held, steps = offset_trim(folder, blocks.typical_includes(folder), TYPICAL_VDD, offset.TRIM_RAISES_CODE)
-    print(f"offset trim at tt_1v80_27C: TRIM={held} after "
-          + ", ".join(f"{code} {'high' if high else 'low'}" for code, high in steps))
-    gain_held, transition = gain_trim(folder, blocks.trim_point_includes(folder), TYPICAL_VDD, held,
-                                      lambda text: print(f"gain trim step: {text}"))
-    print(f"gain trim: 127/128 transition at {transition / measure.lsb(TYPICAL_VDD):+.4f} LSB, GTRIM={gain_held}")
+    held, gain_held = production_trim(folder, print)
     print(f"trim_code = {held}")
     print(f"gtrim_code = {gain_held}")
 

@@ -5,15 +5,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vetsar import blocks, measure, ngspice, offset  # noqa: E402
-from vetsar.converter import (columns, corner_setup, gain_trim, offset_trim, sequence_codes,  # noqa: E402
+from vetsar import measure, ngspice  # noqa: E402
+from vetsar.converter import (columns, corner_setup, production_trim, sequence_codes,  # noqa: E402
                               sequence_conversions, sequence_deck)
 
 # code centres in conversion order: a full-scale step between both ends, an end-to-middle step and
 # the two codes beside the MSB transition. The levels 24, 232, 72 and 184 were dropped to pay for
 # the gain trim's runs.
 CODES = [8, 248, 128, 120]
-TYPICAL_VDD = 1.8
 
 
 def main():
@@ -21,14 +20,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
     corner_includes = ngspice.header_lines()
-    held, steps = offset_trim(folder, blocks.typical_includes(folder), TYPICAL_VDD, offset.TRIM_RAISES_CODE)
-    for code, high in steps:
-        print(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
-
-    # gain trim with TRIM held, at this die's own process, 1.8 V and 27 C
-    gain_held, transition = gain_trim(folder, blocks.trim_point_includes(folder), TYPICAL_VDD, held,
-                                      lambda text: print(f"gain trim step: {text}"))
-    print(f"gain trim: 127/128 transition at {transition / measure.lsb(TYPICAL_VDD):+.4f} LSB, GTRIM={gain_held}")
+    held, gain_held = production_trim(folder, print)
 
     vdiffs = [measure.code_centre(code, vdd) for code in CODES]
     place = folder / "levels"

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vetsar import liberty, measure, ngspice, offset, trim
+from vetsar import blocks, liberty, measure, ngspice, offset, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -308,7 +308,7 @@ class MsbSession:
 
     def __init__(self, folder, vdd, includes, title, track_ns=MSB_TRACK_NS, bit=7):
         self.folder, self.vdd, self.bit = Path(folder), vdd, bit
-        self.runs = self.timepoints = self.iterations = 0
+        self.timepoints = self.iterations = 0
         self.folder.mkdir(parents=True, exist_ok=True)
         text, self.tran = session_deck(vdd, includes, title, track_ns, bit)
         (self.folder / "msb.sp").write_text(text)
@@ -330,7 +330,6 @@ class MsbSession:
             f"stop when v(xdut.dacp{self.bit - 1}) > {0.5 * self.vdd:.3f}\n{self.tran}\n"
             "let read_at = time[length(time) - 1] + 1n\ndelete all\nstop when time > $&read_at\nresume\n"
             f"wrdata {wave} {self.saved}\nrusage traniter tranpoints")
-        self.runs += 1
         # rusage counts over the whole session
         timepoints, iterations = ngspice.transient_cost(output)
         spent = (timepoints - self.timepoints, iterations - self.iterations)
@@ -395,6 +394,23 @@ def gain_trim(folder, includes, vdd, held, log):
     finally:
         first.close()
         search.close()
+
+
+# both trims take place at 1.8 V
+TRIM_VDD = 1.8
+
+
+def production_trim(folder, log):
+    """(TRIM, GTRIM) of this run's die as production trims it on transistors: the offset at tt, 1.8 V
+    and 27 C, then with TRIM held the gain at the die's own process, 1.8 V and 27 C. log(text) takes
+    a line for each step."""
+    held, steps = offset_trim(folder, blocks.typical_includes(folder), TRIM_VDD, offset.TRIM_RAISES_CODE)
+    for code, high in steps:
+        log(f"trim step: TRIM={code:2d} gives code {'128 or above' if high else '127 or below'}")
+    gain_held, transition = gain_trim(folder, blocks.trim_point_includes(folder), TRIM_VDD, held,
+                                      lambda text: log(f"gain trim step: {text}"))
+    log(f"gain trim: 127/128 transition at {transition / measure.lsb(TRIM_VDD):+.4f} LSB, GTRIM={gain_held}")
+    return held, gain_held
 
 
 # the 247/248 transition lies 120 LSB above the 127/128 one on an ideal transfer
