@@ -354,3 +354,9 @@ at levels that are not code centres and through mode changes. The numbers follow
      - Every bench's limit at least three times its wall time in a two-core run; the new rows paid
        for by cheaper transients and searches (``doc/simulation_time.md``).
      - ``.ci/run`` under ``taskset -c 0,1`` with other work on the machine, recorded in the README.
+   * - 40
+     - The supply-power figure leaves out the standard cells' own junction and internal wiring
+       capacitance, which the kit's cell netlists do not carry.
+     - minor
+     - Stated beside the figure: a chip draws more.
+     - Reading.

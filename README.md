@@ -69,14 +69,15 @@ units, and kit standard cells in place of dynamic logic.
 ## Results
 
 Every figure comes from the CI run of commit b92961e (`.ci/run` in a clean clone with an empty
-HOME, pinned to six cores while a two-core run of the same commit used the other two, `signoff
-run` on each configuration), unless a line names another run. The comparator core (comparator,
-trim array, ready detector) is its **extracted** layout, C only, in every transistor bench. The
-switch, drivers, DAC array with its gain-trim gates and DAC-ready delay are **schematics** with
-floorplan wire estimates, and the logic is kit cells carrying the **extracted** capacitance of its
-routed wiring. Model rows come from the converter **model**, whose parameters come from block
-simulations at the same corner. signoff labels the whole converter's rows "on the schematic",
-because that configuration still holds schematic blocks.
+HOME, pinned to six cores while a two-core run of the same commit used the other two, `signoff run`
+on each configuration), unless a line names another run. The comparator core (comparator, trim
+array, ready detector) is its **extracted** layout, C only, in every transistor bench. The switch,
+drivers, DAC array with its gain-trim gates and DAC-ready delay are **schematics** with floorplan
+wire estimates, and the logic is kit cells (the kit's SPICE netlists of the cells, which carry no
+junction or internal wiring capacitance) carrying the **extracted** capacitance of its routed
+wiring. Model rows come from the converter **model**, whose parameters come from block simulations
+at the same corner. signoff labels the whole converter's rows "on the schematic", because that
+configuration still holds schematic blocks.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Status |
 |---|---|---|---|---|---|
@@ -87,7 +88,7 @@ because that configuration still holds schematic blocks.
 | offset_trimmed: 20 samples, trimmed at tt, code held | ±1.5 LSB | +0.023 to +0.225 | -0.031 to +0.585 | -0.192 to +0.455 | met |
 | trim_step: largest step, 20 samples | ≤ 0.5 LSB | 0.232 | 0.213 | 0.253 | met |
 | input_noise: kT/C plus comparator, .noise estimate | ≤ 0.3 LSB rms | 0.026 | 0.023 | 0.026 | met |
-| supply_power: 2 MS/s, eight conversions | ≤ 100 uW | 61.6 | | | met |
+| supply_power: 2 MS/s, eight conversions, four of them beyond full scale; the cells' own capacitance is not included, so a chip draws more | ≤ 100 uW | 61.6 | | | met |
 | standby_current: clock stopped low, then high | ≤ 500 nA (stretch 100) | 3.80 | | | met |
 | model_agreement: model against transistors, the 16 levels | ≤ 1 LSB | 0 | 1 | 1 | met |
 | enob_model: model with tracking, trimmed as in production, -0.5 dBFS near Nyquist | ≥ 7.7 bits (stretch) | 7.90 | 7.79 | 7.90 | met |

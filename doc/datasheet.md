@@ -138,11 +138,12 @@ phase (tracking settles with 1 kohm and 4.2 pF in 120 ns).
 ## Electrical characteristics
 
 Every figure names the run that made it and what it simulated: **extracted** means the comparator
-core as extracted from its layout (C only) with the other analog blocks as schematics and the
-logic as kit cells with its routed wiring, and **model** the Python converter model with
-parameters from block simulations at the same corner. "CI" is the CI run of commit b92961e
-(`signoff run` on each configuration, nominal devices unless a row names mismatch samples), and
-"CI 82f6b2b" the run of the commit that cut the trimmed bench to four levels.
+core as extracted from its layout (C only) with the other analog blocks as schematics and the logic
+as kit cells (the kit's SPICE netlists of the cells, which carry no junction or internal wiring
+capacitance) with its routed wiring, and **model** the Python converter model with parameters from
+block simulations at the same corner. "CI" is the CI run of commit b92961e (`signoff run` on each
+configuration, nominal devices unless a row names mismatch samples), and "CI 82f6b2b" the run of
+the commit that cut the trimmed bench to four levels.
 
 | Parameter | Condition | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -171,7 +172,7 @@ parameters from block simulations at the same corner. "CI" is the CI run of comm
 | trim step, largest | 20 samples | 0.232 LSB | 0.213 LSB | 0.253 LSB | ≤ 0.5 LSB | CI, offset bench, extracted |
 | comparator decision | 0.5 LSB overdrive, nominal | 3.01 ns | 4.36 ns | 2.59 ns | | CI, offset bench, extracted |
 | regeneration time constant | at the flip point, slower side, 20 samples | 0.19 to 0.32 ns | 1.09 to 2.59 ns | 0.10 to 0.12 ns | | CI, offset bench, extracted |
-| supply power | 2 MS/s, eight conversions | 61.6 uW | | | ≤ 100 uW | CI, power bench, extracted |
+| supply power | 2 MS/s, eight conversions, four of them beyond full scale; the cells' own capacitance is not included, so a chip draws more | 61.6 uW | | | ≤ 100 uW | CI, power bench, extracted |
 | standby current | CLK stopped low, then high, worst | 3.80 nA | 3.49 nA | 17.4 nA | ≤ 500 nA at tt, ≤ 50 nA at ff (plan) | CI at tt and ff, own run at ss, standby bench, extracted |
 | standby current at 85 C | tt, 1.8 V, 85 C | 5.54 nA | | | | own run, standby bench, extracted |
 | supply current after release | RST_N released with CLK low after power-up | 1.9 nA | 1.5 nA | 15.9 nA | ≤ 500 nA | CI, reset bench, extracted |
@@ -206,7 +207,8 @@ from the flow bench on the routed logic with extracted wiring):
 Power by block at 2 MS/s, tt_1v80_27C, on the design before the switch and the logic's wiring
 changed (`make power_blocks`: the power bench's deck on a copy of the
 top level whose blocks each draw from a supply of their own; comparator core extracted by
-`make extract`, other blocks schematic; commit ce5035e):
+`make extract`, other blocks schematic; the cells' own capacitance is not included, so a chip
+draws more; commit ce5035e):
 
 | Block | Power, uW | Share |
 |---|---|---|
